@@ -1,0 +1,47 @@
+"""Writes the layout and schematic netlist of every test instance into build/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from sunlay import circuit as netlists
+from sunlay.primitives.guarded import guarded_mos
+from sunlay.primitives.mos import MosParams
+
+# test instances of the primitives, as signoff/primitives.toml lists them
+PRIMITIVES = {
+    "mos_n_w4_l1_f4": lambda name: guarded_mos(MosParams("nfet_01v8", 4.0, 1.0, 4), name),
+    "mos_p_w4_l1_f4": lambda name: guarded_mos(MosParams("pfet_01v8", 4.0, 1.0, 4), name),
+    "mos_n_w10_l0p5_f2": lambda name: guarded_mos(MosParams("nfet_01v8", 10.0, 0.5, 2), name),
+    "mos_p_w3_l0p15_f3": lambda name: guarded_mos(MosParams("pfet_01v8", 3.0, 0.15, 3), name),
+}
+
+
+def write(circuit, top, folder):
+    """Write CELL.gds and CELL.spice; nothing is written unless both views were made."""
+    folder = Path(folder)
+    text = netlists.spice(circuit)
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+    top.layout.write(str(folder / "gds" / f"{circuit.name}.gds"))
+    (folder / "spice" / f"{circuit.name}.spice").write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sunlay.build")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*", help="names of test instances (default: all)")
+    args = parser.parse_args(argv)
+    names = args.cells or list(PRIMITIVES)
+    for name in names:
+        if name not in PRIMITIVES:
+            print(f"build: no test instance named {name}", file=sys.stderr)
+            return 2
+        circuit, top = PRIMITIVES[name](name)
+        write(circuit, top, args.out)
+        print(f"built {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+"""The Circuit that every generator builds, and its two netlist writers.
+
+A Circuit is a flat list of MOS devices on named nets with an ordered port list. The
+Hdl21 writer netlists it through sky130-hdl21's 1.8 V primitives, and the plain writer
+prints the same SPICE without importing Hdl21, for machines where Hdl21 cannot be
+installed. W and L are in microns and W is the total over all fingers.
+"""
+
+import io
+import re
+from dataclasses import dataclass, field
+
+from sunlay.tech import sky130
+
+TERMINALS = ("d", "g", "s", "b")
+
+# the netlist parameters that sky130-hdl21 writes beside w, l and nf
+DERIVED = (
+    ("ad", "int((nf+1)/2) * w/nf * 0.29"),
+    ("As", "int((nf+2)/2) * w/nf * 0.29"),
+    ("pd", "2*int((nf+1)/2) * (w/nf + 0.29)"),
+    ("ps", "2*int((nf+2)/2) * (w/nf + 0.29)"),
+    ("nrd", "0.29 / w"),
+    ("nrs", "0.29 / w"),
+    ("sa", "0"),
+    ("sb", "0"),
+    ("sd", "0"),
+    ("mult", "1"),
+    ("m", "1"),
+)
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    nf: int
+    nets: dict
+
+    def net(self, terminal):
+        return self.nets[terminal]
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    internal: list = field(default_factory=list)
+
+    def add(self, name, model, w, l, nf, d, g, s, b):
+        if model not in sky130.DEVICES:
+            raise ValueError(f"device: unknown model {model!r}")
+        if any(device.name == name for device in self.devices):
+            raise ValueError(f"device: name {name!r} used twice")
+        device = Device(name, model, w, l, nf, {"d": d, "g": g, "s": s, "b": b})
+        for net in device.nets.values():
+            if net not in self.ports and net not in self.internal:
+                self.internal.append(net)
+        self.devices.append(device)
+        return device
+
+    @property
+    def nets(self):
+        return list(self.ports) + list(self.internal)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(name)
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def spice_plain(circuit):
+    """SPICE text of the circuit, with no Hdl21 import."""
+    lines = [f"* {circuit.name}, written by sunlay.circuit.spice_plain", ""]
+    lines.append(f".SUBCKT {circuit.name} " + " ".join(circuit.ports))
+    for device in circuit.devices:
+        nets = " ".join(device.nets[t] for t in TERMINALS)
+        params = [f"w='{_number(device.w)}'", f"l='{_number(device.l)}'", f"nf='{device.nf}'"]
+        params += [f"{key}='{value}'" for key, value in DERIVED]
+        spice = sky130.DEVICES[device.model]["spice"]
+        lines.append(f"x{device.name} {nets} {spice} " + " ".join(params))
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def hdl21_module(circuit):
+    import hdl21 as h
+    import sky130_hdl21 as pdk
+
+    primitive = {
+        "nfet_01v8": pdk.primitives.NMOS_1p8V_STD,
+        "pfet_01v8": pdk.primitives.PMOS_1p8V_STD,
+    }
+    module = h.Module(name=circuit.name)
+    for port in circuit.ports:
+        module.add(h.Port(name=port))
+    for net in circuit.internal:
+        module.add(h.Signal(name=net))
+    for device in circuit.devices:
+        params = pdk.Sky130MosParams(w=device.w, l=device.l, nf=device.nf)
+        conns = {t: module.get(device.nets[t]) for t in TERMINALS}
+        module.add(primitive[device.model](params)(**conns), name=device.name)
+    return module
+
+
+def spice_hdl21(circuit):
+    import hdl21 as h
+
+    buffer = io.StringIO()
+    h.netlist(hdl21_module(circuit), buffer, fmt="spice")
+    return buffer.getvalue()
+
+
+def spice(circuit):
+    """The schematic netlist: Hdl21 where it is installed, else the plain writer."""
+    try:
+        import hdl21  # noqa: F401
+        import sky130_hdl21  # noqa: F401
+    except ImportError:
+        return spice_plain(circuit)
+    return spice_hdl21(circuit)
+
+
+def cards(text):
+    """Sorted instance and subcircuit cards of a netlist, with continuations joined
+    and comments dropped, so that two writers can be compared."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise ValueError(f"netlist: continuation with nothing before it: {raw!r}")
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    result = []
+    for card in joined:
+        words = re.findall(r"\S+='[^']*'|\S+", card)
+        head = words[0].lower()
+        if head == ".subckt":
+            result.append(("subckt", words[1], tuple(words[2:])))
+        elif head == ".ends":
+            continue
+        elif head.startswith("x"):
+            params = tuple(sorted(w for w in words if "=" in w))
+            plain = [w for w in words if "=" not in w]
+            result.append(("instance", plain[0].lower(), tuple(plain[1:-1]), plain[-1], params))
+        else:
+            raise ValueError(f"netlist: card not understood: {card!r}")
+    return sorted(result)

@@ -1,0 +1,114 @@
+"""SKY130 layers, grid and the design-rule values that the generators draw to.
+
+Every value is in nanometres and sits under the kit's own rule name. The values were
+read from the kit's Magic technology file (libs.tech/magic/sky130A.tech, drc section)
+and its KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc); tests/test_tech.py reads
+both files again under $PDK_ROOT and holds this table to them.
+"""
+
+KIT = "sky130"
+GRID = 5
+DBU_UM = 0.001
+
+# GDS layer and datatype
+LAYERS = {
+    "dnwell": (64, 18),
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon1": (66, 44),
+    "npc": (95, 20),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "boundary": (235, 4),
+}
+
+# rule values (nm), under the kit's names
+RULES = {
+    # diffusion and tap
+    "difftap.1": 150,  # diff or tap width
+    "difftap.2": 420,  # transistor width
+    "difftap.3": 270,  # diff or tap spacing
+    "difftap.8": 180,  # nwell enclosure of p diffusion
+    "difftap.9": 340,  # n diffusion to nwell
+    "difftap.10": 180,  # nwell enclosure of n tap
+    "difftap.11": 130,  # p tap to nwell
+    # poly
+    "poly.1a": 150,  # poly width, least gate length
+    "poly.2": 210,  # poly spacing
+    "poly.4": 75,  # poly to diffusion
+    "poly.7": 250,  # diffusion beyond gate
+    "poly.8": 130,  # poly beyond diffusion (end cap)
+    # contacts to li1
+    "licon.1": 170,  # licon size
+    "licon.2": 170,  # licon spacing
+    "licon.5a": 40,  # diffusion enclosure of licon
+    "licon.5c": 60,  # diffusion enclosure of licon, one direction
+    "licon.7": 120,  # tap enclosure of licon, one direction
+    "licon.8": 50,  # poly enclosure of poly licon
+    "licon.8a": 80,  # poly enclosure of poly licon, one direction
+    "licon.9": 235,  # poly licon to p diffusion (with psdm.5a)
+    "licon.11": 55,  # diffusion licon to gate
+    "licon.14": 190,  # poly licon to diffusion
+    "npc.1": 270,  # npc width
+    "npc.2": 270,  # npc spacing
+    "npc.enclosure": 100,  # npc grown around a poly licon, as Magic writes it
+    "licon.4": 90,  # diffusion licon to npc
+    # local interconnect
+    "li.1": 170,
+    "li.3": 170,
+    "li.5": 80,  # li enclosure of licon, one direction
+    "li.6": 56100,  # li area (nm2 / 1000)
+    # mcon and metal 1
+    "ct.1": 170,  # mcon size
+    "ct.2": 190,  # mcon spacing
+    "m1.1": 140,
+    "m1.2": 140,
+    "m1.4": 30,  # met1 enclosure of mcon
+    "m1.5": 60,  # met1 enclosure of mcon, one direction
+    "m1.6": 83000,  # met1 area (nm2 / 1000)
+    # implants
+    "nsdm.1": 380,
+    "nsdm.2": 380,
+    "psdm.1": 380,
+    "psdm.2": 380,
+    "nsd.5a": 125,  # implant enclosure of diffusion
+    # wells
+    "nwell.1": 840,
+    "nwell.2a": 1270,
+    "dnwell.2": 3000,
+    "dnwell.3": 6300,
+}
+
+# models the generators can draw, with the well each sits in
+DEVICES = {
+    "nfet_01v8": {"type": "n", "spice": "sky130_fd_pr__nfet_01v8"},
+    "pfet_01v8": {"type": "p", "spice": "sky130_fd_pr__pfet_01v8"},
+}
+
+
+def rule(name):
+    return RULES[name]
+
+
+def to_nm(microns):
+    """Microns to integer nanometres, refusing a value off the 5 nm grid."""
+    nm = round(microns * 1000)
+    if abs(nm - microns * 1000) > 1e-6 or nm % GRID:
+        raise ValueError(f"grid: {microns} um is not on the {GRID} nm grid")
+    return nm
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise ValueError(f"kit: unknown kit {kit!r}, only {KIT!r} is supported")
