@@ -1,0 +1,39 @@
+# Sunlay: `make` builds everything, `make test` checks it (see README).
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+
+.PHONY: all venv layouts views test pytest signoff clean
+
+all: layouts views
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+venv: $(VENV)/.installed
+
+layouts: venv
+	$(PY) -m sunlay.build --out build
+
+# the block's views (symbol, LEF, Verilog-A) come with the OTA; signoff/pending lists them
+views: layouts
+
+pytest: venv
+	$(PY) -m pytest -q
+
+# Both signoff runs go ahead even when pytest fails, so that one CI run shows every
+# failure; the target fails if any of the three did.
+test: layouts
+	@status=0; \
+	$(PY) -m pytest -q || status=1; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/ota.toml || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The first plan of the OTA was reviewed before any circuit existed. The reviewers worked small ngspice cases against the kit's models with their own sketch sizings, without extraction and mostly without boosters. Each row below gives a failing case they found, how severe it is, what we changed in response, and the test or run that will show the fix holds. Where that test belongs to a later step of the order of work in "Sunlay architecture", the step is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At fs and sf the midpoint V_mid falls outside 840 to 960 mV for every trim code (about 780 to 830 mV at sf and 980 to 1030 mV at fs in one sizing). The P side stacks three thresholds and the N side two, and a common trim moves V_mid by only 20 to 52 mV.
+     - high
+     - Each follower load is biased from a device of its own type at a fixed gate voltage, and a servo around a replica of the core holds V_mid on V_cm. The loads alone gave 849 to 953 mV, which leaves no room for mismatch.
+     - operating-point study at five corners (step 3), rows output_midpoint and output_midpoint_mismatch
+   * - The trim and the replica do not track the stack current. At ff calibration chose the top code and I_Q reached about 9.9 µA, where a full sweep chose the lowest code at 4.7 µA. Code 0 left the followers unbiased, and a linear 3-bit code cannot give four times of range in steps of 1.3 times.
+     - high
+     - The replica is a scaled copy of the core inside the servo, and calibration targets its stack current. Code 0 is a working bias, and the code steps geometrically (ladder taps on V_cm, about six times over eight codes).
+     - calibration against a full sweep at five corners and the stuck-bit fault (step 5)
+   * - M2n in the substrate has a threshold near 0.70 V with its source at 0.4 V, so a 50 µm by 0.5 µm M1n carried 0.10 to 1.1 µA instead of 2 µA. An M1n large enough for 2 µA puts p5 at 2 to 8 MHz and the phase margin at 47 to 57 degrees.
+     - high
+     - M2n sits in an isolated p-well inside a deep n-well with its body on its source (V_sn 0.49 V and p5 near 13 MHz in the review's sketch). The mos generator gets that option.
+     - the isolated p-well test instance (step 2), the study (step 3), row phase_margin
+   * - M4p in M1p's n-well has a threshold of 1.16 V, its gate falls to about 56 mV and the booster load M5n leaves saturation. R_up fell from 12.6 to 1.4 GΩ, and widening M4p and M5p pushed the booster's unity gain down to 1.8 MHz.
+     - medium
+     - M4p gets its own n-well tied to V_cp with its gate at least 0.2 V above ground at every corner, and the booster current is sized from M4p's gate capacitance. The cascode generator gets a separate-well form.
+     - the separate-well cascode test instance (step 2), the headroom table of the study (step 3), row dc_gain
+   * - The level shifters, not the input devices, set the output noise: 149 µV rms in one sketch, two thirds of it from the pre-shifter, and 182 µV in another. A hand check of sqrt(kT/C) times a noise factor reads four times low.
+     - medium
+     - The hand model sums the noise of every device to the output with its gain, flicker included. Bias lines get MOS capacitors, and the study carries noise for every P-side candidate.
+     - the hand model's noise sum against the noise bench at one point (step 4), row output_noise
+   * - Widening M3p four times does not lift I_Q past 8 µA. The extra follower current raises M1p's gate by about 80 mV and halves the stack, so I_Q moved from 3.64 to 3.78 µA at tt in one sketch.
+     - medium
+     - The hand model predicts the faulted I_Q at each corner before the fault entry is written. The P-side current is set by its pole and noise budgets, and a fault that survives is listed.
+     - fault m3p_wide (step 7) and the hand model's prediction (step 4)
+   * - A ring check that reads the ring generator's own records cannot see a ring deleted from the layout code, because the record goes with the ring.
+     - medium
+     - The check derives the expected rings from the devices in the GDS.
+     - the ring fault on the primitives (step 2) and on the OTA (step 7)
+   * - Each ngspice start loads the kit's models in 3.5 to 5 s, so a calibration that starts once per code costs about 105 minutes of CI on two cores.
+     - medium
+     - The code search stays in one ngspice session per corner and sample, with alter and reset.
+     - CI time in each closing note from step 5 on
+   * - With the limits locked and no locked pending file, signoff was thought to refuse every pending row but a tool row.
+     - none
+     - No change. A scratch copy with the lock in place took ota:spec and sunlay rows and gave the verdict OPEN.
+     - the ota run of every CI job, which ends in SIGNOFF OPEN with such rows
+
+Second review
+-------------
+
+A second reading of the plan and the specification, without simulation, raised four more cases. None of the parts they concern is built yet, so each is held as a rule for the part and as a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - With M1n's gate at V_mid minus V_GS2n, both devices in weak inversion and the stack held at 2 µA by calibration, the follower current has to scale with the square of the NMOS strength. The device-corner study in "Sunlay architecture", section What changes in SKY130 (L = 1 µm, V_GS = 0.5 V), gives the NMOS 0.67 and 1.47 times its tt current at ss and ff, and 0.50 and 1.96 times at fs and sf. The follower current would then run at about 0.45 and 2.2 times its tt value at ss and ff, and 0.25 and 3.9 times at fs and sf, which moves p5 and I_Q with it.
+     - high
+     - The study checks p4, p5 and I_Q at the calibrated code in all five corners, and the trim should set the level shift (for example by switched follower widths) while the follower current stays nearly constant.
+     - operating-point study (step 3) and the loop bench at the calibrated code (step 6)
+   * - No bench can see the V_mid servo oscillate, because operating-point, AC and noise analyses find its equilibrium even when that is unstable. A rough estimate puts its crossing near 650 kHz with about 12 degrees of margin.
+     - high
+     - A transient bench on the extracted netlist steps vcm by 10 mV at every corner and trim code and requires V_mid and irep to settle without sustained ringing.
+     - that bench, with the servo (step 5)
+   * - The loop bench would take I_Q from vdd alone, while the bias ladders draw from vcm and the replica mirror sinks current from irep. At ff 7.8 µA at vdd plus 0.3 µA at vcm and 0.2 µA at irep passes a check of vdd alone and still misses the 8 µA of the specification.
+     - medium
+     - iq_ua is the vdd current plus every current that enters the block at vcm and irep.
+     - the loop bench (step 6)
+   * - If the fault patch widens M3p in the replica as well as in the core, the servo moves the shared P-side bias until M3p carries its old current, so V_mid and I_Q return to their clean values and the fault survives at every corner.
+     - medium
+     - The fault patch widens only the main core's M3p, and its I_Q is predicted with the servo closed.
+     - fault m3p_wide (step 7)
