@@ -12,12 +12,12 @@ def shapes(cell, name):
 
 
 def labels(cell):
-    number, datatype = sky130.LAYERS["met1.label"]
-    index = cell.layout().layer(number, datatype)
     found = {}
-    for shape in cell.each_shape(index):
-        if shape.is_text():
-            found[shape.text.string] = (shape.text.x, shape.text.y)
+    for metal in ("met1", "met2"):
+        number, datatype = sky130.LAYERS[metal + ".label"]
+        for shape in cell.each_shape(cell.layout().layer(number, datatype)):
+            if shape.is_text():
+                found[shape.text.string] = (shape.text.x, shape.text.y, metal)
     return found
 
 
@@ -27,17 +27,17 @@ def test_every_port_labelled_on_met1(name, tmp_path):
     build.write(circuit, top, tmp_path)
     found = labels(top.cell)
     assert sorted(found) == sorted(circuit.ports)
-    met1 = shapes(top.cell, "met1")
-    for x, y in found.values():
-        assert met1.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1
+    for text, (x, y, metal) in found.items():
+        under = shapes(top.cell, metal)
+        assert under.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1, text
     assert (tmp_path / "gds" / f"{name}.gds").is_file()
     assert (tmp_path / "spice" / f"{name}.spice").is_file()
 
 
 @pytest.mark.parametrize("nf", [1, 2, 3, 4])
 def test_gates_are_fingers_plus_two_dummies(nf):
-    drawn = layout(MosParams("nfet_01v8", 0.5 * nf, 0.5, nf), "x")
-    gates = shapes(drawn.cell.cell, "poly") & shapes(drawn.cell.cell, "diff")
+    cell, _ = layout(MosParams("nfet_01v8", 0.5 * nf, 0.5, nf), "x")
+    gates = shapes(cell.cell, "poly") & shapes(cell.cell, "diff")
     assert gates.count() == nf + 2
     assert all(polygon.bbox().width() == 500 for polygon in gates.each())
 
@@ -48,9 +48,9 @@ def test_dummies_take_the_net_of_their_end():
 
 
 def test_pfet_sits_in_its_nwell():
-    drawn = layout(MosParams("pfet_01v8", 2.0, 1.0, 2), "x")
-    diff = shapes(drawn.cell.cell, "diff")
-    well = shapes(drawn.cell.cell, "nwell")
+    cell, _ = layout(MosParams("pfet_01v8", 2.0, 1.0, 2), "x")
+    diff = shapes(cell.cell, "diff")
+    well = shapes(cell.cell, "nwell")
     assert (diff - well.sized(-sky130.RULES["difftap.8"])).is_empty()
 
 

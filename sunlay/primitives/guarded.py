@@ -16,12 +16,12 @@ def guarded_mos(params, name, ring=None):
 
     layout = new_layout()
     top = Cell(layout, name)
-    device = mos.draw(params, layout, name + "_device")
-    top.place(device.cell)
-    inner = device.cell.bbox("diff", "poly", "li1", "met1", "nsdm", "psdm")
+    device, strip = mos.draw(params, layout, name + "_device")
+    top.place(device)
+    inner = device.bbox("diff", "poly", "li1", "met1", "met2", "nsdm", "psdm")
     _, body = rings.draw(top, ring, inner)
     top.cell.flatten(-1, True)
-    for net, (x, y) in device.pins.items():
-        top.label(net, x, y)
+    for net, (label, x, y) in strip.pins.items():
+        top.label(net, x, y, label)
     top.label("b", *body)
     return circuit, top
