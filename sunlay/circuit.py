@@ -14,20 +14,8 @@ from sunlay.tech import sky130
 
 TERMINALS = ("d", "g", "s", "b")
 
-# the netlist parameters that sky130-hdl21 writes beside w, l and nf
-DERIVED = (
-    ("ad", "int((nf+1)/2) * w/nf * 0.29"),
-    ("As", "int((nf+2)/2) * w/nf * 0.29"),
-    ("pd", "2*int((nf+1)/2) * (w/nf + 0.29)"),
-    ("ps", "2*int((nf+2)/2) * (w/nf + 0.29)"),
-    ("nrd", "0.29 / w"),
-    ("nrs", "0.29 / w"),
-    ("sa", "0"),
-    ("sb", "0"),
-    ("sd", "0"),
-    ("mult", "1"),
-    ("m", "1"),
-)
+# S/D region length along the strip, as drawn by the strip generator
+REGION_UM = 0.29
 
 
 @dataclass(frozen=True)
@@ -77,16 +65,39 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def instance_params(device):
+    """Parameters of one kit device, finger by finger.
+
+    ngspice picks the kit's model bin from the whole W but evaluates BSIM4 per finger
+    when nf > 1, which at W = 4 um, L = 1 um, nf = 4 lands in a bin whose Dsub turns
+    negative. Each device is therefore written as one finger with m = nf, the form in
+    which Magic extracts it. The kit's default area expressions name w and nf, which
+    ngspice reads in the calling netlist, so areas and perimeters are written as numbers.
+    """
+    nf = device.nf
+    finger = device.w / nf
+    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    values = [
+        ("w", finger), ("l", device.l), ("nf", 1),
+        ("ad", drains * finger * REGION_UM / nf),
+        ("As", sources * finger * REGION_UM / nf),
+        ("pd", 2 * drains * (finger + REGION_UM) / nf),
+        ("ps", 2 * sources * (finger + REGION_UM) / nf),
+        ("nrd", REGION_UM / finger), ("nrs", REGION_UM / finger),
+        ("sa", 0), ("sb", 0), ("sd", 0), ("mult", nf), ("m", nf),
+    ]
+    return [(key, float(_number(value))) for key, value in values]
+
+
 def spice_plain(circuit):
     """SPICE text of the circuit, with no Hdl21 import."""
     lines = [f"* {circuit.name}, written by sunlay.circuit.spice_plain", ""]
     lines.append(f".SUBCKT {circuit.name} " + " ".join(circuit.ports))
     for device in circuit.devices:
         nets = " ".join(device.nets[t] for t in TERMINALS)
-        params = [f"w='{_number(device.w)}'", f"l='{_number(device.l)}'", f"nf='{device.nf}'"]
-        params += [f"{key}='{value}'" for key, value in DERIVED]
+        params = " ".join(f"{key}='{_number(value)}'" for key, value in instance_params(device))
         spice = sky130.DEVICES[device.model]["spice"]
-        lines.append(f"x{device.name} {nets} {spice} " + " ".join(params))
+        lines.append(f"x{device.name} {nets} {spice} {params}")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 
@@ -105,7 +116,7 @@ def hdl21_module(circuit):
     for net in circuit.internal:
         module.add(h.Signal(name=net))
     for device in circuit.devices:
-        params = pdk.Sky130MosParams(w=device.w, l=device.l, nf=device.nf)
+        params = pdk.Sky130MosParams(**dict(instance_params(device)))
         conns = {t: module.get(device.nets[t]) for t in TERMINALS}
         module.add(primitive[device.model](params)(**conns), name=device.name)
     return module
@@ -127,6 +138,16 @@ def spice(circuit):
     except ImportError:
         return spice_plain(circuit)
     return spice_hdl21(circuit)
+
+
+def _param(word):
+    key, value = word.split("=", 1)
+    value = value.strip("'")
+    try:
+        value = _number(float(value))
+    except ValueError:
+        pass
+    return f"{key.lower()}={value}"
 
 
 def cards(text):
@@ -152,7 +173,7 @@ def cards(text):
         elif head == ".ends":
             continue
         elif head.startswith("x"):
-            params = tuple(sorted(w for w in words if "=" in w))
+            params = tuple(sorted(_param(w) for w in words if "=" in w))
             plain = [w for w in words if "=" not in w]
             result.append(("instance", plain[0].lower(), tuple(plain[1:-1]), plain[-1], params))
         else:

@@ -52,3 +52,14 @@ def test_cards_refuse_garbled_netlists():
         cards("+ d g s b\n")
     with pytest.raises(ValueError, match="not understood"):
         cards(".SUBCKT a x\nR1 x y 1k\n.ENDS\n")
+
+
+def test_devices_written_finger_by_finger():
+    circuit = Circuit("one", ports=["d", "g", "s", "b"])
+    circuit.add("M1", "nfet_01v8", 4.0, 1.0, 4, "d", "g", "s", "b")
+    card = [c for c in cards(spice_plain(circuit)) if c[0] == "instance"][0]
+    params = dict(p.split("=") for p in card[4])
+    assert (params["w"], params["nf"], params["m"], params["mult"]) == ("1", "1", "4", "4")
+    # drains of S D S D S: two regions of 1 um x 0.29 um, shared among four fingers
+    assert float(params["ad"]) == pytest.approx(2 * 1.0 * 0.29 / 4)
+    assert float(params["as"]) == pytest.approx(3 * 1.0 * 0.29 / 4)
