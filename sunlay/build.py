@@ -5,8 +5,16 @@ import sys
 from pathlib import Path
 
 from sunlay import circuit as netlists
-from sunlay.primitives.guarded import guarded_mos
+from sunlay.primitives import mirror
+from sunlay.primitives.guarded import guard, guarded_mos
 from sunlay.primitives.mos import MosParams
+
+
+def guarded_mirror(params, name):
+    source = "vss" if params.kind == "n" else "vdd"
+    circuit = mirror.circuit(params, name, source)
+    return circuit, guard(circuit, mirror.spec(params, source), source, tie=source)
+
 
 # test instances of the primitives, as signoff/primitives.toml lists them
 PRIMITIVES = {
@@ -14,6 +22,8 @@ PRIMITIVES = {
     "mos_p_w4_l1_f4": lambda name: guarded_mos(MosParams("pfet_01v8", 4.0, 1.0, 4), name),
     "mos_n_w10_l0p5_f2": lambda name: guarded_mos(MosParams("nfet_01v8", 10.0, 0.5, 2), name),
     "mos_p_w3_l0p15_f3": lambda name: guarded_mos(MosParams("pfet_01v8", 3.0, 0.15, 3), name),
+    "mirror_n_1x4": lambda name: guarded_mirror(mirror.MirrorParams("nfet_01v8", 1.0, 1.0, 4), name),
+    "mirror_p_1x2": lambda name: guarded_mirror(mirror.MirrorParams("pfet_01v8", 1.0, 1.0, 2), name),
 }
 
 

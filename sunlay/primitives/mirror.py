@@ -1,0 +1,73 @@
+"""A 1:N current mirror of unit devices, reference and output interleaved on one strip.
+
+A unit is two fingers around one drain region, so every drain region belongs wholly to
+the reference or to the output. The reference units sit in the middle of the row, its
+drain is tied to the gate row on li1, and the shared source drops to the bus below.
+"""
+
+from dataclasses import dataclass
+
+from sunlay.circuit import Circuit
+from sunlay.primitives.strip import StripSpec
+from sunlay.tech import sky130
+from sunlay.tech.sky130 import rule
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    model: str = "nfet_01v8"
+    unit_w: float = 1.0
+    l: float = 1.0
+    ratio: int = 4
+    kit: str = "sky130"
+
+    def validate(self):
+        sky130.check_kit(self.kit)
+        if self.model not in sky130.DEVICES:
+            raise ValueError(f"device: unknown device {self.model!r}")
+        if not isinstance(self.ratio, int) or self.ratio < 1:
+            raise ValueError(f"ratio: 1:{self.ratio!r} is no mirror, N must be a whole number of at least 1")
+        length = sky130.to_nm(self.l)
+        if length < rule("poly.1a"):
+            raise ValueError(f"poly.1a: L = {self.l} um is under {rule('poly.1a') / 1000} um")
+        unit = round(self.unit_w * 1000)
+        finger = unit // 2
+        if unit % 2 or finger % sky130.GRID:
+            raise ValueError(f"grid: a unit of {self.unit_w} um in two fingers is off the 5 nm grid")
+        if finger < rule("difftap.2"):
+            raise ValueError(
+                f"difftap.2: unit W = {self.unit_w} um gives two fingers of {finger / 1000} um, "
+                f"under {rule('difftap.2') / 1000} um")
+        return finger, length
+
+    @property
+    def kind(self):
+        return sky130.DEVICES[self.model]["type"]
+
+
+def drains(ratio):
+    """Owner of each drain region, the reference in the middle."""
+    owners = ["out"] * ratio
+    owners.insert((ratio + 1) // 2, "ref")
+    return owners
+
+
+def circuit(params, name, source):
+    params.validate()
+    result = Circuit(name, ports=["ref", "out", source])
+    body = source
+    result.add("Mref", params.model, params.unit_w, params.l, 2, "ref", "ref", source, body)
+    result.add("Mout", params.model, params.ratio * params.unit_w, params.l, 2 * params.ratio,
+               "out", "ref", source, body)
+    return result
+
+
+def spec(params, source):
+    finger, length = params.validate()
+    regions = [source]
+    for owner in drains(params.ratio):
+        regions += [owner, source]
+    return StripSpec(
+        kind=params.kind, finger=finger, length=length,
+        gates=("ref",) * (len(regions) - 1), regions=tuple(regions), rows=("ref",),
+        routes={source: "down", "out": "up", "ref": "gate"})

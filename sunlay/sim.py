@@ -1,0 +1,63 @@
+"""Our own ngspice runs: a bench deck with the kit's models and our netlists, one thread,
+in a run folder of its own, and the figures it prints as 'name = number'."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+FAILURE = re.compile(r"^(Error|Fatal|.*simulation\(s\) aborted)", re.IGNORECASE)
+
+
+def models(corner):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's models cannot be found")
+    library = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise RuntimeError(f"the kit's model library is missing: {library}")
+    return f".lib {library} {corner}"
+
+
+def deck(bench, netlists, corner="tt", vdd=1.8):
+    """The bench with models, supply and netlists added below its title line."""
+    lines = Path(bench).read_text().splitlines()
+    head = [lines[0], models(corner), f".param vdd={vdd}"]
+    head += [f".include {Path(n).resolve()}" for n in netlists]
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def figures(text, wanted):
+    """Figures printed as 'name = number'; fails on an ngspice error, a figure that is
+    missing or a figure line whose value is not a number."""
+    found = {}
+    for line in text.splitlines():
+        if FAILURE.match(line.strip()):
+            raise RuntimeError(f"ngspice: {line.strip()}")
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise RuntimeError(f"ngspice: figure line not understood: {line.strip()!r}") from None
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise RuntimeError(f"ngspice: no value printed for {', '.join(missing)}")
+    return found
+
+
+def run(text, folder, wanted):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                            text=True)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}")
+    return figures(output, wanted)
