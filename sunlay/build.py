@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from sunlay import circuit as netlists
-from sunlay.primitives import mirror
+from sunlay.primitives import cascode, mirror
 from sunlay.primitives.guarded import guard, guarded_mos
 from sunlay.primitives.mos import MosParams
 
@@ -24,6 +24,12 @@ PRIMITIVES = {
     "mos_p_w3_l0p15_f3": lambda name: guarded_mos(MosParams("pfet_01v8", 3.0, 0.15, 3), name),
     "mirror_n_1x4": lambda name: guarded_mirror(mirror.MirrorParams("nfet_01v8", 1.0, 1.0, 4), name),
     "mirror_p_1x2": lambda name: guarded_mirror(mirror.MirrorParams("pfet_01v8", 1.0, 1.0, 2), name),
+    "cascode_n_w2_l1_l0p5": lambda name: cascode.draw(
+        cascode.CascodeParams("nfet_01v8", 2.0, 1.0, 0.5, 2), name),
+    "cascode_p_w2_l1_l0p5": lambda name: cascode.draw(
+        cascode.CascodeParams("pfet_01v8", 2.0, 1.0, 0.5, 2), name),
+    "cascode_p_w2_l1_l0p5_wells": lambda name: cascode.draw(
+        cascode.CascodeParams("pfet_01v8", 2.0, 1.0, 0.5, 2, form="separate"), name),
 }
 
 

@@ -41,6 +41,7 @@ class StripSpec:
     routes: dict = field(default_factory=dict)  # net: "up", "down", "over" or "gate"
     up_gap: int = 0  # least distance from the strip to the up bus (0: just above the rows)
     down_gap: int = DOWN_GAP
+    lengths: tuple = ()  # gate length of each active gate where they differ, nm
 
 
 @dataclass
@@ -53,6 +54,8 @@ class StripLayout:
 
 def check(spec):
     nf = len(spec.gates)
+    if spec.lengths and len(spec.lengths) != nf:
+        raise ValueError(f"strip: {nf} gates need {nf} lengths, got {len(spec.lengths)}")
     if len(spec.regions) != nf + 1:
         raise ValueError(f"strip: {nf} gates need {nf + 1} regions, got {len(spec.regions)}")
     if set(spec.rows) != set(spec.gates) or len(set(spec.rows)) != len(spec.rows):
@@ -76,12 +79,16 @@ def check(spec):
 
 def draw_strip(cell, spec, x0=0, y0=0):
     check(spec)
-    finger, length = spec.finger, spec.length
+    finger = spec.finger
     nf = len(spec.gates)
-    pitch = REGION + length
     nets = [spec.regions[0]] + list(spec.regions) + [spec.regions[-1]]
     count = len(nets)
-    width = count * REGION + (count - 1) * length
+    active_lengths = list(spec.lengths) or [spec.length] * nf
+    lengths = [active_lengths[0]] + active_lengths + [active_lengths[-1]]
+    region_x = [0]
+    for gate_length in lengths:
+        region_x.append(region_x[-1] + REGION + gate_length)
+    width = region_x[-1] + REGION
 
     def box(name, x1, y1, x2, y2):
         return cell.rect(name, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
@@ -94,18 +101,19 @@ def draw_strip(cell, spec, x0=0, y0=0):
         box("nwell", -well, -well, width + well, finger + well)
 
     # gate rows
-    gate_x = [j * pitch + REGION for j in range(count - 1)]
+    gate_x = [region_x[j] + REGION for j in range(count - 1)]
     row_y = {net: finger + ROW_FIRST + r * ROW_PITCH for r, net in enumerate(spec.rows)}
     top_row = finger + ROW_FIRST + (len(spec.rows) - 1) * ROW_PITCH + rule("licon.1")
     least = rule("licon.1") + 2 * rule("licon.8a")
     pins, buses = {}, {}
+    row_cuts = []
     for r, net in enumerate(spec.rows):
         y = row_y[net]
         low, high = y - rule("licon.8"), y + rule("licon.1") + rule("licon.8")
         active = [a for a in range(nf) if spec.gates[a] == net]
         for a in active:
             x = gate_x[a + 1]
-            box("poly", x, -rule("poly.8"), x + length, low)
+            box("poly", x, -rule("poly.8"), x + lengths[a + 1], low)
         # a row that higher rows pass through is cut between its runs of fingers
         last_row = r == len(spec.rows) - 1
         runs = []
@@ -116,7 +124,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
                 runs.append([a])
         cuts = []
         for run in runs:
-            x1, x2 = gate_x[run[0] + 1], gate_x[run[-1] + 1] + length
+            x1, x2 = gate_x[run[0] + 1], gate_x[run[-1] + 1] + lengths[run[-1] + 1]
             if x2 - x1 < least:
                 extra = (least - (x2 - x1) + 1) // 2
                 extra += (-extra) % sky130.GRID
@@ -124,16 +132,14 @@ def draw_strip(cell, spec, x0=0, y0=0):
                 higher = any(spec.rows.index(other) > r for other in beside)
                 if extra > REGION - rule("poly.2") and higher:
                     raise ValueError(
-                        f"poly.2: a lone {length / 1000} um gate in row {net!r} cannot be "
+                        f"poly.2: a lone {(x2 - x1) / 1000} um gate in row {net!r} cannot be "
                         f"widened to hold its contact")
                 x1, x2 = x1 - extra, x2 + extra
             box("poly", x1, low, x2, high)
             for offset in contact_row(x2 - x1, rule("licon.1"), rule("ct.2"), rule("licon.8a")):
                 cuts.append(x1 + offset)
                 cut(cell, "licon1", x0 + x1 + offset, y0 + y)
-        npc = rule("npc.enclosure")
-        box("npc", cuts[0] - npc, y - npc, cuts[-1] + rule("licon.1") + npc,
-            y + rule("licon.1") + npc)
+        row_cuts += [cuts[0], cuts[-1]]
         right = cuts[-1] + rule("licon.1") + rule("li.5")
         pad_x1 = PAD_RIGHT - PAD[0]
         box("li1", pad_x1 + 30, y, right, y + rule("licon.1"))
@@ -143,6 +149,11 @@ def draw_strip(cell, spec, x0=0, y0=0):
         pad_y1 = snap_down(pad_y1)
         buses[net] = box("met1", pad_x1, pad_y1, PAD_RIGHT, pad_y1 + PAD[1])
         pins[net] = ("met1.label", x0 + (pad_x1 + PAD_RIGHT) // 2, y0 + pad_y1 + PAD[1] // 2)
+
+    # one npc over every row, since rows sit closer than npc.2
+    npc = rule("npc.enclosure")
+    box("npc", min(row_cuts) - npc, row_y[spec.rows[0]] - npc,
+        max(row_cuts) + rule("licon.1") + npc, top_row + npc)
 
     # region columns
     rows = contact_row(finger, rule("licon.1"), rule("ct.2"), rule("licon.5c"))
@@ -157,7 +168,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
     for index, net in enumerate(nets):
         if net is None:
             continue
-        x = index * pitch + (REGION - rule("licon.1")) // 2
+        x = region_x[index] + (REGION - rule("licon.1")) // 2
         columns[index] = x
         route = spec.routes[net]
         for y in rows:
@@ -206,6 +217,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
     npc = rule("npc.enclosure")
     for gate_index, outer, inner in ((0, 0, 1), (count - 2, count - 1, count - 2)):
         x = gate_x[gate_index]
+        length = lengths[gate_index]
         box("poly", x, DUMMY_POLY[1], x + length, finger + rule("poly.8"))
         centre = x + length // 2
         half = max(length, rule("licon.1") + 2 * rule("licon.8")) // 2

@@ -1,0 +1,138 @@
+"""An input device and its cascode, interdigitated on one strip or side by side in wells of their own.
+
+On one strip the fingers run i c c i, so each input finger meets one cascode finger in
+an uncontacted diffusion region and the stack splits into one series pair per input
+finger, each with its own middle node. In the separate-well form the cascode sits in a
+well of its own, tied to the middle node, beside the input device in its ring; the
+middle node then runs on met2 from the input's drain bus to the cascode's ring.
+"""
+
+from dataclasses import dataclass
+
+from sunlay.circuit import Circuit
+from sunlay.layout.draw import Cell, new_layout
+from sunlay.primitives import rings
+from sunlay.primitives.guarded import bounds, guard, guard_strip, label_pins, via1
+from sunlay.primitives.strip import StripSpec
+from sunlay.tech import sky130
+from sunlay.tech.sky130 import rule
+
+FORMS = ("shared", "separate")
+# room between the two rings of the separate form: nwell.2a between the wells, plus the
+# wells' overhang of their rings
+RING_GAP = 2000
+
+
+@dataclass(frozen=True)
+class CascodeParams:
+    model: str = "nfet_01v8"
+    w: float = 2.0  # each device, total over its fingers
+    l_in: float = 1.0
+    l_cas: float = 0.5
+    nf: int = 2  # fingers of each device
+    form: str = "shared"
+    kit: str = "sky130"
+
+    def validate(self):
+        sky130.check_kit(self.kit)
+        if self.model not in sky130.DEVICES:
+            raise ValueError(f"device: unknown device {self.model!r}")
+        if self.form not in FORMS:
+            raise ValueError(f"form: unknown cascode form {self.form!r}, not one of {FORMS}")
+        if self.form == "separate" and self.kind == "n":
+            raise ValueError("form: the separate-well nfet cascode needs the isolated p-well")
+        if not isinstance(self.nf, int) or self.nf < 1:
+            raise ValueError(f"fingers: nf = {self.nf!r}, at least one finger is needed")
+        if self.form == "shared" and self.nf % 2:
+            raise ValueError(f"fingers: the pattern i c c i needs an even nf, got {self.nf}")
+        lengths = []
+        for value in (self.l_in, self.l_cas):
+            length = sky130.to_nm(value)
+            if length < rule("poly.1a"):
+                raise ValueError(f"poly.1a: L = {value} um is under {rule('poly.1a') / 1000} um")
+            lengths.append(length)
+        total = round(self.w * 1000)
+        if total % self.nf or (total // self.nf) % sky130.GRID:
+            raise ValueError(f"grid: W/nf = {self.w}/{self.nf} um is off the 5 nm grid")
+        finger = total // self.nf
+        if finger < rule("difftap.2"):
+            raise ValueError(
+                f"difftap.2: finger width W/nf = {finger / 1000} um is under "
+                f"{rule('difftap.2') / 1000} um")
+        return finger, lengths
+
+    @property
+    def kind(self):
+        return sky130.DEVICES[self.model]["type"]
+
+
+PORTS = ["d", "gin", "gcas", "s", "b"]
+
+
+def circuit(params, name):
+    params.validate()
+    result = Circuit(name, ports=list(PORTS))
+    finger = params.w / params.nf
+    if params.form == "shared":
+        for j in range(params.nf):
+            mid = f"mid{j}"
+            result.add(f"Min{j}", params.model, finger, params.l_in, 1, mid, "gin", "s", "b")
+            result.add(f"Mcas{j}", params.model, finger, params.l_cas, 1, "d", "gcas", mid, "b")
+    else:
+        result.add("Min", params.model, params.w, params.l_in, params.nf, "mid", "gin", "s", "b")
+        result.add("Mcas", params.model, params.w, params.l_cas, params.nf, "d", "gcas", "mid", "mid")
+    return result
+
+
+def shared_spec(params):
+    finger, (l_in, l_cas) = params.validate()
+    units = params.nf // 2
+    gates, lengths, regions = [], [], ["s"]
+    for _ in range(units):
+        gates += ["gin", "gcas", "gcas", "gin"]
+        lengths += [l_in, l_cas, l_cas, l_in]
+        regions += [None, "d", None, "s"]
+    return StripSpec(
+        kind=params.kind, finger=finger, length=l_in, gates=tuple(gates),
+        regions=tuple(regions), rows=("gin", "gcas"), routes={"s": "down", "d": "up"},
+        lengths=tuple(lengths))
+
+
+def device_spec(params, length, gate, source, drain):
+    finger, _ = params.validate()
+    regions = [source if k % 2 == 0 else drain for k in range(params.nf + 1)]
+    return StripSpec(
+        kind=params.kind, finger=finger, length=length, gates=(gate,) * params.nf,
+        regions=tuple(regions), rows=(gate,), routes={source: "down", drain: "up"})
+
+
+def draw(params, name):
+    circuit_ = circuit(params, name)
+    if params.form == "shared":
+        return circuit_, guard(circuit_, shared_spec(params), "b")
+
+    _, (l_in, l_cas) = params.validate()
+    lower = device_spec(params, l_in, "gin", "s", "mid")
+    upper = device_spec(params, l_cas, "gcas", "mid", "d")
+    layout = new_layout()
+    top = Cell(layout, name)
+    first = guard_strip(top, lower)
+
+    # the cascode's ring starts RING_GAP right of the input's ring
+    ring = rings.RingParams(first.ring.kind)
+    x1, _, _, _ = bounds(upper)
+    dx = first.outer[2] + RING_GAP + ring.width + ring.clearance - x1
+    dx -= dx % sky130.GRID
+    second = guard_strip(top, upper, dx, 0, tie="mid")
+
+    # middle node on met2, from the input's drain bus to the cascode's ring
+    bx1, by1, bx2, by2 = first.strip.buses["mid"]
+    y = (by1 + by2) // 2
+    start = via1(top, bx2 - 150, y)
+    end = via1(top, second.outer[0] + ring.width // 2, y)
+    top.rect("met2", start[0] - 160, y - 130, end[0] + 160, y + 130)
+
+    label_pins(top, first, skip=("mid",))
+    label_pins(top, second, skip=("mid",))
+    top.label("b", *first.body)
+    return circuit_, top
