@@ -7,6 +7,7 @@ from pathlib import Path
 from sunlay import circuit as netlists
 from sunlay.primitives import cascode, mirror
 from sunlay.primitives.guarded import guard, guarded_mos
+from sunlay.primitives.isolated import guarded_isolated
 from sunlay.primitives.mos import MosParams
 
 
@@ -22,6 +23,7 @@ PRIMITIVES = {
     "mos_p_w4_l1_f4": lambda name: guarded_mos(MosParams("pfet_01v8", 4.0, 1.0, 4), name),
     "mos_n_w10_l0p5_f2": lambda name: guarded_mos(MosParams("nfet_01v8", 10.0, 0.5, 2), name),
     "mos_p_w3_l0p15_f3": lambda name: guarded_mos(MosParams("pfet_01v8", 3.0, 0.15, 3), name),
+    "mos_n_w4_l1_f4_pwell": lambda name: guarded_isolated(MosParams("nfet_01v8", 4.0, 1.0, 4), name),
     "mirror_n_1x4": lambda name: guarded_mirror(mirror.MirrorParams("nfet_01v8", 1.0, 1.0, 4), name),
     "mirror_p_1x2": lambda name: guarded_mirror(mirror.MirrorParams("pfet_01v8", 1.0, 1.0, 2), name),
     "cascode_n_w2_l1_l0p5": lambda name: cascode.draw(
@@ -30,6 +32,8 @@ PRIMITIVES = {
         cascode.CascodeParams("pfet_01v8", 2.0, 1.0, 0.5, 2), name),
     "cascode_p_w2_l1_l0p5_wells": lambda name: cascode.draw(
         cascode.CascodeParams("pfet_01v8", 2.0, 1.0, 0.5, 2, form="separate"), name),
+    "cascode_n_w2_l1_l0p5_wells": lambda name: cascode.draw(
+        cascode.CascodeParams("nfet_01v8", 2.0, 1.0, 0.5, 2, form="separate"), name),
 }
 
 

@@ -4,7 +4,8 @@ On one strip the fingers run i c c i, so each input finger meets one cascode fin
 an uncontacted diffusion region and the stack splits into one series pair per input
 finger, each with its own middle node. In the separate-well form the cascode sits in a
 well of its own, tied to the middle node, beside the input device in its ring; the
-middle node then runs on met2 from the input's drain bus to the cascode's ring.
+middle node then runs on met2 from the input's drain bus to the cascode's ring. An nfet
+cascode of that form sits in an isolated p-well whose deep n-well is tied to port vdd.
 """
 
 from dataclasses import dataclass
@@ -13,14 +14,16 @@ from sunlay.circuit import Circuit
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives import rings
 from sunlay.primitives.guarded import bounds, guard, guard_strip, label_pins, via1
+from sunlay.primitives.isolated import HOLE_GAP, INSIDE, OUTSIDE, isolate
 from sunlay.primitives.strip import StripSpec
 from sunlay.tech import sky130
 from sunlay.tech.sky130 import rule
 
 FORMS = ("shared", "separate")
 # room between the two rings of the separate form: nwell.2a between the wells, plus the
-# wells' overhang of their rings
+# wells' overhang of their rings; an isolated p-well adds its n-well ring
 RING_GAP = 2000
+ISOLATION = HOLE_GAP + INSIDE + OUTSIDE
 
 
 @dataclass(frozen=True)
@@ -39,8 +42,6 @@ class CascodeParams:
             raise ValueError(f"device: unknown device {self.model!r}")
         if self.form not in FORMS:
             raise ValueError(f"form: unknown cascode form {self.form!r}, not one of {FORMS}")
-        if self.form == "separate" and self.kind == "n":
-            raise ValueError("form: the separate-well nfet cascode needs the isolated p-well")
         if not isinstance(self.nf, int) or self.nf < 1:
             raise ValueError(f"fingers: nf = {self.nf!r}, at least one finger is needed")
         if self.form == "shared" and self.nf % 2:
@@ -81,6 +82,8 @@ def circuit(params, name):
     else:
         result.add("Min", params.model, params.w, params.l_in, params.nf, "mid", "gin", "s", "b")
         result.add("Mcas", params.model, params.w, params.l_cas, params.nf, "d", "gcas", "mid", "mid")
+        if params.kind == "n":
+            result.ports.append("vdd")
     return result
 
 
@@ -121,9 +124,12 @@ def draw(params, name):
     # the cascode's ring starts RING_GAP right of the input's ring
     ring = rings.RingParams(first.ring.kind)
     x1, _, _, _ = bounds(upper)
-    dx = first.outer[2] + RING_GAP + ring.width + ring.clearance - x1
+    gap = RING_GAP + (ISOLATION if params.kind == "n" else 0)
+    dx = first.outer[2] + gap + ring.width + ring.clearance - x1
     dx -= dx % sky130.GRID
     second = guard_strip(top, upper, dx, 0, tie="mid")
+    if params.kind == "n":
+        isolate(top, second, "vdd")
 
     # middle node on met2, from the input's drain bus to the cascode's ring
     bx1, by1, bx2, by2 = first.strip.buses["mid"]

@@ -21,6 +21,7 @@ class RingParams:
     kind: str  # "substrate" (p+ tap) or "nwell" (n+ tap in n-well)
     clearance: int = CLEARANCE
     width: int = WIDTH
+    well: bool = True  # an n-well ring draws the n-well over itself and all inside
     kit: str = "sky130"
 
     def validate(self):
@@ -59,7 +60,7 @@ def draw(cell, params, inner):
             cell.rect(name, *box)
         bx1, by1, bx2, by2 = box
         cell.rect(implant, bx1 - grow, by1 - grow, bx2 + grow, by2 + grow)
-    if params.kind == "nwell":
+    if params.kind == "nwell" and params.well:
         well = rule("difftap.10") + 20
         ox1, oy1, ox2, oy2 = outer
         cell.rect("nwell", ox1 - well, oy1 - well, ox2 + well, oy2 + well)
