@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from sunlay import circuit as netlists
-from sunlay.primitives import cascode, mirror
+from sunlay.primitives import cascode, mirror, pair
 from sunlay.primitives.guarded import guard, guarded_mos
 from sunlay.primitives.isolated import guarded_isolated
 from sunlay.primitives.mos import MosParams
@@ -26,6 +26,9 @@ PRIMITIVES = {
     "mos_n_w4_l1_f4_pwell": lambda name: guarded_isolated(MosParams("nfet_01v8", 4.0, 1.0, 4), name),
     "mirror_n_1x4": lambda name: guarded_mirror(mirror.MirrorParams("nfet_01v8", 1.0, 1.0, 4), name),
     "mirror_p_1x2": lambda name: guarded_mirror(mirror.MirrorParams("pfet_01v8", 1.0, 1.0, 2), name),
+    "pair_n_w2_l1_f4_abba": lambda name: pair.draw(pair.PairParams("nfet_01v8", 2.0, 1.0, 4), name),
+    "pair_n_w2_l1_f4_abba_baab": lambda name: pair.draw(
+        pair.PairParams("nfet_01v8", 2.0, 1.0, 4, "abba_baab"), name),
     "cascode_n_w2_l1_l0p5": lambda name: cascode.draw(
         cascode.CascodeParams("nfet_01v8", 2.0, 1.0, 0.5, 2), name),
     "cascode_p_w2_l1_l0p5": lambda name: cascode.draw(

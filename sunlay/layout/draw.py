@@ -48,8 +48,10 @@ class Cell:
     def label(self, text, x, y, name="met1.label"):
         self.cell.shapes(layer(self.layout, name)).insert(kdb.Text(text, kdb.Trans(x, y)))
 
-    def place(self, other, dx=0, dy=0):
-        self.cell.insert(kdb.CellInstArray(other.cell.cell_index(), kdb.Trans(dx, dy)))
+    def place(self, other, dx=0, dy=0, mirror=False):
+        """Place another cell, mirrored about the x axis first if asked."""
+        trans = kdb.Trans(kdb.Trans.M0, dx, dy) if mirror else kdb.Trans(dx, dy)
+        self.cell.insert(kdb.CellInstArray(other.cell.cell_index(), trans))
 
     def bbox(self, *names):
         if not names:

@@ -28,6 +28,7 @@ VIA = 150
 VIA_M1 = 55
 VIA_M1_END = 85
 BUS_LEAST = 400
+OVER_HALF = 170
 
 
 @dataclass(frozen=True)
@@ -42,6 +43,8 @@ class StripSpec:
     up_gap: int = 0  # least distance from the strip to the up bus (0: just above the rows)
     down_gap: int = DOWN_GAP
     lengths: tuple = ()  # gate length of each active gate where they differ, nm
+    balanced: bool = False  # the down bus as far below the strip as the up bus is above
+    pad_step: int = 0  # each row's gate pad this much further left than the row below
 
 
 @dataclass
@@ -141,14 +144,15 @@ def draw_strip(cell, spec, x0=0, y0=0):
                 cut(cell, "licon1", x0 + x1 + offset, y0 + y)
         row_cuts += [cuts[0], cuts[-1]]
         right = cuts[-1] + rule("licon.1") + rule("li.5")
-        pad_x1 = PAD_RIGHT - PAD[0]
+        pad_right = PAD_RIGHT - r * spec.pad_step
+        pad_x1 = pad_right - PAD[0]
         box("li1", pad_x1 + 30, y, right, y + rule("licon.1"))
         mcon_x = snap_down(pad_x1 + (PAD[0] - rule("ct.1")) // 2)
         cut(cell, "mcon", x0 + mcon_x, y0 + y)
         pad_y1 = y - (PAD[1] - rule("licon.1")) // 2
         pad_y1 = snap_down(pad_y1)
-        buses[net] = box("met1", pad_x1, pad_y1, PAD_RIGHT, pad_y1 + PAD[1])
-        pins[net] = ("met1.label", x0 + (pad_x1 + PAD_RIGHT) // 2, y0 + pad_y1 + PAD[1] // 2)
+        buses[net] = box("met1", pad_x1, pad_y1, pad_right, pad_y1 + PAD[1])
+        pins[net] = ("met1.label", x0 + (pad_x1 + pad_right) // 2, y0 + pad_y1 + PAD[1] // 2)
 
     # one npc over every row, since rows sit closer than npc.2
     npc = rule("npc.enclosure")
@@ -162,7 +166,8 @@ def draw_strip(cell, spec, x0=0, y0=0):
     low, high = rows[0], rows[-1] + rule("licon.1")
     up_y = max(top_row + 360, finger + spec.up_gap)
     up_bus = (up_y, up_y + BUS)
-    down_bus = (-spec.down_gap - BUS, -spec.down_gap)
+    down_gap = up_bus[0] - finger if spec.balanced else spec.down_gap
+    down_bus = (-down_gap - BUS, -down_gap)
     middle = snap_down(finger // 2 - VIA // 2)
     columns = {}
     for index, net in enumerate(nets):
@@ -192,7 +197,11 @@ def draw_strip(cell, spec, x0=0, y0=0):
         else:
             side = (VIA + 2 * VIA_M1 - (x2 - x1)) // 2
             side += side % sky130.GRID
-            box("met1", x1 - side, low - rule("m1.5"), x2 + side, high + rule("m1.5"))
+            # tall enough for via.5a above and below the via, and for m1.6
+            reach = max(VIA // 2 + VIA_M1_END, OVER_HALF)
+            centre = middle + VIA // 2
+            box("met1", x1 - side, min(low - rule("m1.5"), centre - reach),
+                x2 + side, max(high + rule("m1.5"), centre + reach))
             via_x = x + (rule("ct.1") - VIA) // 2
             box("via", via_x, middle, via_x + VIA, middle + VIA)
 
