@@ -45,6 +45,7 @@ class StripSpec:
     lengths: tuple = ()  # gate length of each active gate where they differ, nm
     balanced: bool = False  # the down bus as far below the strip as the up bus is above
     pad_step: int = 0  # each row's gate pad this much further left than the row below
+    region: int = REGION  # length of a source or drain region along the strip, nm
 
 
 @dataclass
@@ -57,6 +58,10 @@ class StripLayout:
 
 def check(spec):
     nf = len(spec.gates)
+    if spec.region < REGION or spec.region % sky130.GRID:
+        raise ValueError(
+            f"licon.11: a region of {spec.region} nm cannot hold a licon with "
+            f"{rule('licon.11')} nm to each gate and poly.7 beside it, the least is {REGION} nm")
     if spec.lengths and len(spec.lengths) != nf:
         raise ValueError(f"strip: {nf} gates need {nf} lengths, got {len(spec.lengths)}")
     if len(spec.regions) != nf + 1:
@@ -88,10 +93,11 @@ def draw_strip(cell, spec, x0=0, y0=0):
     count = len(nets)
     active_lengths = list(spec.lengths) or [spec.length] * nf
     lengths = [active_lengths[0]] + active_lengths + [active_lengths[-1]]
+    region = spec.region
     region_x = [0]
     for gate_length in lengths:
-        region_x.append(region_x[-1] + REGION + gate_length)
-    width = region_x[-1] + REGION
+        region_x.append(region_x[-1] + region + gate_length)
+    width = region_x[-1] + region
 
     def box(name, x1, y1, x2, y2):
         return cell.rect(name, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
@@ -104,7 +110,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
         box("nwell", -well, -well, width + well, finger + well)
 
     # gate rows
-    gate_x = [region_x[j] + REGION for j in range(count - 1)]
+    gate_x = [region_x[j] + region for j in range(count - 1)]
     row_y = {net: finger + ROW_FIRST + r * ROW_PITCH for r, net in enumerate(spec.rows)}
     top_row = finger + ROW_FIRST + (len(spec.rows) - 1) * ROW_PITCH + rule("licon.1")
     least = rule("licon.1") + 2 * rule("licon.8a")
@@ -133,7 +139,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
                 extra += (-extra) % sky130.GRID
                 beside = [spec.gates[a] for a in (run[0] - 1, run[-1] + 1) if 0 <= a < nf]
                 higher = any(spec.rows.index(other) > r for other in beside)
-                if extra > REGION - rule("poly.2") and higher:
+                if extra > region - rule("poly.2") and higher:
                     raise ValueError(
                         f"poly.2: a lone {(x2 - x1) / 1000} um gate in row {net!r} cannot be "
                         f"widened to hold its contact")
@@ -173,7 +179,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
     for index, net in enumerate(nets):
         if net is None:
             continue
-        x = region_x[index] + (REGION - rule("licon.1")) // 2
+        x = region_x[index] + (region - rule("licon.1")) // 2
         columns[index] = x
         route = spec.routes[net]
         for y in rows:
