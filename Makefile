@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest signoff clean
+.PHONY: all venv layouts views test pytest ring-check clean
 
 all: layouts views
 
@@ -25,11 +25,16 @@ views: layouts
 pytest: venv
 	$(PY) -m pytest -q
 
+ring-check: layouts
+	$(PY) -m sunlay.checks.rings build/gds/*.gds
+
 # Both signoff runs go ahead even when pytest fails, so that one CI run shows every
 # failure; the target fails if any of the three did.
 test: layouts
 	@status=0; \
 	$(PY) -m pytest -q || status=1; \
+	$(PY) -m sunlay.checks.rings build/gds/*.gds > build/ring-check.txt || status=1; \
+	tail -n 1 build/ring-check.txt; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \

@@ -43,7 +43,7 @@ class StripSpec:
     up_gap: int = 0  # least distance from the strip to the up bus (0: just above the rows)
     down_gap: int = DOWN_GAP
     lengths: tuple = ()  # gate length of each active gate where they differ, nm
-    balanced: bool = False  # the down bus as far below the strip as the up bus is above
+    balanced: bool = False  # down bus as far below the strip as the up bus is above, as long
     pad_step: int = 0  # each row's gate pad this much further left than the row below
     region: int = REGION  # length of a source or drain region along the strip, nm
 
@@ -211,9 +211,12 @@ def draw_strip(cell, spec, x0=0, y0=0):
             via_x = x + (rule("ct.1") - VIA) // 2
             box("via", via_x, middle, via_x + VIA, middle + VIA)
 
+    vertical = [columns[i] for i in columns if spec.routes[nets[i]] in ("up", "down")]
     for net in dict.fromkeys(n for n in nets if n is not None):
         route = spec.routes[net]
         xs = [columns[i] for i in columns if nets[i] == net]
+        if spec.balanced and route in ("up", "down"):
+            xs = [min(vertical), max(vertical)]
         x1 = xs[0] - rule("m1.4")
         x2 = max(xs[-1] + rule("ct.1") + rule("m1.4"), x1 + BUS_LEAST)
         if route in ("up", "down"):
