@@ -26,29 +26,44 @@ The limits files `signoff/primitives.limits.toml` and `signoff/ota.limits.toml` 
 | `sunlay/tech/sky130.py` | GDS layers, the 5 nm grid and the rule values, under the kit's rule names |
 | `sunlay/circuit.py` | the `Circuit` and its Hdl21 and plain SPICE writers |
 | `sunlay/layout/` | boxes, contact rows and labels on klayout.db |
-| `sunlay/primitives/` | `mos`, the tap rings, and a device inside its ring |
+| `sunlay/primitives/` | the strip drawing, `mos`, `mirror`, `pair`, `cascode`, `isolated`, the tap rings |
+| `sunlay/checks/` | the ring-closure check |
+| `sunlay/sim.py` | our own ngspice runs and the reading of their figures |
+| `benches/` | ngspice decks |
 | `sunlay/build.py` | writes every test instance to `build/gds/` and `build/spice/` |
 | `signoff/` | configurations, the locked limits, `pending` |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest files |
+| `tests/` | pytest files, and `faults/` with the planted faults |
 
 ## Primitives
 
 | Generator | Draws |
 |---|---|
-| `mos` | nfet_01v8 or pfet_01v8 in fingers on one diffusion strip, a shorted dummy finger at each end, source and drain buses on met1, the gates joined by a contacted poly bar and brought to a met1 pad |
-| `rings.draw`, kind `substrate` | a closed p+ tap ring, contacted on li1 and met1 at a 0.51 µm pitch |
-| `rings.draw`, kind `nwell` | a closed n+ tap ring in the n-well that it draws around everything inside |
+| `mos` | nfet_01v8 or pfet_01v8 in fingers on one diffusion strip, a shorted dummy finger at each end, source and drain buses on met1, the gates joined in a contacted row and brought to a met1 pad |
+| `mirror` | a 1:N mirror of two-finger units, reference and output interleaved on one strip, diode-connected reference |
+| `pair` | two matched devices in common centroid, ABBA in one row or ABBA over BAAB in two, drains routed alike |
+| `cascode` | an input device and its cascode interdigitated on one strip, or side by side with the cascode in a well of its own tied to the middle node |
+| `isolated` | an nfet in an isolated p-well inside a deep n-well, its body on a port of its own |
+| `rings` | a closed p+ tap ring on the substrate, or an n+ ring in the n-well it draws, contacted on li1 and met1 every 0.51 µm |
 
-A generator that gets a parameter it cannot draw raises `ValueError` naming the rule and the value, and writes nothing.
+A generator that gets a parameter it cannot draw raises `ValueError` naming the rule and the value, and writes nothing. The design note "Layout primitives" (`doc/primitives.rst`) describes the drawing, the netlist form and what Magic extracts from the isolated p-well.
 
-Test instances, in `signoff/primitives.toml`:
+Test instances, all in `signoff/primitives.toml` and each inside the guard ring of its type:
 
-| Cell | Device | Ring |
-|---|---|---|
-| `mos_n_w4_l1_f4` | nfet W = 4 µm, L = 1 µm, 4 fingers | substrate |
-| `mos_p_w4_l1_f4` | pfet W = 4 µm, L = 1 µm, 4 fingers | n-well |
-| `mos_n_w10_l0p5_f2` | nfet W = 10 µm, L = 0.5 µm, 2 fingers | substrate |
-| `mos_p_w3_l0p15_f3` | pfet W = 3 µm, L = 0.15 µm, 3 fingers | n-well |
+| Cell | Contents |
+|---|---|
+| `mos_n_w4_l1_f4` | nfet W = 4 µm, L = 1 µm, 4 fingers |
+| `mos_p_w4_l1_f4` | pfet W = 4 µm, L = 1 µm, 4 fingers |
+| `mos_n_w10_l0p5_f2` | nfet W = 10 µm, L = 0.5 µm, 2 fingers |
+| `mos_p_w3_l0p15_f3` | pfet W = 3 µm, L = 0.15 µm, 3 fingers |
+| `mos_n_w4_l1_f4_pwell` | nfet W = 4 µm, L = 1 µm, 4 fingers, in an isolated p-well, body on port b, deep n-well on vdd |
+| `mirror_n_1x4` | nfet mirror 1:4, unit W = 1 µm, L = 1 µm, measured by the bench `benches/mirror.sp` |
+| `mirror_p_1x2` | pfet mirror 1:2, unit W = 1 µm, L = 1 µm |
+| `pair_n_w2_l1_f4_abba` | nfet pair W = 2 µm, L = 1 µm, 4 fingers each, one row |
+| `pair_n_w2_l1_f4_abba_baab` | the same pair in two rows |
+| `cascode_n_w2_l1_l0p5` | nfet W = 2 µm, L = 1 µm under a cascode W = 2 µm, L = 0.5 µm, one strip |
+| `cascode_p_w2_l1_l0p5` | the pfet version in one n-well |
+| `cascode_p_w2_l1_l0p5_wells` | the pfet version with the cascode in its own n-well |
+| `cascode_n_w2_l1_l0p5_wells` | the nfet version with the cascode in an isolated p-well |
 
-Each has the ports `d g s b`. W is the total width over all fingers.
+W is the total width over all fingers. `python -m sunlay.checks.rings build/gds/*.gds` checks that every device lies inside a closed ring of its type, and `make test` runs it.
