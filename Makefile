@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check clean
+.PHONY: all venv layouts views test pytest ring-check study clean
 
 all: layouts views
 
@@ -24,6 +24,10 @@ views: layouts
 
 pytest: venv
 	$(PY) -m pytest -q
+
+# operating-point study of the OTA core, five corners for each P-side candidate
+study: venv
+	$(PY) -m sunlay.blocks.ota.study --jobs $(or $(JOBS),2) | tee build/study.txt
 
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds

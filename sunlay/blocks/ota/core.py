@@ -1,0 +1,112 @@
+"""The OTA core: the main inverter stack with its two boosters and both level-shifter paths.
+
+M1n's gate is fed by the NMOS follower M2n, M1p's gate by the P-side shifter, whose form
+is one of three candidates. The bias voltages arrive on ports (vbn for the NMOS follower
+loads, vbp for the PMOS follower load, vb5n and vb6p for the booster loads) until the
+bias generator exists. Followers whose source sits well above its rail are drawn in a
+well of their own with the body on the source.
+"""
+
+from dataclasses import dataclass, field, fields
+
+from sunlay.circuit import Circuit
+from sunlay.tech import sky130
+from sunlay.tech.sky130 import rule
+
+SHIFTERS = ("preshift", "pn", "direct")
+PORTS = ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vdd", "vss"]
+# largest finger width that the follower wells are drawn for, um
+FOLLOWER_FINGER_MAX = 10.0
+
+
+@dataclass(frozen=True)
+class Size:
+    w: float  # total, um
+    l: float
+    nf: int = 1
+
+
+def _default(w, l, nf):
+    return field(default_factory=lambda: Size(w, l, nf))
+
+
+@dataclass(frozen=True)
+class CoreParams:
+    shifter: str = "preshift"
+    m1n: Size = _default(96.0, 0.5, 16)
+    m4n: Size = _default(24.0, 0.5, 4)
+    m1p: Size = _default(48.0, 0.5, 8)
+    m4p: Size = _default(48.0, 0.5, 8)
+    m2n: Size = _default(48.0, 0.5, 8)
+    m3n: Size = _default(2.0, 2.0, 1)
+    m2p: Size = _default(24.0, 0.5, 4)
+    m3p: Size = _default(4.0, 2.0, 1)
+    m7n: Size = _default(24.0, 0.5, 4)
+    m8n: Size = _default(1.0, 2.0, 1)
+    m5p: Size = _default(8.0, 0.5, 2)
+    m5n: Size = _default(1.0, 4.0, 1)
+    m6n: Size = _default(4.0, 0.5, 1)
+    m6p: Size = _default(1.0, 4.0, 1)
+    kit: str = "sky130"
+
+    def validate(self):
+        sky130.check_kit(self.kit)
+        if self.shifter not in SHIFTERS:
+            raise ValueError(f"shifter: unknown P-side shifter {self.shifter!r}, not one of {SHIFTERS}")
+        for item in fields(self):
+            size = getattr(self, item.name)
+            if not isinstance(size, Size):
+                continue
+            name = item.name
+            if size.l * 1000 < rule("poly.1a"):
+                raise ValueError(f"poly.1a: {name} L = {size.l} um is under {rule('poly.1a') / 1000} um")
+            if not isinstance(size.nf, int) or size.nf < 1:
+                raise ValueError(f"fingers: {name} nf = {size.nf!r}")
+            if size.w / size.nf * 1000 < rule("difftap.2"):
+                raise ValueError(
+                    f"difftap.2: {name} finger width {size.w / size.nf:.3f} um is under "
+                    f"{rule('difftap.2') / 1000} um")
+            if name in FOLLOWERS and size.w / size.nf > FOLLOWER_FINGER_MAX:
+                raise ValueError(
+                    f"well: follower {name} finger width {size.w / size.nf:.2f} um is wider than "
+                    f"the {FOLLOWER_FINGER_MAX} um its well is drawn for")
+
+
+# followers drawn in a well of their own, body on source
+FOLLOWERS = ("m2n", "m2p", "m7n")
+
+
+def circuit(params, name="ota_core"):
+    params.validate()
+    c = Circuit(name, ports=list(PORTS))
+
+    def add(device, model, d, g, s, b):
+        size = getattr(params, device.lower())
+        c.add(device, model, size.w, size.l, size.nf, d, g, s, b)
+
+    n, p = "nfet_01v8", "pfet_01v8"
+    # main stack
+    add("M1p", p, "cp", "gp" if params.shifter != "direct" else "vin", "vdd", "vdd")
+    add("M4p", p, "vout", "g4p", "cp", "cp")
+    add("M4n", n, "vout", "g4n", "cn", "vss")
+    add("M1n", n, "cn", "gn", "vss", "vss")
+    # boosters
+    add("M5p", p, "g4p", "cp", "vdd", "vdd")
+    add("M5n", n, "g4p", "vb5n", "vss", "vss")
+    add("M6n", n, "g4n", "cn", "vss", "vss")
+    add("M6p", p, "g4n", "vb6p", "vdd", "vdd")
+    # N side follower in its isolated p-well
+    add("M2n", n, "vdd", "vin", "gn", "gn")
+    add("M3n", n, "gn", "vbn", "vss", "vss")
+    # P side shifter
+    if params.shifter == "preshift":
+        add("M7n", n, "vdd", "vin", "n7", "n7")
+        add("M8n", n, "n7", "vbn", "vss", "vss")
+        add("M2p", p, "vss", "n7", "gp", "gp")
+        add("M3p", p, "gp", "vbp", "vdd", "vdd")
+    elif params.shifter == "pn":
+        add("M2p", p, "vss", "vin", "n2", "n2")
+        add("M3p", p, "n2", "vbp", "vdd", "vdd")
+        add("M7n", n, "vdd", "n2", "gp", "gp")
+        add("M8n", n, "gp", "vbn", "vss", "vss")
+    return c
