@@ -12,6 +12,7 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
 	$(PY) -m pip install --quiet -e .
+	$(PY) -c "import klayout.db, hdl21, sky130_hdl21, numpy, pytest"
 	touch $@
 
 venv: $(VENV)/.installed

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first plan of the OTA was reviewed before any circuit existed. The reviewers worked small ngspice cases against the kit's models with their own sketch sizings, without extraction and mostly without boosters. Each row below gives a failing case they found, how severe it is, what we changed in response, and the test or run that will show the fix holds. Where that test belongs to a later step of the order of work in "Sunlay architecture", the step is named.
+The design review of the first plan of the OTA came before any circuit existed. Its reviewers worked small ngspice cases against the kit's models with their own sketch sizings, without extraction and mostly without boosters. Each row below gives a failing case they found, how severe it is, what we changed in response, and the test or run that will show the fix holds. Where that test belongs to a later step of the order of work in "Sunlay architecture", the step is named.
 
 First review
 ------------

@@ -17,7 +17,6 @@ from sunlay.primitives.guarded import bounds, guard, guard_strip, label_pins, vi
 from sunlay.primitives.isolated import HOLE_GAP, INSIDE, OUTSIDE, isolate
 from sunlay.primitives.strip import StripSpec
 from sunlay.tech import sky130
-from sunlay.tech.sky130 import rule
 
 FORMS = ("shared", "separate")
 # room between the two rings of the separate form: nwell.2a between the wells, plus the
@@ -38,29 +37,13 @@ class CascodeParams:
 
     def validate(self):
         sky130.check_kit(self.kit)
-        if self.model not in sky130.DEVICES:
-            raise ValueError(f"device: unknown device {self.model!r}")
+        sky130.check_model(self.model)
         if self.form not in FORMS:
             raise ValueError(f"form: unknown cascode form {self.form!r}, not one of {FORMS}")
-        if not isinstance(self.nf, int) or self.nf < 1:
-            raise ValueError(f"fingers: nf = {self.nf!r}, at least one finger is needed")
-        if self.form == "shared" and self.nf % 2:
+        if self.form == "shared" and isinstance(self.nf, int) and self.nf % 2:
             raise ValueError(f"fingers: the pattern i c c i needs an even nf, got {self.nf}")
-        lengths = []
-        for value in (self.l_in, self.l_cas):
-            length = sky130.to_nm(value)
-            if length < rule("poly.1a"):
-                raise ValueError(f"poly.1a: L = {value} um is under {rule('poly.1a') / 1000} um")
-            lengths.append(length)
-        total = round(self.w * 1000)
-        if total % self.nf or (total // self.nf) % sky130.GRID:
-            raise ValueError(f"grid: W/nf = {self.w}/{self.nf} um is off the 5 nm grid")
-        finger = total // self.nf
-        if finger < rule("difftap.2"):
-            raise ValueError(
-                f"difftap.2: finger width W/nf = {finger / 1000} um is under "
-                f"{rule('difftap.2') / 1000} um")
-        return finger, lengths
+        lengths = [sky130.check_length(self.l_in, "l_in"), sky130.check_length(self.l_cas, "l_cas")]
+        return sky130.check_fingers(self.w, self.nf), lengths
 
     @property
     def kind(self):

@@ -10,7 +10,6 @@ from dataclasses import dataclass
 from sunlay.circuit import Circuit
 from sunlay.primitives.strip import StripSpec
 from sunlay.tech import sky130
-from sunlay.tech.sky130 import rule
 
 
 @dataclass(frozen=True)
@@ -23,22 +22,12 @@ class MirrorParams:
 
     def validate(self):
         sky130.check_kit(self.kit)
-        if self.model not in sky130.DEVICES:
-            raise ValueError(f"device: unknown device {self.model!r}")
+        sky130.check_model(self.model)
         if not isinstance(self.ratio, int) or self.ratio < 1:
             raise ValueError(f"ratio: 1:{self.ratio!r} is no mirror, N must be a whole number of at least 1")
-        length = sky130.to_nm(self.l)
-        if length < rule("poly.1a"):
-            raise ValueError(f"poly.1a: L = {self.l} um is under {rule('poly.1a') / 1000} um")
-        unit = round(self.unit_w * 1000)
-        finger = unit // 2
-        if unit % 2 or finger % sky130.GRID:
-            raise ValueError(f"grid: a unit of {self.unit_w} um in two fingers is off the 5 nm grid")
-        if finger < rule("difftap.2"):
-            raise ValueError(
-                f"difftap.2: unit W = {self.unit_w} um gives two fingers of {finger / 1000} um, "
-                f"under {rule('difftap.2') / 1000} um")
-        return finger, length
+        # a unit is two fingers around one drain
+        finger = sky130.check_fingers(self.unit_w, 2)
+        return finger, sky130.check_length(self.l)
 
     @property
     def kind(self):

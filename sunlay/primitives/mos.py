@@ -11,7 +11,6 @@ from sunlay.circuit import Circuit
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives.strip import StripSpec, draw_strip
 from sunlay.tech import sky130
-from sunlay.tech.sky130 import rule, to_nm
 
 
 @dataclass(frozen=True)
@@ -24,22 +23,9 @@ class MosParams:
 
     def validate(self):
         sky130.check_kit(self.kit)
-        if self.model not in sky130.DEVICES:
-            raise ValueError(f"device: unknown device {self.model!r}")
-        if not isinstance(self.nf, int) or self.nf < 1:
-            raise ValueError(f"fingers: nf = {self.nf!r}, at least one finger is needed")
-        length = to_nm(self.l)
-        if length < rule("poly.1a"):
-            raise ValueError(f"poly.1a: L = {self.l} um is under {rule('poly.1a') / 1000} um")
-        total = round(self.w * 1000)
-        if total % self.nf or (total // self.nf) % sky130.GRID:
-            raise ValueError(f"grid: W/nf = {self.w}/{self.nf} um is off the 5 nm grid")
-        finger = total // self.nf
-        if finger < rule("difftap.2"):
-            raise ValueError(
-                f"difftap.2: finger width W/nf = {finger / 1000} um is under "
-                f"{rule('difftap.2') / 1000} um")
-        return finger, length
+        sky130.check_model(self.model)
+        finger = sky130.check_fingers(self.w, self.nf)
+        return finger, sky130.check_length(self.l)
 
     @property
     def kind(self):

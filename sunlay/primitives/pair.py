@@ -15,7 +15,6 @@ from sunlay.primitives import rings
 from sunlay.primitives.guarded import via1
 from sunlay.primitives.strip import StripSpec, draw_strip
 from sunlay.tech import sky130
-from sunlay.tech.sky130 import rule
 
 PATTERNS = ("abba", "abba_baab")
 PORTS = ["da", "db", "ga", "gb", "s", "b"]
@@ -35,8 +34,7 @@ class PairParams:
 
     def validate(self):
         sky130.check_kit(self.kit)
-        if self.model not in sky130.DEVICES:
-            raise ValueError(f"device: unknown device {self.model!r}")
+        sky130.check_model(self.model)
         if self.pattern not in PATTERNS:
             raise ValueError(f"pattern: unknown pattern {self.pattern!r}, not one of {PATTERNS}")
         if not isinstance(self.nf, int) or self.nf < 1:
@@ -44,18 +42,8 @@ class PairParams:
         step = 2 if self.pattern == "abba" else 4
         if self.nf % step:
             raise ValueError(f"fingers: pattern {self.pattern} needs nf a multiple of {step}, got {self.nf}")
-        length = sky130.to_nm(self.l)
-        if length < rule("poly.1a"):
-            raise ValueError(f"poly.1a: L = {self.l} um is under {rule('poly.1a') / 1000} um")
-        total = round(self.w * 1000)
-        if total % self.nf or (total // self.nf) % sky130.GRID:
-            raise ValueError(f"grid: W/nf = {self.w}/{self.nf} um is off the 5 nm grid")
-        finger = total // self.nf
-        if finger < rule("difftap.2"):
-            raise ValueError(
-                f"difftap.2: finger width W/nf = {finger / 1000} um is under "
-                f"{rule('difftap.2') / 1000} um")
-        return finger, length
+        finger = sky130.check_fingers(self.w, self.nf)
+        return finger, sky130.check_length(self.l)
 
     @property
     def kind(self):

@@ -112,3 +112,32 @@ def to_nm(microns):
 def check_kit(kit):
     if kit != KIT:
         raise ValueError(f"kit: unknown kit {kit!r}, only {KIT!r} is supported")
+
+
+def check_model(model):
+    if model not in DEVICES:
+        raise ValueError(f"device: unknown device {model!r}")
+    return DEVICES[model]["type"]
+
+
+def check_length(microns, what="L"):
+    """Gate length in nm, at least poly.1a."""
+    length = to_nm(microns)
+    if length < RULES["poly.1a"]:
+        raise ValueError(f"poly.1a: {what} = {microns} um is under {RULES['poly.1a'] / 1000} um")
+    return length
+
+
+def check_fingers(width, nf):
+    """Finger width in nm of a total width split into nf fingers, at least difftap.2."""
+    if not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"fingers: nf = {nf!r}, at least one finger is needed")
+    total = round(width * 1000)
+    if total % nf or (total // nf) % GRID:
+        raise ValueError(f"grid: W/nf = {width}/{nf} um is off the 5 nm grid")
+    finger = total // nf
+    if finger < RULES["difftap.2"]:
+        raise ValueError(
+            f"difftap.2: finger width W/nf = {finger / 1000} um is under "
+            f"{RULES['difftap.2'] / 1000} um")
+    return finger
