@@ -4,12 +4,8 @@ from dataclasses import dataclass
 
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives import mos, rings
-from sunlay.primitives.strip import draw_strip
+from sunlay.primitives.strip import VIA, VIA_M1, VIA_M1_END, draw_strip
 from sunlay.tech import sky130
-
-VIA = 150
-VIA_M1 = 55
-VIA_M1_END = 85
 
 
 @dataclass
