@@ -23,6 +23,13 @@ def test_followers_carry_their_body_on_their_source():
         assert device.net("b") == device.net("s"), name
 
 
+def test_body_candidate_brings_out_the_p_follower_well():
+    circuit = core.circuit(core.CoreParams(shifter="body"))
+    assert circuit.device("M2p").net("b") == "vwp"
+    assert circuit.ports == ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vwp", "vdd", "vss"]
+    assert "vwp" not in core.circuit(core.CoreParams(shifter="preshift")).ports
+
+
 def test_width_under_the_minimum():
     with pytest.raises(ValueError, match=r"difftap\.2.*m1n"):
         core.CoreParams(m1n=core.Size(4.1, 0.5, 10)).validate()
@@ -44,26 +51,34 @@ def test_unknown_shifter_and_kit():
 
 # the study's readers
 
-def sweep_text(count=len(study.SERVO_RANGE), bad=None):
-    lines = [f"sweep vbp={v} vmid={0.8 + 0.01 * k:.3f} iq=2e-06" for k, v in enumerate(study.SERVO_RANGE[:count])]
+STEPS = study.SERVO["preshift"][1]
+
+
+def sweep_text(count=len(STEPS), bad=None):
+    lines = [f"sweep x={v} vmid={0.8 + 0.01 * k:.3f} iq=2e-06" for k, v in enumerate(STEPS[:count])]
     if bad:
         lines.append(bad)
     return "\n".join(lines)
 
 
 def test_sweep_read():
-    rows = study.parse_sweep(sweep_text())
-    assert len(rows) == len(study.SERVO_RANGE) and rows[0] == (study.SERVO_RANGE[0], 0.8, 2e-6)
+    rows = study.parse_sweep(sweep_text(), len(STEPS))
+    assert len(rows) == len(STEPS) and rows[0] == (STEPS[0], 0.8, 2e-6)
 
 
 def test_sweep_missing_step_fails():
-    with pytest.raises(study.StudyError, match="printed 14 of 15"):
-        study.parse_sweep(sweep_text(14))
+    with pytest.raises(study.StudyError, match=f"printed {len(STEPS) - 1} of {len(STEPS)}"):
+        study.parse_sweep(sweep_text(len(STEPS) - 1), len(STEPS))
 
 
 def test_sweep_garbled_line_fails():
     with pytest.raises(study.StudyError, match="not understood"):
-        study.parse_sweep(sweep_text(bad="sweep vbp=0.4 vmid=nan? iq=1"))
+        study.parse_sweep(sweep_text(bad="sweep x=0.4 vmid=nan? iq=1"), len(STEPS))
+
+
+def test_sweep_without_output_fails():
+    with pytest.raises(study.StudyError, match="printed 0 of"):
+        study.parse_sweep("", len(STEPS))
 
 
 def point_text(names, drop=None, garble=None):
@@ -75,6 +90,7 @@ def point_text(names, drop=None, garble=None):
         lines.append(f"dev {name} {values}")
     lines.append("point vmid=0.9 iq=2e-06")
     lines.append("nodes " + " ".join(f"{n}=0.5" for n in study.NODES))
+    lines.append("loop " + " ".join(f"{k}=1e+06" for k in study.LOOP))
     lines.append("noise out=1.2e-04")
     if garble:
         lines.append(garble)
@@ -82,9 +98,10 @@ def point_text(names, drop=None, garble=None):
 
 
 def test_point_read():
-    devices, point, noise, nodes = study.parse_point(point_text(["M1n", "M1p"]), ["M1n", "M1p"])
+    devices, point, noise, nodes, loop = study.parse_point(point_text(["M1n", "M1p"]),
+                                                           ["M1n", "M1p"])
     assert point == (0.9, 2e-6) and noise == 1.2e-4 and devices["M1p"]["gm"] == 1e-6
-    assert nodes["g4p"] == 0.5
+    assert nodes["g4p"] == 0.5 and loop["ugb_hz"] == 1e6
 
 
 def test_point_missing_device_fails():
@@ -103,21 +120,47 @@ def test_point_without_noise_fails():
         study.parse_point(text, ["M1n"])
 
 
-def test_nearest_step_either_order():
-    above, below = (0.5, 0.915, 1e-6), (0.6, 0.880, 1e-6)
-    assert study.nearest([above, below]) == above
-    assert study.nearest([below, above]) == above
-    tie_low, tie_high = (0.5, 0.910, 1e-6), (0.6, 0.890, 1e-6)
-    assert study.nearest([tie_high, tie_low]) == tie_low
+def test_point_with_a_measure_missing_fails():
+    text = point_text(["M1n"]).replace(" p4_hz=1e+06", "")
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_point(text, ["M1n"])
 
 
-def result(devices, vmid=0.9, iq=2e-6):
-    return study.Result("preshift", "tt", 0.7, vmid, iq, 1e-4, devices, [], {"g4p": 0.3})
+def test_point_with_an_unset_measure_fails():
+    # ngspice leaves $&name unexpanded when a measure found nothing
+    text = point_text(["M1n"]).replace("p4_hz=1e+06", "p4_hz=$&p4_hz")
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_point(text, ["M1n"])
 
 
-def device(vds, vdsat, vgs=0.4, vth=0.6):
-    return {"id": 1e-6, "vgs": vgs, "vth": vth, "vds": vds, "vdsat": vdsat,
-            "gm": 2e-5, "gds": 1e-7, "cgg": 1e-13, "cdd": 1e-14}
+def test_settle_interpolates_in_either_direction():
+    rising = [(1.0, 0.88, 1e-6), (1.1, 0.92, 1e-6)]
+    falling = [(1.0, 0.92, 1e-6), (1.1, 0.88, 1e-6)]
+    assert study.settle(rising) == (1.05, True)
+    assert study.settle(falling) == (1.05, True)
+
+
+def test_settle_without_a_crossing_takes_the_nearest_step():
+    above, below = (0.5, 0.915, 1e-6), (0.6, 0.950, 1e-6)
+    assert study.settle([above, below]) == (0.5, False)
+    assert study.settle([below, above]) == (0.5, False)
+    tie_low, tie_high = (0.5, 0.930, 1e-6), (0.6, 0.930, 1e-6)
+    assert study.settle([tie_high, tie_low]) == (0.5, False)
+
+
+def device(vds=0.5, vdsat=0.1, vgs=0.4, vth=0.6, gm=2e-5, cgg=1e-13):
+    return {"id": 1e-6, "vgs": vgs, "vth": vth, "vds": vds, "vdsat": vdsat, "gm": gm,
+            "gds": 1e-7, "cgg": cgg, "cgs": cgg / 2, "cgb": cgg / 4, "capbd": 1e-14,
+            "capbs": 2e-14}
+
+
+NAMES = ("M1n", "M1p", "M4n", "M4p", "M2n", "M3n", "M2p", "M3p")
+
+
+def result(devices=None, vmid=0.9, iq=2e-6, shifter="preshift", g4p=0.3):
+    devices = devices or {n: device() for n in NAMES}
+    loop = {k: 1e6 for k in study.LOOP}
+    return study.Result(shifter, "tt", 0.7, vmid, iq, 1e-4, devices, [], {"g4p": g4p}, loop)
 
 
 def test_headroom_picks_the_worst_in_either_order():
@@ -127,7 +170,7 @@ def test_headroom_picks_the_worst_in_either_order():
 
 
 def test_headroom_just_under_four_thermal_voltages():
-    devices = {n: device(0.5, 0.1) for n in ("M1n", "M1p", "M4n", "M4p", "M2n", "M3n", "M2p", "M3p")}
+    devices = {n: device() for n in NAMES}
     devices["M4p"] = device(0.1 + study.HEADROOM - 0.001, 0.1)
     assert result(devices).checks()["headroom"] is False
     devices["M4p"] = device(0.1 + study.HEADROOM + 0.001, 0.1)
@@ -135,12 +178,49 @@ def test_headroom_just_under_four_thermal_voltages():
 
 
 def test_vmid_window_edges():
-    devices = {n: device(0.5, 0.1) for n in ("M1n", "M1p", "M4n", "M4p", "M2n", "M3n", "M2p", "M3p")}
-    assert result(devices, vmid=0.9295).checks()["vmid"] is True
-    assert result(devices, vmid=0.9305).checks()["vmid"] is False
-    assert result(devices, vmid=0.8695).checks()["vmid"] is False
+    assert result(vmid=0.9295).checks()["vmid"] is True
+    assert result(vmid=0.9305).checks()["vmid"] is False
+    assert result(vmid=0.8695).checks()["vmid"] is False
+
+
+def test_quiescent_current_edge():
+    assert result(iq=5.99e-6).checks()["iq"] is True
+    assert result(iq=6.01e-6).checks()["iq"] is False
+
+
+def test_m4p_gate_edge():
+    assert result(g4p=0.201).checks()["m4p_gate"] is True
+    assert result(g4p=0.199).checks()["m4p_gate"] is False
 
 
 def test_strong_inversion_is_seen():
-    devices = {"M1n": device(0.5, 0.1, vgs=0.61, vth=0.6)}
+    devices = {"M1n": device(vgs=0.61, vth=0.6)}
     assert result(devices).strong() == ["M1n"]
+
+
+def test_pole_estimate_by_hand():
+    # g_m 10 uS into 100 fF of gate, 10 + 5 fF of follower gate, 10 fF of drain
+    # junction and 10 fF of load junction: 10e-6 / (2 pi 135e-15) = 11.79 MHz
+    devices = {n: device() for n in NAMES}
+    devices["M2n"] = device(gm=1e-5, cgg=2e-14)
+    devices["M1n"] = device(cgg=1e-13)
+    assert result(devices).p5() == pytest.approx(11.79e6, rel=1e-3)
+    # with the body off the source, only C_gs and the source junction count:
+    # 10e-6 / (2 pi (100 + 10 + 20 + 10) fF) = 11.37 MHz
+    devices["M2p"] = device(gm=1e-5, cgg=2e-14)
+    devices["M1p"] = device(cgg=1e-13)
+    assert result(devices, shifter="body").p4() == pytest.approx(11.37e6, rel=1e-3)
+
+
+def test_pole_ratio_edges():
+    devices = {n: device() for n in NAMES}
+    ugb = result(devices).ugb()
+    for name, follower in (("p5", "M2n"), ("p4", "M2p")):
+        probe = result(devices)
+        pole = getattr(probe, name)()
+        scale = study.POLE_RATIO * ugb / pole
+        devices[follower] = device(gm=2e-5 * scale * 1.001)
+        assert result(devices).checks()[name] is True
+        devices[follower] = device(gm=2e-5 * scale * 0.999)
+        assert result(devices).checks()[name] is False
+        devices[follower] = device()

@@ -1,10 +1,11 @@
 """The OTA core: the main inverter stack with its two boosters and both level-shifter paths.
 
 M1n's gate is fed by the NMOS follower M2n, M1p's gate by the P-side shifter, whose form
-is one of three candidates. The bias voltages arrive on ports (vbn for the NMOS follower
-loads, vbp for the PMOS follower load, vb5n and vb6p for the booster loads) until the
-bias generator exists. Followers whose source sits well above its rail are drawn in a
-well of their own with the body on the source.
+is one of four candidates. The bias voltages arrive on ports (vbn for the NMOS follower
+loads, vbp for the PMOS follower load, vb5n and vb6p for the booster loads, and vwp for
+the P follower's well where the candidate brings it out) until the bias generator
+exists. Followers whose source sits well above its rail are drawn in a well of their
+own, with the body on the source unless the well is the servo's lever.
 """
 
 from dataclasses import dataclass, field, fields
@@ -13,8 +14,10 @@ from sunlay.circuit import Circuit
 from sunlay.tech import sky130
 from sunlay.tech.sky130 import rule
 
-SHIFTERS = ("preshift", "pn", "direct")
+SHIFTERS = ("preshift", "body", "pn", "direct")
 PORTS = ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vdd", "vss"]
+# the candidate whose P follower has its n-well on a port of its own
+WELL_PORT = {"body": "vwp"}
 # largest finger width that the follower wells are drawn for, um
 FOLLOWER_FINGER_MAX = 10.0
 
@@ -35,15 +38,15 @@ class CoreParams:
     shifter: str = "preshift"
     m1n: Size = _default(96.0, 0.5, 16)
     m4n: Size = _default(24.0, 0.5, 4)
-    m1p: Size = _default(48.0, 0.5, 8)
+    m1p: Size = _default(32.0, 0.35, 8)
     m4p: Size = _default(48.0, 0.5, 8)
     m2n: Size = _default(48.0, 0.5, 8)
     m3n: Size = _default(2.0, 2.0, 1)
-    m2p: Size = _default(24.0, 0.5, 4)
-    m3p: Size = _default(4.0, 2.0, 1)
-    m7n: Size = _default(24.0, 0.5, 4)
-    m8n: Size = _default(1.0, 2.0, 1)
-    m5p: Size = _default(8.0, 0.5, 2)
+    m2p: Size = _default(24.0, 0.18, 6)
+    m3p: Size = _default(2.0, 0.18, 1)
+    m7n: Size = _default(6.0, 0.5, 2)
+    m8n: Size = _default(2.0, 2.0, 1)
+    m5p: Size = _default(4.0, 0.15, 1)
     m5n: Size = _default(1.0, 4.0, 1)
     m6n: Size = _default(4.0, 0.5, 1)
     m6p: Size = _default(1.0, 4.0, 1)
@@ -78,7 +81,10 @@ FOLLOWERS = ("m2n", "m2p", "m7n")
 
 def circuit(params, name="ota_core"):
     params.validate()
-    c = Circuit(name, ports=list(PORTS))
+    ports = list(PORTS)
+    if params.shifter in WELL_PORT:
+        ports.insert(-2, WELL_PORT[params.shifter])
+    c = Circuit(name, ports=ports)
 
     def add(device, model, d, g, s, b):
         size = getattr(params, device.lower())
@@ -99,10 +105,10 @@ def circuit(params, name="ota_core"):
     add("M2n", n, "vdd", "vin", "gn", "gn")
     add("M3n", n, "gn", "vbn", "vss", "vss")
     # P side shifter
-    if params.shifter == "preshift":
+    if params.shifter in ("preshift", "body"):
         add("M7n", n, "vdd", "vin", "n7", "n7")
         add("M8n", n, "n7", "vbn", "vss", "vss")
-        add("M2p", p, "vss", "n7", "gp", "gp")
+        add("M2p", p, "vss", "n7", "gp", WELL_PORT.get(params.shifter, "gp"))
         add("M3p", p, "gp", "vbp", "vdd", "vdd")
     elif params.shifter == "pn":
         add("M2p", p, "vss", "vin", "n2", "n2")
