@@ -20,8 +20,10 @@ venv: $(VENV)/.installed
 layouts: venv
 	$(PY) -m sunlay.build --out build
 
-# the block's views (symbol, LEF, Verilog-A) come with the OTA; signoff/pending lists them
+# the core's xschem schematic is written from its Circuit; the block's symbol, LEF and
+# Verilog-A come with the OTA, and signoff/pending lists them
 views: layouts
+	$(PY) -m sunlay.blocks.ota.schematic xschem/ota_core.sch
 
 pytest: venv
 	$(PY) -m pytest -q

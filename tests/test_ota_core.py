@@ -17,7 +17,7 @@ def test_core_names_follow_the_paper():
 
 
 def test_followers_carry_their_body_on_their_source():
-    circuit = core.circuit(core.CoreParams())
+    circuit = core.circuit(core.CoreParams(shifter="preshift"))
     for name in ("M2n", "M2p", "M7n", "M4p"):
         device = circuit.device(name)
         assert device.net("b") == device.net("s"), name

@@ -35,7 +35,7 @@ def _default(w, l, nf):
 
 @dataclass(frozen=True)
 class CoreParams:
-    shifter: str = "preshift"
+    shifter: str = "body"
     m1n: Size = _default(96.0, 0.5, 16)
     m4n: Size = _default(24.0, 0.5, 4)
     m1p: Size = _default(32.0, 0.35, 8)

@@ -1,0 +1,155 @@
+"""xschem schematic of the OTA core, drawn from the same Circuit as its netlist.
+
+Devices sit on a fixed grid (boosters to the left, the main stack in the middle, the
+followers to the right) and every pin ends in a short wire and a net label, so the
+drawing carries exactly the Circuit's connections. xschem netlists the result, and a
+test holds that netlist to the Circuit.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from sunlay.blocks.ota import core
+
+# grid position of each device, xschem units
+PLACE = {
+    "M5p": (0, 0), "M5n": (0, 200), "M6p": (0, 400), "M6n": (0, 600),
+    "M1p": (400, 0), "M4p": (400, 200), "M4n": (400, 400), "M1n": (400, 600),
+    "M2n": (800, 400), "M3n": (800, 600),
+    "M7n": (1200, 0), "M8n": (1200, 200), "M3p": (1600, 0), "M2p": (1600, 200),
+}
+SYMBOL = {"nfet_01v8": "sky130_fd_pr/nfet_01v8.sym", "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym"}
+# pin offsets of the kit's symbols, and the direction each pin's stub leaves in
+PINS = {
+    "nfet_01v8": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "pfet_01v8": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+}
+STUB = 40
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+
+
+def _pin_symbol(port):
+    if port in ("vdd", "vss"):
+        return "iopin.sym"
+    return "opin.sym" if port == "vout" else "ipin.sym"
+
+
+def sch(params):
+    circuit = core.circuit(params)
+    lines = [HEADER, f"T {{Written by python -m sunlay.blocks.ota.schematic for the {params.shifter} "
+                     f"candidate. Edit the generator, not this file.}} -400 -120 0 0 0.4 0.4 {{}}"]
+    labels = 0
+
+    def label(x, y, net, left):
+        nonlocal labels
+        labels += 1
+        # lab_pin's text sits left of its pin; flipped, it sits right
+        flip = 0 if left else 1
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{labels} sig_type=std_logic "
+                     f"lab={net}}}")
+
+    for device in circuit.devices:
+        x0, y0 = PLACE[device.name]
+        lines.append(
+            f"C {{{SYMBOL[device.model]}}} {x0} {y0} 0 0 {{name={device.name}\n"
+            f"L={device.l:g}\nW={device.w:g}\nnf={device.nf}\nmult=1\n"
+            f"model={device.model}\nspiceprefix=X\n}}")
+        for terminal, (dx, dy) in PINS[device.model].items():
+            x, y = x0 + dx, y0 + dy
+            end = x - STUB if terminal == "g" else x + STUB
+            net = device.net(terminal)
+            lines.append(f"N {x} {y} {end} {y} {{lab={net}}}")
+            label(end, y, net, left=terminal == "g")
+    for k, port in enumerate(circuit.ports):
+        lines.append(f"C {{{_pin_symbol(port)}}} -400 {k * 40} 0 0 {{name=p{k + 1} lab={port}}}")
+    return "\n".join(lines) + "\n"
+
+
+class SchematicError(RuntimeError):
+    """An xschem netlist that is missing or cannot be read."""
+
+
+def netlist(path, folder):
+    """Netlists a schematic with xschem in batch mode and returns the SPICE text. xschem
+    wants a ~/.xschem folder, so it runs with a HOME of its own inside the folder."""
+    if shutil.which("xschem") is None:
+        raise SchematicError("xschem is not installed")
+    rc = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    if not rc.is_file():
+        raise SchematicError(f"the kit's xschemrc is missing: {rc}")
+    folder = Path(folder)
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    path = Path(path).resolve()
+    done = subprocess.run(
+        ["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(rc), "-o", str(folder.resolve()),
+         str(path)],
+        cwd=folder, capture_output=True, text=True, env=dict(os.environ, HOME=str(home.resolve())),
+        timeout=120)
+    out = folder / (path.stem + ".spice")
+    if done.returncode != 0 or not out.is_file():
+        raise SchematicError(f"xschem wrote no netlist for {path} (exit {done.returncode})")
+    return out.read_text()
+
+
+INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) (.*)$")
+
+
+def read_netlist(text):
+    """The devices of an xschem netlist: name to (d, g, s, b, model, W, L, nf)."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line.strip())
+    devices = {}
+    for line in joined:
+        if not line.startswith("X"):
+            continue
+        match = INSTANCE.match(line)
+        if not match:
+            raise SchematicError(f"netlist line not understood: {line!r}")
+        name, d, g, s, b, model, rest = match.groups()
+        params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", rest))
+        try:
+            size = (float(params["W"]), float(params["L"]), int(params["nf"]))
+        except (KeyError, ValueError):
+            raise SchematicError(f"netlist line without W, L or nf: {line!r}") from None
+        devices[name] = (d, g, s, b, model) + size
+    if not devices:
+        raise SchematicError("the netlist holds no device")
+    return devices
+
+
+def differences(circuit, devices):
+    """Where the netlisted schematic and the Circuit disagree, one line each."""
+    expected = {d.name: (d.net("d"), d.net("g"), d.net("s"), d.net("b"), d.model, d.w, d.l, d.nf)
+                for d in circuit.devices}
+    lines = [f"{name}: only in the Circuit" for name in expected if name not in devices]
+    lines += [f"{name}: only in the schematic" for name in devices if name not in expected]
+    for name in expected.keys() & devices.keys():
+        want, got = expected[name], devices[name]
+        if want[:5] != got[:5] or any(abs(a - b) > 1e-9 for a, b in zip(want[5:], got[5:])):
+            lines.append(f"{name}: Circuit {want}, schematic {got}")
+    return sorted(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.schematic")
+    parser.add_argument("--shifter", default=core.CoreParams().shifter, choices=core.SHIFTERS)
+    parser.add_argument("out", help="the .sch file to write")
+    args = parser.parse_args(argv)
+    path = Path(args.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(sch(core.CoreParams(shifter=args.shifter)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+import pytest
+
+from sunlay.blocks.ota import core, schematic
+
+
+@pytest.mark.parametrize("shifter", core.SHIFTERS)
+def test_xschem_netlist_equals_the_circuit(shifter, tmp_path):
+    params = core.CoreParams(shifter=shifter)
+    path = tmp_path / "ota_core.sch"
+    path.write_text(schematic.sch(params))
+    devices = schematic.read_netlist(schematic.netlist(path, tmp_path))
+    assert schematic.differences(core.circuit(params), devices) == []
+
+
+def netlist_text(circuit):
+    lines = ["** sch_path: test", "**.subckt ota_core"]
+    for d in circuit.devices:
+        nets = " ".join(d.net(t) for t in "dgsb")
+        lines.append(f"X{d.name} {nets} sky130_fd_pr__{d.model} L={d.l:g} W={d.w:g} nf={d.nf} ad='x'")
+        lines.append("+ mult=1 m=1")
+    return "\n".join(lines) + "\n"
+
+
+def test_swapped_nets_are_found_in_either_order():
+    circuit = core.circuit(core.CoreParams())
+    text = netlist_text(circuit)
+    swapped = text.replace("XM4p vout g4p cp cp", "XM4p cp g4p vout cp")
+    assert schematic.differences(circuit, schematic.read_netlist(swapped)) == [
+        "M4p: Circuit ('vout', 'g4p', 'cp', 'cp', 'pfet_01v8', 48.0, 0.5, 8), "
+        "schematic ('cp', 'g4p', 'vout', 'cp', 'pfet_01v8', 48.0, 0.5, 8)"]
+    assert schematic.differences(circuit, schematic.read_netlist(text)) == []
+
+
+def test_a_width_and_a_missing_device_are_found():
+    circuit = core.circuit(core.CoreParams())
+    text = netlist_text(circuit).replace("L=4 W=1 nf=1", "L=4 W=1.05 nf=1", 1)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("XM3n"))
+    found = schematic.differences(circuit, schematic.read_netlist(text))
+    assert found[0] == "M3n: only in the Circuit" and found[1].startswith("M5n: Circuit")
+
+
+def test_garbled_and_empty_netlists_fail():
+    with pytest.raises(schematic.SchematicError, match="not understood"):
+        schematic.read_netlist("XM1 a b c sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1\n")
+    with pytest.raises(schematic.SchematicError, match="without W"):
+        schematic.read_netlist("XM1 a b c d sky130_fd_pr__nfet_01v8 L=1 nf=1\n")
+    with pytest.raises(schematic.SchematicError, match="no device"):
+        schematic.read_netlist("** nothing here\n")
+
+
+def test_a_missing_schematic_fails(tmp_path):
+    with pytest.raises(schematic.SchematicError, match="no netlist"):
+        schematic.netlist(tmp_path / "absent.sch", tmp_path)
+
+
+def test_committed_schematic_is_current():
+    from pathlib import Path
+    committed = Path(__file__).parent.parent / "xschem" / "ota_core.sch"
+    assert committed.read_text() == schematic.sch(core.CoreParams())
