@@ -84,12 +84,11 @@ def test_sweep_without_output_fails():
 def point_text(names, drop=None, garble=None):
     lines = []
     for name in names:
-        if name == drop:
-            continue
-        values = " ".join(f"{f}=1e-06" for f in study.FIELDS)
-        lines.append(f"dev {name} {values}")
+        for field in study.FIELDS:
+            if (name, field) != drop and name != drop:
+                lines.append(f"dev {name.lower()} {field} 1e-06")
     lines.append("point vmid=0.9 iq=2e-06")
-    lines.append("nodes " + " ".join(f"{n}=0.5" for n in study.NODES))
+    lines += [f"node {n} 0.5" for n in study.NODES]
     lines.append("loop " + " ".join(f"{k}=1e+06" for k in study.LOOP))
     lines.append("noise out=1.2e-04")
     if garble:
@@ -109,9 +108,18 @@ def test_point_missing_device_fails():
         study.parse_point(point_text(["M1n", "M1p"], drop="M1p"), ["M1n", "M1p"])
 
 
+def test_point_missing_field_fails():
+    with pytest.raises(study.StudyError, match="M1p cgs"):
+        study.parse_point(point_text(["M1n", "M1p"], drop=("M1p", "cgs")), ["M1n", "M1p"])
+
+
 def test_point_garbled_device_line_fails():
     with pytest.raises(study.StudyError, match="not understood"):
-        study.parse_point(point_text(["M1n"], garble="dev M1p id=1 vgs=x"), ["M1n"])
+        study.parse_point(point_text(["M1n"], garble="dev m1n vgs x"), ["M1n"])
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_point(point_text(["M1n"], garble="dev m9n vgs 0.4"), ["M1n"])
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_point(point_text(["M1n"], garble="node gq 0.4"), ["M1n"])
 
 
 def test_point_without_noise_fails():
@@ -224,3 +232,13 @@ def test_pole_ratio_edges():
         devices[follower] = device(gm=2e-5 * scale * 0.999)
         assert result(devices).checks()[name] is False
         devices[follower] = device()
+
+
+def test_decks_put_the_candidate_below_the_bench_title():
+    text = study.point_deck(core.CoreParams(shifter="body"), "sf", 1.25)
+    lines = text.splitlines()
+    assert lines[0].startswith("OTA core study:") and lines[1].endswith(" sf")
+    assert "Vlever vwp 0 1.25" in lines and "Vvbp vbp 0 1.075" in lines
+    assert "set p4_out = xdut.gp" in lines and "set p4_in = xdut.n7" in lines
+    direct = study.sweep_deck(core.CoreParams(shifter="direct"), "tt").splitlines()
+    assert "Vlever vbp 0 0.3" in direct and not any(line.startswith("set p4") for line in direct)

@@ -57,7 +57,6 @@ P_SIDE = {"preshift": ("M2p", "M1p", "M3p", "n7", True),
           "pn": ("M7n", "M1p", "M8n", "n2", True), "direct": None}
 N_SIDE = ("M2n", "M1n", "M3n", "vin", True)
 SWEEP = re.compile(r"^sweep x=(\S+) vmid=(\S+) iq=(\S+)$")
-DEVICE = re.compile(r"^dev (\w+) " + " ".join(rf"{f}=(\S+)" for f in FIELDS) + "$")
 LOOP = ("gain_db", "ugb_hz", "pm_deg", "p4_hz", "p5_hz")
 
 
@@ -65,81 +64,50 @@ class StudyError(RuntimeError):
     """An ngspice run of the study that cannot be read."""
 
 
-def _model(circuit, name):
-    kind = "nfet" if circuit.device(name).model == "nfet_01v8" else "pfet"
-    return f"@m.xdut.x{name.lower()}.msky130_fd_pr__{kind}_01v8"
+BENCHES = Path(__file__).resolve().parents[3] / "benches" / "study"
 
 
-def fixture(params, corner, lever):
+def dut(params, corner, lever):
+    """The part of a study deck that names the candidate: the core netlist, its
+    instance, the bias sources, the lever source with the lever's range, and the lists
+    that the bench's control block walks."""
     circuit = core.circuit(params)
-    port, _ = SERVO[params.shifter]
-    levels = dict(BIAS, **{port: lever})
-    lines = [
-        f"OTA core operating point, {params.shifter}, {corner}",
-        sim.models(corner),
-        spice_plain(circuit),
-        "Xdut " + " ".join(circuit.ports) + f" {circuit.name}",
-        "Vdd vdd 0 1.8",
-        "Vss vss 0 0",
-        "Vprobe vout vin 0 ac 1",
-        f"Cload vout 0 {LOAD_PF}p",
-    ]
+    port, steps = SERVO[params.shifter]
+    lines = [f"* the {params.shifter} candidate at {corner}, written by sunlay.blocks.ota.study",
+             spice_plain(circuit),
+             "Xdut " + " ".join(circuit.ports) + f" {circuit.name}"]
     for name in circuit.ports:
-        if name in levels:
-            lines.append(f"V{name} {name} 0 {levels[name]}")
-    return circuit, lines
+        if name == port:
+            lines.append(f"Vlever {name} 0 {lever}")
+        elif name in BIAS:
+            lines.append(f"V{name} {name} 0 {BIAS[name]}")
+    step = round(steps[1] - steps[0], 6)
+    lines.append(f".csparam first={steps[0]} last={steps[-1]} step={step}")
+    kinds = {"nfet_01v8": [], "pfet_01v8": []}
+    for device in circuit.devices:
+        kinds[device.model].append(device.name.lower())
+    lines += [".control",
+              "set nfets = ( " + " ".join(kinds["nfet_01v8"]) + " )",
+              "set pfets = ( " + " ".join(kinds["pfet_01v8"]) + " )",
+              f"set p5_in = {N_SIDE[3]}", "set p5_out = xdut.gn"]
+    if P_SIDE[params.shifter]:
+        lines += [f"set p4_in = xdut.{P_SIDE[params.shifter][3]}", "set p4_out = xdut.gp"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def deck(bench, params, corner, lever):
+    """A study bench with the kit's models and the candidate put in below its title."""
+    text = (BENCHES / bench).read_text().splitlines()
+    return "\n".join([text[0], sim.models(corner), dut(params, corner, lever)] + text[1:]) + "\n"
 
 
 def sweep_deck(params, corner):
-    port, steps = SERVO[params.shifter]
-    _, lines = fixture(params, corner, steps[0])
-    lines += [".control", "set num_threads=1",
-              "foreach v " + " ".join(str(v) for v in steps),
-              f"  alter v{port} dc = $v", "  op",
-              "  let iq = -i(vdd)",
-              '  echo "sweep x=$v vmid=$&v(vout) iq=$&iq"',
-              "end", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def _pole(name, out, into):
-    """The -3 dB frequency of one follower, from its input node to its output node."""
-    return [f"let {name}_h = mag(v({out})/v({into}))",
-            f"let {name}_edge = {name}_h[0] / sqrt(2)",
-            f"meas ac {name}_hz when {name}_h=$&{name}_edge fall=1"]
+    return deck("sweep.sp", params, corner, SERVO[params.shifter][1][0])
 
 
 def point_deck(params, corner, lever):
-    circuit, lines = fixture(params, corner, lever)
-    lines += [".control", "set num_threads=1", "op"]
-    for device in circuit.devices:
-        probe = _model(circuit, device.name)
-        for field in FIELDS:
-            lines.append(f"let {device.name.lower()}_{field} = {probe}[{field}]")
-        values = " ".join(f"{f}=$&{device.name.lower()}_{f}" for f in FIELDS)
-        lines.append(f'echo "dev {device.name} {values}"')
-    nodes = " ".join(f"{n}=$&v(xdut.{n})" for n in NODES)
-    lines += ["let iq = -i(vdd)", 'echo "point vmid=$&v(vout) iq=$&iq"', f'echo "nodes {nodes}"']
-
-    # loop gain through the probe; the input is a gate, so the probe is exact at dc
-    lines += ["ac dec 40 1 10g",
-              "let loop = -v(vout)/v(vin)",
-              "let loop_db = db(loop)",
-              "let loop_ph = 180 / pi * cph(loop)",
-              "let gain_db = loop_db[0]",
-              "meas ac ugb_hz when loop_db=0 fall=1",
-              "meas ac phase_at_ugb find loop_ph at=ugb_hz",
-              "let pm_deg = 180 + phase_at_ugb"]
-    p_side = P_SIDE[params.shifter]
-    lines += _pole("p5", "xdut.gn", N_SIDE[3])
-    if p_side:
-        lines += _pole("p4", "xdut.gp", f"xdut.{p_side[3]}")
-    else:
-        lines.append("let p4_hz = 0")
-    lines.append('echo "loop ' + " ".join(f"{k}=$&{k}" for k in LOOP) + '"')
-    lines += ["noise v(vout) vprobe dec 20 1 10meg", "setplot noise2",
-              'echo "noise out=$&onoise_total"', ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return deck("point.sp", params, corner, lever)
 
 
 def parse_sweep(text, count):
@@ -168,22 +136,27 @@ def _pairs(line):
 
 
 def parse_point(text, names):
-    devices, point, noise, nodes, loop = {}, None, None, None, None
+    """Devices, (V_mid, I_Q), noise, node voltages and loop figures of a point run. Every
+    device of the Circuit must have every field; a line that starts like a figure but
+    cannot be read fails."""
+    wanted = {name.lower(): name for name in names}
+    devices, point, noise, nodes, loop = {}, None, None, {}, None
     for line in text.splitlines():
         line = line.strip()
         try:
             if line.startswith("dev "):
-                match = DEVICE.match(line)
-                if not match:
+                _, device, field, value = line.split()
+                if device not in wanted or field not in FIELDS:
                     raise ValueError
-                devices[match.group(1)] = dict(zip(FIELDS, map(float, match.groups()[1:])))
+                devices.setdefault(wanted[device], {})[field] = float(value)
+            elif line.startswith("node "):
+                _, node, value = line.split()
+                if node not in NODES:
+                    raise ValueError
+                nodes[node] = float(value)
             elif line.startswith("point "):
                 values = _pairs(line)
                 point = (values["vmid"], values["iq"])
-            elif line.startswith("nodes "):
-                nodes = _pairs(line)
-                if set(nodes) != set(NODES):
-                    raise ValueError
             elif line.startswith("loop "):
                 loop = _pairs(line)
                 if set(loop) != set(LOOP):
@@ -192,12 +165,14 @@ def parse_point(text, names):
                 noise = float(line.split("=", 1)[1])
         except (ValueError, KeyError):
             raise StudyError(f"line not understood: {line!r}") from None
-    missing = [name for name in names if name not in devices]
-    absent = missing + [name for name, value in (("point", point), ("noise", noise),
-                                                  ("nodes", nodes), ("loop", loop))
-                        if value is None]
+    absent = [f"{name} {field}" for name in names for field in FIELDS
+              if field not in devices.get(name, {})]
+    absent += [f"node {node}" for node in NODES if node not in nodes]
+    absent += [name for name, value in (("point", point), ("noise", noise), ("loop", loop))
+               if value is None]
     if absent:
-        raise StudyError(f"the run printed no figure for {', '.join(absent)}")
+        shown = ", ".join(absent[:6]) + (", ..." if len(absent) > 6 else "")
+        raise StudyError(f"the run printed no figure for {shown}")
     return devices, point, noise, nodes, loop
 
 
