@@ -54,8 +54,8 @@ C {lab_pin.sym} 460 430 0 1 {name=l11 sig_type=std_logic lab=cn}
 N 420 400 460 400 {lab=vss}
 C {lab_pin.sym} 460 400 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M1n
-L=0.5
-W=96
+L=0.35
+W=128
 nf=16
 mult=1
 model=nfet_01v8
@@ -147,8 +147,8 @@ N 780 400 740 400 {lab=vin}
 C {lab_pin.sym} 740 400 0 0 {name=l34 sig_type=std_logic lab=vin}
 N 820 430 860 430 {lab=gn}
 C {lab_pin.sym} 860 430 0 1 {name=l35 sig_type=std_logic lab=gn}
-N 820 400 860 400 {lab=gn}
-C {lab_pin.sym} 860 400 0 1 {name=l36 sig_type=std_logic lab=gn}
+N 820 400 860 400 {lab=vwn}
+C {lab_pin.sym} 860 400 0 1 {name=l36 sig_type=std_logic lab=vwn}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M3n
 L=2
 W=2
@@ -236,5 +236,6 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=vbp}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=vb5n}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=vb6p}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=vwp}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=vwn}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=vss}

@@ -1,7 +1,8 @@
-OTA core study: V_mid and I_Q over the servo's lever
+OTA core study: V_mid, I_Q and the stack current over the trim codes and the servo's lever
 * The study puts the kit's models and its dut.sp ahead of this text: the core netlist,
-* the instance Xdut, the fixed bias sources, the lever source Vlever, and the lever's
-* range as the parameters first, last and step.
+* the instance Xdut, the fixed bias sources, the trim source Vtrim with its codes as the
+* parameters tfirst, tlast and tstep, and the lever source Vlever with its range as the
+* parameters first, last and step.
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vprobe vout vin 0 ac 1
@@ -9,13 +10,19 @@ Cload vout 0 2.5p
 
 .control
 set num_threads=1
-let x = first
-while x < last + step / 2
-  alter vlever dc = $&x
-  op
-  let iq = -i(vdd)
-  echo "sweep x=$&x vmid=$&v(vout) iq=$&iq"
-  let x = x + step
+let t = tfirst
+while t < tlast + tstep / 2
+  alter vtrim dc = $&t
+  let x = first
+  while x < last + step / 2
+    alter vlever dc = $&x
+    op
+    let iq = -i(vdd)
+    let istack = @m.xdut.xm1n.msky130_fd_pr__nfet_01v8[id]
+    echo "sweep t=$&t x=$&x vmid=$&v(vout) iq=$&iq istack=$&istack"
+    let x = x + step
+  end
+  let t = t + tstep
 end
 .endc
 .end

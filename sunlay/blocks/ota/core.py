@@ -2,10 +2,11 @@
 
 M1n's gate is fed by the NMOS follower M2n, M1p's gate by the P-side shifter, whose form
 is one of four candidates. The bias voltages arrive on ports (vbn for the NMOS follower
-loads, vbp for the PMOS follower load, vb5n and vb6p for the booster loads, and vwp for
-the P follower's well where the candidate brings it out) until the bias generator
-exists. Followers whose source sits well above its rail are drawn in a well of their
-own, with the body on the source unless the well is the servo's lever.
+loads, vbp for the PMOS follower load, vb5n and vb6p for the booster loads, vwp for the
+P follower's well where the candidate brings it out, and vwn for the N follower's p-well
+where the trim drives it) until the bias generator exists. Followers whose source sits
+well above its rail are drawn in a well of their own, with the body on the source unless
+the well is a lever of the servo or the trim.
 """
 
 from dataclasses import dataclass, field, fields
@@ -18,6 +19,8 @@ SHIFTERS = ("preshift", "body", "pn", "direct")
 PORTS = ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vdd", "vss"]
 # the candidate whose P follower has its n-well on a port of its own
 WELL_PORT = {"body": "vwp"}
+# where the N follower's isolated p-well goes: its source, or a port the trim drives
+N_BODIES = ("source", "port")
 # largest finger width that the follower wells are drawn for, um
 FOLLOWER_FINGER_MAX = 10.0
 
@@ -36,7 +39,8 @@ def _default(w, l, nf):
 @dataclass(frozen=True)
 class CoreParams:
     shifter: str = "body"
-    m1n: Size = _default(96.0, 0.5, 16)
+    n_body: str = "port"
+    m1n: Size = _default(128.0, 0.35, 16)
     m4n: Size = _default(24.0, 0.5, 4)
     m1p: Size = _default(32.0, 0.35, 8)
     m4p: Size = _default(48.0, 0.5, 8)
@@ -56,6 +60,8 @@ class CoreParams:
         sky130.check_kit(self.kit)
         if self.shifter not in SHIFTERS:
             raise ValueError(f"shifter: unknown P-side shifter {self.shifter!r}, not one of {SHIFTERS}")
+        if self.n_body not in N_BODIES:
+            raise ValueError(f"n_body: unknown body connection {self.n_body!r}, not one of {N_BODIES}")
         for item in fields(self):
             size = getattr(self, item.name)
             if not isinstance(size, Size):
@@ -84,6 +90,8 @@ def circuit(params, name="ota_core"):
     ports = list(PORTS)
     if params.shifter in WELL_PORT:
         ports.insert(-2, WELL_PORT[params.shifter])
+    if params.n_body == "port":
+        ports.insert(-2, "vwn")
     c = Circuit(name, ports=ports)
 
     def add(device, model, d, g, s, b):
@@ -102,7 +110,7 @@ def circuit(params, name="ota_core"):
     add("M6n", n, "g4n", "cn", "vss", "vss")
     add("M6p", p, "g4n", "vb6p", "vdd", "vdd")
     # N side follower in its isolated p-well
-    add("M2n", n, "vdd", "vin", "gn", "gn")
+    add("M2n", n, "vdd", "vin", "gn", "gn" if params.n_body == "source" else "vwn")
     add("M3n", n, "gn", "vbn", "vss", "vss")
     # P side shifter
     if params.shifter in ("preshift", "body"):

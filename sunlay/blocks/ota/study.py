@@ -45,7 +45,19 @@ SERVO = {
     "direct": ("vbp", _steps(0.30, 1.50)),
 }
 # fixed biases, as fractions of V_cm that a diode ladder can give
-BIAS = {"vbn": 0.62, "vbp": 1.075, "vb5n": 0.60, "vb6p": 0.75}
+BIAS = {"vbn": 0.635, "vbp": 1.06, "vb5n": 0.60, "vb6p": 0.75}
+# the N-side trim: the port its ladder tap drives and the eight codes' voltages. 'none'
+# holds vbn at its fixed value, 'current' steps the follower loads' gate, and 'well'
+# steps the N follower's p-well with its load current fixed. The well's top codes sit up
+# to about 0.1 V above the follower's source, a forward bias whose junction current is
+# far below a picoampere.
+TRIMS = {
+    "none": ("vbn", (BIAS["vbn"],)),
+    "current": ("vbn", _steps(0.56, 0.70, 0.02)),
+    "well": ("vwn", _steps(0.12, 0.54, 0.06)),
+}
+# the stack current that calibration aims for: 2.3 MHz of unity gain at tt
+STACK_TARGET = 1.2e-6
 # devices meant to run in weak inversion; the rest are loads
 WEAK = ("M1n", "M1p", "M4n", "M4p", "M2n", "M2p", "M7n", "M5p", "M6n")
 FIELDS = ("id", "vgs", "vth", "vds", "vdsat", "gm", "gds", "cgg", "cgs", "cgb", "capbd", "capbs")
@@ -56,7 +68,7 @@ P_SIDE = {"preshift": ("M2p", "M1p", "M3p", "n7", True),
           "body": ("M2p", "M1p", "M3p", "n7", False),
           "pn": ("M7n", "M1p", "M8n", "n2", True), "direct": None}
 N_SIDE = ("M2n", "M1n", "M3n", "vin", True)
-SWEEP = re.compile(r"^sweep x=(\S+) vmid=(\S+) iq=(\S+)$")
+SWEEP = re.compile(r"^sweep t=(\S+) x=(\S+) vmid=(\S+) iq=(\S+) istack=(\S+)$")
 LOOP = ("gain_db", "ugb_hz", "pm_deg", "p4_hz", "p5_hz")
 
 
@@ -67,22 +79,31 @@ class StudyError(RuntimeError):
 BENCHES = Path(__file__).resolve().parents[3] / "benches" / "study"
 
 
-def dut(params, corner, lever):
+def _range(steps):
+    step = round(steps[1] - steps[0], 6) if len(steps) > 1 else 1.0
+    return steps[0], steps[-1], step
+
+
+def dut(params, trim, corner, lever, code):
     """The part of a study deck that names the candidate: the core netlist, its
-    instance, the bias sources, the lever source with the lever's range, and the lists
-    that the bench's control block walks."""
+    instance, the bias sources, the trim and lever sources with their ranges, and the
+    lists that the bench's control block walks."""
     circuit = core.circuit(params)
     port, steps = SERVO[params.shifter]
-    lines = [f"* the {params.shifter} candidate at {corner}, written by sunlay.blocks.ota.study",
+    trim_port, codes = TRIMS[trim]
+    lines = [f"* the {params.shifter} candidate with the trim '{trim}' at {corner}, "
+             "written by sunlay.blocks.ota.study",
              spice_plain(circuit),
              "Xdut " + " ".join(circuit.ports) + f" {circuit.name}"]
     for name in circuit.ports:
         if name == port:
             lines.append(f"Vlever {name} 0 {lever}")
+        elif name == trim_port:
+            lines.append(f"Vtrim {name} 0 {code}")
         elif name in BIAS:
             lines.append(f"V{name} {name} 0 {BIAS[name]}")
-    step = round(steps[1] - steps[0], 6)
-    lines.append(f".csparam first={steps[0]} last={steps[-1]} step={step}")
+    lines.append(".csparam first={} last={} step={}".format(*_range(steps)))
+    lines.append(".csparam tfirst={} tlast={} tstep={}".format(*_range(codes)))
     kinds = {"nfet_01v8": [], "pfet_01v8": []}
     for device in circuit.devices:
         kinds[device.model].append(device.name.lower())
@@ -96,18 +117,19 @@ def dut(params, corner, lever):
     return "\n".join(lines)
 
 
-def deck(bench, params, corner, lever):
+def deck(bench, params, trim, corner, lever, code):
     """A study bench with the kit's models and the candidate put in below its title."""
     text = (BENCHES / bench).read_text().splitlines()
-    return "\n".join([text[0], sim.models(corner), dut(params, corner, lever)] + text[1:]) + "\n"
+    head = [text[0], sim.models(corner), dut(params, trim, corner, lever, code)]
+    return "\n".join(head + text[1:]) + "\n"
 
 
-def sweep_deck(params, corner):
-    return deck("sweep.sp", params, corner, SERVO[params.shifter][1][0])
+def sweep_deck(params, trim, corner):
+    return deck("sweep.sp", params, trim, corner, SERVO[params.shifter][1][0], TRIMS[trim][1][0])
 
 
-def point_deck(params, corner, lever):
-    return deck("point.sp", params, corner, lever)
+def point_deck(params, trim, corner, lever, code):
+    return deck("point.sp", params, trim, corner, lever, code)
 
 
 def parse_sweep(text, count):
@@ -178,20 +200,49 @@ def parse_point(text, names):
 
 def settle(rows):
     """The lever setting where V_mid crosses the target, interpolated between the two
-    sweep steps around it; without a crossing, the step nearest the target (on a tie,
-    the lower setting). Returns the setting and whether the target was reached."""
-    for (x0, v0, _), (x1, v1, _) in zip(rows, rows[1:]):
+    sweep steps around it, with the stack current there; without a crossing, the step
+    nearest the target (on a tie, the lower setting). Rows are (lever, V_mid, stack
+    current). Returns the setting, whether the target was reached, and the current."""
+    for (x0, v0, i0), (x1, v1, i1) in zip(rows, rows[1:]):
         if (v0 - VMID_TARGET) * (v1 - VMID_TARGET) <= 0 and v0 != v1:
-            return round(x0 + (VMID_TARGET - v0) * (x1 - x0) / (v1 - v0), 4), True
+            share = (VMID_TARGET - v0) / (v1 - v0)
+            return round(x0 + share * (x1 - x0), 4), True, i0 + share * (i1 - i0)
     step = min(rows, key=lambda row: (abs(row[1] - VMID_TARGET), row[0]))
-    return step[0], False
+    return step[0], False, step[2]
+
+
+@dataclass
+class Code:
+    """One trim code of the calibration: its voltage, the lever that brings V_mid to
+    the target (or nearest it) and the stack current there."""
+    value: float
+    lever: float
+    reached: bool
+    stack: float
+
+
+def calibrate(rows, codes, steps):
+    """Settles the lever at every code and picks the code whose stack current lies
+    nearest the target among those that reach the V_mid target (all codes when none
+    does); on a tie, the lower code. Rows are the sweep's, code by code."""
+    if len(rows) != len(codes) * steps:
+        raise StudyError(f"the sweep printed {len(rows)} of {len(codes) * steps} steps")
+    found = []
+    for k, value in enumerate(codes):
+        chunk = [(x, vmid, stack) for _, x, vmid, _, stack in rows[k * steps:(k + 1) * steps]]
+        found.append(Code(value, *settle(chunk)))
+    pool = [code for code in found if code.reached] or found
+    best = min(pool, key=lambda code: (abs(code.stack - STACK_TARGET), code.value))
+    return found.index(best), found
 
 
 @dataclass
 class Result:
     shifter: str
+    trim: str
     corner: str
-    lever: float
+    code: int
+    codes: list
     vmid: float
     iq: float
     noise: float
@@ -199,6 +250,10 @@ class Result:
     sweep: list
     nodes: dict
     loop: dict
+
+    @property
+    def lever(self):
+        return self.codes[self.code].lever
 
     def headroom(self):
         """Smallest |V_DS| - |V_DSAT| over all devices, with its device."""
@@ -252,16 +307,24 @@ class Result:
         return [name for name, ok in self.checks().items() if not ok]
 
 
-def run_one(shifter, corner, folder, params=None):
-    params = params or core.CoreParams(shifter=shifter)
-    folder = Path(folder) / f"{shifter}_{corner}"
+def params_for(shifter, trim):
+    return core.CoreParams(shifter=shifter, n_body="port" if TRIMS[trim][0] == "vwn" else "source")
+
+
+def run_one(shifter, trim, corner, folder, params=None):
+    params = params or params_for(shifter, trim)
+    folder = Path(folder) / f"{shifter}_{trim}_{corner}"
     _, steps = SERVO[shifter]
-    sweep = parse_sweep(_ngspice(sweep_deck(params, corner), folder / "sweep"), len(steps))
-    lever, _ = settle(sweep)
+    _, codes = TRIMS[trim]
+    rows = parse_sweep(_ngspice(sweep_deck(params, trim, corner), folder / "sweep"),
+                       len(steps) * len(codes))
+    code, found = calibrate(rows, codes, len(steps))
+    sweep = [(x, vmid, iq) for _, x, vmid, iq, _ in rows[code * len(steps):(code + 1) * len(steps)]]
     names = [d.name for d in core.circuit(params).devices]
     devices, (vmid, iq), noise, nodes, loop = parse_point(
-        _ngspice(point_deck(params, corner, lever), folder / "point"), names)
-    return Result(shifter, corner, lever, vmid, iq, noise, devices, sweep, nodes, loop)
+        _ngspice(point_deck(params, trim, corner, found[code].lever, codes[code]),
+                 folder / "point"), names)
+    return Result(shifter, trim, corner, code, found, vmid, iq, noise, devices, sweep, nodes, loop)
 
 
 def _ngspice(text, folder):
@@ -284,16 +347,16 @@ def _mhz(value):
 
 def table(results):
     port = SERVO[results[0].shifter][0] if results else "lever"
-    head = (f"| corner | {port} (V) | V_mid (mV) | I_Q (uA) | worst headroom (mV) | M4p gate (V) "
+    head = (f"| corner | code | {port} (V) | V_mid (mV) | I_Q (uA) | worst headroom (mV) | M4p gate (V) "
             "| p4 est. / AC (MHz) | p5 est. / AC (MHz) | UGB est. / AC (MHz) | gain (dB) "
             "| PM (deg) | noise (uV rms) | failed |")
-    lines = [head, "|" + "---|" * 13]
+    lines = [head, "|" + "---|" * 14]
     for r in results:
         margin, worst = r.headroom()
         loop = r.loop
         p4_ac = loop["p4_hz"] if r.p4() is not None else None
         lines.append(
-            f"| {r.corner} | {r.lever:.3f} | {r.vmid * 1000:.0f} | {r.iq * 1e6:.2f} "
+            f"| {r.corner} | {r.code} | {r.lever:.3f} | {r.vmid * 1000:.0f} | {r.iq * 1e6:.2f} "
             f"| {margin * 1000:.0f} ({worst}) | {r.nodes['g4p']:.2f} "
             f"| {_mhz(r.p4())} / {_mhz(p4_ac)} | {_mhz(r.p5())} / {_mhz(loop['p5_hz'])} "
             f"| {r.ugb() / 1e6:.2f} / {loop['ugb_hz'] / 1e6:.2f} | {loop['gain_db']:.1f} "
@@ -310,6 +373,19 @@ def device_table(result):
         weak = "yes" if abs(d["vgs"]) < abs(d["vth"]) else "no"
         lines.append(f"| {name} | {current * 1e9:.1f} | {abs(d['vgs']):.3f} | {abs(d['vth']):.3f} "
                      f"| {abs(d['vds']):.3f} | {abs(d['vdsat']):.3f} | {ratio:.1f} | {weak} |")
+    return "\n".join(lines)
+
+
+def code_table(results):
+    """Stack current (uA) at every trim code with V_mid settled, '*' where the lever
+    could not reach the target."""
+    port = TRIMS[results[0].trim][0]
+    lines = [f"| code | {port} (V) | " + " | ".join(r.corner for r in results) + " |",
+             "|" + "---|" * (len(results) + 2)]
+    for k, code in enumerate(results[0].codes):
+        cells = [f"{r.codes[k].stack * 1e6:.2f}" + ("" if r.codes[k].reached else "*")
+                 for r in results]
+        lines.append(f"| {k} | {code.value:.2f} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
@@ -338,33 +414,42 @@ def main(argv=None):
     parser.add_argument("--devices", action="store_true",
                         help="print every device's operating point at every corner")
     parser.add_argument("--report", help="also write the tables to this file")
-    parser.add_argument("shifters", nargs="*", default=list(core.SHIFTERS))
+    parser.add_argument("runs", nargs="*", default=list(core.SHIFTERS) + ["body:current", "body:well"],
+                        help="candidates, each as SHIFTER or SHIFTER:TRIM")
     args = parser.parse_args(argv)
-    jobs = [(s, c) for s in args.shifters for c in CORNERS]
+    runs = [tuple(run.split(":")) if ":" in run else (run, "none") for run in args.runs]
+    for shifter, trim in runs:
+        if shifter not in core.SHIFTERS or trim not in TRIMS:
+            parser.error(f"unknown candidate or trim: {shifter}:{trim}")
+    jobs = [(shifter, trim, corner) for shifter, trim in runs for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {job: pool.submit(run_one, *job, args.out) for job in jobs}
     status = 0
     text = [f"Written by python -m sunlay.blocks.ota.study {' '.join(argv or sys.argv[1:])}, "
             f"at {_revision()}."]
-    for shifter in args.shifters:
+    for shifter, trim in runs:
         results = []
         for corner in CORNERS:
             try:
-                results.append(futures[(shifter, corner)].result())
+                results.append(futures[(shifter, trim, corner)].result())
             except StudyError as error:
-                text.append(f"{shifter} {corner}: {error}")
+                text.append(f"{shifter} {trim} {corner}: {error}")
                 status = 1
         if not results:
             continue
         port = SERVO[shifter][0]
-        text += [f"\n{shifter}: operating point with {port} set for V_mid = 900 mV\n",
-                 table(results),
-                 f"\n{shifter}: V_mid (mV) over the servo's range of {port}\n",
+        name = shifter if trim == "none" else f"{shifter} with the trim '{trim}'"
+        text += [f"\n{name}: operating point with {port} set for V_mid = 900 mV\n",
+                 table(results)]
+        if len(TRIMS[trim][1]) > 1:
+            text += [f"\n{name}: stack current (uA) at each code, V_mid settled by {port}\n",
+                     code_table(results)]
+        text += [f"\n{name}: V_mid (mV) over the servo's range of {port}\n",
                  sweep_table(results)]
         if args.devices:
             for r in results:
-                text += [f"\n{shifter}, {r.corner}: devices at {port} = {r.lever:.3f} V\n",
-                         device_table(r)]
+                text += [f"\n{name}, {r.corner}: devices at code {r.code}, "
+                         f"{port} = {r.lever:.3f} V\n", device_table(r)]
     output = "\n".join(text) + "\n"
     print(output, end="")
     if args.report:
