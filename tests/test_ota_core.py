@@ -17,17 +17,25 @@ def test_core_names_follow_the_paper():
 
 
 def test_followers_carry_their_body_on_their_source():
-    circuit = core.circuit(core.CoreParams(shifter="preshift"))
+    circuit = core.circuit(core.CoreParams(shifter="preshift", n_body="source"))
     for name in ("M2n", "M2p", "M7n", "M4p"):
         device = circuit.device(name)
         assert device.net("b") == device.net("s"), name
 
 
 def test_body_candidate_brings_out_the_p_follower_well():
-    circuit = core.circuit(core.CoreParams(shifter="body"))
+    circuit = core.circuit(core.CoreParams(shifter="body", n_body="source"))
     assert circuit.device("M2p").net("b") == "vwp"
     assert circuit.ports == ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vwp", "vdd", "vss"]
     assert "vwp" not in core.circuit(core.CoreParams(shifter="preshift")).ports
+
+
+def test_trimmed_n_follower_brings_out_its_p_well():
+    circuit = core.circuit(core.CoreParams())
+    assert circuit.device("M2n").net("b") == "vwn"
+    assert circuit.ports[-4:] == ["vwp", "vwn", "vdd", "vss"]
+    with pytest.raises(ValueError, match="n_body.*drain"):
+        core.CoreParams(n_body="drain").validate()
 
 
 def test_width_under_the_minimum():
@@ -54,8 +62,9 @@ def test_unknown_shifter_and_kit():
 STEPS = study.SERVO["preshift"][1]
 
 
-def sweep_text(count=len(STEPS), bad=None):
-    lines = [f"sweep x={v} vmid={0.8 + 0.01 * k:.3f} iq=2e-06" for k, v in enumerate(STEPS[:count])]
+def sweep_text(count=len(STEPS), bad=None, code=0.62):
+    lines = [f"sweep t={code} x={v} vmid={0.8 + 0.01 * k:.3f} iq=2e-06 istack=1e-06"
+             for k, v in enumerate(STEPS[:count])]
     if bad:
         lines.append(bad)
     return "\n".join(lines)
@@ -63,7 +72,7 @@ def sweep_text(count=len(STEPS), bad=None):
 
 def test_sweep_read():
     rows = study.parse_sweep(sweep_text(), len(STEPS))
-    assert len(rows) == len(STEPS) and rows[0] == (STEPS[0], 0.8, 2e-6)
+    assert len(rows) == len(STEPS) and rows[0] == (0.62, STEPS[0], 0.8, 2e-6, 1e-6)
 
 
 def test_sweep_missing_step_fails():
@@ -73,7 +82,9 @@ def test_sweep_missing_step_fails():
 
 def test_sweep_garbled_line_fails():
     with pytest.raises(study.StudyError, match="not understood"):
-        study.parse_sweep(sweep_text(bad="sweep x=0.4 vmid=nan? iq=1"), len(STEPS))
+        study.parse_sweep(sweep_text(bad="sweep t=0.6 x=0.4 vmid=nan? iq=1 istack=1"), len(STEPS))
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_sweep(sweep_text(bad="sweep t=0.6 x=0.4 vmid=0.9 iq=1"), len(STEPS))
 
 
 def test_sweep_without_output_fails():
@@ -142,18 +153,48 @@ def test_point_with_an_unset_measure_fails():
 
 
 def test_settle_interpolates_in_either_direction():
-    rising = [(1.0, 0.88, 1e-6), (1.1, 0.92, 1e-6)]
-    falling = [(1.0, 0.92, 1e-6), (1.1, 0.88, 1e-6)]
-    assert study.settle(rising) == (1.05, True)
-    assert study.settle(falling) == (1.05, True)
+    rising = [(1.0, 0.88, 1e-6), (1.1, 0.92, 2e-6)]
+    falling = [(1.0, 0.92, 1e-6), (1.1, 0.88, 2e-6)]
+    assert study.settle(rising) == (1.05, True, pytest.approx(1.5e-6))
+    assert study.settle(falling) == (1.05, True, pytest.approx(1.5e-6))
 
 
 def test_settle_without_a_crossing_takes_the_nearest_step():
-    above, below = (0.5, 0.915, 1e-6), (0.6, 0.950, 1e-6)
-    assert study.settle([above, below]) == (0.5, False)
-    assert study.settle([below, above]) == (0.5, False)
-    tie_low, tie_high = (0.5, 0.930, 1e-6), (0.6, 0.930, 1e-6)
-    assert study.settle([tie_high, tie_low]) == (0.5, False)
+    above, below = (0.5, 0.915, 1e-6), (0.6, 0.950, 2e-6)
+    assert study.settle([above, below]) == (0.5, False, 1e-6)
+    assert study.settle([below, above]) == (0.5, False, 1e-6)
+    tie_low, tie_high = (0.5, 0.930, 1e-6), (0.6, 0.930, 2e-6)
+    assert study.settle([tie_high, tie_low]) == (0.5, False, 1e-6)
+
+
+def code_rows(stacks, reached=None):
+    """Two lever steps a code; V_mid crosses the target at every code unless told."""
+    rows = []
+    for k, stack in enumerate(stacks):
+        low = 0.88 if reached is None or reached[k] else 0.80
+        rows += [(0.1 * k, 1.0, low, 3e-6, stack), (0.1 * k, 1.1, 0.92 if low == 0.88 else 0.85,
+                                                    3e-6, stack)]
+    return rows
+
+
+def test_calibration_picks_the_stack_nearest_the_target_in_either_order():
+    target = study.STACK_TARGET
+    codes = (0.1, 0.2)
+    below, above = target * 0.9, target * 1.05
+    assert study.calibrate(code_rows([below, above]), codes, 2)[0] == 1
+    assert study.calibrate(code_rows([above, below]), codes, 2)[0] == 0
+
+
+def test_calibration_prefers_codes_that_reach_the_midpoint():
+    target = study.STACK_TARGET
+    code, found = study.calibrate(code_rows([target, target * 1.5], reached=[False, True]),
+                                  (0.1, 0.2), 2)
+    assert code == 1 and found[0].reached is False
+
+
+def test_calibration_with_steps_missing_fails():
+    with pytest.raises(study.StudyError, match="printed 3 of 4"):
+        study.calibrate(code_rows([1e-6, 1e-6])[:3], (0.1, 0.2), 2)
 
 
 def device(vds=0.5, vdsat=0.1, vgs=0.4, vth=0.6, gm=2e-5, cgg=1e-13):
@@ -168,7 +209,9 @@ NAMES = ("M1n", "M1p", "M4n", "M4p", "M2n", "M3n", "M2p", "M3p")
 def result(devices=None, vmid=0.9, iq=2e-6, shifter="preshift", g4p=0.3):
     devices = devices or {n: device() for n in NAMES}
     loop = {k: 1e6 for k in study.LOOP}
-    return study.Result(shifter, "tt", 0.7, vmid, iq, 1e-4, devices, [], {"g4p": g4p}, loop)
+    codes = [study.Code(0.62, 0.7, True, 1e-6)]
+    return study.Result(shifter, "none", "tt", 0, codes, vmid, iq, 1e-4, devices, [],
+                        {"g4p": g4p}, loop)
 
 
 def test_headroom_picks_the_worst_in_either_order():
@@ -235,10 +278,13 @@ def test_pole_ratio_edges():
 
 
 def test_decks_put_the_candidate_below_the_bench_title():
-    text = study.point_deck(core.CoreParams(shifter="body"), "sf", 1.25)
+    text = study.point_deck(study.params_for("body", "well"), "well", "sf", 1.25, 0.3)
     lines = text.splitlines()
     assert lines[0].startswith("OTA core study:") and lines[1].endswith(" sf")
-    assert "Vlever vwp 0 1.25" in lines and "Vvbp vbp 0 1.075" in lines
+    assert "Vlever vwp 0 1.25" in lines and "Vtrim vwn 0 0.3" in lines
+    assert f"Vvbp vbp 0 {study.BIAS['vbp']}" in lines
     assert "set p4_out = xdut.gp" in lines and "set p4_in = xdut.n7" in lines
-    direct = study.sweep_deck(core.CoreParams(shifter="direct"), "tt").splitlines()
-    assert "Vlever vbp 0 0.3" in direct and not any(line.startswith("set p4") for line in direct)
+    direct = study.sweep_deck(study.params_for("direct", "none"), "none", "tt").splitlines()
+    assert "Vlever vbp 0 0.3" in direct and f"Vtrim vbn 0 {study.BIAS['vbn']}" in direct
+    assert ".csparam tfirst=0.635 tlast=0.635 step=1.0".replace(" step", " tstep") in direct
+    assert not any(line.startswith("set p4") for line in direct)
