@@ -30,7 +30,7 @@ pytest: venv
 
 # operating-point study of the OTA core, five corners for each P-side candidate
 study: venv
-	$(PY) -m sunlay.blocks.ota.study --jobs $(or $(JOBS),2) --devices --report doc/reports/ota_study.txt
+	$(PY) -m sunlay.blocks.ota.study --jobs $(or $(JOBS),2) --devices --widen-m3p 4 --report doc/reports/ota_study.txt
 
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds

@@ -288,3 +288,10 @@ def test_decks_put_the_candidate_below_the_bench_title():
     assert "Vlever vbp 0 0.3" in direct and f"Vtrim vbn 0 {study.BIAS['vbn']}" in direct
     assert ".csparam tfirst=0.635 tlast=0.635 step=1.0".replace(" step", " tstep") in direct
     assert not any(line.startswith("set p4") for line in direct)
+
+
+def test_widened_m3p_keeps_its_finger():
+    params = study.widened(core.CoreParams(), 4)
+    assert params.m3p == core.Size(8.0, 0.18, 4) and params.m2p == core.CoreParams().m2p
+    device = core.circuit(params).device("M3p")
+    assert (device.w, device.nf) == (8.0, 4)

@@ -15,7 +15,7 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from sunlay import sim
@@ -311,6 +311,26 @@ def params_for(shifter, trim):
     return core.CoreParams(shifter=shifter, n_body="port" if TRIMS[trim][0] == "vwn" else "source")
 
 
+def widened(params, scale):
+    """The parameters with the core's M3p made scale times wider, finger by finger."""
+    m3p = params.m3p
+    return replace(params, m3p=core.Size(m3p.w * scale, m3p.l, m3p.nf * scale))
+
+
+def run_widened(result, scale, folder):
+    """The point run again with M3p scale times wider in this core only, at the code and
+    lever that calibration and the servo found for the clean core. This is the fault
+    'M3p four times wider' with the servo's replica left clean, so the lever holds."""
+    params = widened(params_for(result.shifter, result.trim), scale)
+    folder = Path(folder) / f"{result.shifter}_{result.trim}_{result.corner}_m3p{scale}"
+    names = [d.name for d in core.circuit(params).devices]
+    code = TRIMS[result.trim][1][result.code]
+    _, (vmid, iq), _, _, _ = parse_point(
+        _ngspice(point_deck(params, result.trim, result.corner, result.lever, code), folder),
+        names)
+    return vmid, iq
+
+
 def run_one(shifter, trim, corner, folder, params=None):
     params = params or params_for(shifter, trim)
     folder = Path(folder) / f"{shifter}_{trim}_{corner}"
@@ -389,6 +409,15 @@ def code_table(results):
     return "\n".join(lines)
 
 
+def widened_table(results, scale, folder):
+    lines = ["| corner | I_Q clean (uA) | I_Q widened (uA) | V_mid widened (mV) |",
+             "|---|---|---|---|"]
+    for r in results:
+        vmid, iq = run_widened(r, scale, folder)
+        lines.append(f"| {r.corner} | {r.iq * 1e6:.2f} | {iq * 1e6:.2f} | {vmid * 1000:.0f} |")
+    return "\n".join(lines)
+
+
 def sweep_table(results):
     port, steps = SERVO[results[0].shifter]
     lines = [f"| {port} (V) | " + " | ".join(r.corner for r in results) + " |",
@@ -414,6 +443,8 @@ def main(argv=None):
     parser.add_argument("--devices", action="store_true",
                         help="print every device's operating point at every corner")
     parser.add_argument("--report", help="also write the tables to this file")
+    parser.add_argument("--widen-m3p", type=int, metavar="SCALE",
+                        help="also run each corner with the core's M3p SCALE times wider")
     parser.add_argument("runs", nargs="*", default=list(core.SHIFTERS) + ["body:current", "body:well"],
                         help="candidates, each as SHIFTER or SHIFTER:TRIM")
     args = parser.parse_args(argv)
@@ -444,6 +475,9 @@ def main(argv=None):
         if len(TRIMS[trim][1]) > 1:
             text += [f"\n{name}: stack current (uA) at each code, V_mid settled by {port}\n",
                      code_table(results)]
+        if args.widen_m3p:
+            text += [f"\n{name}: M3p {args.widen_m3p} times wider in the core, code and "
+                     f"{port} held\n", widened_table(results, args.widen_m3p, args.out)]
         text += [f"\n{name}: V_mid (mV) over the servo's range of {port}\n",
                  sweep_table(results)]
         if args.devices:
