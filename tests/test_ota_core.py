@@ -295,3 +295,12 @@ def test_widened_m3p_keeps_its_finger():
     assert params.m3p == core.Size(8.0, 0.18, 4) and params.m2p == core.CoreParams().m2p
     device = core.circuit(params).device("M3p")
     assert (device.w, device.nf) == (8.0, 4)
+
+
+def test_length_lines_read_and_fail():
+    text = "\n".join(f"length l={l} vgs_n=0.47 vsg_p=0.8" for l in (0.15, 0.18, 0.25, 0.35, 0.5, 1))
+    assert study.parse_lengths(text)[0] == (0.15, 0.47, 0.8)
+    with pytest.raises(study.StudyError, match="5 of 6"):
+        study.parse_lengths("\n".join(text.splitlines()[:5]))
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_lengths(text + "\nlength l=2 vgs_n= vsg_p=0.9")

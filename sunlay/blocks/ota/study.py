@@ -427,6 +427,39 @@ def sweep_table(results):
     return "\n".join(lines)
 
 
+LENGTH = re.compile(r"^length l=(\S+) vgs_n=(\S+) vsg_p=(\S+)$")
+
+
+def parse_lengths(text, count=6):
+    rows = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("length"):
+            match = LENGTH.match(line)
+            try:
+                rows.append(tuple(float(v) for v in match.groups()))
+            except (AttributeError, ValueError):
+                raise StudyError(f"length line not understood: {line!r}") from None
+    if len(rows) != count:
+        raise StudyError(f"the device run printed {len(rows)} of {count} lengths")
+    return rows
+
+
+def length_table(folder):
+    """|V_GS| of each device type at 20 nA/um over length, one ngspice session a corner."""
+    bench = (BENCHES / "devices.sp").read_text().splitlines()
+    columns = {}
+    for corner in CORNERS:
+        text = "\n".join([bench[0], sim.models(corner)] + bench[1:]) + "\n"
+        columns[corner] = parse_lengths(_ngspice(text, Path(folder) / f"devices_{corner}"))
+    lines = ["| L (um) | " + " | ".join(f"nfet {c}" for c in CORNERS) + " | "
+             + " | ".join(f"pfet {c}" for c in CORNERS) + " |", "|" + "---|" * 11]
+    for k, (length, _, _) in enumerate(columns["tt"]):
+        cells = [f"{columns[c][k][1]:.3f}" for c in CORNERS] + [f"{columns[c][k][2]:.3f}" for c in CORNERS]
+        lines.append(f"| {length:g} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def _revision():
     try:
         done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
@@ -453,11 +486,17 @@ def main(argv=None):
         if shifter not in core.SHIFTERS or trim not in TRIMS:
             parser.error(f"unknown candidate or trim: {shifter}:{trim}")
     jobs = [(shifter, trim, corner) for shifter, trim in runs for corner in CORNERS]
+    status = 0
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {job: pool.submit(run_one, *job, args.out) for job in jobs}
-    status = 0
     text = [f"Written by python -m sunlay.blocks.ota.study {' '.join(argv or sys.argv[1:])}, "
             f"at {_revision()}."]
+    try:
+        text += ["\n|V_GS| (V) of a diode-connected device, W = 5 um, at 20 nA/um, "
+                 "by length and corner\n", length_table(args.out)]
+    except StudyError as error:
+        text.append(f"devices: {error}")
+        status = 1
     for shifter, trim in runs:
         results = []
         for corner in CORNERS:
