@@ -514,7 +514,7 @@ def main(argv=None):
         if len(TRIMS[trim][1]) > 1:
             text += [f"\n{name}: stack current (uA) at each code, V_mid settled by {port}\n",
                      code_table(results)]
-        if args.widen_m3p:
+        if args.widen_m3p and P_SIDE[shifter]:
             text += [f"\n{name}: M3p {args.widen_m3p} times wider in the core, code and "
                      f"{port} held\n", widened_table(results, args.widen_m3p, args.out)]
         text += [f"\n{name}: V_mid (mV) over the servo's range of {port}\n",
