@@ -481,6 +481,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="*", default=list(core.SHIFTERS) + ["body:current", "body:well"],
                         help="candidates, each as SHIFTER or SHIFTER:TRIM")
     args = parser.parse_args(argv)
+    revision = _revision()
     runs = [tuple(run.split(":")) if ":" in run else (run, "none") for run in args.runs]
     for shifter, trim in runs:
         if shifter not in core.SHIFTERS or trim not in TRIMS:
@@ -490,7 +491,7 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {job: pool.submit(run_one, *job, args.out) for job in jobs}
     text = [f"Written by python -m sunlay.blocks.ota.study {' '.join(argv or sys.argv[1:])}, "
-            f"at {_revision()}."]
+            f"at {revision}."]
     try:
         text += ["\n|V_GS| (V) of a diode-connected device, W = 5 um, at 20 nA/um, "
                  "by length and corner\n", length_table(args.out)]
