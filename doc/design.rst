@@ -1,7 +1,9 @@
 OTA core
 ========
 
-The core is a single-ended inverting transconductor. The main stack M1p, M4p, M4n, M1n drives the output. M4p and M4n are cascodes whose gates are driven by single-transistor boosters, M5p with its load M5n and M6n with its load M6p. M1n is biased in weak inversion by the NMOS follower M2n with its load M3n, drawn in an isolated p-well with its body on its source. M1p is biased by the P-side shifter, whose form is still open. There is no compensation capacitor, because the 2.5 pF load sets the dominant pole. Until the bias generator exists the bias voltages arrive on ports.
+The core is a single-ended inverting transconductor. The main stack M1p, M4p, M4n, M1n drives the output. M4p and M4n are cascodes whose gates are driven by single-transistor boosters, M5p with its load M5n and M6n with its load M6p. M1n is biased in weak inversion by the NMOS follower M2n with its load M3n. M1p is biased by a pre-shifted PMOS follower: the NMOS follower M7n with its load M8n takes vin down to n7, and the PMOS follower M2p with its load M3p takes n7 back up to M1p's gate. There is no compensation capacitor, because the 2.5 pF load sets the dominant pole.
+
+Two wells carry the slow corrections. M2p sits in an n-well of its own whose voltage vwp is the lever of the V_mid servo, and M2n sits in an isolated p-well whose voltage vwn is the lever of the 3-bit trim that holds the stack current. Neither lever changes a follower's current, which stays set by a load of the follower's own type at a fixed gate voltage. Until the bias generator exists (step 5 of "Sunlay architecture", section Order of work) every bias arrives on a port.
 
 .. list-table::
    :header-rows: 1
@@ -13,170 +15,201 @@ The core is a single-ended inverting transconductor. The main stack M1p, M4p, M4
    * - vbn
      - gate of the NMOS follower loads M3n and M8n
    * - vbp
-     - gate of the PMOS follower load M3p, the lever of the V_mid servo
+     - gate of the PMOS follower load M3p
    * - vb5n, vb6p
      - gates of the booster loads M5n and M6p
+   * - vwp
+     - n-well of M2p, driven by the V_mid servo
+   * - vwn
+     - isolated p-well of M2n, driven by the trim's ladder tap
    * - vdd, vss
      - supplies
 
-.. list-table:: Devices of the core (``sunlay/blocks/ota/core.py``), first sizing
+The schematic is ``xschem/ota_core.sch``. It is written by ``make views`` (``python -m sunlay.blocks.ota.schematic``) from the same ``Circuit`` as the netlist, with every pin ending in a net label. pytest netlists it with xschem and holds every device's terminals, W, L and finger count to the ``Circuit``.
+
+.. list-table:: Devices of the core (``sunlay/blocks/ota/core.py``)
    :header-rows: 1
 
    * - Device
      - Drain, gate, source, body
      - W / L (µm), fingers
+     - Role
    * - M1p
      - cp, gp, vdd, vdd
-     - 48 / 0.5, 8
+     - 32 / 0.35, 8
+     - main stack
    * - M4p
      - vout, g4p, cp, cp (own n-well)
      - 48 / 0.5, 8
+     - cascode
    * - M4n
      - vout, g4n, cn, vss
      - 24 / 0.5, 4
+     - cascode
    * - M1n
      - cn, gn, vss, vss
-     - 96 / 0.5, 16
+     - 128 / 0.35, 16
+     - main stack
    * - M5p, M5n
      - g4p, cp, vdd, vdd and g4p, vb5n, vss, vss
-     - 8 / 0.5, 2 and 1 / 4
+     - 4 / 0.15, 1 and 1 / 4, 1
+     - P booster and its load
    * - M6n, M6p
      - g4n, cn, vss, vss and g4n, vb6p, vdd, vdd
-     - 4 / 0.5 and 1 / 4
+     - 4 / 0.5, 1 and 1 / 4, 1
+     - N booster and its load
    * - M2n, M3n
-     - vdd, vin, gn, gn (isolated p-well) and gn, vbn, vss, vss
-     - 48 / 0.5, 8 and 2 / 2
+     - vdd, vin, gn, vwn (isolated p-well) and gn, vbn, vss, vss
+     - 48 / 0.5, 8 and 2 / 2, 1
+     - N follower and its load
    * - M7n, M8n
-     - pre-shifter and its load (candidates preshift and pn)
-     - 24 / 0.5, 4 and 1 / 2
+     - vdd, vin, n7, n7 (isolated p-well) and n7, vbn, vss, vss
+     - 6 / 0.5, 2 and 2 / 2, 1
+     - pre-shifter and its load
    * - M2p, M3p
-     - PMOS follower (own n-well) and its load
-     - 24 / 0.5, 4 and 4 / 2
-
-The three candidates for the P-side shifter differ only in the devices ahead of M1p's gate. In ``preshift`` the NMOS follower M7n takes vin down to n7 and the PMOS follower M2p takes n7 up to gp. In ``pn`` the PMOS follower M2p takes vin up to n2 and the NMOS follower M7n takes n2 down to gp. In ``direct`` M1p's gate is vin, which leaves no follower and no M3p, so it is kept for comparison only.
+     - vss, n7, gp, vwp (own n-well) and gp, vbp, vdd, vdd
+     - 24 / 0.18, 6 and 2 / 0.18, 1
+     - P follower and its load
 
 Corners
 -------
 
 In this kit's library the corner ``sf`` has the fast NMOS and the slow PMOS, and ``fs`` the fast PMOS. This was measured by the device-corner study of "Sunlay architecture", section What changes in SKY130, and it is the opposite of the library's header comment. The paper's row "fnsp" therefore compares with our ``sf`` and "snfp" with our ``fs``.
 
+Why the core has this shape
+---------------------------
+
+The first study sizing followed "Sunlay architecture", section What changes in SKY130, with every device at L = 0.5 µm or longer. Its run (``make study`` at revision ``eb8a51d``) failed in three ways, and each fix below was found with the study.
+
+**M1p's gate and the short P follower.** A PMOS follower at L = 0.5 µm needs about 0.8 V between gate and source for a useful current, while M1p needs its gate within about 0.1 V of V_mid. The pre-shifter then had to bring vin down to about 0.1 V, where its load had no headroom, and V_mid reached 900 mV only with M3p nearly off. The kit's pfet_01v8 behaves very differently at short length, as the table below shows. At L = 0.18 µm the P follower needs about 0.65 V at tt, so the pre-shifter M7n stays in weak inversion with n7 near 0.34 V, and M8n keeps 0.25 V of headroom. The same short length lets the P booster M5p hold cp near 1.38 V, which leaves M4p about 0.43 V of headroom and its gate near 0.53 V at tt. The first sizing had 19 to 142 mV there and M4p's gate under 0.2 V at four corners.
+
+.. csv-table:: Gate-source voltage magnitude (V) of a diode-connected device, W = 5 µm, 100 nA
+   :header: "L (um)", "nfet tt", "nfet ss", "nfet ff", "nfet fs", "nfet sf", "pfet tt", "pfet ss", "pfet ff", "pfet fs", "pfet sf"
+
+   "0.15", "0.469", "0.503", "0.427", "0.508", "0.431", "0.491", "0.553", "0.421", "0.421", "0.562"
+   "0.18", "0.491", "0.516", "0.465", "0.529", "0.453", "0.585", "0.628", "0.538", "0.516", "0.655"
+   "0.25", "0.495", "0.517", "0.473", "0.529", "0.460", "0.692", "0.720", "0.662", "0.630", "0.754"
+   "0.35", "0.474", "0.492", "0.456", "0.506", "0.442", "0.771", "0.792", "0.750", "0.716", "0.827"
+   "0.5", "0.474", "0.492", "0.456", "0.505", "0.443", "0.825", "0.841", "0.808", "0.775", "0.875"
+   "1", "0.475", "0.491", "0.458", "0.504", "0.446", "0.900", "0.913", "0.887", "0.856", "0.944"
+
+**The lever of the V_mid servo.** V_mid moves with the skew of the two device types, about ±50 mV at fs and sf for fixed follower currents. A weak-inversion follower shifts its gate-source voltage by only n·U_T·ln 2, about 25 mV, each time its current doubles, and V_mid follows the P-side shift at about a third. A servo acting on M3p's gate therefore has to change the P follower's current many times over. In the candidate ``preshift`` the P follower carries 2.2 µA at tt, 90 nA at sf and 44 µA at fs, and I_Q reaches about 46 µA at fs (``pn`` behaves alike). The well of M2p is a lever that costs no current. Moving vwp from just above M2p's source to vdd raises its threshold and moves V_mid by about 60 mV, enough for the skew once tt sits near the middle of the range.
+
+**The lever of the trim.** The stack current spreads about three times over the corners at fixed biases. The trim of "Sunlay architecture", section Bias generator, trim and calibration, steps the gate of the N follower loads (vbn). At the calibrated code this makes the followers carry the square of the device strength, as the second design review predicted. In the study the N follower then carries 0.16 µA at fs and 3.5 µA at sf, and its pole falls to 5.1 MHz at ss and 2.5 MHz at fs, against a unity-gain frequency of 2.6 and 2.3 MHz there (the table for the trim ``current`` below). Stepping the isolated p-well of M2n instead shifts the follower's threshold with its current held. The follower then carries 0.51 to 1.48 µA over the corners, and its pole stays at three times the unity-gain frequency or more at every corner.
+
 Study
 -----
 
-``make study`` runs ``python -m sunlay.blocks.ota.study``. For each candidate and corner one ngspice session holds the core in unity feedback with the 2.5 pF load, with vbn = 0.62 V, vb5n = 0.60 V and vb6p = 0.75 V, and sweeps vbp from 0.40 to 1.10 V in 50 mV steps. A second session at the step nearest 900 mV prints every device's operating point and integrates the output noise from 1 Hz to 10 MHz. The poles p4 and p5 are first estimates, the follower's g_m over the C_gg of the gate it drives plus its load's C_dd, and the UGB estimate is (g_m1n + g_m1p) over 2π times the load. The conditions checked at every corner are V_mid within 30 mV of 900 mV, every device meant for weak inversion below its threshold, every device with at least 4 U_T between |V_DS| and |V_DSAT|, M4p's gate at least 0.2 V above ground, I_Q under 6 µA, and p4 and p5 at least three times the UGB estimate.
+``make study`` runs ``python -m sunlay.blocks.ota.study --jobs 2 --devices --widen-m3p 4 --report doc/reports/ota_study.txt``. The benches are ``benches/study/sweep.sp`` and ``benches/study/point.sp``, with the candidate's netlist, its instance and its bias sources put in below the title. Each run is one corner of one candidate, in a run folder of its own under ``build/runs/study``, with one ngspice thread.
 
-The tables below are the first run, at the commit that added this note, with the first sizing above. They are copied from ``build/study.txt`` that ``make study`` wrote. The sizing and the fixed biases are not tuned yet, so no candidate is chosen.
+The sweep bench holds the core in unity feedback with the 2.5 pF load and steps the trim codes and, at each code, the servo's lever over its range. At each code the lever setting that brings V_mid to 900 mV is interpolated between the two steps around it, or the nearest step is taken where V_mid does not reach 900 mV. Calibration is then emulated by taking the code whose stack current at that setting lies nearest 1.2 µA. The point bench runs at that code and setting. It prints every device's operating point, the loop gain through a series probe between vout and vin (dc gain, unity-gain frequency and phase margin of the core alone), the −3 dB frequency of each follower from its gate to its source, and the output noise integrated from 1 Hz to 10 MHz.
 
-Pre-shifted PMOS follower
-~~~~~~~~~~~~~~~~~~~~~~~~~
+The poles p4 (M1p's gate) and p5 (M1n's gate) are first estimated as the follower's g_m over the capacitance on its source, that is the C_gg of the gate it drives, the follower's own C_gs (and C_gb when its body sits on its source), its junction on that node and its load's drain junction. The unity-gain frequency is first estimated as (g_m1n + g_m1p) over 2π times the load and the output junctions. Each estimate is printed beside the figure from the AC run, which serves as the second simulation for these figures. At every corner of the chosen core the estimates lie within a factor of 1.3 of the AC figures.
 
-At the vbp step nearest 900 mV:
+The pass conditions, checked at every corner, are V_mid within 30 mV of 900 mV, every device meant for weak inversion below its threshold (M1n, M1p, M4n, M4p, M2n, M2p, M7n, M5p, M6n), every device with at least 4 U_T (104 mV) between the magnitudes of V_DS and V_DSAT, M4p's gate at least 0.2 V above ground, I_Q under 6 µA, and p4 and p5 at least three times the estimated unity-gain frequency. The fixed biases are vbn = 0.635 V, vbp = 1.06 V, vb5n = 0.60 V and vb6p = 0.75 V. The servo's range is 0.30 to 1.50 V for vbp and 0.90 to 1.80 V for vwp. The trim codes are 0.56 to 0.70 V in 20 mV steps for vbn and 0.12 to 0.54 V in 60 mV steps for vwn.
 
-.. csv-table::
-   :header: "corner", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 (MHz)", "p5 (MHz)", "UGB est. (MHz)", "noise (uV rms)", "failed"
+The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote, starting at revision ``9e45211``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
 
-   "tt", "1.10", "892", "2.07", "60 (M4p)", "0.17", "0.0", "18.6", "2.25", "149", "headroom, m4p_gate, p4"
-   "ss", "1.10", "896", "1.40", "63 (M4p)", "0.19", "0.0", "13.9", "1.46", "152", "headroom, m4p_gate, p4"
-   "ff", "1.10", "888", "3.03", "58 (M4p)", "0.16", "0.0", "24.3", "3.45", "147", "headroom, m4p_gate, p4"
-   "fs", "0.95", "899", "1.20", "142 (M4p)", "0.35", "1.4", "11.3", "1.07", "125", "p4"
-   "sf", "1.10", "838", "2.57", "-31 (M5n)", "0.07", "0.0", "31.9", "1.61", "143", "vmid, headroom, m4p_gate, p4"
+Candidates at fixed biases
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-V_mid (mV) over the servo's range of vbp:
+Without a trim, vbn stays at 0.635 V and the N follower's p-well sits on its source. The candidates differ only ahead of M1p's gate. ``preshift`` is the pre-shifted PMOS follower with the servo on M3p's gate, ``body`` the same path with the servo on M2p's well, ``pn`` a PMOS follower from vin then an NMOS follower, and ``direct`` drives M1p's gate from vin, which leaves no P follower and no M3p and is kept for comparison only.
 
-.. csv-table::
-   :header: "vbp (V)", "tt", "ss", "ff", "fs", "sf"
+.. csv-table:: Pre-shifted PMOS follower, servo on M3p's gate (preshift)
+   :header: "corner", "code", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "0.40", "672", "669", "675", "738", "604"
-   "0.45", "681", "678", "683", "746", "613"
-   "0.50", "691", "688", "692", "755", "624"
-   "0.55", "702", "699", "703", "765", "637"
-   "0.60", "715", "713", "715", "776", "652"
-   "0.65", "730", "729", "730", "789", "670"
-   "0.70", "748", "748", "747", "804", "691"
-   "0.75", "769", "770", "767", "822", "714"
-   "0.80", "790", "792", "788", "842", "735"
-   "0.85", "810", "812", "807", "863", "754"
-   "0.90", "828", "830", "825", "882", "771"
-   "0.95", "844", "846", "841", "899", "787"
-   "1.00", "860", "862", "856", "914", "803"
-   "1.05", "875", "878", "871", "929", "820"
-   "1.10", "892", "896", "888", "944", "838"
+   "tt", "0", "0.990", "900", "5.25", "249 (M8n)", "0.54", "84.6 / 93.7", "15.3 / 11.9", "2.76 / 2.62", "101.4", "79.2", "100", "none"
+   "ss", "0", "0.974", "900", "3.41", "254 (M8n)", "0.49", "55.7 / 60.1", "11.5 / 8.9", "1.61 / 1.54", "104.4", "81.0", "98", "none"
+   "ff", "0", "1.004", "900", "8.41", "244 (M8n)", "0.61", "139.9 / 160.8", "19.9 / 15.5", "4.78 / 4.46", "97.9", "76.7", "100", "iq"
+   "fs", "0", "0.704", "900", "45.75", "258 (M8n)", "0.75", "1468.9 / 1780.6", "9.4 / 7.9", "1.05 / 1.00", "101.5", "82.8", "88", "weak, iq"
+   "sf", "0", "1.124", "900", "6.28", "233 (M5n)", "0.33", "3.6 / 4.0", "23.1 / 16.5", "7.67 / 5.94", "101.1", "62.5", "144", "iq, p4"
 
-PMOS follower, then NMOS follower
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+.. csv-table:: Pre-shifted PMOS follower, servo on M2p's well (body)
+   :header: "corner", "code", "vwp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-At the vbp step nearest 900 mV:
+   "tt", "0", "1.300", "900", "3.84", "249 (M8n)", "0.54", "34.7 / 36.4", "15.3 / 11.9", "2.77 / 2.47", "100.9", "78.8", "102", "none"
+   "ss", "0", "1.393", "900", "2.41", "254 (M8n)", "0.49", "17.6 / 16.8", "11.5 / 8.9", "1.62 / 1.46", "103.8", "80.4", "101", "none"
+   "ff", "0", "1.205", "900", "6.38", "244 (M8n)", "0.61", "75.0 / 86.4", "19.9 / 15.6", "4.79 / 4.21", "97.3", "76.6", "101", "iq"
+   "fs", "0", "1.800", "924", "4.35", "271 (M1p)", "0.72", "116.5 / 136.6", "9.1 / 7.9", "1.90 / 1.70", "100.9", "79.2", "104", "none"
+   "sf", "0", "0.900", "878", "5.19", "218 (M8n)", "0.36", "10.0 / 13.0", "23.8 / 16.3", "4.51 / 3.93", "100.5", "73.2", "111", "p4"
 
-.. csv-table::
-   :header: "corner", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 (MHz)", "p5 (MHz)", "UGB est. (MHz)", "noise (uV rms)", "failed"
+.. csv-table:: PMOS follower then NMOS follower (pn)
+   :header: "corner", "code", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "tt", "1.10", "896", "2.18", "56 (M4p)", "0.17", "18.9", "18.4", "2.47", "238", "headroom, m4p_gate"
-   "ss", "1.10", "900", "1.47", "59 (M4p)", "0.18", "13.7", "13.7", "1.60", "238", "headroom, m4p_gate"
-   "ff", "1.10", "891", "3.18", "54 (M4p)", "0.15", "25.4", "24.1", "3.79", "238", "headroom, m4p_gate"
-   "fs", "0.95", "903", "1.27", "137 (M4p)", "0.35", "11.3", "11.2", "1.19", "154", "none"
-   "sf", "1.10", "842", "2.66", "-35 (M5n)", "0.06", "34.3", "31.6", "1.77", "216", "vmid, headroom, m4p_gate"
+   "tt", "0", "0.915", "900", "6.86", "110 (M3p)", "0.54", "63.8 / 58.7", "15.3 / 11.9", "2.76 / 2.60", "101.4", "79.0", "101", "iq"
+   "ss", "0", "0.915", "900", "4.23", "116 (M3p)", "0.49", "49.0 / 46.3", "11.5 / 8.9", "1.61 / 1.53", "104.4", "81.0", "98", "none"
+   "ff", "0", "0.901", "900", "12.06", "92 (M3p)", "0.61", "81.3 / 70.5", "19.9 / 15.5", "4.79 / 4.46", "97.9", "76.3", "102", "headroom, iq"
+   "fs", "0", "0.300", "913", "46.62", "-472 (M3p)", "0.73", "39.9 / 36.6", "9.3 / 8.0", "1.45 / 1.21", "100.3", "81.5", "105", "weak, headroom, iq"
+   "sf", "0", "1.054", "900", "6.41", "233 (M5n)", "0.33", "92.2 / 77.3", "23.1 / 16.4", "7.66 / 7.05", "101.1", "67.8", "141", "iq"
 
-V_mid (mV) over the servo's range of vbp:
+.. csv-table:: M1p driven from vin (direct)
+   :header: "corner", "code", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
+
+   "tt", "0", "0.300", "940", "3.94", "362 (M1p)", "0.49", "- / -", "14.5 / 12.1", "7.32 / 6.69", "101.7", "70.5", "93", "vmid, p5"
+   "ss", "0", "0.300", "945", "2.67", "323 (M4p)", "0.43", "- / -", "10.8 / 9.1", "4.84 / 4.51", "104.4", "72.4", "99", "vmid, p5"
+   "ff", "0", "0.300", "935", "5.80", "271 (M1p)", "0.57", "- / -", "19.0 / 15.6", "11.03 / 9.80", "98.4", "68.5", "85", "vmid, p5"
+   "fs", "0", "0.300", "986", "4.03", "252 (M1p)", "0.64", "- / -", "8.4 / 7.5", "8.52 / 6.78", "101.5", "66.4", "114", "vmid, p5"
+   "sf", "0", "0.300", "892", "4.21", "243 (M5n)", "0.34", "- / -", "23.3 / 16.4", "6.38 / 6.21", "101.5", "74.5", "77", "none"
+
+V_mid at the two ends of each servo's range (the full sweeps are in the report):
 
 .. csv-table::
-   :header: "vbp (V)", "tt", "ss", "ff", "fs", "sf"
+   :header: "candidate", "lever", "setting (V)", "tt", "ss", "ff", "fs", "sf"
 
-   "0.40", "696", "694", "697", "769", "622"
-   "0.45", "701", "699", "702", "772", "628"
-   "0.50", "707", "705", "708", "777", "636"
-   "0.55", "714", "713", "715", "782", "646"
-   "0.60", "724", "723", "724", "789", "660"
-   "0.65", "738", "737", "737", "799", "678"
-   "0.70", "755", "756", "754", "812", "698"
-   "0.75", "775", "777", "773", "829", "720"
-   "0.80", "796", "798", "793", "848", "741"
-   "0.85", "816", "818", "813", "868", "760"
-   "0.90", "833", "835", "830", "887", "776"
-   "0.95", "849", "851", "846", "903", "792"
-   "1.00", "864", "867", "860", "918", "808"
-   "1.05", "879", "883", "875", "933", "824"
-   "1.10", "896", "900", "891", "948", "842"
+   "preshift", "vbp", "0.30", "782", "771", "794", "857", "702"
+   "preshift", "vbp", "1.50", "1068", "1073", "1063", "1122", "1014"
+   "body", "vwp", "0.90", "932", "939", "924", "984", "878"
+   "body", "vwp", "1.80", "871", "875", "868", "924", "817"
+   "pn", "vbp", "0.30", "835", "827", "845", "913", "753"
+   "pn", "vbp", "1.50", "1086", "1088", "1084", "1138", "1033"
+   "direct", "vbp", "0.30", "940", "945", "935", "986", "892"
+   "direct", "vbp", "1.50", "940", "945", "935", "986", "892"
 
-M1p driven from the input
-~~~~~~~~~~~~~~~~~~~~~~~~~
+The calibrated core
+~~~~~~~~~~~~~~~~~~~
 
-At the vbp step nearest 900 mV:
+The chosen core is ``body`` with the trim on M2n's p-well (``well``). The trim on the loads' gate (``current``) is shown for comparison.
+
+.. csv-table:: Chosen core, trim on M2n's p-well
+   :header: "corner", "code", "vwp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
+
+   "tt", "6", "1.219", "900", "4.09", "249 (M8n)", "0.53", "34.1 / 34.1", "15.0 / 14.0", "3.42 / 2.65", "99.7", "80.5", "105", "none"
+   "ss", "7", "1.195", "900", "2.85", "254 (M8n)", "0.46", "16.7 / 15.6", "10.9 / 10.6", "2.74 / 2.12", "102.6", "79.3", "114", "none"
+   "ff", "4", "1.365", "900", "5.76", "244 (M8n)", "0.63", "77.5 / 90.9", "20.6 / 17.9", "3.30 / 2.58", "96.2", "82.8", "92", "none"
+   "fs", "7", "1.800", "911", "4.51", "269 (M8n)", "0.71", "115.8 / 135.3", "8.8 / 9.5", "2.26 / 1.77", "99.7", "81.3", "106", "none"
+   "sf", "2", "0.940", "900", "4.63", "239 (M8n)", "0.38", "10.2 / 13.0", "25.1 / 20.0", "3.07 / 2.38", "99.2", "80.4", "100", "none"
+
+.. csv-table:: Trim on the loads' gate vbn, for comparison
+   :header: "corner", "code", "vwp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
+
+   "tt", "3", "1.143", "900", "3.75", "269 (M8n)", "0.53", "33.5 / 33.4", "11.7 / 9.8", "3.63 / 3.15", "100.8", "74.4", "118", "none"
+   "ss", "2", "1.022", "900", "2.38", "300 (M8n)", "0.46", "16.1 / 15.7", "5.8 / 5.1", "3.18 / 2.60", "103.8", "68.1", "148", "p5"
+   "ff", "5", "1.474", "900", "6.88", "210 (M8n)", "0.63", "78.8 / 91.5", "29.0 / 19.8", "3.25 / 2.92", "97.4", "81.5", "85", "iq"
+   "fs", "1", "1.390", "900", "4.21", "266 (M1p)", "0.69", "108.5 / 129.4", "3.0 / 2.5", "3.20 / 2.29", "100.9", "65.6", "171", "p5"
+   "sf", "7", "1.079", "900", "8.62", "153 (M8n)", "0.38", "10.4 / 13.0", "52.9 / 39.4", "3.20 / 2.85", "100.3", "79.7", "88", "iq"
+
+Stack current (µA) at each code of the well trim, with V_mid settled by vwp. A star marks a code where vwp cannot bring V_mid to 900 mV.
 
 .. csv-table::
-   :header: "corner", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 (MHz)", "p5 (MHz)", "UGB est. (MHz)", "noise (uV rms)", "failed"
+   :header: "code", "vwn (V)", "tt", "ss", "ff", "fs", "sf"
 
-   "tt", "0.40", "929", "2.95", "19 (M4p)", "0.12", "-", "16.9", "5.36", "93", "headroom, m4p_gate"
-   "ss", "0.40", "935", "2.03", "21 (M4p)", "0.13", "-", "12.6", "3.67", "96", "vmid, headroom, m4p_gate"
-   "ff", "0.40", "923", "4.27", "19 (M4p)", "0.11", "-", "22.3", "7.86", "87", "headroom, m4p_gate, p5"
-   "fs", "0.40", "971", "2.92", "62 (M4p)", "0.25", "-", "9.4", "6.05", "112", "vmid, headroom, p5"
-   "sf", "0.40", "885", "3.16", "-68 (M5n)", "0.03", "-", "28.4", "4.84", "77", "headroom, m4p_gate"
+   "0", "0.12", "0.30*", "0.19*", "0.49*", "0.39*", "0.69"
+   "1", "0.18", "0.33*", "0.21*", "0.55", "0.43*", "0.89"
+   "2", "0.24", "0.42", "0.24", "0.72", "0.48*", "1.16"
+   "3", "0.30", "0.55", "0.32", "0.94", "0.53*", "1.39*"
+   "4", "0.36", "0.72", "0.42", "1.24", "0.59*", "1.53*"
+   "5", "0.42", "0.96", "0.57", "1.64", "0.66*", "1.69*"
+   "6", "0.48", "1.29", "0.76", "2.18", "0.75*", "1.88*"
+   "7", "0.54", "1.73", "1.03", "2.92", "0.84*", "2.10*"
 
-V_mid (mV) over the servo's range of vbp:
+Choice and open points
+----------------------
 
-.. csv-table::
-   :header: "vbp (V)", "tt", "ss", "ff", "fs", "sf"
+The chosen core passes every condition of the study at every corner at its calibrated code. V_mid settles within 11 mV of 900 mV, I_Q lies between 2.85 and 5.76 µA (ff), the least headroom is 239 mV (M8n at sf), M4p's gate stays at 0.38 V or more, and p4 and p5 stay at least three times the estimated unity-gain frequency. The dc gain of the core alone is 96 to 103 dB and its phase margin 79 to 83°.
 
-   "0.40", "929", "935", "923", "971", "885"
-   "0.45", "929", "935", "923", "971", "885"
-   "0.50", "929", "935", "923", "971", "885"
-   "0.55", "929", "935", "923", "971", "885"
-   "0.60", "929", "935", "923", "971", "885"
-   "0.65", "929", "935", "923", "971", "885"
-   "0.70", "929", "935", "923", "971", "885"
-   "0.75", "929", "935", "923", "971", "885"
-   "0.80", "929", "935", "923", "971", "885"
-   "0.85", "929", "935", "923", "971", "885"
-   "0.90", "929", "935", "923", "971", "885"
-   "0.95", "929", "935", "923", "971", "885"
-   "1.00", "929", "935", "923", "971", "885"
-   "1.05", "929", "935", "923", "971", "885"
-   "1.10", "929", "935", "923", "971", "885"
+Some points remain open, and ``signoff/pending`` lists each.
 
-Reading of the first run
-------------------------
-
-With the preshift and pn candidates V_mid reaches 900 mV only at the top of the vbp range, where M3p is almost off. The P-side follower then carries too little current to give p4, which is why p4 reads 0.0 MHz for preshift at four corners. Because |V_TP| is near 1 V, M1p needs its gate within about 0.1 V of V_mid, and a PMOS follower with its body on its source needs close to 0.8 V across it for a useful current density. The NMOS pre-shift ahead of it must then bring vin down to about 0.15 V, which leaves its load without headroom. The direct candidate has no P-side lever, so V_mid does not move with vbp and lies 885 to 971 mV over the corners.
-
-M4p has the least headroom at every corner but sf, 19 to 142 mV between |V_DS| and |V_DSAT| where 4 U_T (about 104 mV) is needed, and its gate sits below 0.2 V at every corner but fs. At sf the booster load M5n leaves saturation. The booster biases need their own sizing. I_Q stays between 1.2 and 4.3 µA, and the output noise runs 77 to 238 µV rms, far above the 60 µV stretch row.
-
-The shortfalls are listed in ``signoff/pending`` under ``sunlay:ota-study``. Closing them is the rest of step 3 (sizing and the choice of the P-side shifter); a trim that sets the level shift while the follower current stays nearly constant is the rule from the second review.
+* At fs the trim reaches its top code and the servo vdd. The stack then carries 0.84 µA instead of 1.2 µA, and the unity-gain frequency from the AC run is 1.77 MHz, under the specification's 2 MHz. The trim's range must grow upward in step 5, or M1n must grow at the cost of p5.
+* The top codes of the well trim sit up to 0.08 V above the follower's source, a forward bias whose junction current is far below a picoampere, and the lowest servo setting sits at M2p's source. The bias generator of step 5 must keep both wells inside these limits.
+* The output noise is 92 to 114 µV rms, above the 60 µV of the specification's stretch row, and the gain and phase-margin figures of the study are not yet held to a hand calculation. Both wait for the hand model of step 4.
+* With M3p four times wider in the core and the servo's lever held, as the second design review asks, I_Q rises to 10.05 µA at ff and 10.94 µA at fs, past the specification's 8 µA, while tt, ss and sf stay under it. The fault can therefore be caught at ff and fs.
