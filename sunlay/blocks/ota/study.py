@@ -2,11 +2,12 @@
 at a time.
 
 Each run holds the core in unity feedback with the 2.5 pF load and fixed bias sources.
-One ngspice session sweeps the servo's lever (vbp, or the P follower's well where the
-candidate brings it out) over the range a servo could apply and prints V_mid at each
-step. A second session, at the lever setting interpolated to 900 mV, prints every
-device's operating point, the loop gain in AC, the follower poles and the output noise
-integrated from 1 Hz to 10 MHz.
+One ngspice session steps the N-side trim codes and, at each, sweeps the servo's lever
+(vbp, or the P follower's well where the candidate brings it out) over the range a
+servo could apply. Calibration is emulated by the code whose stack current, with V_mid
+settled at 900 mV, lies nearest the target. A second session at that code and lever
+prints every device's operating point, the loop gain in AC, the follower poles and the
+output noise integrated from 1 Hz to 10 MHz.
 """
 
 import argparse
