@@ -98,7 +98,7 @@ def point_text(names, drop=None, garble=None):
         for field in study.FIELDS:
             if (name, field) != drop and name != drop:
                 lines.append(f"dev {name.lower()} {field} 1e-06")
-    lines.append("point vmid=0.9 iq=2e-06")
+    lines.append("point vmid=0.9 iq=2e-06 itrim=1e-11 ilever=2e-11")
     lines += [f"node {n} 0.5" for n in study.NODES]
     lines.append("loop " + " ".join(f"{k}=1e+06" for k in study.LOOP))
     lines.append("noise out=1.2e-04")
@@ -110,7 +110,7 @@ def point_text(names, drop=None, garble=None):
 def test_point_read():
     devices, point, noise, nodes, loop = study.parse_point(point_text(["M1n", "M1p"]),
                                                            ["M1n", "M1p"])
-    assert point == (0.9, 2e-6) and noise == 1.2e-4 and devices["M1p"]["gm"] == 1e-6
+    assert point == (0.9, 2e-6, 1e-11, 2e-11) and noise == 1.2e-4 and devices["M1p"]["gm"] == 1e-6
     assert nodes["g4p"] == 0.5 and loop["ugb_hz"] == 1e6
 
 
@@ -131,6 +131,12 @@ def test_point_garbled_device_line_fails():
         study.parse_point(point_text(["M1n"], garble="dev m9n vgs 0.4"), ["M1n"])
     with pytest.raises(study.StudyError, match="not understood"):
         study.parse_point(point_text(["M1n"], garble="node gq 0.4"), ["M1n"])
+
+
+def test_point_without_a_source_current_fails():
+    text = point_text(["M1n"]).replace(" ilever=2e-11", "")
+    with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_point(text, ["M1n"])
 
 
 def test_point_without_noise_fails():

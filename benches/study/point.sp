@@ -30,7 +30,9 @@ foreach n cp cn g4p g4n gn
   echo "node $n $&value"
 end
 let iq = -i(vdd)
-echo "point vmid=$&v(vout) iq=$&iq"
+let itrim = abs(i(vtrim))
+let ilever = abs(i(vlever))
+echo "point vmid=$&v(vout) iq=$&iq itrim=$&itrim ilever=$&ilever"
 
 * loop gain through the probe; the input is a gate, so the probe is exact at dc
 ac dec 40 1 10g

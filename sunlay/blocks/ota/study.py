@@ -50,8 +50,7 @@ BIAS = {"vbn": 0.635, "vbp": 1.06, "vb5n": 0.60, "vb6p": 0.75}
 # the N-side trim: the port its ladder tap drives and the eight codes' voltages. 'none'
 # holds vbn at its fixed value, 'current' steps the follower loads' gate, and 'well'
 # steps the N follower's p-well with its load current fixed. The well's top codes sit up
-# to about 0.1 V above the follower's source, a forward bias whose junction current is
-# far below a picoampere.
+# to about 0.1 V above the follower's source; the report prints what each well draws.
 TRIMS = {
     "none": ("vbn", (BIAS["vbn"],)),
     "current": ("vbn", _steps(0.56, 0.70, 0.02)),
@@ -179,7 +178,7 @@ def parse_point(text, names):
                 nodes[node] = float(value)
             elif line.startswith("point "):
                 values = _pairs(line)
-                point = (values["vmid"], values["iq"])
+                point = (values["vmid"], values["iq"], values["itrim"], values["ilever"])
             elif line.startswith("loop "):
                 loop = _pairs(line)
                 if set(loop) != set(LOOP):
@@ -251,6 +250,7 @@ class Result:
     sweep: list
     nodes: dict
     loop: dict
+    sources: tuple = (0.0, 0.0)
 
     @property
     def lever(self):
@@ -326,7 +326,7 @@ def run_widened(result, scale, folder):
     folder = Path(folder) / f"{result.shifter}_{result.trim}_{result.corner}_m3p{scale}"
     names = [d.name for d in core.circuit(params).devices]
     code = TRIMS[result.trim][1][result.code]
-    _, (vmid, iq), _, _, _ = parse_point(
+    _, (vmid, iq, _, _), _, _, _ = parse_point(
         _ngspice(point_deck(params, result.trim, result.corner, result.lever, code), folder),
         names)
     return vmid, iq
@@ -342,10 +342,11 @@ def run_one(shifter, trim, corner, folder, params=None):
     code, found = calibrate(rows, codes, len(steps))
     sweep = [(x, vmid, iq) for _, x, vmid, iq, _ in rows[code * len(steps):(code + 1) * len(steps)]]
     names = [d.name for d in core.circuit(params).devices]
-    devices, (vmid, iq), noise, nodes, loop = parse_point(
+    devices, (vmid, iq, itrim, ilever), noise, nodes, loop = parse_point(
         _ngspice(point_deck(params, trim, corner, found[code].lever, codes[code]),
                  folder / "point"), names)
-    return Result(shifter, trim, corner, code, found, vmid, iq, noise, devices, sweep, nodes, loop)
+    return Result(shifter, trim, corner, code, found, vmid, iq, noise, devices, sweep, nodes,
+                  loop, (itrim, ilever))
 
 
 def _ngspice(text, folder):
@@ -524,7 +525,9 @@ def main(argv=None):
         if args.devices:
             for r in results:
                 text += [f"\n{name}, {r.corner}: devices at code {r.code}, "
-                         f"{port} = {r.lever:.3f} V\n", device_table(r)]
+                         f"{port} = {r.lever:.3f} V\n", device_table(r),
+                         f"\nCurrent of the trim source {r.sources[0] * 1e12:.1f} pA, "
+                         f"of the lever source {r.sources[1] * 1e12:.1f} pA."]
     output = "\n".join(text) + "\n"
     print(output, end="")
     if args.report:
