@@ -108,7 +108,7 @@ The poles p4 (M1p's gate) and p5 (M1n's gate) are first estimated as the followe
 
 The pass conditions, checked at every corner, are V_mid within 30 mV of 900 mV, every device meant for weak inversion below its threshold (M1n, M1p, M4n, M4p, M2n, M2p, M7n, M5p, M6n), every device with at least 4 U_T (104 mV) between the magnitudes of V_DS and V_DSAT, M4p's gate at least 0.2 V above ground, I_Q under 6 µA, and p4 and p5 at least three times the estimated unity-gain frequency. The fixed biases are vbn = 0.635 V, vbp = 1.06 V, vb5n = 0.60 V and vb6p = 0.75 V. The servo's range is 0.30 to 1.50 V for vbp and 0.90 to 1.80 V for vwp. The trim codes are 0.56 to 0.70 V in 20 mV steps for vbn and 0.12 to 0.54 V in 60 mV steps for vwn.
 
-The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote, starting at revision ``9e45211``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
+The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote, starting at revision ``fa3f652``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
 
 Candidates at fixed biases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -210,6 +210,6 @@ The chosen core passes every condition of the study at every corner at its calib
 Some points remain open, and ``signoff/pending`` lists each.
 
 * At fs the trim reaches its top code and the servo vdd. The stack then carries 0.84 µA instead of 1.2 µA, and the unity-gain frequency from the AC run is 1.77 MHz, under the specification's 2 MHz. The trim's range must grow upward in step 5, or M1n must grow at the cost of p5.
-* The top codes of the well trim sit up to 0.08 V above the follower's source, a forward bias whose junction current is far below a picoampere, and the lowest servo setting sits at M2p's source. The bias generator of step 5 must keep both wells inside these limits.
+* The top codes of the well trim sit up to 0.08 V above the follower's source, and the lowest servo setting sits at M2p's source. At the calibrated code the trim's source draws 23 to 80 pA and the servo's 6 to 15 pA, so both wells can be driven from high-impedance taps. The bias generator of step 5 must keep both wells inside these limits.
 * The output noise is 92 to 114 µV rms, above the 60 µV of the specification's stretch row, and the gain and phase-margin figures of the study are not yet held to a hand calculation. Both wait for the hand model of step 4.
 * With M3p four times wider in the core and the servo's lever held, as the second design review asks, I_Q rises to 10.05 µA at ff and 10.94 µA at fs, past the specification's 8 µA, while tt, ss and sf stay under it. The fault can therefore be caught at ff and fs.
