@@ -81,7 +81,7 @@ class CoreParams:
                     f"the {FOLLOWER_FINGER_MAX} um its well is drawn for")
 
 
-# followers drawn in a well of their own, body on source
+# followers drawn in a well of their own
 FOLLOWERS = ("m2n", "m2p", "m7n")
 
 
