@@ -49,7 +49,9 @@ def figures(text, wanted):
     return found
 
 
-def run(text, folder, wanted):
+def ngspice(text, folder):
+    """Runs one deck in batch mode in its own folder and returns what ngspice printed;
+    fails on a non-zero exit or an error line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
@@ -60,4 +62,11 @@ def run(text, folder, wanted):
     (folder / "ngspice.out").write_text(output)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode} in {folder}")
-    return figures(output, wanted)
+    for line in output.splitlines():
+        if FAILURE.match(line.strip()):
+            raise RuntimeError(f"ngspice in {folder}: {line.strip()}")
+    return output
+
+
+def run(text, folder, wanted):
+    return figures(ngspice(text, folder), wanted)

@@ -350,17 +350,10 @@ def run_one(shifter, trim, corner, folder, params=None):
 
 
 def _ngspice(text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(output)
-    if done.returncode != 0:
-        raise StudyError(f"ngspice exited with {done.returncode} in {folder}")
-    for line in output.splitlines():
-        if sim.FAILURE.match(line.strip()):
-            raise StudyError(f"ngspice in {folder}: {line.strip()}")
-    return output
+    try:
+        return sim.ngspice(text, folder)
+    except RuntimeError as error:
+        raise StudyError(str(error)) from None
 
 
 def _mhz(value):
