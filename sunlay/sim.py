@@ -1,5 +1,4 @@
-"""Our own ngspice runs: a bench deck with the kit's models and our netlists, one thread,
-in a run folder of its own, and the figures it prints as 'name = number'."""
+"""Our own ngspice runs, each in a run folder of its own, and the figures they print."""
 
 import os
 import re
@@ -29,8 +28,8 @@ def deck(bench, netlists, corner="tt", vdd=1.8):
 
 
 def figures(text, wanted):
-    """Figures printed as 'name = number'; fails on an ngspice error, a figure that is
-    missing or a figure line whose value is not a number."""
+    """Figures printed as 'name = number'. An ngspice error, a missing figure, a value that
+    is no number, or one name printed twice with different values fails."""
     found = {}
     for line in text.splitlines():
         if FAILURE.match(line.strip()):
@@ -40,9 +39,12 @@ def figures(text, wanted):
             continue
         name, value = match.groups()
         try:
-            found[name] = float(value)
+            number = float(value)
         except ValueError:
             raise RuntimeError(f"ngspice: figure line not understood: {line.strip()!r}") from None
+        if name in found and found[name] != number:
+            raise RuntimeError(f"ngspice: {name} printed twice, as {found[name]:g} and {number:g}")
+        found[name] = number
     missing = [name for name in wanted if name not in found]
     if missing:
         raise RuntimeError(f"ngspice: no value printed for {', '.join(missing)}")
@@ -50,8 +52,8 @@ def figures(text, wanted):
 
 
 def ngspice(text, folder):
-    """Runs one deck in batch mode in its own folder and returns what ngspice printed;
-    fails on a non-zero exit or an error line."""
+    """Runs one deck in batch mode in its own folder and returns what ngspice printed. A
+    non-zero exit or an error line fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
