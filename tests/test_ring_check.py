@@ -3,7 +3,7 @@ import pytest
 
 from sunlay.checks import rings as check
 from sunlay.layout.draw import Cell, new_layout
-from sunlay.primitives import mos
+from sunlay.primitives import mos, rings
 from sunlay.primitives.guarded import guard_strip, guarded_mos
 from sunlay.primitives.mos import MosParams
 from sunlay.primitives.strip import draw_strip
@@ -33,6 +33,33 @@ def write(top, tmp_path, name="cell"):
 def outer(top):
     tap = kdb.Region(top.cell.shapes(layer(top, "tap"))).merged()
     return tap.bbox()
+
+
+def open_gap(top, side, length):
+    """Clear the contacts of one ring side over length nm, from the far edge of its first contact."""
+    box, width = outer(top), rings.WIDTH
+    band = {
+        "bottom": (box.left, box.bottom, box.right, box.bottom + width),
+        "top": (box.left, box.top - width, box.right, box.top),
+        "left": (box.left, box.bottom, box.left + width, box.top),
+        "right": (box.right - width, box.bottom, box.right, box.top),
+    }[side]
+    contacts = kdb.Region(top.cell.shapes(layer(top, "licon1"))) & kdb.Region(kdb.Box(*band))
+    if side in ("bottom", "top"):
+        start = min(contact.bbox().right for contact in contacts.each())
+        cut(top, "licon1", (start, band[1], start + length, band[3]))
+    else:
+        start = min(contact.bbox().top for contact in contacts.each())
+        cut(top, "licon1", (band[0], start, band[2], start + length))
+
+
+def gaps(top):
+    def merged(name):
+        return kdb.Region(top.cell.shapes(layer(top, name))).merged()
+
+    taps = merged("tap") & merged("psdm")
+    ring = next(polygon for polygon in taps.each() if polygon.holes())
+    return check.side_gaps(ring, merged("licon1") & taps)
 
 
 def test_closed_ring_passes(tmp_path):
@@ -70,6 +97,69 @@ def test_side_without_contacts_fails(tmp_path):
     lines, passed = check.check(write(top, tmp_path))
     assert not passed
     assert any("top side" in line and "without a contact" in line for line in lines)
+
+
+@pytest.mark.parametrize("length", [check.CONTACT_GAP - sky130.GRID, check.CONTACT_GAP])
+def test_stretch_up_to_contact_gap_passes(tmp_path, length):
+    _, top = guarded_mos(NFET, "inside")
+    open_gap(top, "top", length)
+    assert gaps(top)["top"] == length
+    assert check.check(write(top, tmp_path))[1]
+
+
+def test_stretch_past_contact_gap_fails(tmp_path):
+    _, top = guarded_mos(NFET, "past")
+    open_gap(top, "top", check.CONTACT_GAP + sky130.GRID)
+    assert gaps(top)["top"] == check.CONTACT_GAP + sky130.GRID
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert any("its top side has 2.005 um without a contact" in line for line in lines)
+
+
+@pytest.mark.parametrize("worse, better", [
+    ("left", "right"), ("right", "left"), ("bottom", "top"), ("top", "bottom")])
+def test_worst_side_is_named(tmp_path, worse, better):
+    _, top = guarded_mos(NFET, "worst")
+    open_gap(top, worse, 3000)
+    open_gap(top, better, 2500)
+    measured = gaps(top)
+    assert (measured[worse], measured[better]) == (3000, 2500)
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert any(f"its {worse} side has 3.000 um without a contact" in line for line in lines)
+
+
+@pytest.mark.parametrize("near_left", [True, False])
+@pytest.mark.parametrize("left_first", [True, False])
+def test_nearest_open_tap_is_named(tmp_path, near_left, left_first):
+    top = Cell(new_layout(), "open")
+    draw_strip(top, mos.spec(NFET))
+    x1, y1, x2, y2 = top.bbox("diff")
+    left_space, right_space = (1000, 3000) if near_left else (3000, 1000)
+    width = rings.WIDTH
+    left = (x1 - left_space - width, y1, x1 - left_space, y2)
+    right = (x2 + right_space, y1, x2 + right_space + width, y2)
+    for box in (left, right) if left_first else (right, left):
+        top.rect("tap", *box)
+        top.rect("psdm", *box)
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    near = check.place(kdb.Box(*(left if near_left else right)), top.layout.dbu)
+    assert any(line.startswith("FAIL nmos") and f"the tap at {near}" in line for line in lines)
+
+
+def empty_top(tmp_path):
+    top = Cell(new_layout(), "empty")
+    top.rect("met1", 0, 0, 500, 500)
+    return write(top, tmp_path, "empty")
+
+
+def test_no_device_diffusion_fails(tmp_path, capsys):
+    path = empty_top(tmp_path)
+    assert check.main([str(path)]) == 2
+    assert "no device diffusion" in capsys.readouterr().out
+    with pytest.raises(check.CheckError, match="no device diffusion"):
+        check.check(path)
 
 
 def test_missing_file_fails(tmp_path, capsys):

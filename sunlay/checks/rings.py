@@ -1,9 +1,9 @@
-"""Guard-ring closure on a built GDS, derived from the devices it holds.
+"""Guard-ring closure on a built GDS, judged from the devices it holds.
 
 Every NMOS diffusion outside an n-well must lie in the hole of a closed p+ tap loop, and
 every n-well must hold a closed n+ tap loop with all its p diffusion in the loop's hole.
 A loop counts only where it is one piece of tap with contacts along every side. The
-check reads nothing but the GDS, so a ring dropped from a generator is still missed.
+check reads nothing but the GDS, and a GDS without device diffusion is an error.
 """
 
 import argparse
@@ -19,7 +19,7 @@ CONTACT_GAP = 2000
 
 
 class CheckError(Exception):
-    """The GDS could not be read or has no single top cell."""
+    """The GDS is unreadable, has no single top cell or holds no device diffusion."""
 
 
 def load(path):
@@ -74,7 +74,7 @@ def side_gaps(ring, contacts):
 
 
 def loops(taps, contacts):
-    """Closed, contacted loops of one tap type: (polygon, hole region, problem or None)."""
+    """Closed loops of one tap type, each as (polygon, hole region, problem or None)."""
     found = []
     for polygon in taps.each():
         if polygon.holes() == 0:
@@ -99,6 +99,8 @@ def check(path):
     licon = region(layout, top, "licon1")
     nsdm = region(layout, top, "nsdm")
     psdm = region(layout, top, "psdm")
+    if diff.is_empty():
+        raise CheckError(f"{path}: no device diffusion, nothing for the ring check to judge")
     lines, passed = [], True
 
     ptaps = tap & psdm
