@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from sunlay.blocks.ota import core, schematic
@@ -12,23 +14,60 @@ def test_xschem_netlist_equals_the_circuit(shifter, tmp_path):
     assert schematic.differences(core.circuit(params), devices) == []
 
 
-def netlist_text(circuit):
+def netlist_text(circuit, swapped=(), reverse=False):
+    """An xschem-like netlist of the Circuit, with drain and source swapped on the named
+    devices and the device lines in reverse order if asked."""
     lines = ["** sch_path: test", "**.subckt ota_core"]
-    for d in circuit.devices:
-        nets = " ".join(d.net(t) for t in "dgsb")
+    devices = circuit.devices[::-1] if reverse else circuit.devices
+    for d in devices:
+        nets = " ".join(d.net(t) for t in ("sgdb" if d.name in swapped else "dgsb"))
         lines.append(f"X{d.name} {nets} sky130_fd_pr__{d.model} L={d.l:g} W={d.w:g} nf={d.nf} ad='x'")
         lines.append("+ mult=1 m=1")
     return "\n".join(lines) + "\n"
 
 
-def test_swapped_nets_are_found_in_either_order():
+def swap_in_circuit(circuit, name):
+    devices = [replace(d, nets=dict(d.nets, d=d.net("s"), s=d.net("d"))) if d.name == name else d
+               for d in circuit.devices]
+    return replace(circuit, devices=devices)
+
+
+DRAWN = {
+    "M4p": ("vout", "g4p", "cp", "cp", "pfet_01v8", 48.0, 0.5, 8),
+    "M4n": ("vout", "g4n", "cn", "vss", "nfet_01v8", 24.0, 0.5, 4),
+}
+SWAPPED = {
+    "M4p": ("cp", "g4p", "vout", "cp", "pfet_01v8", 48.0, 0.5, 8),
+    "M4n": ("cn", "g4n", "vout", "vss", "nfet_01v8", 24.0, 0.5, 4),
+}
+
+
+@pytest.mark.parametrize("name", ["M4p", "M4n"])
+def test_swapped_nets_are_found_in_either_order(name):
     circuit = core.circuit(core.CoreParams())
     text = netlist_text(circuit)
-    swapped = text.replace("XM4p vout g4p cp cp", "XM4p cp g4p vout cp")
-    assert schematic.differences(circuit, schematic.read_netlist(swapped)) == [
-        "M4p: Circuit ('vout', 'g4p', 'cp', 'cp', 'pfet_01v8', 48.0, 0.5, 8), "
-        "schematic ('cp', 'g4p', 'vout', 'cp', 'pfet_01v8', 48.0, 0.5, 8)"]
     assert schematic.differences(circuit, schematic.read_netlist(text)) == []
+
+    # swapped in the schematic
+    found = schematic.differences(circuit, schematic.read_netlist(netlist_text(circuit, {name})))
+    assert found == [f"{name}: Circuit {DRAWN[name]}, schematic {SWAPPED[name]}"]
+
+    # swapped in the Circuit
+    found = schematic.differences(swap_in_circuit(circuit, name), schematic.read_netlist(text))
+    assert found == [f"{name}: Circuit {SWAPPED[name]}, schematic {DRAWN[name]}"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_swaps_are_both_found_sorted_by_name(reverse):
+    circuit = core.circuit(core.CoreParams())
+    text = netlist_text(circuit, {"M4p", "M4n"}, reverse)
+    found = schematic.differences(circuit, schematic.read_netlist(text))
+    names = [d.name for d in circuit.devices]
+    assert names.index("M4p") < names.index("M4n")
+
+    # differences() sorts its lines, so M4n comes first though the Circuit adds M4p first
+    assert found == [f"M4n: Circuit {DRAWN['M4n']}, schematic {SWAPPED['M4n']}",
+                     f"M4p: Circuit {DRAWN['M4p']}, schematic {SWAPPED['M4p']}"]
 
 
 def test_a_width_and_a_missing_device_are_found():
