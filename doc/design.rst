@@ -79,11 +79,11 @@ In this kit's library the corner ``sf`` has the fast NMOS and the slow PMOS, and
 Why the core has this shape
 ---------------------------
 
-The first study sizing followed "Sunlay architecture", section What changes in SKY130, with every device at L = 0.5 µm or longer. Its run (``make study`` at revision ``eb8a51d``) failed in three ways, and each fix below was found with the study.
+The first study sizing followed "Sunlay architecture", section What changes in SKY130, with every device at L = 0.5 µm or longer. Its run (``make study`` at revision ``eb8a51d``) failed in three ways, and each fix below was found with the study. Every figure in this section and in the next two comes from the run ``make study`` at revision ``fa3f652``, whose report is ``doc/reports/ota_study.txt``, unless a sentence names another run.
 
-**M1p's gate and the short P follower.** A PMOS follower at L = 0.5 µm needs about 0.8 V between gate and source for a useful current, while M1p needs its gate within about 0.1 V of V_mid. The pre-shifter then had to bring vin down to about 0.1 V, where its load had no headroom, and V_mid reached 900 mV only with M3p nearly off. The kit's pfet_01v8 behaves very differently at short length, as the table below shows. At L = 0.18 µm the P follower needs about 0.65 V at tt, so the pre-shifter M7n stays in weak inversion with n7 near 0.34 V, and M8n keeps 0.25 V of headroom. The same short length lets the P booster M5p hold cp near 1.38 V, which leaves M4p about 0.43 V of headroom and its gate near 0.53 V at tt. The first sizing had 19 to 142 mV there and M4p's gate under 0.2 V at four corners.
+**M1p's gate and the short P follower.** A PMOS follower at L = 0.5 µm needs about 0.8 V between gate and source for a useful current, while M1p needs its gate within about 0.1 V of V_mid. The pre-shifter then had to bring vin down to about 0.1 V, where its load had no headroom, and V_mid reached 900 mV only with M3p nearly off. The kit's pfet_01v8 behaves very differently at short length, as the table below shows. At L = 0.18 µm the P follower needs about 0.65 V at tt, so the pre-shifter M7n stays in weak inversion with n7 near 0.34 V, and M8n keeps 0.25 V of headroom. The same short length lets the P booster M5p hold cp near 1.38 V, which leaves M4p about 0.43 V of headroom and its gate near 0.53 V at tt. The first sizing had 19 to 142 mV there and M4p's gate under 0.2 V at four corners, in its run at ``eb8a51d``.
 
-.. csv-table:: Gate-source voltage magnitude (V) of a diode-connected device, W = 5 µm, 100 nA
+.. csv-table:: Gate-source voltage magnitude (V) of a diode-connected device, W = 5 µm, 100 nA (run ``fa3f652``)
    :header: "L (um)", "nfet tt", "nfet ss", "nfet ff", "nfet fs", "nfet sf", "pfet tt", "pfet ss", "pfet ff", "pfet fs", "pfet sf"
 
    "0.15", "0.469", "0.503", "0.427", "0.508", "0.431", "0.491", "0.553", "0.421", "0.421", "0.562"
@@ -104,11 +104,31 @@ Study
 
 The sweep bench holds the core in unity feedback with the 2.5 pF load and steps the trim codes and, at each code, the servo's lever over its range. At each code the lever setting that brings V_mid to 900 mV is interpolated between the two steps around it, or the nearest step is taken where V_mid does not reach 900 mV. Calibration is then emulated by taking the code whose stack current at that setting lies nearest 1.2 µA. The point bench runs at that code and setting. It prints every device's operating point, the loop gain through a series probe between vout and vin (dc gain, unity-gain frequency and phase margin of the core alone), the −3 dB frequency of each follower from its gate to its source, and the output noise integrated from 1 Hz to 10 MHz.
 
-The poles p4 (M1p's gate) and p5 (M1n's gate) are first estimated as the follower's g_m over the capacitance on its source, that is the C_gg of the gate it drives, the follower's own C_gs (and C_gb when its body sits on its source), its junction on that node and its load's drain junction. The unity-gain frequency is first estimated as (g_m1n + g_m1p) over 2π times the load and the output junctions. Each estimate is printed beside the figure from the AC run, which serves as the second simulation for these figures. At every corner of the chosen core the estimates lie within a factor of 1.3 of the AC figures.
+The poles p4 (M1p's gate) and p5 (M1n's gate) are first estimated as the follower's g_m over the capacitance on its source, that is the C_gg of the gate it drives, the follower's own C_gs (and C_gb when its body sits on its source), its junction on that node and its load's drain junction. The unity-gain frequency is first estimated as (g_m1n + g_m1p) over 2π times the load and the output junctions. Each estimate is printed beside the figure from the AC run, which serves as the second simulation for these figures. At every corner of the chosen core the pole estimates lie within a factor of 1.3 of the AC figures. The unity-gain estimate reads 1.28 to 1.29 times the AC figure, because it leaves out the gains of the followers that drive M1n and M1p. Nothing in the study holds these ratios. The series probe between vout and vin is exact at dc only, because M2n's gate-bulk capacitance (its body sits on vwn) loads the input, so the study's phase margin reads about 1.2° high and its unity-gain frequency about 1.5 % high.
 
-The pass conditions, checked at every corner, are V_mid within 30 mV of 900 mV, every device meant for weak inversion below its threshold (M1n, M1p, M4n, M4p, M2n, M2p, M7n, M5p, M6n), every device with at least 4 U_T (104 mV) between the magnitudes of V_DS and V_DSAT, M4p's gate at least 0.2 V above ground, I_Q under 6 µA, and p4 and p5 at least three times the estimated unity-gain frequency. The fixed biases are vbn = 0.635 V, vbp = 1.06 V, vb5n = 0.60 V and vb6p = 0.75 V. The servo's range is 0.30 to 1.50 V for vbp and 0.90 to 1.80 V for vwp. The trim codes are 0.56 to 0.70 V in 20 mV steps for vbn and 0.12 to 0.54 V in 60 mV steps for vwn.
+The study checks these pass conditions at every corner.
 
-The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote, starting at revision ``fa3f652``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Limit
+   * - V_mid
+     - within 30 mV of 900 mV
+   * - devices meant for weak inversion (M1n, M1p, M4n, M4p, M2n, M2p, M7n, M5p, M6n)
+     - \|V_GS\| under \|V_TH\|
+   * - headroom of every device
+     - \|V_DS\| − \|V_DSAT\| at least 4 U_T (104 mV)
+   * - M4p's gate
+     - at least 0.2 V above ground
+   * - I_Q of the core
+     - under 6 µA
+   * - p4 and p5
+     - at least three times the estimated unity-gain frequency
+
+The fixed biases are vbn = 0.635 V, vbp = 1.06 V, vb5n = 0.60 V and vb6p = 0.75 V. The servo's range is 0.30 to 1.50 V for vbp and 0.90 to 1.80 V for vwp. The trim codes are 0.56 to 0.70 V in 20 mV steps for vbn and 0.12 to 0.54 V in 60 mV steps for vwn.
+
+The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote at revision ``fa3f652``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
 
 Candidates at fixed biases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

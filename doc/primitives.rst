@@ -56,7 +56,7 @@ Isolated p-well
 
 An nfet whose source sits well above ground is drawn in an isolated p-well. From the device outwards there is a p+ ring for the body, a 0.3 µm gap, and an n-well ring whose hole is enclosed by the deep n-well by 1.1 µm (nwell.6 asks for 1.03 µm) and which reaches 0.5 µm beyond the deep n-well (at least 0.4 µm). An n+ ring in that n-well ties the deep n-well to its own port, vdd in the test instance ``mos_n_w4_l1_f4_pwell``.
 
-For the test instance (nfet W = 4 µm, L = 1 µm, 4 fingers, deep n-well 12.9 µm by 7.2 µm) the run ``signoff run signoff/primitives.toml`` gave the following. Magic extracts the two junctions as plain capacitors, 9.0 fF from the p-well (port b) to the deep n-well (port vdd) and 16.1 fF from the deep n-well to the substrate, which it leaves untied. It extracts no diode. The schematic holds only the nfet with its body on port b, and vdd is a port with no device. Netgen matched the two uniquely, because capacitors are not compared and the port lists agree. The p-well capacitance sits on the body, so in a source follower with its body on its source it loads the follower's output.
+For the test instance (nfet W = 4 µm, L = 1 µm, 4 fingers, deep n-well 12.9 µm by 7.2 µm) the run ``signoff run signoff/primitives.toml`` at revision ``ae78c01`` gave the following. Magic extracts the two junctions as plain capacitors, 9.0 fF from the p-well (port b) to the deep n-well (port vdd) and 16.1 fF from the deep n-well to the substrate, which it leaves untied. It extracts no diode. The schematic holds only the nfet with its body on port b, and vdd is a port with no device. Netgen matched the two uniquely, because capacitors are not compared and the port lists agree. The p-well capacitance sits on the body, so in a source follower with its body on its source it loads the follower's output.
 
 Ring closure
 ------------
@@ -66,4 +66,4 @@ Ring closure
 Faults
 ------
 
-Two faults of the specification are planted on the primitives in ``signoff/primitives.toml``. The patch ``tests/faults/pair_pitch.patch`` shortens the pair's source and drain regions to 0.2 µm, which must fail drc (poly.2). The patch ``tests/faults/ring_deleted.patch`` drops the ring from the pair's layout, which the ring-closure check must report. Both were caught in the run named above.
+Two faults of the specification are planted on the primitives in ``signoff/primitives.toml``. The patch ``tests/faults/pair_pitch.patch`` shortens the pair's source and drain regions to 0.2 µm, which must fail drc (poly.2). The patch ``tests/faults/ring_deleted.patch`` drops the ring from the pair's layout, which the ring-closure check must report. Both were caught in the run at revision ``ae78c01`` named above.

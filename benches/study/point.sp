@@ -1,7 +1,8 @@
 OTA core study: operating point, loop gain, follower poles and output noise
-* The study puts the kit's models and its dut.sp ahead of this text: the core netlist,
-* the instance Xdut, the bias sources, the lever source Vlever, and in a control block
-* the device lists nfets and pfets and the follower nodes p5_in, p5_out, p4_in, p4_out.
+* sunlay.blocks.ota.study puts the kit's models and the candidate ahead of this text.
+* The candidate is the core netlist, the instance Xdut, the bias sources, the lever
+* source Vlever, and in a control block the device lists nfets and pfets and the
+* follower nodes p5_in, p5_out, p4_in and p4_out.
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vprobe vout vin 0 ac 1
@@ -34,7 +35,9 @@ let itrim = abs(i(vtrim))
 let ilever = abs(i(vlever))
 echo "point vmid=$&v(vout) iq=$&iq itrim=$&itrim ilever=$&ilever"
 
-* loop gain through the probe; the input is a gate, so the probe is exact at dc
+* loop gain through the series probe, which is exact at dc only. M2n's gate-bulk
+* capacitance (its body sits on vwn) loads the input, so the phase margin reads about
+* 1.2 deg high and the unity-gain frequency about 1.5 % high.
 ac dec 40 1 10g
 let loop = -v(vout) / v(vin)
 let loop_db = db(loop)

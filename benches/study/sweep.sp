@@ -1,8 +1,8 @@
 OTA core study: V_mid, I_Q and the stack current over the trim codes and the servo's lever
-* The study puts the kit's models and its dut.sp ahead of this text: the core netlist,
-* the instance Xdut, the fixed bias sources, the trim source Vtrim with its codes as the
-* parameters tfirst, tlast and tstep, and the lever source Vlever with its range as the
-* parameters first, last and step.
+* sunlay.blocks.ota.study puts the kit's models and the candidate ahead of this text.
+* The candidate is the core netlist, the instance Xdut, the fixed bias sources, the trim
+* source Vtrim with its codes as the parameters tfirst, tlast and tstep, and the lever
+* source Vlever with its range as the parameters first, last and step.
 Vdd vdd 0 1.8
 Vss vss 0 0
 Vprobe vout vin 0 ac 1
