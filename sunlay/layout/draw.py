@@ -46,6 +46,8 @@ class Cell:
         return (x1, y1, x2, y2)
 
     def label(self, text, x, y, name="met1.label"):
+        on_grid(x)
+        on_grid(y)
         self.cell.shapes(layer(self.layout, name)).insert(kdb.Text(text, kdb.Trans(x, y)))
 
     def place(self, other, dx=0, dy=0, mirror=False):

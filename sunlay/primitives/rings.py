@@ -1,13 +1,8 @@
-"""Closed tap rings: a p+ ring on the substrate and an n+ ring in its n-well.
-
-A ring is four overlapping sides of tap diffusion around a box, with li1 and met1 over
-the whole loop and contacts on every side at a fixed pitch. The n-well ring also draws
-the n-well that holds it and everything inside it.
-"""
+"""Closed tap rings, a p+ ring on the substrate or an n+ ring in its n-well."""
 
 from dataclasses import dataclass
 
-from sunlay.layout.draw import contact_row, cut
+from sunlay.layout.draw import contact_row, cut, snap_down
 from sunlay.tech import sky130
 from sunlay.tech.sky130 import rule
 
@@ -47,7 +42,7 @@ def sides(outer, width):
 
 
 def draw(cell, params, inner):
-    """Draw the ring around the box inner; returns its outer box and a met1 point."""
+    """Draws the ring around the box inner and returns its outer box and a point on its met1."""
     params.validate()
     w = params.width
     x1, y1, x2, y2 = inner
@@ -55,6 +50,7 @@ def draw(cell, params, inner):
              x2 + params.clearance + w, y2 + params.clearance + w)
     implant = "psdm" if params.kind == "substrate" else "nsdm"
     grow = rule("nsd.5a")
+    # four overlapping sides of tap, li1 and met1
     for box in sides(outer, w):
         for name in ("tap", "li1", "met1"):
             cell.rect(name, *box)
@@ -80,4 +76,4 @@ def draw(cell, params, inner):
         for x in (ox1 + across, ox2 - across - size):
             cut(cell, "licon1", x, inner_span[0] + offset)
             cut(cell, "mcon", x, inner_span[0] + offset)
-    return outer, ((ox1 + ox2) // 2, oy1 + w // 2)
+    return outer, (snap_down((ox1 + ox2) // 2), snap_down(oy1 + w // 2))
