@@ -152,9 +152,25 @@ def test_point_with_a_measure_missing_fails():
 
 
 def test_point_with_an_unset_measure_fails():
-    # ngspice leaves $&name unexpanded when a measure found nothing
-    text = point_text(["M1n"]).replace("p4_hz=1e+06", "p4_hz=$&p4_hz")
+    # ngspice 45 prints an error and an empty value when a measure found nothing
+    text = point_text(["M1n"]).replace("p4_hz=1e+06", "p4_hz=")
     with pytest.raises(study.StudyError, match="not understood"):
+        study.parse_point(text, ["M1n"])
+
+
+def test_run_with_an_unset_measure_fails(monkeypatch, tmp_path):
+    printed = "Error: &p4_hz: no such variable.\n" + point_text(["M1n"]).replace(
+        "p4_hz=1e+06", "p4_hz=")
+    monkeypatch.setattr(study.sim.subprocess, "run",
+                        lambda *args, **kwargs: type("Done", (), {
+                            "returncode": 0, "stdout": printed, "stderr": ""})())
+    with pytest.raises(study.StudyError, match="no such variable"):
+        study._ngspice("title\n.end\n", tmp_path)
+
+
+def test_noise_line_without_a_value_fails():
+    text = point_text(["M1n"]).replace("noise out=1.2e-04", "noise out")
+    with pytest.raises(study.StudyError, match="not understood: 'noise out'"):
         study.parse_point(text, ["M1n"])
 
 
@@ -173,6 +189,13 @@ def test_settle_without_a_crossing_takes_the_nearest_step():
     assert study.settle([tie_high, tie_low]) == (0.5, False, 1e-6)
 
 
+def test_settle_on_a_step_exactly_at_the_target():
+    flat = [(0.5, study.VMID_TARGET, 1e-6), (0.6, study.VMID_TARGET, 2e-6)]
+    assert study.settle(flat) == (0.5, True, 1e-6)
+    assert study.settle([(0.7, study.VMID_TARGET, 3e-6)]) == (0.7, True, 3e-6)
+    assert study.settle([(0.7, study.VMID_TARGET + 1e-4, 3e-6)]) == (0.7, False, 3e-6)
+
+
 def code_rows(stacks, reached=None):
     """Two lever steps a code; V_mid crosses the target at every code unless told."""
     rows = []
@@ -189,6 +212,12 @@ def test_calibration_picks_the_stack_nearest_the_target_in_either_order():
     below, above = target * 0.9, target * 1.05
     assert study.calibrate(code_rows([below, above]), codes, 2)[0] == 1
     assert study.calibrate(code_rows([above, below]), codes, 2)[0] == 0
+
+
+def test_calibration_tie_goes_to_the_lower_code():
+    stack = study.STACK_TARGET * 1.25
+    assert study.calibrate(code_rows([stack, stack]), (0.1, 0.2), 2)[0] == 0
+    assert study.calibrate(code_rows([stack, stack]), (0.2, 0.1), 2)[0] == 1
 
 
 def test_calibration_prefers_codes_that_reach_the_midpoint():
@@ -253,6 +282,19 @@ def test_m4p_gate_edge():
 def test_strong_inversion_is_seen():
     devices = {"M1n": device(vgs=0.61, vth=0.6)}
     assert result(devices).strong() == ["M1n"]
+
+
+def test_strong_inversion_edges_of_both_types():
+    assert result({"M1n": device(vgs=0.599, vth=0.6)}).strong() == []
+    assert result({"M1n": device(vgs=0.6, vth=0.6)}).strong() == ["M1n"]
+    assert result({"M1p": device(vgs=-0.999, vth=-1.0)}).strong() == []
+    assert result({"M1p": device(vgs=-1.001, vth=-1.0)}).strong() == ["M1p"]
+    assert result({"M3p": device(vgs=-1.2, vth=-1.0)}).strong() == []
+
+
+def test_ugb_estimate_by_hand():
+    # (20 + 20) uS over 2.5 pF and two 10 fF drain junctions: 40e-6 / (2 pi 2.52e-12)
+    assert result().ugb() == pytest.approx(2.5263e6, rel=1e-4)
 
 
 def test_pole_estimate_by_hand():

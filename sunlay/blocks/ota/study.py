@@ -1,13 +1,9 @@
-"""Operating-point study of the OTA core at the five corners, one candidate P-side shifter
-at a time.
+"""Operating-point study of the OTA core at the five corners, one P-side shifter at a time.
 
-Each run holds the core in unity feedback with the 2.5 pF load and fixed bias sources.
-One ngspice session steps the N-side trim codes and, at each, sweeps the servo's lever
-(vbp, or the P follower's well where the candidate brings it out) over the range a
-servo could apply. Calibration is emulated by the code whose stack current, with V_mid
-settled at 900 mV, lies nearest the target. A second session at that code and lever
-prints every device's operating point, the loop gain in AC, the follower poles and the
-output noise integrated from 1 Hz to 10 MHz.
+Each run holds the core in unity feedback with its 2.5 pF load. One ngspice session sweeps
+the servo's lever at every trim code, and calibration is emulated by the code whose stack
+current, with V_mid settled, lies nearest the target. A second session at that code and
+lever gives the operating points, loop gain, follower poles and output noise.
 """
 
 import argparse
@@ -38,32 +34,28 @@ def _steps(first, last, step=0.05):
     return tuple(round(first + step * k, 3) for k in range(round((last - first) / step) + 1))
 
 
-# the servo's lever for each candidate and the range its amplifier can drive, V
+# servo lever and range, V
 SERVO = {
     "preshift": ("vbp", _steps(0.30, 1.50)),
     "body": ("vwp", _steps(0.90, 1.80)),
     "pn": ("vbp", _steps(0.30, 1.50)),
     "direct": ("vbp", _steps(0.30, 1.50)),
 }
-# fixed biases, as fractions of V_cm that a diode ladder can give
+# The fixed biases are fractions of V_cm that a diode ladder can give.
 BIAS = {"vbn": 0.635, "vbp": 1.06, "vb5n": 0.60, "vb6p": 0.75}
-# the N-side trim: the port its ladder tap drives and the eight codes' voltages. 'none'
-# holds vbn at its fixed value, 'current' steps the follower loads' gate, and 'well'
-# steps the N follower's p-well with its load current fixed. The well's top codes sit up
-# to about 0.1 V above the follower's source; the report prints what each well draws.
+# N-side trim port and codes
 TRIMS = {
     "none": ("vbn", (BIAS["vbn"],)),
     "current": ("vbn", _steps(0.56, 0.70, 0.02)),
     "well": ("vwn", _steps(0.12, 0.54, 0.06)),
 }
-# the stack current that calibration aims for: 2.3 MHz of unity gain at tt
+# Calibration aims for this stack current, which gives 2.3 MHz of unity gain at tt.
 STACK_TARGET = 1.2e-6
-# devices meant to run in weak inversion; the rest are loads
+# weak-inversion devices, all but loads
 WEAK = ("M1n", "M1p", "M4n", "M4p", "M2n", "M2p", "M7n", "M5p", "M6n")
 FIELDS = ("id", "vgs", "vth", "vds", "vdsat", "gm", "gds", "cgg", "cgs", "cgb", "capbd", "capbs")
 NODES = ("cp", "cn", "g4p", "g4n", "gn")
-# the follower that drives M1p's gate, the gate it drives, its load, its input node, and
-# whether its body sits on its source
+# followers: device, gate driven, load, input node, body on source
 P_SIDE = {"preshift": ("M2p", "M1p", "M3p", "n7", True),
           "body": ("M2p", "M1p", "M3p", "n7", False),
           "pn": ("M7n", "M1p", "M8n", "n2", True), "direct": None}
@@ -85,9 +77,8 @@ def _range(steps):
 
 
 def dut(params, trim, corner, lever, code):
-    """The part of a study deck that names the candidate: the core netlist, its
-    instance, the bias sources, the trim and lever sources with their ranges, and the
-    lists that the bench's control block walks."""
+    """The candidate's part of a study deck, with the core, its sources and ranges, and
+    the device lists that the bench's control block walks."""
     circuit = core.circuit(params)
     port, steps = SERVO[params.shifter]
     trim_port, codes = TRIMS[trim]
@@ -158,9 +149,9 @@ def _pairs(line):
 
 
 def parse_point(text, names):
-    """Devices, (V_mid, I_Q), noise, node voltages and loop figures of a point run. Every
-    device of the Circuit must have every field; a line that starts like a figure but
-    cannot be read fails."""
+    """Devices, point (V_mid, I_Q, trim and lever currents), noise, node voltages and loop
+    figures of a point run. A missing figure fails, and so does a line that starts like a
+    figure but cannot be read."""
     wanted = {name.lower(): name for name in names}
     devices, point, noise, nodes, loop = {}, None, None, {}, None
     for line in text.splitlines():
@@ -184,7 +175,10 @@ def parse_point(text, names):
                 if set(loop) != set(LOOP):
                     raise ValueError
             elif line.startswith("noise "):
-                noise = float(line.split("=", 1)[1])
+                _, separator, value = line.partition("=")
+                if not separator:
+                    raise ValueError
+                noise = float(value)
         except (ValueError, KeyError):
             raise StudyError(f"line not understood: {line!r}") from None
     absent = [f"{name} {field}" for name in names for field in FIELDS
@@ -199,16 +193,18 @@ def parse_point(text, names):
 
 
 def settle(rows):
-    """The lever setting where V_mid crosses the target, interpolated between the two
-    sweep steps around it, with the stack current there; without a crossing, the step
-    nearest the target (on a tie, the lower setting). Rows are (lever, V_mid, stack
-    current). Returns the setting, whether the target was reached, and the current."""
+    """The lever setting where V_mid crosses the target, whether it reached the target,
+    and the stack current there.
+
+    Rows are (lever, V_mid, stack current). A crossing is interpolated between the two
+    steps around it. Without one, the step nearest the target is taken, the lower setting
+    on a tie."""
     for (x0, v0, i0), (x1, v1, i1) in zip(rows, rows[1:]):
         if (v0 - VMID_TARGET) * (v1 - VMID_TARGET) <= 0 and v0 != v1:
             share = (VMID_TARGET - v0) / (v1 - v0)
             return round(x0 + share * (x1 - x0), 4), True, i0 + share * (i1 - i0)
     step = min(rows, key=lambda row: (abs(row[1] - VMID_TARGET), row[0]))
-    return step[0], False, step[2]
+    return step[0], step[1] == VMID_TARGET, step[2]
 
 
 @dataclass
@@ -223,8 +219,8 @@ class Code:
 
 def calibrate(rows, codes, steps):
     """Settles the lever at every code and picks the code whose stack current lies
-    nearest the target among those that reach the V_mid target (all codes when none
-    does); on a tie, the lower code. Rows are the sweep's, code by code."""
+    nearest the target. Only codes that reach the V_mid target compete unless none does,
+    and a tie goes to the lower code. Rows are the sweep's, code by code."""
     if len(rows) != len(codes) * steps:
         raise StudyError(f"the sweep printed {len(rows)} of {len(codes) * steps} steps")
     found = []
@@ -266,11 +262,11 @@ class Result:
                 and abs(self.devices[name]["vgs"]) >= abs(self.devices[name]["vth"])]
 
     def pole(self, follower, gate, load, source, body_on_source):
-        """First estimate of a follower's pole: its g_m over the capacitance on its
-        output. That is the C_gg of the gate it drives, the follower's own gate
-        capacitance to that node (C_gs, and C_gb when the body sits on the source),
-        the follower's junction on that node (the drain junction when the body sits
-        on the source, else the source junction) and the load's drain junction."""
+        """First estimate of a follower's pole, its g_m over the capacitance on its output.
+
+        That capacitance is the C_gg of the gate it drives, the follower's C_gs (and C_gb
+        with its body on its source), its junction on the output (the drain's with the body
+        on the source, else the source's) and the load's drain junction."""
         d = self.devices
         own = abs(d[follower]["cgs"])
         if body_on_source:
@@ -516,6 +512,8 @@ def main(argv=None):
         text += [f"\n{name}: V_mid (mV) over the servo's range of {port}\n",
                  sweep_table(results)]
         if args.devices:
+            # Print what each well source draws, because the top well codes sit up to
+            # about 0.1 V above the follower's source.
             for r in results:
                 text += [f"\n{name}, {r.corner}: devices at code {r.code}, "
                          f"{port} = {r.lever:.3f} V\n", device_table(r),
