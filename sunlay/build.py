@@ -41,7 +41,7 @@ PRIMITIVES = {
 
 
 def write(circuit, top, folder):
-    """Write CELL.gds and CELL.spice; nothing is written unless both views were made."""
+    """Writes CELL.gds and CELL.spice, only once both views have been made."""
     folder = Path(folder)
     text = netlists.spice(circuit)
     (folder / "gds").mkdir(parents=True, exist_ok=True)

@@ -1,10 +1,4 @@
-"""The Circuit that every generator builds, and its two netlist writers.
-
-A Circuit is a flat list of MOS devices on named nets with an ordered port list. The
-Hdl21 writer netlists it through sky130-hdl21's 1.8 V primitives, and the plain writer
-prints the same SPICE without importing Hdl21, for machines where Hdl21 cannot be
-installed. W and L are in microns and W is the total over all fingers.
-"""
+"""The Circuit that every generator builds, and its two netlist writers."""
 
 import io
 import re
@@ -14,7 +8,7 @@ from sunlay.tech import sky130
 
 TERMINALS = ("d", "g", "s", "b")
 
-# S/D region length along the strip, as drawn by the strip generator
+# S/D region length as the strip generator draws it, um
 REGION_UM = 0.29
 
 
@@ -22,8 +16,8 @@ REGION_UM = 0.29
 class Device:
     name: str
     model: str
-    w: float
-    l: float
+    w: float  # um, total over all fingers
+    l: float  # um
     nf: int
     nets: dict
 
@@ -66,13 +60,13 @@ def _number(value):
 
 
 def instance_params(device):
-    """Parameters of one kit device, finger by finger.
+    """Parameters of one kit device, written as one finger with m = nf.
 
-    ngspice picks the kit's model bin from the whole W but evaluates BSIM4 per finger
-    when nf > 1, which at W = 4 um, L = 1 um, nf = 4 lands in a bin whose Dsub turns
-    negative. Each device is therefore written as one finger with m = nf, the form in
-    which Magic extracts it. The kit's default area expressions name w and nf, which
-    ngspice reads in the calling netlist, so areas and perimeters are written as numbers.
+    ngspice picks the model bin from the whole W but evaluates BSIM4 per finger when
+    nf > 1, which at W = 4 um, L = 1 um, nf = 4 lands in a bin whose Dsub is negative.
+    One finger with m = nf avoids that and is also the form Magic extracts. Areas and
+    perimeters are written as numbers, because the kit's default expressions name w and
+    nf and ngspice reads those in the calling netlist.
     """
     nf = device.nf
     finger = device.w / nf
@@ -90,7 +84,7 @@ def instance_params(device):
 
 
 def spice_plain(circuit):
-    """SPICE text of the circuit, with no Hdl21 import."""
+    """SPICE text of the circuit without importing Hdl21, for machines where it cannot be installed."""
     lines = [f"* {circuit.name}, written by sunlay.circuit.spice_plain", ""]
     lines.append(f".SUBCKT {circuit.name} " + " ".join(circuit.ports))
     for device in circuit.devices:

@@ -1,12 +1,4 @@
-"""An input device and its cascode, interdigitated on one strip or side by side in wells of their own.
-
-On one strip the fingers run i c c i, so each input finger meets one cascode finger in
-an uncontacted diffusion region and the stack splits into one series pair per input
-finger, each with its own middle node. In the separate-well form the cascode sits in a
-well of its own, tied to the middle node, beside the input device in its ring; the
-middle node then runs on met2 from the input's drain bus to the cascode's ring. An nfet
-cascode of that form sits in an isolated p-well whose deep n-well is tied to port vdd.
-"""
+"""An input device and its cascode, on one strip or side by side in wells of their own."""
 
 from dataclasses import dataclass
 
@@ -19,8 +11,8 @@ from sunlay.primitives.strip import StripSpec
 from sunlay.tech import sky130
 
 FORMS = ("shared", "separate")
-# room between the two rings of the separate form: nwell.2a between the wells, plus the
-# wells' overhang of their rings; an isolated p-well adds its n-well ring
+# The rings of the separate form sit this far apart to hold nwell.2a between the wells
+# plus each well's overhang of its ring. An isolated p-well adds its n-well ring.
 RING_GAP = 2000
 ISOLATION = HOLE_GAP + INSIDE + OUTSIDE
 
@@ -58,6 +50,7 @@ def circuit(params, name):
     result = Circuit(name, ports=list(PORTS))
     finger = params.w / params.nf
     if params.form == "shared":
+        # one series pair per input finger
         for j in range(params.nf):
             mid = f"mid{j}"
             result.add(f"Min{j}", params.model, finger, params.l_in, 1, mid, "gin", "s", "b")
@@ -65,6 +58,7 @@ def circuit(params, name):
     else:
         result.add("Min", params.model, params.w, params.l_in, params.nf, "mid", "gin", "s", "b")
         result.add("Mcas", params.model, params.w, params.l_cas, params.nf, "d", "gcas", "mid", "mid")
+        # deep n-well port of an nfet cascode
         if params.kind == "n":
             result.ports.append("vdd")
     return result
@@ -104,7 +98,7 @@ def draw(params, name):
     top = Cell(layout, name)
     first = guard_strip(top, lower)
 
-    # the cascode's ring starts RING_GAP right of the input's ring
+    # cascode in its own ring
     ring = rings.RingParams(first.ring.kind)
     x1, _, _, _ = bounds(upper)
     gap = RING_GAP + (ISOLATION if params.kind == "n" else 0)
@@ -114,7 +108,7 @@ def draw(params, name):
     if params.kind == "n":
         isolate(top, second, "vdd")
 
-    # middle node on met2, from the input's drain bus to the cascode's ring
+    # middle node on met2
     bx1, by1, bx2, by2 = first.strip.buses["mid"]
     y = (by1 + by2) // 2
     start = via1(top, bx2 - 150, y)

@@ -28,7 +28,7 @@ def bounds(spec):
 
 
 def guard_strip(top, spec, x0=0, y0=0, tie=None, ring=None):
-    """Draw one strip at (x0, y0) with its ring around it; a net tie routed down is
+    """Draws one strip at (x0, y0) with its ring around it. A net tie routed down is
     strapped to the ring on met1."""
     kind = ring_kind(spec)
     ring = ring or rings.RingParams(kind)

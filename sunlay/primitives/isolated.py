@@ -1,15 +1,14 @@
-"""An nfet in an isolated p-well: a p+ ring for the body inside a hole in an n-well ring,
-with the deep n-well under all of it, tied to its own net through the n-well ring."""
+"""An nfet in an isolated p-well, its deep n-well tied to a net of its own."""
 
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives import mos, rings
 from sunlay.primitives.guarded import guard_strip, label_pins
 from sunlay.tech.sky130 import rule
 
-# from the p+ ring to the n-well's hole: above difftap.11
+# p+ ring to n-well hole, above difftap.11
 HOLE_GAP = 300
-# the n-well ring reaches 1.1 um inside the deep n-well's edge (at least 1.03, nwell.6)
-# and 0.5 um outside it (at least 0.4, nwell.5a)
+# The n-well ring reaches 1.1 um inside the deep n-well's edge (nwell.6 asks for 1.03)
+# and 0.5 um outside it (nwell.5a asks for 0.4).
 INSIDE = 1100
 OUTSIDE = 500
 TAP_FROM_HOLE = 630
@@ -26,6 +25,7 @@ def isolate(top, guarded, deep_net):
     top.rect("dnwell", *deep)
     hx1, hy1, hx2, hy2 = hole
     wx1, wy1, wx2, wy2 = well
+    # n-well around the hole
     for box in ((wx1, wy1, wx2, hy1), (wx1, hy2, wx2, wy2), (wx1, hy1, hx1, hy2), (hx2, hy1, wx2, hy2)):
         top.rect("nwell", *box)
     ring = rings.RingParams("nwell", clearance=TAP_FROM_HOLE, well=False)

@@ -1,9 +1,4 @@
-"""A 1:N current mirror of unit devices, reference and output interleaved on one strip.
-
-A unit is two fingers around one drain region, so every drain region belongs wholly to
-the reference or to the output. The reference units sit in the middle of the row, its
-drain is tied to the gate row on li1, and the shared source drops to the bus below.
-"""
+"""A 1:N current mirror of unit devices, reference and output interleaved on one strip."""
 
 from dataclasses import dataclass
 
@@ -25,7 +20,8 @@ class MirrorParams:
         sky130.check_model(self.model)
         if not isinstance(self.ratio, int) or self.ratio < 1:
             raise ValueError(f"ratio: 1:{self.ratio!r} is no mirror, N must be a whole number of at least 1")
-        # a unit is two fingers around one drain
+        # A unit is two fingers around one drain, so that each drain region belongs
+        # wholly to the reference or to the output.
         finger = sky130.check_fingers(self.unit_w, 2)
         return finger, sky130.check_length(self.l)
 
@@ -56,6 +52,7 @@ def spec(params, source):
     regions = [source]
     for owner in drains(params.ratio):
         regions += [owner, source]
+    # reference drain tied to the gate row on li1
     return StripSpec(
         kind=params.kind, finger=finger, length=length,
         gates=("ref",) * (len(regions) - 1), regions=tuple(regions), rows=("ref",),

@@ -1,9 +1,4 @@
-"""One MOS device in fingers on a single diffusion strip, with a dummy finger at each end.
-
-Sources drop to a met1 bus below the strip, drains rise to one above the gate row,
-and the gate row reaches a met1 pad at the left. Each dummy takes the net of the strip
-end it sits against, which is the source when the finger count is even.
-"""
+"""One MOS device in fingers on a single diffusion strip, with a dummy finger at each end."""
 
 from dataclasses import dataclass
 
@@ -41,7 +36,8 @@ def circuit(params, name, nets=("d", "g", "s", "b"), device="M1"):
 
 
 def region_nets(nf):
-    """Net of each diffusion region, from the outer left dummy region to the outer right."""
+    """Net of each diffusion region, from the outer left dummy region to the outer right.
+    A dummy takes the net of the strip end beside it, the source when nf is even."""
     inner = ["s" if k % 2 == 0 else "d" for k in range(nf + 1)]
     return [inner[0]] + inner + [inner[-1]]
 
@@ -55,7 +51,7 @@ def spec(params):
 
 
 def draw(params, layout, name):
-    """Draw the device in a cell of its own; returns the cell and the strip's pins."""
+    """Draws the device in a cell of its own and returns the cell and the drawn strip."""
     strip_spec = spec(params)
     cell = Cell(layout, name)
     drawn = draw_strip(cell, strip_spec)

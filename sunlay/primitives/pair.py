@@ -1,11 +1,4 @@
-"""Two matched devices A and B in common centroid, sharing their source.
-
-One row runs A B B A, each letter holding half of a device's fingers. Two rows run
-A B B A over B A A B with one finger a letter, the lower row mirrored so that both gate
-rows face outwards. Drain A leaves upwards and drain B downwards over equal distances,
-and the source runs on met2 over the strip; in two rows each drain joins its two buses
-through one met2 riser, the two risers placed symmetrically left and right.
-"""
+"""Two matched devices A and B in common centroid, sharing their source."""
 
 from dataclasses import dataclass
 
@@ -63,7 +56,7 @@ def regions(gates):
     """Drain or source of each region between the fingers, sources shared by A and B.
     Two fingers that meet in a drain region must belong to the same device."""
     nf = len(gates)
-    for start in (0, 1):  # 0: the strip ends in sources, 1: in drains
+    for start in (0, 1):  # ends in sources, then in drains
         owners = []
         for k in range(nf + 1):
             if (k + start) % 2 == 0:
@@ -116,9 +109,10 @@ def two_rows(top, params, finger, length):
     lower_cell = Cell(top.layout, top.name + "_lower")
     lower = draw_strip(lower_cell, lower_spec)
 
-    # the lower row is mirrored below the upper one, its down bus facing the upper's
+    # Mirror the lower row below the upper one, so that both gate rows face outwards and
+    # the two down buses face each other.
     facing_upper = upper.buses["db"][1]
-    facing_lower = lower.buses["da"][1]  # a down bus; after mirroring its lower edge is -y
+    facing_lower = lower.buses["da"][1]  # mirroring puts this lower edge at -y
     dy = facing_upper - ROW_GAP + facing_lower
     dy -= dy % sky130.GRID
     top.place(lower_cell, 0, dy, mirror=True)
@@ -131,7 +125,7 @@ def two_rows(top, params, finger, length):
     lower_buses = {net: moved(box) for net, box in lower.buses.items()}
     width = upper.width
 
-    # drain risers, left for B and right for A, equally far from the strip
+    # drain risers, B left and A right, equally far out
     reach = 2 * PAD_STEP + 700
     left, right = -reach, width + reach
     for net, x, outer, inner in (("da", right, upper.buses["da"], lower_buses["da"]),
@@ -144,7 +138,7 @@ def two_rows(top, params, finger, length):
             via1(top, x, y)
         top.rect("met2", x - RISER // 2, min(ys) - RISER // 2, x + RISER // 2, max(ys) + RISER // 2)
 
-    # gate risers on the pads, and the source riser between the two met2 straps
+    # gate and source risers
     for net in ("ga", "gb"):
         a, b = upper.buses[net], lower_buses[net]
         x = (a[0] + a[2]) // 2

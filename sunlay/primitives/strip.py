@@ -1,12 +1,8 @@
 """The shared drawing of one diffusion strip of gate fingers, used by every MOS primitive.
 
-Gates run vertically. Each gate net has a row above the strip where its fingers are
-joined in poly, contacted, and carried on li1 to a met1 pad at the left; a row that
-higher rows pass through is cut into poly segments and joined on li1 only. Each
-contacted region is routed by its net: up on met1 to a bus above the rows, down to a
-bus below the strip, over the strip on met2 through via1, or on li1 into the gate row
-of the same net (a diode). The end dummies are contacted below the strip and take the
-net of the region they sit against, so they are shorted.
+Each gate net has a contacted row above the strip that ends in a met1 pad at the left,
+and each contacted region is routed by its net to a bus or into its own gate row. The
+dummy finger at each end takes the net of the region beside it and is thereby shorted.
 """
 
 from dataclasses import dataclass, field
@@ -37,13 +33,13 @@ class StripSpec:
     finger: int  # finger width, nm
     length: int  # gate length, nm
     gates: tuple  # net of each active gate, left to right
-    regions: tuple  # net of each region between and beside them; None leaves it uncontacted
+    regions: tuple  # net of each region between and beside them, None for uncontacted
     rows: tuple  # gate nets, nearest row first
     routes: dict = field(default_factory=dict)  # net: "up", "down", "over" or "gate"
-    up_gap: int = 0  # least distance from the strip to the up bus (0: just above the rows)
+    up_gap: int = 0  # least distance from the strip to the up bus, 0 for just above the rows
     down_gap: int = DOWN_GAP
     lengths: tuple = ()  # gate length of each active gate where they differ, nm
-    balanced: bool = False  # down bus as far below the strip as the up bus is above, as long
+    balanced: bool = False  # down bus as far below the strip as the up bus is above, and as long
     pad_step: int = 0  # each row's gate pad this much further left than the row below
     region: int = REGION  # length of a source or drain region along the strip, nm
 
@@ -102,6 +98,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
     def box(name, x1, y1, x2, y2):
         return cell.rect(name, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
 
+    # diffusion, implant and well
     box("diff", 0, 0, width, finger)
     grow = rule("nsd.5a")
     box("nsdm" if spec.kind == "n" else "psdm", -grow, -grow, width + grow, finger + grow)
@@ -123,7 +120,8 @@ def draw_strip(cell, spec, x0=0, y0=0):
         for a in active:
             x = gate_x[a + 1]
             box("poly", x, -rule("poly.8"), x + lengths[a + 1], low)
-        # a row that higher rows pass through is cut between its runs of fingers
+        # Cut every row but the top one between its runs of adjacent fingers, where
+        # higher rows pass through.
         last_row = r == len(spec.rows) - 1
         runs = []
         for a in active:
@@ -160,7 +158,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
         buses[net] = box("met1", pad_x1, pad_y1, pad_right, pad_y1 + PAD[1])
         pins[net] = ("met1.label", x0 + (pad_x1 + pad_right) // 2, y0 + pad_y1 + PAD[1] // 2)
 
-    # one npc over every row, since rows sit closer than npc.2
+    # Draw one npc over all rows, because the rows sit closer than npc.2.
     npc = rule("npc.enclosure")
     box("npc", min(row_cuts) - npc, row_y[spec.rows[0]] - npc,
         max(row_cuts) + rule("licon.1") + npc, top_row + npc)
@@ -203,7 +201,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
         else:
             side = (VIA + 2 * VIA_M1 - (x2 - x1)) // 2
             side += side % sky130.GRID
-            # tall enough for via.5a above and below the via, and for m1.6
+            # Make the pad tall enough for via.5a above and below the via and for m1.6.
             reach = max(VIA // 2 + VIA_M1_END, OVER_HALF)
             centre = middle + VIA // 2
             box("met1", x1 - side, min(low - rule("m1.5"), centre - reach),
@@ -211,6 +209,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
             via_x = x + (rule("ct.1") - VIA) // 2
             box("via", via_x, middle, via_x + VIA, middle + VIA)
 
+    # buses and pins
     vertical = [columns[i] for i in columns if spec.routes[nets[i]] in ("up", "down")]
     for net in dict.fromkeys(n for n in nets if n is not None):
         route = spec.routes[net]
@@ -231,7 +230,7 @@ def draw_strip(cell, spec, x0=0, y0=0):
             buses[net] = box("met2", x1, y1, x2, y2)
             pins[net] = ("met2.label", x0 + (x1 + x2) // 2, y0 + (y1 + y2) // 2)
 
-    # end dummies, contacted below the strip and tied to their end region
+    # end dummies
     npc = rule("npc.enclosure")
     for gate_index, outer, inner in ((0, 0, 1), (count - 2, count - 1, count - 2)):
         x = gate_x[gate_index]

@@ -1,10 +1,4 @@
-"""SKY130 layers, grid and the design-rule values that the generators draw to.
-
-Every value is in nanometres and sits under the kit's own rule name. The values were
-read from the kit's Magic technology file (libs.tech/magic/sky130A.tech, drc section)
-and its KLayout deck (libs.tech/klayout/drc/sky130A_mr.drc); tests/test_tech.py reads
-both files again under $PDK_ROOT and holds this table to them.
-"""
+"""SKY130 layers, grid and the design-rule values that the generators draw to."""
 
 KIT = "sky130"
 GRID = 5
@@ -33,7 +27,9 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
-# rule values (nm), under the kit's names
+# Rule values in nm under the kit's names, read from the kit's Magic technology file
+# (libs.tech/magic/sky130A.tech, drc section) and KLayout deck
+# (libs.tech/klayout/drc/sky130A_mr.drc). tests/test_tech.py holds them to both files.
 RULES = {
     # diffusion and tap
     "difftap.1": 150,  # diff or tap width
@@ -90,7 +86,7 @@ RULES = {
     "dnwell.3": 6300,
 }
 
-# models the generators can draw, with the well each sits in
+# drawable models, their type and SPICE name
 DEVICES = {
     "nfet_01v8": {"type": "n", "spice": "sky130_fd_pr__nfet_01v8"},
     "pfet_01v8": {"type": "p", "spice": "sky130_fd_pr__pfet_01v8"},

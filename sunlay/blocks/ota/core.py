@@ -1,12 +1,7 @@
-"""The OTA core: the main inverter stack with its two boosters and both level-shifter paths.
+"""The OTA core, a main inverter stack with two boosters and two level-shifter paths.
 
-M1n's gate is fed by the NMOS follower M2n, M1p's gate by the P-side shifter, whose form
-is one of four candidates. The bias voltages arrive on ports (vbn for the NMOS follower
-loads, vbp for the PMOS follower load, vb5n and vb6p for the booster loads, vwp for the
-P follower's well where the candidate brings it out, and vwn for the N follower's p-well
-where the trim drives it) until the bias generator exists. Followers whose source sits
-well above its rail are drawn in a well of their own, with the body on the source unless
-the well is a lever of the servo or the trim.
+M1n's gate is driven by the NMOS follower M2n and M1p's gate by a P-side shifter, which is
+one of four candidates. Every bias arrives on a port until the bias generator exists.
 """
 
 from dataclasses import dataclass, field, fields
@@ -17,11 +12,11 @@ from sunlay.tech.sky130 import rule
 
 SHIFTERS = ("preshift", "body", "pn", "direct")
 PORTS = ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vdd", "vss"]
-# the candidate whose P follower has its n-well on a port of its own
+# P-follower well port by candidate
 WELL_PORT = {"body": "vwp"}
-# where the N follower's isolated p-well goes: its source, or a port the trim drives
+# N-follower p-well tie, its source or the trim's port
 N_BODIES = ("source", "port")
-# largest finger width that the follower wells are drawn for, um
+# widest follower finger the wells fit, um
 FOLLOWER_FINGER_MAX = 10.0
 
 
@@ -81,7 +76,8 @@ class CoreParams:
                     f"the {FOLLOWER_FINGER_MAX} um its well is drawn for")
 
 
-# followers drawn in a well of their own
+# Followers are drawn in wells of their own, because their sources sit well above the
+# rail. The body sits on the source unless the well is the servo's or the trim's lever.
 FOLLOWERS = ("m2n", "m2p", "m7n")
 
 

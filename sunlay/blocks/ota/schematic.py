@@ -1,9 +1,8 @@
 """xschem schematic of the OTA core, drawn from the same Circuit as its netlist.
 
-Devices sit on a fixed grid (boosters to the left, the main stack in the middle, the
-followers to the right) and every pin ends in a short wire and a net label, so the
-drawing carries exactly the Circuit's connections. xschem netlists the result, and a
-test holds that netlist to the Circuit.
+Devices sit on a fixed grid and every pin ends in a short wire and a net label, so that
+the drawing carries the Circuit's connections and nothing else. The module also netlists
+a schematic with xschem and compares the result with the Circuit.
 """
 
 import argparse
@@ -16,7 +15,7 @@ from pathlib import Path
 
 from sunlay.blocks.ota import core
 
-# grid position of each device, xschem units
+# device positions in xschem units, boosters left, main stack middle, followers right
 PLACE = {
     "M5p": (0, 0), "M5n": (0, 200), "M6p": (0, 400), "M6n": (0, 600),
     "M1p": (400, 0), "M4p": (400, 200), "M4n": (400, 400), "M1n": (400, 600),
@@ -24,7 +23,7 @@ PLACE = {
     "M7n": (1200, 0), "M8n": (1200, 200), "M3p": (1600, 0), "M2p": (1600, 200),
 }
 SYMBOL = {"nfet_01v8": "sky130_fd_pr/nfet_01v8.sym", "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym"}
-# pin offsets of the kit's symbols, and the direction each pin's stub leaves in
+# pin offsets of the kit's symbols
 PINS = {
     "nfet_01v8": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pfet_01v8": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
@@ -48,7 +47,7 @@ def sch(params):
     def label(x, y, net, left):
         nonlocal labels
         labels += 1
-        # lab_pin's text sits left of its pin; flipped, it sits right
+        # Flip lab_pin on a right-hand stub, because its text sits left of its pin.
         flip = 0 if left else 1
         lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{labels} sig_type=std_logic "
                      f"lab={net}}}")
@@ -76,7 +75,7 @@ class SchematicError(RuntimeError):
 
 def netlist(path, folder):
     """Netlists a schematic with xschem in batch mode and returns the SPICE text. xschem
-    wants a ~/.xschem folder, so it runs with a HOME of its own inside the folder."""
+    runs with its own HOME inside the folder, because it wants a ~/.xschem folder."""
     if shutil.which("xschem") is None:
         raise SchematicError("xschem is not installed")
     rc = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
@@ -101,7 +100,7 @@ INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) (.*)
 
 
 def read_netlist(text):
-    """The devices of an xschem netlist: name to (d, g, s, b, model, W, L, nf)."""
+    """The devices of an xschem netlist, each name mapped to (d, g, s, b, model, W, L, nf)."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
