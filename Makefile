@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check study clean
+.PHONY: all venv layouts views test pytest ring-check study hand clean
 
 all: layouts views
 
@@ -32,6 +32,10 @@ pytest: venv
 study: venv
 	$(PY) -m sunlay.blocks.ota.study --jobs $(or $(JOBS),2) --devices --widen-m3p 4 --report doc/reports/ota_study.txt
 
+# hand model at the five corners beside the study's AC and noise runs
+hand: venv
+	$(PY) -m sunlay.analysis.report --jobs $(or $(JOBS),2) --report doc/reports/hand.txt
+
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds
 
@@ -42,6 +46,8 @@ test: layouts
 	$(PY) -m pytest -q || status=1; \
 	$(PY) -m sunlay.checks.rings build/gds/*.gds > build/ring-check.txt || status=1; \
 	tail -n 1 build/ring-check.txt; \
+	$(PY) -m sunlay.analysis.report --corners tt --out build/runs/hand-tt > build/hand-tt.txt || status=1; \
+	tail -n 1 build/hand-tt.txt; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from sunlay.blocks.ota import core, study
@@ -98,6 +100,12 @@ def point_text(names, drop=None, garble=None):
         for field in study.FIELDS:
             if (name, field) != drop and name != drop:
                 lines.append(f"dev {name.lower()} {field} 1e-06")
+    for name in names:
+        if name != drop and (name, "overlap") != drop:
+            # as ngspice's showmod prints them
+            lines += [f"overlap {name.lower()}", " BSIM4v5 models", "       cgso    2.4e-10",
+                      "       cgdo    2.4e-10", "         cf    1e-12"]
+    lines.append("overlap end")
     lines.append("point vmid=0.9 iq=2e-06 itrim=1e-11 ilever=2e-11")
     lines += [f"node {n} 0.5" for n in study.NODES]
     lines.append("loop " + " ".join(f"{k}=1e+06" for k in study.LOOP))
@@ -112,6 +120,15 @@ def test_point_read():
                                                            ["M1n", "M1p"])
     assert point == (0.9, 2e-6, 1e-11, 2e-11) and noise == 1.2e-4 and devices["M1p"]["gm"] == 1e-6
     assert nodes["g4p"] == 0.5 and loop["ugb_hz"] == 1e6
+
+
+def test_point_overlap_read_and_missing():
+    devices = study.parse_point(point_text(["M1n", "M1p"]), ["M1n", "M1p"])[0]
+    assert devices["M1n"]["overlap"] == pytest.approx(2.41e-10)
+    with pytest.raises(study.StudyError, match="M1p overlap"):
+        study.parse_point(point_text(["M1n", "M1p"], drop=("M1p", "overlap")), ["M1n", "M1p"])
+    with pytest.raises(study.StudyError, match="not understood: 'overlap m9n'"):
+        study.parse_point(point_text(["M1n"], garble="overlap m9n"), ["M1n"])
 
 
 def test_point_missing_device_fails():
@@ -234,11 +251,11 @@ def test_calibration_with_steps_missing_fails():
 
 def device(vds=0.5, vdsat=0.1, vgs=0.4, vth=0.6, gm=2e-5, cgg=1e-13):
     return {"id": 1e-6, "vgs": vgs, "vth": vth, "vds": vds, "vdsat": vdsat, "gm": gm,
-            "gds": 1e-7, "cgg": cgg, "cgs": cgg / 2, "cgb": cgg / 4, "capbd": 1e-14,
-            "capbs": 2e-14}
+            "gds": 1e-7, "gmbs": 0.0, "cgg": cgg, "cgs": cgg / 2, "cgb": cgg / 4,
+            "capbd": 1e-14, "capbs": 2e-14, "overlap": 0.0}
 
 
-NAMES = ("M1n", "M1p", "M4n", "M4p", "M2n", "M3n", "M2p", "M3p")
+NAMES = tuple(d.name for d in core.circuit(core.CoreParams(shifter="preshift")).devices)
 
 
 def result(devices=None, vmid=0.9, iq=2e-6, shifter="preshift", g4p=0.3):
@@ -293,36 +310,49 @@ def test_strong_inversion_edges_of_both_types():
 
 
 def test_ugb_estimate_by_hand():
-    # (20 + 20) uS over 2.5 pF and two 10 fF drain junctions: 40e-6 / (2 pi 2.52e-12)
-    assert result().ugb() == pytest.approx(2.5263e6, rel=1e-4)
+    # Every follower has its body on its source and a gain of 20 / (20 + 0.1 + 0.1).
+    # G_m is 20 uS times that gain squared (P path) plus 20 uS times it (N path). vout
+    # carries 2.5 pF, two 10 fF drain junctions, and the gates of M7n and M2n, each
+    # C_gd + (C_gs + C_gb)(1 - A) = 25 + 75 (1 - A) fF.
+    gain = 20 / 20.2
+    gm = 20e-6 * gain ** 2 + 20e-6 * gain
+    load = 2.5e-12 + 2 * 10e-15 + 2 * (25e-15 + 75e-15 * (1 - gain))
+    assert result().ugb() == pytest.approx(gm / (2 * math.pi * load), rel=1e-9)
+    assert result().ugb() == pytest.approx(2.439e6, rel=1e-3)
 
 
 def test_pole_estimate_by_hand():
-    # g_m 10 uS into 100 fF of gate, 10 + 5 fF of follower gate, 10 fF of drain
-    # junction and 10 fF of load junction: 10e-6 / (2 pi 135e-15) = 11.79 MHz
+    # M2n with its body on its source: 10.2 uS over M1n's 100 fF, the follower's 10 fF
+    # of C_gs and 5 fF of C_gb, its 10 fF drain junction and the load's 10 fF junction,
+    # 10.2e-6 / (2 pi 135e-15) = 12.03 MHz
     devices = {n: device() for n in NAMES}
     devices["M2n"] = device(gm=1e-5, cgg=2e-14)
     devices["M1n"] = device(cgg=1e-13)
-    assert result(devices).p5() == pytest.approx(11.79e6, rel=1e-3)
-    # with the body off the source, only C_gs and the source junction count:
-    # 10e-6 / (2 pi (100 + 10 + 20 + 10) fF) = 11.37 MHz
+    assert result(devices).p5() == pytest.approx(12.025e6, rel=1e-3)
+    # M2p with its well off the source: C_gs and the 20 fF source junction count,
+    # 10.2e-6 / (2 pi (100 + 10 + 20 + 10) fF) = 11.60 MHz
     devices["M2p"] = device(gm=1e-5, cgg=2e-14)
     devices["M1p"] = device(cgg=1e-13)
-    assert result(devices, shifter="body").p4() == pytest.approx(11.37e6, rel=1e-3)
+    assert result(devices, shifter="body").p4() == pytest.approx(11.596e6, rel=1e-3)
 
 
 def test_pole_ratio_edges():
-    devices = {n: device() for n in NAMES}
-    ugb = result(devices).ugb()
-    for name, follower in (("p5", "M2n"), ("p4", "M2p")):
-        probe = result(devices)
-        pole = getattr(probe, name)()
-        scale = study.POLE_RATIO * ugb / pole
-        devices[follower] = device(gm=2e-5 * scale * 1.001)
+    # a pole's inverse is linear in the driven gate's C_gg, which moves nothing else
+    for name, gate in (("p5", "M1n"), ("p4", "M1p")):
+        devices = {n: device() for n in NAMES}
+
+        def pole(cgg):
+            devices[gate] = device(cgg=cgg)
+            return getattr(result(devices), name)()
+
+        ugb = result(devices).ugb()
+        low, high = 1e-13, 2e-13
+        slope = (1 / pole(high) - 1 / pole(low)) / (high - low)
+        edge = low + (1 / (study.POLE_RATIO * ugb) - 1 / pole(low)) / slope
+        devices[gate] = device(cgg=edge * 0.999)
         assert result(devices).checks()[name] is True
-        devices[follower] = device(gm=2e-5 * scale * 0.999)
+        devices[gate] = device(cgg=edge * 1.001)
         assert result(devices).checks()[name] is False
-        devices[follower] = device()
 
 
 def test_decks_put_the_candidate_below_the_bench_title():

@@ -10,7 +10,7 @@ Cload vout 0 2.5p
 
 .control
 set num_threads=1
-set fields = ( id vgs vth vds vdsat gm gds cgg cgs cgb capbd capbs )
+set fields = ( id vgs vth vds vdsat gm gds gmbs cgg cgs cgb capbd capbs )
 op
 
 * every device's operating point, one figure a line
@@ -26,6 +26,18 @@ foreach d $pfets
     echo "dev $d $f $&value"
   end
 end
+
+* gate overlaps, which the capacitances above leave out, from each device's model
+foreach d $nfets
+  echo "overlap $d"
+  showmod m.xdut.x{$d}.msky130_fd_pr__nfet_01v8 : cgso cgdo cf
+end
+foreach d $pfets
+  echo "overlap $d"
+  showmod m.xdut.x{$d}.msky130_fd_pr__pfet_01v8 : cgso cgdo cf
+end
+echo "overlap end"
+
 foreach n cp cn g4p g4n gn
   let value = v(xdut.{$n})
   echo "node $n $&value"

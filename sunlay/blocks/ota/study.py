@@ -16,6 +16,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from sunlay import sim
+from sunlay.analysis import hand
 from sunlay.blocks.ota import core
 from sunlay.circuit import spice_plain
 
@@ -53,13 +54,18 @@ TRIMS = {
 STACK_TARGET = 1.2e-6
 # weak-inversion devices, all but loads
 WEAK = ("M1n", "M1p", "M4n", "M4p", "M2n", "M2p", "M7n", "M5p", "M6n")
-FIELDS = ("id", "vgs", "vth", "vds", "vdsat", "gm", "gds", "cgg", "cgs", "cgb", "capbd", "capbs")
+FIELDS = ("id", "vgs", "vth", "vds", "vdsat", "gm", "gds", "gmbs", "cgg", "cgs", "cgb", "capbd",
+          "capbs")
+OVERLAP = re.compile(r"^(cgso|cgdo|cf)\s+(\S+)$")
 NODES = ("cp", "cn", "g4p", "g4n", "gn")
-# followers: device, gate driven, load, input node, body on source
-P_SIDE = {"preshift": ("M2p", "M1p", "M3p", "n7", True),
-          "body": ("M2p", "M1p", "M3p", "n7", False),
-          "pn": ("M7n", "M1p", "M8n", "n2", True), "direct": None}
-N_SIDE = ("M2n", "M1n", "M3n", "vin", True)
+# the follower that drives a stack gate: device, gate driven, load, input node
+P_SIDE = {"preshift": ("M2p", "M1p", "M3p", "n7"), "body": ("M2p", "M1p", "M3p", "n7"),
+          "pn": ("M7n", "M1p", "M8n", "n2"), "direct": None}
+N_SIDE = ("M2n", "M1n", "M3n", "vin")
+# follower stages from vin to each stack gate, with their loads
+P_PATHS = {"preshift": (("M7n", "M8n"), ("M2p", "M3p")), "body": (("M7n", "M8n"), ("M2p", "M3p")),
+           "pn": (("M2p", "M3p"), ("M7n", "M8n")), "direct": ()}
+N_PATH = (("M2n", "M3n"),)
 SWEEP = re.compile(r"^sweep t=(\S+) x=(\S+) vmid=(\S+) iq=(\S+) istack=(\S+)$")
 LOOP = ("gain_db", "ugb_hz", "pm_deg", "p4_hz", "p5_hz")
 
@@ -76,10 +82,11 @@ def _range(steps):
     return steps[0], steps[-1], step
 
 
-def dut(params, trim, corner, lever, code):
+def dut(params, trim, corner, lever, code, circuit=None):
     """The candidate's part of a study deck, with the core, its sources and ranges, and
-    the device lists that the bench's control block walks."""
-    circuit = core.circuit(params)
+    the device lists that the bench's control block walks. A circuit given in place of
+    the candidate's own keeps the candidate's sources."""
+    circuit = circuit or core.circuit(params)
     port, steps = SERVO[params.shifter]
     trim_port, codes = TRIMS[trim]
     lines = [f"* the {params.shifter} candidate with the trim '{trim}' at {corner}, "
@@ -108,10 +115,10 @@ def dut(params, trim, corner, lever, code):
     return "\n".join(lines)
 
 
-def deck(bench, params, trim, corner, lever, code):
+def deck(bench, params, trim, corner, lever, code, circuit=None):
     """A study bench with the kit's models and the candidate put in below its title."""
     text = (BENCHES / bench).read_text().splitlines()
-    head = [text[0], sim.models(corner), dut(params, trim, corner, lever, code)]
+    head = [text[0], sim.models(corner), dut(params, trim, corner, lever, code, circuit)]
     return "\n".join(head + text[1:]) + "\n"
 
 
@@ -119,8 +126,8 @@ def sweep_deck(params, trim, corner):
     return deck("sweep.sp", params, trim, corner, SERVO[params.shifter][1][0], TRIMS[trim][1][0])
 
 
-def point_deck(params, trim, corner, lever, code):
-    return deck("point.sp", params, trim, corner, lever, code)
+def point_deck(params, trim, corner, lever, code, circuit=None):
+    return deck("point.sp", params, trim, corner, lever, code, circuit)
 
 
 def parse_sweep(text, count):
@@ -154,10 +161,19 @@ def parse_point(text, names):
     figure but cannot be read."""
     wanted = {name.lower(): name for name in names}
     devices, point, noise, nodes, loop = {}, None, None, {}, None
+    overlaps, current = {}, None
     for line in text.splitlines():
         line = line.strip()
         try:
-            if line.startswith("dev "):
+            if line.startswith("overlap "):
+                _, device = line.split()
+                if device != "end" and device not in wanted:
+                    raise ValueError
+                current = wanted.get(device)
+            elif current and OVERLAP.match(line):
+                key, value = OVERLAP.match(line).groups()
+                overlaps.setdefault(current, {})[key] = float(value)
+            elif line.startswith("dev "):
                 _, device, field, value = line.split()
                 if device not in wanted or field not in FIELDS:
                     raise ValueError
@@ -183,12 +199,16 @@ def parse_point(text, names):
             raise StudyError(f"line not understood: {line!r}") from None
     absent = [f"{name} {field}" for name in names for field in FIELDS
               if field not in devices.get(name, {})]
+    absent += [f"{name} overlap" for name in names
+               if set(overlaps.get(name, {})) != {"cgso", "cgdo", "cf"}]
     absent += [f"node {node}" for node in NODES if node not in nodes]
     absent += [name for name, value in (("point", point), ("noise", noise), ("loop", loop))
                if value is None]
     if absent:
         shown = ", ".join(absent[:6]) + (", ..." if len(absent) > 6 else "")
         raise StudyError(f"the run printed no figure for {shown}")
+    for name, found in overlaps.items():
+        devices[name]["overlap"] = (found["cgso"] + found["cgdo"]) / 2 + found["cf"]
     return devices, point, noise, nodes, loop
 
 
@@ -261,31 +281,39 @@ class Result:
         return [name for name in WEAK if name in self.devices
                 and abs(self.devices[name]["vgs"]) >= abs(self.devices[name]["vth"])]
 
-    def pole(self, follower, gate, load, source, body_on_source):
-        """First estimate of a follower's pole, its g_m over the capacitance on its output.
+    def table(self):
+        """The device rows for the hand model, each with its W from the Circuit."""
+        circuit = core.circuit(params_for(self.shifter, self.trim))
+        rows = {d.name: dict(self.devices[d.name], w=d.w) for d in circuit.devices
+                if d.name in self.devices}
+        return circuit, hand.checked(rows, names=[d.name for d in circuit.devices])
 
-        That capacitance is the C_gg of the gate it drives, the follower's C_gs (and C_gb
-        with its body on its source), its junction on the output (the drain's with the body
-        on the source, else the source's) and the load's drain junction."""
-        d = self.devices
-        own = abs(d[follower]["cgs"])
-        if body_on_source:
-            own += abs(d[follower]["cgb"])
-        junction = d[follower]["capbd"] if body_on_source else d[follower]["capbs"]
-        cap = abs(d[gate]["cgg"]) + own + abs(junction) + abs(d[load]["capbd"])
-        return d[follower]["gm"] / (2 * math.pi * cap)
+    def paths(self, circuit):
+        def stages(pairs):
+            return tuple((f, load, circuit.device(f).net("b") == circuit.device(f).net("s"))
+                         for f, load in pairs)
+        return stages(P_PATHS[self.shifter]), stages(N_PATH)
+
+    def pole(self, side):
+        circuit, d = self.table()
+        follower, gate, load, _ = side
+        body = circuit.device(follower).net("b") == circuit.device(follower).net("s")
+        cascode = "M4p" if gate == "M1p" else "M4n"
+        return hand.follower_pole(d, follower, load, gate, cascode, body)
 
     def p4(self):
-        return self.pole(*P_SIDE[self.shifter]) if P_SIDE[self.shifter] else None
+        return self.pole(P_SIDE[self.shifter]) if P_SIDE[self.shifter] else None
 
     def p5(self):
-        return self.pole(*N_SIDE)
+        return self.pole(N_SIDE)
 
     def ugb(self):
-        """First estimate of the unity-gain frequency, (g_m1n + g_m1p) over the load."""
-        gm = self.devices["M1n"]["gm"] + self.devices["M1p"]["gm"]
-        out = sum(abs(self.devices[name]["capbd"]) for name in ("M4n", "M4p"))
-        return gm / (2 * math.pi * (LOAD_PF * 1e-12 + out))
+        """The hand model's unity-gain frequency for this candidate's paths."""
+        circuit, d = self.table()
+        p_path, n_path = self.paths(circuit)
+        inputs = tuple(path[0] for path in (p_path, n_path) if path)
+        gates = () if p_path else (("M1p", "M4p"),)
+        return hand.ugb(d, p_path, n_path, inputs, gates)
 
     def checks(self):
         margin, _ = self.headroom()
