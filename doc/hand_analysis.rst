@@ -1,0 +1,101 @@
+Hand analysis
+=============
+
+The hand model (``sunlay/analysis/hand.py``) evaluates the equations (1) to (18) of "A 1.8 V 8.62 µW Inverter-based Gain-boosted OTA with 109.3 dB dc Gain for SC Circuits", Section 2, from one ngspice operating point of our core. Each device's g_m, g_mb, g_ds, C_gg, C_gs, C_gb and junction capacitances come from the op, and each device's gate overlap from its model (``showmod``), because the kit's op capacitances leave the overlaps out. A single nfet of 8 µm by 0.35 µm at V_GS = 0.45 V gave 9.11 fF as C_gg and 13.05 fF of gate capacitance in AC, and the 3.94 fF between the two is exactly its two overlaps. ``make hand`` runs the study's point bench at the calibrated code and vwp of each corner, taken from the core study's report, and writes ``doc/reports/hand.txt``.
+
+Equations as evaluated
+----------------------
+
+The core differs from the paper's in its P path, its wells and its load, so several equations are extended. Each extension is said here and beside the function that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Equation
+     - Quantity
+     - Extension and reason
+   * - (1), (2)
+     - A_v = G_m R_out, G_m = g_m1p A_v1 + g_m1n A_v2
+     - none
+   * - (3)
+     - gain of the P path, A_v1
+     - The P path is two followers in series, the pre-shifter M7n and then M2p, so A_v1 is the product of their gains. Each gain is g_m / (g_m + g_mb + g_ds + g_ds,load). M7n's body sits on its source, so its g_mb drops out. M2p's well sits on vwp, so its g_mb stays.
+   * - (4)
+     - gain of the N follower, A_v2
+     - M2n's p-well sits on vwn, so g_mb and both g_ds count.
+   * - (5) to (7)
+     - R_out = R_up ∥ R_down
+     - R_up = r_o1p + r_o4p + r_o1p r_o4p g_m4p (1 + A_5), with the booster gain A_5 = g_m5p (r_o5p ∥ r_o5n). R_down has the same form with A_6 and adds M4n's g_mb, because M4n's body is on vss while M4p sits in a well of its own on cp.
+   * - (8), (9)
+     - p1 = 1 / (R_out C_out), ω_u = G_m / C_out
+     - C_out holds the 2.5 pF load, both cascode drain junctions and overlaps, and, because the block works in unity feedback, the input capacitance of M2n and M7n, C_gd + C_gs (1 − A) + C_gb.
+   * - (10) to (15)
+     - cascode nodes cp and cn
+     - (12) and (13) are printed as the paper gives them. For the poles (10) and (11) the output is taken at ac ground, as it is near the unity-gain frequency, and the booster as out of gain there, which gives the lowest pole, (g_ds1 + g_m4) over the node's capacitance (with M4n's g_mb on cn).
+   * - (17)
+     - p4 at M1p's gate gp
+     - The conductance is g_m2p + g_mb2p + g_ds2p + g_ds3p. The capacitance holds M1p's C_gg with its overlaps (the drain side times 1 plus the gain to cp, because the booster does not hold cp at these frequencies), M2p's C_gs and overlap, its source junction, and M3p's drain junction and overlap.
+   * - (17), added
+     - second pole of the P path at n7
+     - The pre-shifter's output n7 drives M2p's gate, (g_m7n + g_ds7n + g_ds8n) over M2p's input capacitance, M7n's C_gs, C_gb, overlap and drain junction, and M8n's drain junction and overlap.
+   * - (18)
+     - p5 at M1n's gate gn
+     - as (17), with M2n, M3n and M1n
+
+The phase margin is estimated from these poles. Each half of G_m is put behind its own poles (the P half behind p4, the n7 pole and p2, the N half behind p5 and p3), the sum is multiplied by R_out / (1 + s / p1), and the phase is read where the magnitude crosses one. A plain sum of arctangents would treat p4 and p5 as full poles of the whole loop, while each acts on one half of G_m.
+
+The noise sum takes every device's drain noise current, refers it to the input through its own transconductance to the output over G_m, and integrates it from 1 Hz to 10 MHz over |L / (1 + L)|² of the model's loop. A follower or its load puts its current into its node's conductance, and the stack device behind that node turns the node voltage into output current, so M2n and M3n are weighted by g_m1n / (g_m2n + g_mb2n + g_ds2n + g_ds3n). A cascode's noise reaches the output divided by 1 + g_m4 (1 + A) r_o1, and a booster's by g_m5p r_o1p. The kit's models give neither 2qI_D nor 4kTγg_m for the thermal noise, so one device of each type at the core's bias (M1n's and M1p's size and operating point at tt, ``benches/hand/device.sp``) is measured with ``.noise`` at 1 Hz, 10 Hz and 10 MHz. The white part gives the ratio to 2qI_D, and the rest gives a gate-referred flicker coefficient K with S_vg = K / (W L f^a).
+
+The two faults of the specification on the core are predicted at each corner. For M5p diode-connected the faulted core's operating point is found and the model evaluated there with the P booster's gain taken as none, because cp no longer reaches M5p's gate. For the main core's M3p four times wider, with the code and vwp held, M2p's source rises by ln 4 · I_D / g_m, which moves M1p's gate by the same amount, and vin then moves until both halves of the stack carry one current again. Using each stack device's g_m / I_D as its slope, the shift of vin is −s_p Δ / (s_n A_v2 + s_p A_v1), and the predicted I_Q is the clean one plus three times M3p's current plus the change of the stack.
+
+Prediction at tt
+----------------
+
+The core study ran AC on the core at revision ``fa3f652``, before this model existed, so the study's AC figures were known when the model was written. The prediction below comes from the model alone, in the run ``python -m sunlay.analysis.report --corners tt`` at revision ``3e90b9e``. Its comparison with the study's runs is recorded separately.
+
+.. list-table:: Device run at tt
+   :header-rows: 1
+
+   * - Type
+     - Thermal noise / 2qI_D
+     - Flicker K (V² µm² at 1 Hz)
+     - Flicker exponent a
+   * - nfet
+     - 1.755
+     - 2.267e-10
+     - 0.840
+   * - pfet
+     - 0.446
+     - 1.611e-10
+     - 1.000
+
+.. list-table:: Hand model at tt, code 6, vwp = 1.219 V
+   :header-rows: 1
+
+   * - Quantity
+     - Prediction
+   * - G_m (A_v1, A_v2)
+     - 42.06 µS (0.746, 0.798)
+   * - R_up, R_down, R_out
+     - 2.51, 28.94 and 2.31 GΩ
+   * - dc gain
+     - 99.8 dB
+   * - C_out
+     - 2.581 pF
+   * - p1
+     - 26.7 Hz
+   * - unity-gain frequency
+     - 2.59 MHz
+   * - p2 (cp), p3 (cn)
+     - 53.1 and 45.9 MHz
+   * - p4 (gp), n7, p5 (gn)
+     - 39.8, 107.2 and 13.6 MHz
+   * - phase margin
+     - 78.5°
+   * - output noise, 1 Hz to 10 MHz
+     - 103.9 µV rms
+   * - gain with M5p diode-connected
+     - 43.1 dB
+   * - I_Q with the main core's M3p four times wider
+     - 5.61 µA, against 4.09 µA clean
