@@ -79,11 +79,11 @@ In this kit's library the corner ``sf`` has the fast NMOS and the slow PMOS, and
 Why the core has this shape
 ---------------------------
 
-The first study sizing followed "Sunlay architecture", section What changes in SKY130, with every device at L = 0.5 µm or longer. Its run (``make study`` at revision ``eb8a51d``) failed in three ways, and each fix below was found with the study. Every figure in this section and in the next two comes from the run ``make study`` at revision ``fa3f652``, whose report is ``doc/reports/ota_study.txt``, unless a sentence names another run.
+The first study sizing followed "Sunlay architecture", section What changes in SKY130, with every device at L = 0.5 µm or longer. Its run (``make study`` at revision ``eb8a51d``) failed in three ways, and each fix below was found with the study. Every figure in this section and in the next two comes from the run ``make study`` at revision ``3e90b9e``, whose report is ``doc/reports/ota_study.txt``, unless a sentence names another run. That run repeated the one at ``fa3f652`` with the same operating points, AC and noise figures, and changed only the estimates, which had moved into the hand model.
 
 **M1p's gate and the short P follower.** A PMOS follower at L = 0.5 µm needs about 0.8 V between gate and source for a useful current, while M1p needs its gate within about 0.1 V of V_mid. The pre-shifter then had to bring vin down to about 0.1 V, where its load had no headroom, and V_mid reached 900 mV only with M3p nearly off. The kit's pfet_01v8 behaves very differently at short length, as the table below shows. At L = 0.18 µm the P follower needs about 0.65 V at tt, so the pre-shifter M7n stays in weak inversion with n7 near 0.34 V, and M8n keeps 0.25 V of headroom. The same short length lets the P booster M5p hold cp near 1.38 V, which leaves M4p about 0.43 V of headroom and its gate near 0.53 V at tt. The first sizing had 19 to 142 mV there and M4p's gate under 0.2 V at four corners, in its run at ``eb8a51d``.
 
-.. csv-table:: Gate-source voltage magnitude (V) of a diode-connected device, W = 5 µm, 100 nA (run ``fa3f652``)
+.. csv-table:: Gate-source voltage magnitude (V) of a diode-connected device, W = 5 µm, 100 nA (run ``3e90b9e``)
    :header: "L (um)", "nfet tt", "nfet ss", "nfet ff", "nfet fs", "nfet sf", "pfet tt", "pfet ss", "pfet ff", "pfet fs", "pfet sf"
 
    "0.15", "0.469", "0.503", "0.427", "0.508", "0.431", "0.491", "0.553", "0.421", "0.421", "0.562"
@@ -104,7 +104,7 @@ Study
 
 The sweep bench holds the core in unity feedback with the 2.5 pF load and steps the trim codes and, at each code, the servo's lever over its range. At each code the lever setting that brings V_mid to 900 mV is interpolated between the two steps around it, or the nearest step is taken where V_mid does not reach 900 mV. Calibration is then emulated by taking the code whose stack current at that setting lies nearest 1.2 µA. The point bench runs at that code and setting. It prints every device's operating point, the loop gain through a series probe between vout and vin (dc gain, unity-gain frequency and phase margin of the core alone), the −3 dB frequency of each follower from its gate to its source, and the output noise integrated from 1 Hz to 10 MHz.
 
-The poles p4 (M1p's gate) and p5 (M1n's gate) are first estimated as the follower's g_m over the capacitance on its source, that is the C_gg of the gate it drives, the follower's own C_gs (and C_gb when its body sits on its source), its junction on that node and its load's drain junction. The unity-gain frequency is first estimated as (g_m1n + g_m1p) over 2π times the load and the output junctions. Each estimate is printed beside the figure from the AC run, which serves as the second simulation for these figures. At every corner of the chosen core the pole estimates lie within a factor of 1.3 of the AC figures. The unity-gain estimate reads 1.28 to 1.29 times the AC figure, because it leaves out the gains of the followers that drive M1n and M1p. Nothing in the study holds these ratios. The series probe between vout and vin is exact at dc only, because M2n's gate-bulk capacitance (its body sits on vwn) loads the input, so the study's phase margin reads about 1.2° high and its unity-gain frequency about 1.5 % high.
+The poles p4 (M1p's gate) and p5 (M1n's gate) and the unity-gain frequency are estimated by the hand model of the design note "Hand analysis", with each follower's gain, g_mb and gate overlaps. Each estimate is printed beside the figure from the AC run, which serves as the second simulation for these figures. At every corner of the chosen core the pole estimates lie within a factor of 1.24 of the AC figures and the unity-gain estimate within 2.5 %. The study's first estimates, in its run at ``fa3f652``, left out the follower gains and the overlaps, so they put the unity-gain frequency 1.28 to 1.29 times too high. ``make hand`` holds the estimates to the AC run at tt. The series probe between vout and vin is exact at dc only, because M2n's gate-bulk capacitance (its body sits on vwn) loads the input, so the study's phase margin reads about 1.2° high and its unity-gain frequency about 1.5 % high.
 
 The study checks these pass conditions at every corner.
 
@@ -128,7 +128,7 @@ The study checks these pass conditions at every corner.
 
 The fixed biases are vbn = 0.635 V, vbp = 1.06 V, vb5n = 0.60 V and vb6p = 0.75 V. The servo's range is 0.30 to 1.50 V for vbp and 0.90 to 1.80 V for vwp. The trim codes are 0.56 to 0.70 V in 20 mV steps for vbn and 0.12 to 0.54 V in 60 mV steps for vwn.
 
-The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote at revision ``fa3f652``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
+The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote at revision ``3e90b9e``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
 
 Candidates at fixed biases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -138,38 +138,38 @@ Without a trim, vbn stays at 0.635 V and the N follower's p-well sits on its sou
 .. csv-table:: Pre-shifted PMOS follower, servo on M3p's gate (preshift)
    :header: "corner", "code", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "tt", "0", "0.990", "900", "5.25", "249 (M8n)", "0.54", "84.6 / 93.7", "15.3 / 11.9", "2.76 / 2.62", "101.4", "79.2", "100", "none"
-   "ss", "0", "0.974", "900", "3.41", "254 (M8n)", "0.49", "55.7 / 60.1", "11.5 / 8.9", "1.61 / 1.54", "104.4", "81.0", "98", "none"
-   "ff", "0", "1.004", "900", "8.41", "244 (M8n)", "0.61", "139.9 / 160.8", "19.9 / 15.5", "4.78 / 4.46", "97.9", "76.7", "100", "iq"
-   "fs", "0", "0.704", "900", "45.75", "258 (M8n)", "0.75", "1468.9 / 1780.6", "9.4 / 7.9", "1.05 / 1.00", "101.5", "82.8", "88", "weak, iq"
-   "sf", "0", "1.124", "900", "6.28", "233 (M5n)", "0.33", "3.6 / 4.0", "23.1 / 16.5", "7.67 / 5.94", "101.1", "62.5", "144", "iq, p4"
+   "tt", "0", "0.990", "900", "5.25", "249 (M8n)", "0.54", "83.5 / 93.7", "10.7 / 11.9", "2.61 / 2.62", "101.4", "79.2", "100", "none"
+   "ss", "0", "0.974", "900", "3.41", "254 (M8n)", "0.49", "53.8 / 60.1", "8.1 / 8.9", "1.53 / 1.54", "104.4", "81.0", "98", "none"
+   "ff", "0", "1.004", "900", "8.41", "244 (M8n)", "0.61", "141.9 / 160.8", "14.0 / 15.5", "4.47 / 4.46", "97.9", "76.7", "100", "iq"
+   "fs", "0", "0.704", "900", "45.75", "258 (M8n)", "0.75", "1419.5 / 1780.6", "6.5 / 7.9", "0.99 / 1.00", "101.5", "82.8", "88", "weak, iq"
+   "sf", "0", "1.124", "900", "6.28", "233 (M5n)", "0.33", "3.6 / 4.0", "16.5 / 16.5", "7.22 / 5.94", "101.1", "62.5", "144", "iq, p4, p5"
 
 .. csv-table:: Pre-shifted PMOS follower, servo on M2p's well (body)
    :header: "corner", "code", "vwp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "tt", "0", "1.300", "900", "3.84", "249 (M8n)", "0.54", "34.7 / 36.4", "15.3 / 11.9", "2.77 / 2.47", "100.9", "78.8", "102", "none"
-   "ss", "0", "1.393", "900", "2.41", "254 (M8n)", "0.49", "17.6 / 16.8", "11.5 / 8.9", "1.62 / 1.46", "103.8", "80.4", "101", "none"
-   "ff", "0", "1.205", "900", "6.38", "244 (M8n)", "0.61", "75.0 / 86.4", "19.9 / 15.6", "4.79 / 4.21", "97.3", "76.6", "101", "iq"
-   "fs", "0", "1.800", "924", "4.35", "271 (M1p)", "0.72", "116.5 / 136.6", "9.1 / 7.9", "1.90 / 1.70", "100.9", "79.2", "104", "none"
-   "sf", "0", "0.900", "878", "5.19", "218 (M8n)", "0.36", "10.0 / 13.0", "23.8 / 16.3", "4.51 / 3.93", "100.5", "73.2", "111", "p4"
+   "tt", "0", "1.300", "900", "3.84", "249 (M8n)", "0.54", "40.1 / 36.4", "10.7 / 11.9", "2.46 / 2.47", "100.9", "78.8", "102", "none"
+   "ss", "0", "1.393", "900", "2.41", "254 (M8n)", "0.49", "19.8 / 16.8", "8.1 / 8.9", "1.44 / 1.46", "103.8", "80.4", "101", "none"
+   "ff", "0", "1.205", "900", "6.38", "244 (M8n)", "0.61", "89.2 / 86.4", "14.0 / 15.6", "4.21 / 4.21", "97.3", "76.6", "101", "iq"
+   "fs", "0", "1.800", "924", "4.35", "271 (M1p)", "0.72", "127.2 / 136.6", "6.4 / 7.9", "1.72 / 1.70", "100.9", "79.2", "104", "none"
+   "sf", "0", "0.900", "878", "5.19", "218 (M8n)", "0.36", "12.3 / 13.0", "16.8 / 16.3", "3.92 / 3.93", "100.5", "73.2", "111", "none"
 
 .. csv-table:: PMOS follower then NMOS follower (pn)
    :header: "corner", "code", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "tt", "0", "0.915", "900", "6.86", "110 (M3p)", "0.54", "63.8 / 58.7", "15.3 / 11.9", "2.76 / 2.60", "101.4", "79.0", "101", "iq"
-   "ss", "0", "0.915", "900", "4.23", "116 (M3p)", "0.49", "49.0 / 46.3", "11.5 / 8.9", "1.61 / 1.53", "104.4", "81.0", "98", "none"
-   "ff", "0", "0.901", "900", "12.06", "92 (M3p)", "0.61", "81.3 / 70.5", "19.9 / 15.5", "4.79 / 4.46", "97.9", "76.3", "102", "headroom, iq"
-   "fs", "0", "0.300", "913", "46.62", "-472 (M3p)", "0.73", "39.9 / 36.6", "9.3 / 8.0", "1.45 / 1.21", "100.3", "81.5", "105", "weak, headroom, iq"
-   "sf", "0", "1.054", "900", "6.41", "233 (M5n)", "0.33", "92.2 / 77.3", "23.1 / 16.4", "7.66 / 7.05", "101.1", "67.8", "141", "iq"
+   "tt", "0", "0.915", "900", "6.86", "110 (M3p)", "0.54", "56.4 / 58.7", "10.7 / 11.9", "2.59 / 2.60", "101.4", "79.0", "101", "iq"
+   "ss", "0", "0.915", "900", "4.23", "116 (M3p)", "0.49", "43.2 / 46.3", "8.1 / 8.9", "1.52 / 1.53", "104.4", "81.0", "98", "none"
+   "ff", "0", "0.901", "900", "12.06", "92 (M3p)", "0.61", "72.0 / 70.5", "14.0 / 15.5", "4.46 / 4.46", "97.9", "76.3", "102", "headroom, iq"
+   "fs", "0", "0.300", "913", "46.62", "-472 (M3p)", "0.73", "35.0 / 36.6", "6.4 / 8.0", "1.19 / 1.21", "100.3", "81.5", "105", "weak, headroom, iq"
+   "sf", "0", "1.054", "900", "6.41", "233 (M5n)", "0.33", "82.3 / 77.3", "16.5 / 16.4", "7.19 / 7.05", "101.1", "67.8", "141", "iq, p5"
 
 .. csv-table:: M1p driven from vin (direct)
    :header: "corner", "code", "vbp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "tt", "0", "0.300", "940", "3.94", "362 (M1p)", "0.49", "- / -", "14.5 / 12.1", "7.32 / 6.69", "101.7", "70.5", "93", "vmid, p5"
-   "ss", "0", "0.300", "945", "2.67", "323 (M4p)", "0.43", "- / -", "10.8 / 9.1", "4.84 / 4.51", "104.4", "72.4", "99", "vmid, p5"
-   "ff", "0", "0.300", "935", "5.80", "271 (M1p)", "0.57", "- / -", "19.0 / 15.6", "11.03 / 9.80", "98.4", "68.5", "85", "vmid, p5"
-   "fs", "0", "0.300", "986", "4.03", "252 (M1p)", "0.64", "- / -", "8.4 / 7.5", "8.52 / 6.78", "101.5", "66.4", "114", "vmid, p5"
-   "sf", "0", "0.300", "892", "4.21", "243 (M5n)", "0.34", "- / -", "23.3 / 16.4", "6.38 / 6.21", "101.5", "74.5", "77", "none"
+   "tt", "0", "0.300", "940", "3.94", "362 (M1p)", "0.49", "- / -", "10.3 / 12.1", "7.07 / 6.69", "101.7", "70.5", "93", "vmid, p5"
+   "ss", "0", "0.300", "945", "2.67", "323 (M4p)", "0.43", "- / -", "7.7 / 9.1", "4.69 / 4.51", "104.4", "72.4", "99", "vmid, p5"
+   "ff", "0", "0.300", "935", "5.80", "271 (M1p)", "0.57", "- / -", "13.5 / 15.6", "10.64 / 9.80", "98.4", "68.5", "85", "vmid, p5"
+   "fs", "0", "0.300", "986", "4.03", "252 (M1p)", "0.64", "- / -", "6.0 / 7.5", "8.23 / 6.78", "101.5", "66.4", "114", "vmid, p5"
+   "sf", "0", "0.300", "892", "4.21", "243 (M5n)", "0.34", "- / -", "16.6 / 16.4", "6.17 / 6.21", "101.5", "74.5", "77", "p5"
 
 V_mid at the two ends of each servo's range (the full sweeps are in the report):
 
@@ -193,20 +193,20 @@ The chosen core is ``body`` with the trim on M2n's p-well (``well``). The trim o
 .. csv-table:: Chosen core, trim on M2n's p-well
    :header: "corner", "code", "vwp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "tt", "6", "1.219", "900", "4.09", "249 (M8n)", "0.53", "34.1 / 34.1", "15.0 / 14.0", "3.42 / 2.65", "99.7", "80.5", "105", "none"
-   "ss", "7", "1.195", "900", "2.85", "254 (M8n)", "0.46", "16.7 / 15.6", "10.9 / 10.6", "2.74 / 2.12", "102.6", "79.3", "114", "none"
-   "ff", "4", "1.365", "900", "5.76", "244 (M8n)", "0.63", "77.5 / 90.9", "20.6 / 17.9", "3.30 / 2.58", "96.2", "82.8", "92", "none"
-   "fs", "7", "1.800", "911", "4.51", "269 (M8n)", "0.71", "115.8 / 135.3", "8.8 / 9.5", "2.26 / 1.77", "99.7", "81.3", "106", "none"
-   "sf", "2", "0.940", "900", "4.63", "239 (M8n)", "0.38", "10.2 / 13.0", "25.1 / 20.0", "3.07 / 2.38", "99.2", "80.4", "100", "none"
+   "tt", "6", "1.219", "900", "4.09", "249 (M8n)", "0.53", "39.8 / 34.1", "13.6 / 14.0", "2.59 / 2.65", "99.7", "80.5", "105", "none"
+   "ss", "7", "1.195", "900", "2.85", "254 (M8n)", "0.46", "19.3 / 15.6", "10.0 / 10.6", "2.07 / 2.12", "102.6", "79.3", "114", "none"
+   "ff", "4", "1.365", "900", "5.76", "244 (M8n)", "0.63", "90.1 / 90.9", "18.3 / 17.9", "2.53 / 2.58", "96.2", "82.8", "92", "none"
+   "fs", "7", "1.800", "911", "4.51", "269 (M8n)", "0.71", "126.6 / 135.3", "8.0 / 9.5", "1.74 / 1.77", "99.7", "81.3", "106", "none"
+   "sf", "2", "0.940", "900", "4.63", "239 (M8n)", "0.38", "12.5 / 13.0", "22.2 / 20.0", "2.32 / 2.38", "99.2", "80.4", "100", "none"
 
 .. csv-table:: Trim on the loads' gate vbn, for comparison
    :header: "corner", "code", "vwp (V)", "V_mid (mV)", "I_Q (uA)", "worst headroom (mV)", "M4p gate (V)", "p4 est. / AC (MHz)", "p5 est. / AC (MHz)", "UGB est. / AC (MHz)", "gain (dB)", "PM (deg)", "noise (uV rms)", "failed"
 
-   "tt", "3", "1.143", "900", "3.75", "269 (M8n)", "0.53", "33.5 / 33.4", "11.7 / 9.8", "3.63 / 3.15", "100.8", "74.4", "118", "none"
-   "ss", "2", "1.022", "900", "2.38", "300 (M8n)", "0.46", "16.1 / 15.7", "5.8 / 5.1", "3.18 / 2.60", "103.8", "68.1", "148", "p5"
-   "ff", "5", "1.474", "900", "6.88", "210 (M8n)", "0.63", "78.8 / 91.5", "29.0 / 19.8", "3.25 / 2.92", "97.4", "81.5", "85", "iq"
-   "fs", "1", "1.390", "900", "4.21", "266 (M1p)", "0.69", "108.5 / 129.4", "3.0 / 2.5", "3.20 / 2.29", "100.9", "65.6", "171", "p5"
-   "sf", "7", "1.079", "900", "8.62", "153 (M8n)", "0.38", "10.4 / 13.0", "52.9 / 39.4", "3.20 / 2.85", "100.3", "79.7", "88", "iq"
+   "tt", "3", "1.143", "900", "3.75", "269 (M8n)", "0.53", "39.7 / 33.4", "8.2 / 9.8", "3.19 / 3.15", "100.8", "74.4", "118", "p5"
+   "ss", "2", "1.022", "900", "2.38", "300 (M8n)", "0.46", "19.2 / 15.7", "4.1 / 5.1", "2.80 / 2.60", "103.8", "68.1", "148", "p5"
+   "ff", "5", "1.474", "900", "6.88", "210 (M8n)", "0.63", "90.4 / 91.5", "20.3 / 19.8", "2.89 / 2.92", "97.4", "81.5", "85", "iq"
+   "fs", "1", "1.390", "900", "4.21", "266 (M1p)", "0.69", "123.6 / 129.4", "2.1 / 2.5", "2.85 / 2.29", "100.9", "65.6", "171", "p5"
+   "sf", "7", "1.079", "900", "8.62", "153 (M8n)", "0.38", "12.4 / 13.0", "37.6 / 39.4", "2.81 / 2.85", "100.3", "79.7", "88", "iq"
 
 Stack current (µA) at each code of the well trim, with V_mid settled by vwp. A star marks a code where vwp cannot bring V_mid to 900 mV.
 
@@ -231,5 +231,5 @@ Some points remain open, and ``signoff/pending`` lists each.
 
 * At fs the trim reaches its top code and the servo vdd. The stack then carries 0.84 µA instead of 1.2 µA, and the unity-gain frequency from the AC run is 1.77 MHz, under the specification's 2 MHz. The trim's range must grow upward in step 5, or M1n must grow at the cost of p5.
 * The top codes of the well trim sit up to 0.08 V above the follower's source, and the lowest servo setting sits at M2p's source. At the calibrated code the trim's source draws 23 to 80 pA and the servo's 6 to 15 pA, so both wells can be driven from high-impedance taps. The bias generator of step 5 must keep both wells inside these limits.
-* The output noise is 92 to 114 µV rms, above the 60 µV of the specification's stretch row, and the gain and phase-margin figures of the study are not yet held to a hand calculation. Both wait for the hand model of step 4.
+* The output noise is 92 to 114 µV rms, above the 60 µV of the specification's stretch row. The hand model (design note "Hand analysis") puts 79 % of the noise power at tt in the followers and their loads and 21 % in M1n and M1p.
 * With M3p four times wider in the core and the servo's lever held, as the second design review asks, I_Q rises to 10.05 µA at ff and 10.94 µA at fs, past the specification's 8 µA, while tt, ss and sf stay under it. The fault can therefore be caught at ff and fs.
