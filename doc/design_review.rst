@@ -66,7 +66,7 @@ A second reading of the plan and the specification, without simulation, raised f
      - Covered by
    * - With M1n's gate at V_mid minus V_GS2n, both devices in weak inversion and the stack held at 2 µA by calibration, the follower current has to scale with the square of the NMOS strength. The device-corner study in "Sunlay architecture", section What changes in SKY130 (L = 1 µm, V_GS = 0.5 V), gives the NMOS 0.67 and 1.47 times its tt current at ss and ff, and 0.50 and 1.96 times at fs and sf. The follower current would then run at about 0.45 and 2.2 times its tt value at ss and ff, and 0.25 and 3.9 times at fs and sf, which moves p5 and I_Q with it.
      - high
-     - The study checks p4, p5 and I_Q at the calibrated code in all five corners. In the run ``make study`` at revision ``fa3f652`` (``doc/reports/ota_study.txt``), the trim on the loads' gate put the N follower at 0.16 µA (fs) to 3.5 µA (sf) and its pole at 2.5 MHz at fs, so the trim now drives M2n's isolated p-well and leaves the follower's current to its own device strength (0.51 to 1.48 µA in the same run). The P side spreads further, because its load follows the PMOS and the stack follows the trim. In the same run M2p carries 226 nA at sf and 2385 nA at fs, 10.6 times apart, and p4 at sf (10.2 MHz by the study's estimate) sits only 1.1 times above three unity-gain frequencies (3 × 3.07 MHz). The P follower's current at tt is therefore set by p4 at sf, and the sizing step must hold that rule.
+     - The study checks p4, p5 and I_Q at the calibrated code in all five corners. In the run ``make study`` at revision ``fa3f652`` (``doc/reports/ota_study.txt``), the trim on the loads' gate put the N follower at 0.16 µA (fs) to 3.5 µA (sf) and its pole at 2.5 MHz at fs, so the trim now drives M2n's isolated p-well and leaves the follower's current to its own device strength (0.51 to 1.48 µA in the same run). The P side spreads further, because its load follows the PMOS and the stack follows the trim. In the same run M2p carries 226 nA at sf and 2385 nA at fs, 10.6 times apart. The study's first estimate put p4 at sf only 1.1 times above three unity-gain frequencies (10.2 MHz against 3 × 3.07 MHz), but that unity-gain estimate left out the follower gains. In AC, and by the hand model of the rerun at ``3e90b9e``, p4 at sf is 13.0 MHz (12.5 MHz by the model) against 2.38 MHz of unity gain, 1.8 times three unity-gain frequencies. The P follower's current at tt is still set by p4 at sf, and the sizing step must hold that rule.
      - operating-point study (step 3, ``make study``), the trim (step 5), the loop bench at the calibrated code (step 6), and the row ``sunlay:p4-at-sf`` of ``signoff/pending`` for the sizing step
    * - No bench can see the V_mid servo oscillate, because operating-point, AC and noise analyses find its equilibrium even when that is unstable. A rough estimate puts its crossing near 650 kHz with about 12 degrees of margin.
      - high

@@ -99,3 +99,58 @@ The core study ran AC on the core at revision ``fa3f652``, before this model exi
      - 43.1 dB
    * - I_Q with the main core's M3p four times wider
      - 5.61 µA, against 4.09 µA clean
+
+Comparison with the study
+-------------------------
+
+``make hand`` at revision ``980326f`` (``doc/reports/hand.txt``) evaluated the model at the five corners and put it beside the study's AC and noise runs of the same operating points. The proof's limits apply at tt: the dc gain within 6 dB, the unity-gain frequency within a factor of 1.5, the phase margin within 5°, p4 and p5 within a factor of 1.3 and the integrated noise within 30 % in rms voltage. Every figure holds at tt, and every figure at the other corners lies inside the same limits. CI runs the tt corner on every change (``make test``).
+
+.. csv-table:: Hand model against the study (hand / study)
+   :header: "corner", "gain (dB)", "UGB (MHz)", "PM (deg)", "p4 (MHz)", "p5 (MHz)", "noise (µV rms)"
+
+   "tt", "99.8 / 99.7", "2.59 / 2.65", "78.5 / 80.5", "39.8 / 34.1", "13.6 / 14.0", "103.9 / 105.3"
+   "ss", "102.8 / 102.6", "2.07 / 2.12", "77.0 / 79.3", "19.3 / 15.6", "10.0 / 10.6", "111.1 / 114.5"
+   "ff", "96.3 / 96.2", "2.53 / 2.58", "81.3 / 82.8", "90.1 / 90.9", "18.3 / 17.9", "92.0 / 92.2"
+   "fs", "99.9 / 99.7", "1.74 / 1.77", "78.9 / 81.3", "126.6 / 135.3", "8.0 / 9.5", "102.9 / 105.7"
+   "sf", "99.3 / 99.2", "2.32 / 2.38", "79.3 / 80.4", "12.5 / 13.0", "22.2 / 20.0", "100.2 / 100.4"
+
+The model's phase margin is 1.1 to 2.4° under the study's. About 1.2° of that is the study's series probe, which reads high because M2n's gate-bulk capacitance loads the input. The largest pole miss is p4 at ss, 1.24 times the AC figure, and p5 at fs reads 0.84 times.
+
+Noise
+~~~~~
+
+The model puts most of the output noise in the followers and their loads, and about a fifth in the input devices. Flicker noise carries 30 % of the power at tt (57 µV of the 104 µV, against 87 µV of white noise alone).
+
+.. csv-table:: Share of the output noise power (%)
+   :header: "device", "tt", "ss", "ff", "fs", "sf"
+
+   "M3n", "20.8", "20.5", "19.7", "23.4", "14.2"
+   "M1n", "16.7", "15.1", "20.6", "16.6", "18.1"
+   "M2n", "16.5", "16.2", "15.4", "18.2", "11.2"
+   "M3p", "13.9", "15.0", "12.5", "8.3", "22.1"
+   "M7n", "13.1", "12.3", "13.9", "15.1", "9.9"
+   "M8n", "9.6", "9.6", "9.2", "12.1", "6.0"
+   "M2p", "5.1", "7.3", "3.2", "1.8", "13.7"
+   "M1p", "4.3", "3.9", "5.3", "4.3", "4.7"
+   "boosters and cascodes", "0.1", "0.1", "0.1", "0.1", "0.1"
+
+At tt the six follower devices carry 79 % of the power and M1n and M1p 21 %, which alone would be 48 µV. The specification's stretch row asks for 60 µV, a third of today's power. Follower noise power falls about as the inverse of the follower current, so the followers' 8500 µV² would have to fall to about 1300 µV², which takes about 6.4 times their 2.6 µA at tt, some 14 µA more than today and far past the 8 µA of I_Q. The row therefore needs fewer followers in the signal path, as "Sunlay architecture", section The core as studied, already concludes.
+
+Faults
+~~~~~~
+
+.. csv-table:: Fault predictions beside the faulted operating points
+   :header: "corner", "gain M5p diode, hand / AC (dB)", "I_Q clean (µA)", "I_Q M3p ×4, hand / op (µA)"
+
+   "tt", "43.1 / 41.2", "4.09", "5.61 / 5.62"
+   "ss", "44.3 / 42.4", "2.85", "3.30 / 3.35"
+   "ff", "41.4 / 38.2", "5.76", "10.24 / 10.05"
+   "fs", "31.4 / 26.8", "4.51", "11.18 / 10.94"
+   "sf", "45.0 / 42.7", "4.63", "4.59 / 4.68"
+
+M5p diode-connected takes the gain to 27 to 45 dB at every corner, far under the specification's 80 dB, so that fault will be caught wherever it is run. The main core's M3p four times wider lifts the core's I_Q past 8 µA only at ff and fs, by the model and by the faulted operating point alike. These figures are the core's alone. The block's I_Q adds the bias generator, the replica and the servo, and the fault entry is written against the block's loop bench.
+
+Figure of merit
+~~~~~~~~~~~~~~~
+
+Equation (21) of the reference paper is the unity-gain frequency times the load over I_Q. From the paper's post-layout tt row (Table 2: 5.29 MHz, 2.5 pF, 4.79 µA) it is 2761 MHz·pF/mA, while the paper's Table 7 prints 2792. Our core alone, before layout and without its bias generator, gives 2.65 MHz × 2.5 pF / 4.09 µA = 1619 MHz·pF/mA from the study's tt AC run.
