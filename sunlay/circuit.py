@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from sunlay.tech import sky130
 
 TERMINALS = ("d", "g", "s", "b")
+RESISTOR_TERMINALS = ("r0", "r1", "sub")
 
 # S/D region length as the strip generator draws it, um
 REGION_UM = 0.29
@@ -21,7 +22,17 @@ class Device:
     nf: int
     nets: dict
 
+    @property
+    def kind(self):
+        return "resistor" if self.model in sky130.RESISTORS else "mos"
+
+    @property
+    def terminals(self):
+        return RESISTOR_TERMINALS if self.kind == "resistor" else TERMINALS
+
     def net(self, terminal):
+        if terminal not in self.terminals:
+            raise KeyError(f"{self.name} has no terminal {terminal!r}, only {self.terminals}")
         return self.nets[terminal]
 
 
@@ -35,9 +46,20 @@ class Circuit:
     def add(self, name, model, w, l, nf, d, g, s, b):
         if model not in sky130.DEVICES:
             raise ValueError(f"device: unknown model {model!r}")
-        if any(device.name == name for device in self.devices):
-            raise ValueError(f"device: name {name!r} used twice")
-        device = Device(name, model, w, l, nf, {"d": d, "g": g, "s": s, "b": b})
+        return self._append(Device(name, model, w, l, nf, {"d": d, "g": g, "s": s, "b": b}))
+
+    def add_resistor(self, name, model, l, r0, r1, sub):
+        if model not in sky130.RESISTORS:
+            raise ValueError(f"resistor: unknown model {model!r}")
+        if l <= 0:
+            raise ValueError(f"resistor: length l = {l} um must be positive")
+        sky130.to_nm(l)
+        width = sky130.RESISTORS[model]["w"]
+        return self._append(Device(name, model, width, l, 1, {"r0": r0, "r1": r1, "sub": sub}))
+
+    def _append(self, device):
+        if any(other.name == device.name for other in self.devices):
+            raise ValueError(f"device: name {device.name!r} used twice")
         for net in device.nets.values():
             if net not in self.ports and net not in self.internal:
                 self.internal.append(net)
@@ -88,6 +110,11 @@ def spice_plain(circuit):
     lines = [f"* {circuit.name}, written by sunlay.circuit.spice_plain", ""]
     lines.append(f".SUBCKT {circuit.name} " + " ".join(circuit.ports))
     for device in circuit.devices:
+        if device.kind == "resistor":
+            nets = " ".join(device.nets[t] for t in RESISTOR_TERMINALS)
+            spice = sky130.RESISTORS[device.model]["spice"]
+            lines.append(f"x{device.name} {nets} {spice} l='{_number(device.l)}' mult='1'")
+            continue
         nets = " ".join(device.nets[t] for t in TERMINALS)
         params = " ".join(f"{key}='{_number(value)}'" for key, value in instance_params(device))
         spice = sky130.DEVICES[device.model]["spice"]
@@ -103,6 +130,7 @@ def hdl21_module(circuit):
     primitive = {
         "nfet_01v8": pdk.primitives.NMOS_1p8V_STD,
         "pfet_01v8": pdk.primitives.PMOS_1p8V_STD,
+        "res_xhigh_po_0p35": pdk.primitives.PM_PREC_0p35,
     }
     module = h.Module(name=circuit.name)
     for port in circuit.ports:
@@ -110,6 +138,13 @@ def hdl21_module(circuit):
     for net in circuit.internal:
         module.add(h.Signal(name=net))
     for device in circuit.devices:
+        if device.kind == "resistor":
+            # the kit's ports r0 r1 sub are Hdl21's p n b, in the same order
+            params = pdk.Sky130PrecResParams(l=device.l, mult=1)
+            conns = {port: module.get(device.nets[t])
+                     for port, t in zip(("p", "n", "b"), RESISTOR_TERMINALS)}
+            module.add(primitive[device.model](params)(**conns), name=device.name)
+            continue
         params = pdk.Sky130MosParams(**dict(instance_params(device)))
         conns = {t: module.get(device.nets[t]) for t in TERMINALS}
         module.add(primitive[device.model](params)(**conns), name=device.name)
@@ -167,7 +202,12 @@ def cards(text):
         elif head == ".ends":
             continue
         elif head.startswith("x"):
-            params = tuple(sorted(_param(w) for w in words if "=" in w))
+            params = [_param(w) for w in words if "=" in w]
+            # A missing m reads as SPICE's default of 1. Hdl21 writes m='1' on the
+            # resistor, which the plain writer leaves out.
+            if not any(p.startswith("m=") for p in params):
+                params.append("m=1")
+            params = tuple(sorted(params))
             plain = [w for w in words if "=" not in w]
             result.append(("instance", plain[0].lower(), tuple(plain[1:-1]), plain[-1], params))
         else:

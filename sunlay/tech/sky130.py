@@ -92,6 +92,11 @@ DEVICES = {
     "pfet_01v8": {"type": "p", "spice": "sky130_fd_pr__pfet_01v8"},
 }
 
+# resistor models, their SPICE name and width in um
+RESISTORS = {
+    "res_xhigh_po_0p35": {"spice": "sky130_fd_pr__res_xhigh_po_0p35", "w": 0.35},
+}
+
 
 def rule(name):
     return RULES[name]

@@ -1,8 +1,10 @@
-"""xschem schematic of the OTA core, drawn from the same Circuit as its netlist.
+"""xschem schematics of flat Circuits such as the OTA core, drawn from the same Circuit
+as their netlist.
 
-Devices sit on a fixed grid and every pin ends in a short wire and a net label, so that
-the drawing carries the Circuit's connections and nothing else. The module also netlists
-a schematic with xschem and compares the result with the Circuit.
+Devices sit on a grid, the core's from a fixed table and any other on rows in Circuit
+order, and every pin ends in a short wire and a net label, so that the drawing carries
+the Circuit's connections and nothing else. The module also netlists a schematic with
+xschem and compares the result with the Circuit.
 """
 
 import argparse
@@ -14,6 +16,7 @@ import sys
 from pathlib import Path
 
 from sunlay.blocks.ota import core
+from sunlay.tech import sky130
 
 # device positions in xschem units, boosters left, main stack middle, followers right
 PLACE = {
@@ -22,13 +25,24 @@ PLACE = {
     "M2n": (800, 400), "M3n": (800, 600),
     "M7n": (1200, 0), "M8n": (1200, 200), "M3p": (1600, 0), "M2p": (1600, 200),
 }
-SYMBOL = {"nfet_01v8": "sky130_fd_pr/nfet_01v8.sym", "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym"}
+SYMBOL = {
+    "nfet_01v8": "sky130_fd_pr/nfet_01v8.sym",
+    "pfet_01v8": "sky130_fd_pr/pfet_01v8.sym",
+    "res_xhigh_po_0p35": "sky130_fd_pr/res_xhigh_po_0p35.sym",
+}
 # pin offsets of the kit's symbols
 PINS = {
     "nfet_01v8": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "pfet_01v8": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+    # xschem netlists the resistor's pins M, P and B in that order, as r0, r1 and sub
+    "res_xhigh_po_0p35": {"r0": (0, 30), "r1": (0, -30), "sub": (-20, 0)},
 }
+# pins whose wire runs left
+LEFT = ("g", "sub")
 STUB = 40
+# rows for devices without a place
+ROW = 12
+PITCH = 200
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 
 
@@ -38,10 +52,27 @@ def _pin_symbol(port):
     return "opin.sym" if port == "vout" else "ipin.sym"
 
 
+def _attributes(device):
+    if device.kind == "resistor":
+        return (f"name={device.name}\nL={device.l:.10g}\nmodel={device.model}\nspiceprefix=X\n"
+                f"mult=1\n")
+    return (f"name={device.name}\nL={device.l:g}\nW={device.w:g}\nnf={device.nf}\nmult=1\n"
+            f"model={device.model}\nspiceprefix=X\n")
+
+
 def sch(params):
-    circuit = core.circuit(params)
-    lines = [HEADER, f"T {{Written by python -m sunlay.blocks.ota.schematic for the {params.shifter} "
-                     f"candidate. Edit the generator, not this file.}} -400 -120 0 0 0.4 0.4 {{}}"]
+    title = (f"Written by python -m sunlay.blocks.ota.schematic for the {params.shifter} "
+             f"candidate. Edit the generator, not this file.")
+    return sch_of(core.circuit(params), title, PLACE)
+
+
+def sch_of(circuit, title, place=None):
+    """The schematic of a flat Circuit. Devices missing from place go on rows of ROW,
+    PITCH apart, below the placed ones."""
+    place = place or {}
+    lines = [HEADER, f"T {{{title}}} -400 -120 0 0 0.4 0.4 {{}}"]
+    top = max((y for _, y in place.values()), default=-PITCH) + PITCH
+    unplaced = 0
     labels = 0
 
     def label(x, y, net, left):
@@ -53,17 +84,19 @@ def sch(params):
                      f"lab={net}}}")
 
     for device in circuit.devices:
-        x0, y0 = PLACE[device.name]
-        lines.append(
-            f"C {{{SYMBOL[device.model]}}} {x0} {y0} 0 0 {{name={device.name}\n"
-            f"L={device.l:g}\nW={device.w:g}\nnf={device.nf}\nmult=1\n"
-            f"model={device.model}\nspiceprefix=X\n}}")
+        if device.name in place:
+            x0, y0 = place[device.name]
+        else:
+            x0, y0 = unplaced % ROW * PITCH, top + unplaced // ROW * PITCH
+            unplaced += 1
+        lines.append(f"C {{{SYMBOL[device.model]}}} {x0} {y0} 0 0 {{{_attributes(device)}}}")
         for terminal, (dx, dy) in PINS[device.model].items():
             x, y = x0 + dx, y0 + dy
-            end = x - STUB if terminal == "g" else x + STUB
+            left = terminal in LEFT
+            end = x - STUB if left else x + STUB
             net = device.net(terminal)
             lines.append(f"N {x} {y} {end} {y} {{lab={net}}}")
-            label(end, y, net, left=terminal == "g")
+            label(end, y, net, left=left)
     for k, port in enumerate(circuit.ports):
         lines.append(f"C {{{_pin_symbol(port)}}} -400 {k * 40} 0 0 {{name=p{k + 1} lab={port}}}")
     return "\n".join(lines) + "\n"
@@ -97,10 +130,12 @@ def netlist(path, folder):
 
 
 INSTANCE = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) (.*)$")
+RESISTOR = re.compile(r"^X(\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\S+) (.*)$")
 
 
 def read_netlist(text):
-    """The devices of an xschem netlist, each name mapped to (d, g, s, b, model, W, L, nf)."""
+    """The devices of an xschem netlist, each name mapped to (d, g, s, b, model, W, L, nf)
+    or, for a resistor, to (r0, r1, sub, model, L, mult)."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
@@ -111,8 +146,18 @@ def read_netlist(text):
     for line in joined:
         if not line.startswith("X"):
             continue
+        match = RESISTOR.match(line)
+        if match and match.group(5) in sky130.RESISTORS:
+            name, r0, r1, body, model, rest = match.groups()
+            params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", rest))
+            try:
+                size = (float(params["L"]), int(params["mult"]))
+            except (KeyError, ValueError):
+                raise SchematicError(f"netlist line without L or mult: {line!r}") from None
+            devices[name] = (r0, r1, body, model) + size
+            continue
         match = INSTANCE.match(line)
-        if not match:
+        if not match or match.group(6) in sky130.RESISTORS:
             raise SchematicError(f"netlist line not understood: {line!r}")
         name, d, g, s, b, model, rest = match.groups()
         params = dict(re.findall(r"(\w+)=('[^']*'|\S+)", rest))
@@ -128,15 +173,23 @@ def read_netlist(text):
 
 def differences(circuit, devices):
     """Where the netlisted schematic and the Circuit disagree, one line each."""
-    expected = {d.name: (d.net("d"), d.net("g"), d.net("s"), d.net("b"), d.model, d.w, d.l, d.nf)
-                for d in circuit.devices}
+    expected = {d.name: _expected(d) for d in circuit.devices}
     lines = [f"{name}: only in the Circuit" for name in expected if name not in devices]
     lines += [f"{name}: only in the schematic" for name in devices if name not in expected]
     for name in expected.keys() & devices.keys():
         want, got = expected[name], devices[name]
-        if want[:5] != got[:5] or any(abs(a - b) > 1e-9 for a, b in zip(want[5:], got[5:])):
+        words = sum(isinstance(value, str) for value in want)
+        if (len(want) != len(got) or want[:words] != got[:words]
+                or any(abs(a - b) > 1e-9 for a, b in zip(want[words:], got[words:]))):
             lines.append(f"{name}: Circuit {want}, schematic {got}")
     return sorted(lines)
+
+
+def _expected(device):
+    nets = tuple(device.net(t) for t in device.terminals)
+    if device.kind == "resistor":
+        return nets + (device.model, device.l, 1)
+    return nets + (device.model, device.w, device.l, device.nf)
 
 
 def main(argv=None):
