@@ -1,7 +1,8 @@
 """The OTA core, a main inverter stack with two boosters and two level-shifter paths.
 
 M1n's gate is driven by the NMOS follower M2n and M1p's gate by a P-side shifter, which is
-one of four candidates. Every bias arrives on a port until the bias generator exists.
+one of four candidates. Every bias arrives on a port. In the block the PMOS loads' gates
+sit on vcm, and the bias generator drives the other ports.
 """
 
 from dataclasses import dataclass, field, fields
@@ -16,6 +17,8 @@ PORTS = ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vdd", "vss"]
 WELL_PORT = {"body": "vwp"}
 # N-follower p-well tie, its source or the trim's port
 N_BODIES = ("source", "port")
+# PMOS load gates, each on a port of its own (the study) or both on vcm (the block)
+P_GATES = ("ports", "vcm")
 # widest follower finger the wells fit, um
 FOLLOWER_FINGER_MAX = 10.0
 
@@ -49,6 +52,7 @@ class CoreParams:
     m5n: Size = _default(1.0, 4.0, 1)
     m6n: Size = _default(4.0, 0.5, 1)
     m6p: Size = _default(1.0, 4.0, 1)
+    p_gates: str = "ports"
     kit: str = "sky130"
 
     def validate(self):
@@ -57,6 +61,8 @@ class CoreParams:
             raise ValueError(f"shifter: unknown P-side shifter {self.shifter!r}, not one of {SHIFTERS}")
         if self.n_body not in N_BODIES:
             raise ValueError(f"n_body: unknown body connection {self.n_body!r}, not one of {N_BODIES}")
+        if self.p_gates not in P_GATES:
+            raise ValueError(f"p_gates: unknown PMOS load gate {self.p_gates!r}, not one of {P_GATES}")
         for item in fields(self):
             size = getattr(self, item.name)
             if not isinstance(size, Size):
@@ -84,6 +90,11 @@ FOLLOWERS = ("m2n", "m2p", "m7n")
 def circuit(params, name="ota_core"):
     params.validate()
     ports = list(PORTS)
+    vbp, vb6p = "vbp", "vb6p"
+    if params.p_gates == "vcm":
+        ports = [port for port in ports if port not in ("vbp", "vb6p")]
+        ports.insert(ports.index("vb5n"), "vcm")
+        vbp = vb6p = "vcm"
     if params.shifter in WELL_PORT:
         ports.insert(-2, WELL_PORT[params.shifter])
     if params.n_body == "port":
@@ -104,7 +115,7 @@ def circuit(params, name="ota_core"):
     add("M5p", p, "g4p", "cp", "vdd", "vdd")
     add("M5n", n, "g4p", "vb5n", "vss", "vss")
     add("M6n", n, "g4n", "cn", "vss", "vss")
-    add("M6p", p, "g4n", "vb6p", "vdd", "vdd")
+    add("M6p", p, "g4n", vb6p, "vdd", "vdd")
     # N side follower in its isolated p-well
     add("M2n", n, "vdd", "vin", "gn", "gn" if params.n_body == "source" else "vwn")
     add("M3n", n, "gn", "vbn", "vss", "vss")
@@ -113,10 +124,22 @@ def circuit(params, name="ota_core"):
         add("M7n", n, "vdd", "vin", "n7", "n7")
         add("M8n", n, "n7", "vbn", "vss", "vss")
         add("M2p", p, "vss", "n7", "gp", WELL_PORT.get(params.shifter, "gp"))
-        add("M3p", p, "gp", "vbp", "vdd", "vdd")
+        add("M3p", p, "gp", vbp, "vdd", "vdd")
     elif params.shifter == "pn":
         add("M2p", p, "vss", "vin", "n2", "n2")
-        add("M3p", p, "n2", "vbp", "vdd", "vdd")
+        add("M3p", p, "n2", vbp, "vdd", "vdd")
         add("M7n", n, "vdd", "n2", "gp", "gp")
         add("M8n", n, "gp", "vbn", "vss", "vss")
     return c
+
+
+# The block's core. Every device is drawn as unit fingers, so that the replica can take an
+# eighth of it, and the PMOS loads' gates sit on vcm, at L = 0.5 um, where a fixed V_SG
+# of 0.9 V gives them a useful current.
+BLOCK_CORE = CoreParams(
+    shifter="body", n_body="port", p_gates="vcm",
+    m1n=Size(128.0, 0.35, 16), m4n=Size(24.0, 0.5, 4), m1p=Size(32.0, 0.35, 8),
+    m4p=Size(48.0, 0.5, 8), m2n=Size(48.0, 0.5, 8), m3n=Size(2.0, 1.4, 4),
+    m2p=Size(24.0, 0.18, 8), m3p=Size(1.68, 0.5, 4), m7n=Size(6.0, 0.5, 8),
+    m8n=Size(2.0, 6.0, 4), m5p=Size(4.0, 0.15, 8), m5n=Size(1.0, 4.0, 2),
+    m6n=Size(4.0, 0.5, 8), m6p=Size(1.0, 0.5, 2))

@@ -1,0 +1,274 @@
+"""make sweep: every trim code of gain_boosted_ota at the five corners.
+
+One ngspice session a corner steps the code with alter and finds the operating point at
+each. The code whose irep lies nearest the target in ratio is marked, as calibration will
+pick it, and the marked code is held to the limits of the bias step and to the core
+study's pass conditions.
+"""
+
+import argparse
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from sunlay import sim
+from sunlay.analysis import hand
+from sunlay.blocks.ota import bias, study
+from sunlay.circuit import spice_plain
+
+BENCH = Path(__file__).resolve().parents[3] / "benches" / "sweep.sp"
+CODES = 8
+# the stack current that calibration aims for, and irep's share of it: a quarter of the
+# replica, which is an eighth of the core
+STACK_TARGET = 1.4e-6
+IREP_SHARE = 1 / 32
+VMID = 0.9
+VMID_WINDOW = 0.030
+IQ_MAX = 7.2e-6
+REPLICA_WINDOW = 0.010
+WELL_MAX = 1e-9
+# the servo's range: vwp within 0.1 V of vdd, or more than 0.3 V under M2p's source
+RAIL_TOP = 0.1
+RAIL_UNDER_SOURCE = 0.3
+FIGURES = ("vmid", "vrep", "vwp", "gp", "vwn", "irep", "ivdd", "ivcm", "istack", "rstack",
+           "i2n", "i7n", "i2p", "r2n", "r7n", "r2p", "iwell")
+NODES = ("cp", "cn", "g4p", "g4n", "gn")
+DEVICES = ("M1n", "M4n", "M5n", "M6n", "M2n", "M3n", "M7n", "M8n", "M1p", "M4p", "M5p", "M6p",
+           "M2p", "M3p")
+CODE_LINE = re.compile(r"^code (\d+) (.*)$")
+
+
+class SweepError(RuntimeError):
+    """A sweep run that cannot be read."""
+
+
+def parse(text):
+    """Figures, node voltages and device tables at each code, in code order. A missing
+    code, figure, node or device field, or a line that cannot be read, fails."""
+    figures, nodes, devices, overlaps, current = {}, {}, {}, {}, None
+    wanted = {name.lower(): name for name in DEVICES}
+    for raw in text.splitlines():
+        line = raw.strip()
+        try:
+            if line.startswith("code "):
+                match = CODE_LINE.match(line)
+                code = int(match.group(1))
+                pairs = dict(item.split("=") for item in match.group(2).split())
+                if set(pairs) != set(FIGURES):
+                    raise ValueError
+                figures[code] = {key: float(value) for key, value in pairs.items()}
+            elif line.startswith("node "):
+                _, code, node, value = line.split()
+                if node not in NODES:
+                    raise ValueError
+                nodes.setdefault(int(code), {})[node] = float(value)
+            elif line.startswith("dev "):
+                _, code, device, field, value = line.split()
+                if device not in wanted or field not in study.FIELDS:
+                    raise ValueError
+                devices.setdefault(int(code), {}).setdefault(wanted[device], {})[field] = float(value)
+            elif line.startswith("overlap "):
+                _, device = line.split()
+                if device != "end" and device not in wanted:
+                    raise ValueError
+                current = wanted.get(device)
+            elif current and study.OVERLAP.match(line):
+                key, value = study.OVERLAP.match(line).groups()
+                overlaps.setdefault(current, {})[key] = float(value)
+        except (ValueError, AttributeError, TypeError):
+            raise SweepError(f"sweep line not understood: {line!r}") from None
+    missing = [code for code in range(CODES) if code not in figures]
+    if missing:
+        raise SweepError(f"the sweep printed no figures for code {missing[0]}")
+    for code in range(CODES):
+        absent = [node for node in NODES if node not in nodes.get(code, {})]
+        absent += [f"{name} {field}" for name in DEVICES for field in study.FIELDS
+                   if field not in devices.get(code, {}).get(name, {})]
+        if absent:
+            raise SweepError(f"code {code}: the sweep printed nothing for {absent[0]}")
+    for name in DEVICES:
+        found = overlaps.get(name, {})
+        if set(found) != {"cgso", "cgdo", "cf"}:
+            raise SweepError(f"the sweep printed no overlap for {name}")
+        for code in range(CODES):
+            devices[code][name]["overlap"] = (found["cgso"] + found["cgdo"]) / 2 + found["cf"]
+    return [Code(k, figures[k], nodes[k], devices[k]) for k in range(CODES)]
+
+
+@dataclass
+class Code:
+    code: int
+    figures: dict
+    nodes: dict
+    devices: dict
+
+    def __getattr__(self, name):
+        try:
+            return self.__dict__["figures"][name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+    @property
+    def iq(self):
+        """Every current that enters the block, each counted at the pin where it enters."""
+        return self.ivdd + max(self.ivcm, 0.0) + max(self.irep, 0.0)
+
+    def railed(self, vdd=1.8):
+        if self.vwp > vdd - RAIL_TOP:
+            return "high"
+        if self.vwp < self.gp - RAIL_UNDER_SOURCE:
+            return "low"
+        return ""
+
+
+def pick(currents, target):
+    """Index of the current nearest the target in ratio; on a tie, the lower index."""
+    if not currents:
+        raise SweepError("no code to pick from")
+    if target <= 0 or any(value <= 0 for value in currents):
+        raise SweepError(f"a current or the target is not positive: {currents}, {target}")
+    return min(range(len(currents)), key=lambda k: (abs(math.log(currents[k] / target)), k))
+
+
+def core_checks(code, circuit):
+    """The core study's pass conditions at one code, the poles from the hand model."""
+    rows = {d.name: dict(code.devices[d.name], w=d.w) for d in circuit.devices}
+    d = hand.checked(rows, names=[d.name for d in circuit.devices])
+    headroom = min((abs(v["vds"]) - abs(v["vdsat"]), name) for name, v in code.devices.items())
+    strong = [name for name in study.WEAK
+              if abs(code.devices[name]["vgs"]) >= abs(code.devices[name]["vth"])]
+    ugb = hand.ugb(d)
+    return {
+        "weak": not strong,
+        "headroom": headroom[0] >= study.HEADROOM,
+        "m4p_gate": code.nodes["g4p"] >= study.M4P_GATE_MIN,
+        "p4": hand.p4(d) >= study.POLE_RATIO * ugb,
+        "p5": hand.p5(d) >= study.POLE_RATIO * ugb,
+    }, headroom, strong, (hand.p4(d), hand.p5(d), ugb)
+
+
+def checks(code):
+    """The bias step's own limits at the marked code."""
+    return {
+        "vmid": abs(code.vmid - VMID) <= VMID_WINDOW,
+        "iq": code.iq <= IQ_MAX,
+        "servo": not code.railed(),
+        "replica": abs(code.vrep - code.vmid) <= REPLICA_WINDOW,
+        "well": abs(code.iwell) < WELL_MAX,
+    }
+
+
+def deck(corner, netlist, temp=27):
+    lines = BENCH.read_text().splitlines()
+    head = [lines[0], sim.models(corner), ".param vdd=1.8", f".temp {temp}",
+            f".include {Path(netlist).resolve()}"]
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def run(corner, folder, temp=27):
+    folder = Path(folder) / (corner if temp == 27 else f"{corner}_{temp}C")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "gain_boosted_ota.spice"
+    netlist.write_text(spice_plain(bias.circuit()))
+    try:
+        return parse(sim.ngspice(deck(corner, netlist, temp), folder))
+    except RuntimeError as error:
+        raise SweepError(f"{corner}: {error}") from None
+
+
+def _ua(value):
+    return f"{value * 1e6:.3f}"
+
+
+def code_table(codes, marked):
+    lines = ["| code | V_mid (mV) | replica (mV) | vwp (V) | railed | vwn (V) | irep (nA) "
+             "| stack (uA) | I_Q (uA) | vdd, vcm, irep in (uA) | M2n, M7n, M2p (uA) "
+             "| replica M2n, M7n, M2p (uA) | p-well (pA) |", "|" + "---|" * 13]
+    for c in codes:
+        mark = " *" if c.code == marked else ""
+        lines.append(
+            f"| {c.code}{mark} | {c.vmid * 1e3:.1f} | {c.vrep * 1e3:.1f} | {c.vwp:.3f} "
+            f"| {c.railed() or 'no'} | {c.vwn:.3f} | {c.irep * 1e9:.2f} | {_ua(c.istack)} "
+            f"| {_ua(c.iq)} | {_ua(c.ivdd)}, {_ua(c.ivcm)}, {_ua(c.irep)} "
+            f"| {_ua(c.i2n)}, {_ua(c.i7n)}, {_ua(c.i2p)} | {_ua(c.r2n)}, {_ua(c.r7n)}, {_ua(c.r2p)} "
+            f"| {c.iwell * 1e12:.1f} |")
+    return "\n".join(lines)
+
+
+def steps(codes):
+    """irep's step for each bit alone from code 0, at codes where the servo holds."""
+    result = {}
+    for bit in range(3):
+        high = codes[1 << bit]
+        held = not codes[0].railed() and not high.railed()
+        result[bit] = (high.irep / codes[0].irep, held)
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.sweep")
+    parser.add_argument("--corners", nargs="+", default=list(study.CORNERS))
+    parser.add_argument("--out", default="build/runs/sweep")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--hot", action="store_true", help="also run ff at 70 C for the top tap's well")
+    parser.add_argument("--report", help="also write the report to this file")
+    args = parser.parse_args(argv)
+    unknown = [c for c in args.corners if c not in study.CORNERS]
+    if unknown:
+        parser.error(f"unknown corner {unknown[0]}")
+    jobs = [(corner, 27) for corner in args.corners] + ([("ff", 70)] if args.hot else [])
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {job: pool.submit(run, job[0], args.out, job[1]) for job in jobs}
+    status = 0
+    circuit_core = bias.core.circuit(bias.core.BLOCK_CORE)
+    text = [f"Written by python -m sunlay.blocks.ota.sweep {' '.join(argv or sys.argv[1:])}, "
+            f"at {study._revision()}.",
+            f"\nTarget stack current {STACK_TARGET * 1e6:.2f} uA, so irep aims for "
+            f"{STACK_TARGET * IREP_SHARE * 1e9:.2f} nA. A star marks the code whose irep lies "
+            "nearest that in ratio.\n"]
+    summary = ["| corner | code | V_mid (mV) | replica (mV) | I_Q (uA) | vwp (V) | vwp - M2p source (V) "
+               "| p-well (pA) | stack (uA) | p4, p5, UGB (MHz) | worst headroom (mV) | failed |",
+               "|" + "---|" * 12]
+    step_lines = ["| corner | trim0 | trim1 | trim2 |", "|---|---|---|---|"]
+    for job in jobs:
+        corner, temp = job
+        label = corner if temp == 27 else f"{corner} at {temp} C"
+        try:
+            codes = futures[job].result()
+        except SweepError as error:
+            text.append(f"{label}: {error}")
+            status = 1
+            continue
+        marked = pick([c.irep for c in codes], STACK_TARGET * IREP_SHARE)
+        text += [f"\n{label}\n", code_table(codes, marked)]
+        if temp != 27:
+            continue
+        c = codes[marked]
+        own = checks(c)
+        if not 1 <= marked <= CODES - 2:
+            own["code"] = False
+        study_checks, headroom, _, poles = core_checks(c, circuit_core)
+        failed = [name for name, ok in {**own, **study_checks}.items() if not ok]
+        summary.append(
+            f"| {corner} | {marked} | {c.vmid * 1e3:.1f} | {c.vrep * 1e3:.1f} | {_ua(c.iq)} "
+            f"| {c.vwp:.3f} | {c.vwp - c.gp:.3f} | {c.iwell * 1e12:.1f} | {_ua(c.istack)} "
+            f"| {poles[0] / 1e6:.1f}, {poles[1] / 1e6:.1f}, {poles[2] / 1e6:.2f} "
+            f"| {headroom[0] * 1e3:.0f} ({headroom[1]}) | {', '.join(failed) or 'none'} |")
+        cells = [f"{ratio:.2f}" + ("" if held else " (railed)") for ratio, held in steps(codes).values()]
+        step_lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    text += ["\nMarked code at each corner, with the bias step's limits and the core study's "
+             "pass conditions\n", "\n".join(summary),
+             "\nirep at each bit alone over irep at code 0\n", "\n".join(step_lines)]
+    output = "\n".join(text) + "\n"
+    print(output, end="")
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(output)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
