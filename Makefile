@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check study hand clean
+.PHONY: all venv layouts views test pytest ring-check study hand sweep clean
 
 all: layouts views
 
@@ -20,10 +20,11 @@ venv: $(VENV)/.installed
 layouts: venv
 	$(PY) -m sunlay.build --out build
 
-# the core's xschem schematic is written from its Circuit; the block's symbol, LEF and
-# Verilog-A come with the OTA, and signoff/pending lists them
+# xschem schematics of the core and the block, written from their Circuits. The symbol,
+# LEF and Verilog-A views are not written yet, and signoff/pending lists them.
 views: layouts
 	$(PY) -m sunlay.blocks.ota.schematic xschem/ota_core.sch
+	$(PY) -m sunlay.blocks.ota.schematic --block xschem/gain_boosted_ota.sch
 
 pytest: venv
 	$(PY) -m pytest -q
@@ -35,6 +36,10 @@ study: venv
 # hand model at the five corners beside the study's AC and noise runs
 hand: venv
 	$(PY) -m sunlay.analysis.report --jobs $(or $(JOBS),2) --report doc/reports/hand.txt
+
+# every trim code of the block at the five corners, and ff at 70 C for the top tap's well
+sweep: venv
+	$(PY) -m sunlay.blocks.ota.sweep --jobs $(or $(JOBS),2) --hot --report doc/reports/bias_sweep.txt
 
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds
@@ -48,6 +53,8 @@ test: layouts
 	tail -n 1 build/ring-check.txt; \
 	$(PY) -m sunlay.analysis.report --corners tt --out build/runs/hand-tt > build/hand-tt.txt || status=1; \
 	tail -n 1 build/hand-tt.txt; \
+	$(PY) -m sunlay.blocks.ota.sweep --corners tt --out build/runs/sweep-tt > build/sweep-tt.txt || status=1; \
+	grep '^| tt | ' build/sweep-tt.txt | tail -n 1; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \

@@ -47,9 +47,14 @@ while code < 8
   let r2n = @m.xdut.xrm2n.msky130_fd_pr__nfet_01v8[id]
   let r7n = @m.xdut.xrm7n.msky130_fd_pr__nfet_01v8[id]
   let r2p = @m.xdut.xrm2p.msky130_fd_pr__pfet_01v8[id]
+  let i5p = @m.xdut.xm5p.msky130_fd_pr__pfet_01v8[id]
+  let i6p = @m.xdut.xm6p.msky130_fd_pr__pfet_01v8[id]
+  let r5p = @m.xdut.xrm5p.msky130_fd_pr__pfet_01v8[id]
+  let r6p = @m.xdut.xrm6p_0.msky130_fd_pr__pfet_01v8[id]
+  let itail = @m.xdut.xms5.msky130_fd_pr__nfet_01v8[id]
   * current into the p-well of M2n and its replica, forward positive
   let iwell = @m.xdut.xm2n.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xm2n.msky130_fd_pr__nfet_01v8[ibd] + @m.xdut.xrm2n.msky130_fd_pr__nfet_01v8[ibs] + @m.xdut.xrm2n.msky130_fd_pr__nfet_01v8[ibd]
-  echo "code $&code vmid=$&v(vout) vrep=$&v(xdut.vrep) vwp=$&v(xdut.vwp) gp=$&v(xdut.gp) vwn=$&v(xdut.vwn) irep=$&iirep ivdd=$&ivdd ivcm=$&ivcm istack=$&istack rstack=$&rstack i2n=$&i2n i7n=$&i7n i2p=$&i2p r2n=$&r2n r7n=$&r7n r2p=$&r2p iwell=$&iwell"
+  echo "code $&code vmid=$&v(vout) vrep=$&v(xdut.vrep) vwp=$&v(xdut.vwp) gp=$&v(xdut.gp) vwn=$&v(xdut.vwn) irep=$&iirep ivdd=$&ivdd ivcm=$&ivcm istack=$&istack rstack=$&rstack i2n=$&i2n i7n=$&i7n i2p=$&i2p r2n=$&r2n r7n=$&r7n r2p=$&r2p i5p=$&i5p i6p=$&i6p r5p=$&r5p r6p=$&r6p itail=$&itail iwell=$&iwell"
   foreach n cp cn g4p g4n gn
     let value = v(xdut.{$n})
     echo "node $&code $n $&value"

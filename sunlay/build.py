@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from sunlay import circuit as netlists
+from sunlay.blocks.ota import bias
 from sunlay.primitives import cascode, mirror, pair
 from sunlay.primitives.guarded import guard, guarded_mos
 from sunlay.primitives.isolated import guarded_isolated
@@ -63,6 +64,11 @@ def main(argv=None):
         circuit, top = PRIMITIVES[name](name)
         write(circuit, top, args.out)
         print(f"built {name}")
+    if not args.cells:
+        spice = Path(args.out) / "spice"
+        spice.mkdir(parents=True, exist_ok=True)
+        (spice / "gain_boosted_ota.spice").write_text(netlists.spice(bias.circuit()))
+        print("built gain_boosted_ota, schematic only")
     return 0
 
 

@@ -96,3 +96,17 @@ def test_committed_schematic_is_current():
     from pathlib import Path
     committed = Path(__file__).parent.parent / "xschem" / "ota_core.sch"
     assert committed.read_text() == schematic.sch(core.CoreParams())
+
+
+def test_block_schematic_netlists_to_the_block(tmp_path):
+    from sunlay.blocks.ota import bias
+    path = tmp_path / "gain_boosted_ota.sch"
+    path.write_text(schematic.block_sch())
+    devices = schematic.read_netlist(schematic.netlist(path, tmp_path))
+    assert schematic.differences(bias.circuit(), devices) == []
+
+
+def test_committed_block_schematic_is_current():
+    from pathlib import Path
+    committed = Path(__file__).parent.parent / "xschem" / "gain_boosted_ota.sch"
+    assert committed.read_text() == schematic.block_sch()

@@ -195,12 +195,19 @@ def _expected(device):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.schematic")
     parser.add_argument("--shifter", default=core.CoreParams().shifter, choices=core.SHIFTERS)
+    parser.add_argument("--block", action="store_true", help="the block gain_boosted_ota instead")
     parser.add_argument("out", help="the .sch file to write")
     args = parser.parse_args(argv)
     path = Path(args.out)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(sch(core.CoreParams(shifter=args.shifter)))
+    path.write_text(block_sch() if args.block else sch(core.CoreParams(shifter=args.shifter)))
     return 0
+
+
+def block_sch():
+    from sunlay.blocks.ota import bias
+    return sch_of(bias.circuit(), "Written by python -m sunlay.blocks.ota.schematic --block. "
+                  "Edit the generator, not this file.")
 
 
 if __name__ == "__main__":

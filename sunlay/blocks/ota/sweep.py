@@ -34,7 +34,7 @@ WELL_MAX = 1e-9
 RAIL_TOP = 0.1
 RAIL_UNDER_SOURCE = 0.3
 FIGURES = ("vmid", "vrep", "vwp", "gp", "vwn", "irep", "ivdd", "ivcm", "istack", "rstack",
-           "i2n", "i7n", "i2p", "r2n", "r7n", "r2p", "iwell")
+           "i2n", "i7n", "i2p", "r2n", "r7n", "r2p", "i5p", "i6p", "r5p", "r6p", "itail", "iwell")
 NODES = ("cp", "cn", "g4p", "g4n", "gn")
 DEVICES = ("M1n", "M4n", "M5n", "M6n", "M2n", "M3n", "M7n", "M8n", "M1p", "M4p", "M5p", "M6p",
            "M2p", "M3p")
@@ -199,13 +199,25 @@ def code_table(codes, marked):
 
 
 def steps(codes):
-    """irep's step for each bit alone from code 0, at codes where the servo holds."""
+    """irep's step for each bit, from every code without it to the same code with it,
+    where the servo holds at both: (least, greatest, how many) or None."""
     result = {}
     for bit in range(3):
-        high = codes[1 << bit]
-        held = not codes[0].railed() and not high.railed()
-        result[bit] = (high.irep / codes[0].irep, held)
+        ratios = [codes[k | 1 << bit].irep / codes[k].irep for k in range(CODES)
+                  if not k & 1 << bit and not codes[k].railed() and not codes[k | 1 << bit].railed()]
+        result[bit] = (min(ratios), max(ratios), len(ratios)) if ratios else None
     return result
+
+
+def branch_sum(code, params=bias.BiasParams()):
+    """I_Q by hand: every branch from vdd, the ladder from vcm by Ohm's law at the nominal
+    sheet resistance, and irep."""
+    length = sum(bias.segment_length(params, high[0] - low[0])
+                 for low, high in zip(params.points(), params.points()[1:]))
+    ladder = params.vcm / (length * bias.OHM_PER_UM)
+    core_branches = code.istack + code.i5p + code.i6p + code.i2n + code.i7n + code.i2p
+    replica_branches = code.rstack + code.r5p + code.r6p + code.r2n + code.r7n + code.r2p
+    return core_branches + replica_branches + code.itail + ladder + code.irep
 
 
 def main(argv=None):
@@ -233,6 +245,8 @@ def main(argv=None):
                "| p-well (pA) | stack (uA) | p4, p5, UGB (MHz) | worst headroom (mV) | failed |",
                "|" + "---|" * 12]
     step_lines = ["| corner | trim0 | trim1 | trim2 |", "|---|---|---|---|"]
+    iq_lines = ["| corner | code | I_Q from the pins (uA) | sum of the branches by hand (uA) |",
+                "|---|---|---|---|"]
     for job in jobs:
         corner, temp = job
         label = corner if temp == 27 else f"{corner} at {temp} C"
@@ -257,11 +271,16 @@ def main(argv=None):
             f"| {c.vwp:.3f} | {c.vwp - c.gp:.3f} | {c.iwell * 1e12:.1f} | {_ua(c.istack)} "
             f"| {poles[0] / 1e6:.1f}, {poles[1] / 1e6:.1f}, {poles[2] / 1e6:.2f} "
             f"| {headroom[0] * 1e3:.0f} ({headroom[1]}) | {', '.join(failed) or 'none'} |")
-        cells = [f"{ratio:.2f}" + ("" if held else " (railed)") for ratio, held in steps(codes).values()]
+        cells = ["railed at every pair" if found is None else
+                 f"{found[0]:.2f} to {found[1]:.2f} ({found[2]} pairs)" for found in steps(codes).values()]
         step_lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+        iq_lines.append(f"| {corner} | {marked} | {_ua(c.iq)} | {_ua(branch_sum(c))} |")
     text += ["\nMarked code at each corner, with the bias step's limits and the core study's "
              "pass conditions\n", "\n".join(summary),
-             "\nirep at each bit alone over irep at code 0\n", "\n".join(step_lines)]
+             "\nStep of irep for each bit, over every pair of codes that differ in that bit "
+             "alone, where the servo holds at both\n", "\n".join(step_lines),
+             "\nI_Q from the pins against a hand sum of the branch currents at the marked code\n",
+             "\n".join(iq_lines)]
     output = "\n".join(text) + "\n"
     print(output, end="")
     if args.report:

@@ -1,0 +1,249 @@
+import math
+from dataclasses import replace
+
+import pytest
+
+from sunlay.blocks.ota import bias, core, sweep
+from sunlay.blocks.ota.core import Size
+from sunlay.circuit import cards, spice_hdl21, spice_plain
+
+PARAMS = bias.BiasParams()
+
+
+def test_block_has_the_specification_ports_and_no_ideal_element():
+    circuit = bias.circuit()
+    assert circuit.ports == ["vin", "vout", "vcm", "trim0", "trim1", "trim2", "irep", "vdd", "vss"]
+    models = {d.model for d in circuit.devices}
+    assert models == {"nfet_01v8", "pfet_01v8", "res_xhigh_po_0p35"}
+
+
+def test_block_writers_agree():
+    circuit = bias.circuit()
+    assert cards(spice_hdl21(circuit)) == cards(spice_plain(circuit))
+
+
+def test_ladder_divides_vcm_at_the_taps():
+    circuit = bias.circuit()
+    resistors = [d for d in circuit.devices if d.kind == "resistor"]
+    total = sum(d.l for d in resistors)
+    below = {}
+    length = 0.0
+    for d in resistors:
+        length += d.l
+        below[d.net("r0")] = length
+    for k, tap in enumerate(PARAMS.taps):
+        assert below[f"t{k}"] / total * PARAMS.vcm == pytest.approx(tap, abs=1e-3)
+    assert below["vbn"] / total * PARAMS.vcm == pytest.approx(PARAMS.vbn, abs=1e-3)
+    # 0.9 V over the ladder at 0.1 uA and 7370 ohm/um
+    assert total == pytest.approx(0.9 / 0.1e-6 / bias.OHM_PER_UM, rel=1e-3)
+
+
+def test_mux_tree_selects_one_tap_per_code():
+    circuit = bias.circuit()
+    switches = [d for d in circuit.devices if d.name.startswith("Mx")]
+    assert len(switches) == 7 * 2 * 2
+    # follow the tree from vwn down for code 5 (trim0 high, trim1 low, trim2 high)
+    high = {"trim0": True, "trim1": False, "trim2": True}
+    net = "vwn"
+    for bit in (2, 1, 0):
+        on = [d for d in switches if d.net("d") == net and d.model == "nfet_01v8"
+              and (d.net("g") == f"trim{bit}") == high[f"trim{bit}"]]
+        assert len(on) == 1
+        net = on[0].net("s")
+    assert net == "t5"
+
+
+def test_replica_takes_an_eighth_of_each_device():
+    circuit = bias.circuit()
+    for device in core.circuit(core.BLOCK_CORE).devices:
+        replica = [d for d in circuit.devices
+                   if d.name == "R" + device.name or d.name.startswith(f"R{device.name}_")]
+        if len(replica) == 1:
+            assert replica[0].w == pytest.approx(device.w / 8), device.name
+        else:
+            # units in series: each unit is the core's finger
+            assert all(d.w == pytest.approx(device.w / device.nf) for d in replica)
+            assert len(replica) == 8 // device.nf
+    assert circuit.device("RM1n").net("d") == "Rcn"
+
+
+def test_replica_ratio_that_fits_no_device_fails():
+    with pytest.raises(ValueError, match="replica: M1p has 8 units, which 6"):
+        bias.circuit(params=replace(PARAMS, replica=6))
+
+
+def test_irep_copies_a_quarter_of_the_replica_stack():
+    circuit = bias.circuit()
+    copy = [d for d in circuit.devices if d.name.startswith("Mirep")]
+    # the replica's M1n is two units, a quarter of it is two units in series
+    assert len(copy) == 2 and all(d.net("g") == "Rgn" for d in copy)
+    assert {copy[0].net("s"), copy[1].net("d")} == {"vss", "irep"}
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"ladder_ua": 0.0}, "current 0.0 uA must be positive"),
+    ({"ladder_ua": -0.1}, "must be positive"),
+    ({"taps": PARAMS.taps[:7]}, "7 taps"),
+    ({"taps": (0.18, 0.258, 0.25, 0.414, 0.492, 0.57, 0.648, 0.726)}, "do not rise"),
+    ({"taps": (0.18, 0.258, 0.336, 0.414, 0.492, 0.57, 0.648, 0.9)}, "outside 0 to V_cm"),
+    ({"vbn": 0.0}, "vbn 0.0 V lies outside"),
+    ({"vb5n": 0.57}, "two taps at one voltage"),
+    ({"replica": 1}, "ratio 1"),
+    ({"pair": Size(0.41, 1.0)}, "difftap.2"),
+    ({"tail": Size(0.5, 0.145)}, "poly.1a"),
+    ({"kit": "nokit"}, "nokit"),
+])
+def test_bias_parameters_refused(change, match):
+    with pytest.raises(ValueError, match=match):
+        replace(PARAMS, **change).validate()
+
+
+def test_short_segment_edges():
+    # at 0.1 uA and 7370 ohm/um a 2 um segment drops 1.474 mV
+    edge = bias.SEGMENT_MIN_UM * bias.OHM_PER_UM * 0.1e-6
+    inside = replace(PARAMS, vb5n=PARAMS.taps[5] + edge * 1.01)
+    inside.validate()
+    past = replace(PARAMS, vb5n=PARAMS.taps[5] + edge * 0.97)
+    with pytest.raises(ValueError, match="under 2.0 um"):
+        past.validate()
+
+
+def test_block_needs_the_chosen_core():
+    with pytest.raises(ValueError, match="block: the core"):
+        bias.circuit(core_params=core.CoreParams())
+
+
+# the sweep's reader and pick
+
+def sweep_text(drop_code=None, drop_figure=None, garble=None):
+    lines = []
+    for code in range(sweep.CODES):
+        if code == drop_code:
+            continue
+        pairs = {name: 1e-6 * (code + 1) for name in sweep.FIGURES}
+        pairs.update(vmid=0.9, vrep=0.9, vwp=1.2, gp=1.0, vwn=0.3)
+        if drop_figure:
+            del pairs[drop_figure]
+        lines.append(f"code {code} " + " ".join(f"{k}={v:.6g}" for k, v in pairs.items()))
+        lines += [f"node {code} {n} 0.5" for n in sweep.NODES]
+        for name in sweep.DEVICES:
+            for field in sweep.study.FIELDS:
+                lines.append(f"dev {code} {name.lower()} {field} 1e-06")
+    for name in sweep.DEVICES:
+        lines += [f"overlap {name.lower()}", "  cgso  2.4e-10", "  cgdo  2.4e-10", "  cf  1e-12"]
+    lines.append("overlap end")
+    if garble:
+        lines.append(garble)
+    return "\n".join(lines)
+
+
+def test_sweep_read():
+    codes = sweep.parse(sweep_text())
+    assert len(codes) == 8 and codes[3].istack == 4e-6 and codes[3].vwp == 1.2
+    assert codes[0].devices["M1n"]["overlap"] == pytest.approx(2.41e-10)
+
+
+def test_sweep_missing_code_fails():
+    with pytest.raises(sweep.SweepError, match="no figures for code 6"):
+        sweep.parse(sweep_text(drop_code=6))
+
+
+def test_sweep_missing_figure_fails():
+    with pytest.raises(sweep.SweepError, match="not understood"):
+        sweep.parse(sweep_text(drop_figure="iwell"))
+
+
+@pytest.mark.parametrize("garble", ["code 2 vmid=0.9", "code x vmid=1", "node 2 vq 0.4",
+                                    "dev 2 m9n id 1e-6", "dev 2 m1n id 1e-6x", "overlap m9n"])
+def test_sweep_garbled_line_fails(garble):
+    with pytest.raises(sweep.SweepError, match="not understood"):
+        sweep.parse(sweep_text(garble=garble))
+
+
+def test_sweep_without_output_fails():
+    with pytest.raises(sweep.SweepError, match="code 0"):
+        sweep.parse("")
+
+
+def test_pick_nearest_in_ratio_in_either_order():
+    target = 40e-9
+    # 30 nA is 1.333 times under, 52 nA 1.3 times over: the ratio rule takes 52 nA,
+    # where the difference alone would take 30 nA
+    assert sweep.pick([30e-9, 52e-9], target) == 1
+    assert sweep.pick([52e-9, 30e-9], target) == 0
+
+
+def test_pick_tie_goes_to_the_lower_code():
+    target = 40e-9
+    assert sweep.pick([20e-9, 80e-9], target) == 0
+    assert sweep.pick([80e-9, 20e-9], target) == 0
+
+
+def test_pick_refuses_a_current_that_is_not_positive():
+    with pytest.raises(sweep.SweepError, match="not positive"):
+        sweep.pick([1e-9, -1e-9], 1e-9)
+    with pytest.raises(sweep.SweepError, match="no code"):
+        sweep.pick([], 1e-9)
+
+
+def code(**figures):
+    values = {name: 0.0 for name in sweep.FIGURES}
+    values.update(vmid=0.9, vrep=0.9, vwp=1.2, gp=1.0, ivdd=5e-6)
+    values.update(figures)
+    return sweep.Code(0, values, {}, {})
+
+
+def test_iq_counts_each_current_where_it_enters():
+    # a ladder from vdd to vcm returns its current out through vcm
+    assert code(ivdd=5e-6, ivcm=-0.1e-6, irep=40e-9).iq == pytest.approx(5.04e-6)
+    assert code(ivdd=5e-6, ivcm=0.1e-6, irep=40e-9).iq == pytest.approx(5.14e-6)
+
+
+@pytest.mark.parametrize("figures, failed", [
+    ({"vmid": 0.9299, "vrep": 0.9299}, None), ({"vmid": 0.9301, "vrep": 0.9301}, "vmid"),
+    ({"vmid": 0.8699, "vrep": 0.8699}, "vmid"),
+    ({"ivdd": 7.19e-6}, None), ({"ivdd": 7.21e-6}, "iq"),
+    ({"vwp": 1.699}, None), ({"vwp": 1.701}, "servo"),
+    ({"vwp": 0.701}, None), ({"vwp": 0.699}, "servo"),
+    ({"vrep": 0.9099}, None), ({"vrep": 0.9101}, "replica"),
+    ({"iwell": 0.99e-9}, None), ({"iwell": 1.01e-9}, "well"),
+])
+def test_marked_code_limits(figures, failed):
+    found = [name for name, ok in sweep.checks(code(**figures)).items() if not ok]
+    assert found == ([failed] if failed else [])
+
+
+def test_railed_sides():
+    assert code(vwp=1.75).railed() == "high"
+    assert code(vwp=0.65, gp=1.0).railed() == "low"
+    assert code(vwp=1.0).railed() == ""
+    assert math.isclose(code(vwp=1.0).vwp, 1.0)
+
+
+def codes_with(ireps, railed=()):
+    result = []
+    for k, value in enumerate(ireps):
+        c = code(irep=value, vwp=1.75 if k in railed else 1.2)
+        c.code = k
+        result.append(c)
+    return result
+
+
+def test_bit_steps_skip_railed_codes():
+    ireps = [1.4 ** k for k in range(8)]
+    found = sweep.steps(codes_with(ireps, railed=(0, 1)))
+    # trim0 pairs (2,3), (4,5), (6,7); trim1 pairs (4,6), (5,7); trim2 pairs (2,6), (3,7)
+    assert found[0] == (pytest.approx(1.4), pytest.approx(1.4), 3)
+    assert found[1] == (pytest.approx(1.96), pytest.approx(1.96), 2)
+    assert found[2][2] == 2
+    assert sweep.steps(codes_with(ireps, railed=range(8)))[0] is None
+
+
+def test_branch_sum_by_hand():
+    c = code(istack=1.0e-6, i5p=0.1e-6, i6p=0.1e-6, i2n=0.8e-6, i7n=0.4e-6, i2p=0.6e-6,
+             rstack=0.125e-6, r5p=0.0125e-6, r6p=0.0125e-6, r2n=0.1e-6, r7n=0.05e-6,
+             r2p=0.075e-6, itail=0.05e-6, irep=0.03e-6)
+    # 3.0 uA in the core, 0.375 uA in the replica, 50 nA of servo, 30 nA of irep and
+    # the ladder's 0.9 V over 9 MOhm (lengths rounded to the grid)
+    assert sweep.branch_sum(c) == pytest.approx(3.0e-6 + 0.375e-6 + 0.05e-6 + 0.03e-6 + 0.1e-6,
+                                                rel=1e-4)
