@@ -80,3 +80,45 @@ A second reading of the plan and the specification, without simulation, raised f
      - medium
      - The fault patch widens only the main core's M3p, and its I_Q is predicted with the servo closed.
      - fault m3p_wide (step 7)
+
+Review of the revised plan
+--------------------------
+
+The study moved the trim onto M2n's p-well and the servo onto M2p's n-well, and a review of the plan as revised worked cases with small decks on the study's core. Its findings, in our words, and the run or step that covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The corners alone need about seven trim steps of 1.3 times for a 1.3 µA stack at V_mid = 900 mV (vwn 0.27 V at sf to 0.67 V at fs), so no tap set at that step leaves every corner a code from each end.
+     - medium
+     - Taps about 80 mV apart (1.4 times a code), a target of at least 1.31 µA, the top tap near 0.75 V with its well current under 1 nA at ff and 70 °C.
+     - ``make sweep`` at ``b12a6bf``: taps 78 mV apart from 0.180 to 0.726 V, marked codes 2 to 6, 0.85 nA at the top tap at ff and 70 °C (design note "Bias generator and the block")
+   * - With vwp floored at 0.9 V the servo rails at sf for stacks above 1.32 µA, and a railed servo shrinks the trim's steps towards a stuck bit's.
+     - medium
+     - vwp may fall to 0.3 V under M2p's source, and bits are judged only where the servo holds.
+     - ``make sweep`` at ``b12a6bf``: vwp printed at every code with the railed codes marked, bit steps over unrailed pairs; the amplifier has no floor yet, so vwp falls past the rule at sf from code 5 up (``signoff/pending``)
+   * - A proof that compares calibration's replica pick with the least code that meets every row compares two rules and fails on a clean design.
+     - medium
+     - The sweep ranks the main core's own stack current by the same target and ratio rule.
+     - the calibration proof (a later step)
+   * - A replica at an eighth of every width cannot exist, because several core devices are only 1 to 2 µm wide.
+     - medium
+     - Every core device is drawn as unit fingers, and the replica takes whole units or units in series.
+     - ``make sweep`` at ``b12a6bf``: the replica's midpoint within 5.2 mV of V_mid at every marked code
+   * - Follower currents budgeted at tt fall to 0.57 (N side) and 0.30 (P side) of it at their slowest corners, where the poles then fall under three unity-gain frequencies.
+     - medium
+     - Each follower is sized at its own worst corner.
+     - the sizing step; at ``b12a6bf`` p5 at fs is 7.3 MHz against 8.6 MHz (``signoff/pending``)
+   * - A ladder from vdd to vcm returns its current through vcm, so a signed sum of the pin currents reads I_Q low.
+     - low
+     - I_Q counts each current only where it enters the block.
+     - ``make sweep`` at ``b12a6bf``: I_Q at the pins and a hand sum of the branches agree within 1 nA; the loop bench counts the pins the same way
+   * - The plan's 80 pA of well current was read at the wrong corner and bias.
+     - low
+     - The well-current rule is stated at ff and 70 °C.
+     - ``make sweep`` at ``b12a6bf``: −4 to −14 pA at the marked codes
