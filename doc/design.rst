@@ -229,7 +229,7 @@ The chosen core passes every condition of the study at every corner at its calib
 
 Some points remain open, and ``signoff/pending`` lists each.
 
-* At fs the trim reaches its top code and the servo vdd. The stack then carries 0.84 µA instead of 1.2 µA, and the unity-gain frequency from the AC run is 1.77 MHz, under the specification's 2 MHz. The trim's range must grow upward in step 5, or M1n must grow at the cost of p5.
+* At fs the trim reaches its top code and the servo vdd. The stack then carries 0.84 µA instead of 1.2 µA, and the unity-gain frequency from the AC run is 1.77 MHz, under the specification's 2 MHz. The bias generator's taps reach higher, and there fs marks code 6 of 7 with a stack of 1.40 µA (design note "Bias generator and the block").
 * The top codes of the well trim sit up to 0.08 V above the follower's source, and the lowest servo setting sits at M2p's source. At the calibrated code the trim's source draws 23 to 80 pA and the servo's 6 to 15 pA, so both wells can be driven from high-impedance taps. The bias generator of step 5 must keep both wells inside these limits.
 * The output noise is 92 to 114 µV rms, above the 60 µV of the specification's stretch row. The hand model (design note "Hand analysis") puts 79 % of the noise power at tt in the followers and their loads and 21 % in M1n and M1p.
 * With M3p four times wider in the core and the servo's lever held, as the second design review asks, I_Q rises to 10.05 µA at ff and 10.94 µA at fs, past the specification's 8 µA, while tt, ss and sf stay under it. The fault can therefore be caught at ff and fs.
