@@ -54,7 +54,7 @@ test: layouts
 	$(PY) -m sunlay.analysis.report --corners tt --out build/runs/hand-tt > build/hand-tt.txt || status=1; \
 	tail -n 1 build/hand-tt.txt; \
 	$(PY) -m sunlay.blocks.ota.sweep --corners tt --out build/runs/sweep-tt > build/sweep-tt.txt || status=1; \
-	grep '^| tt | ' build/sweep-tt.txt | tail -n 1; \
+	awk '/^Marked/ {found = 1} found && /^\| tt / {print; exit}' build/sweep-tt.txt; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
