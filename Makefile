@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check study hand sweep clean
+.PHONY: all venv layouts views test pytest ring-check study hand sweep settle clean
 
 all: layouts views
 
@@ -41,6 +41,10 @@ hand: venv
 sweep: venv
 	$(PY) -m sunlay.blocks.ota.sweep --jobs $(or $(JOBS),2) --hot --report doc/reports/bias_sweep.txt
 
+# the servo's settling, loop gains and start-up at the five corners
+settle: venv
+	$(PY) -m sunlay.blocks.ota.servo --jobs $(or $(JOBS),2) --report doc/reports/servo.txt
+
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds
 
@@ -55,6 +59,8 @@ test: layouts
 	tail -n 1 build/hand-tt.txt; \
 	$(PY) -m sunlay.blocks.ota.sweep --corners tt --out build/runs/sweep-tt > build/sweep-tt.txt || status=1; \
 	awk '/^Marked/ {found = 1} found && /^\| tt / {print; exit}' build/sweep-tt.txt; \
+	$(PY) -m sunlay.blocks.ota.servo --corners tt --out build/runs/servo-tt > build/servo-tt.txt || status=1; \
+	grep '^Servo crossing' build/servo-tt.txt; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \

@@ -1,0 +1,75 @@
+Loop gains of gain_boosted_ota: the servo broken at vwp and the main loop at vout
+* The runner puts the kit's models, the supply and a probe copy of the block below this
+* title. In that copy the servo amplifier drives vwpa, and vwpa and vwp are ports, so
+* that the servo loop can be broken between them. Both loops are read by Middlebrook's
+* double injection, a voltage and then a current, T = (Tv Ti - 1) / (Tv + Ti + 2).
+.param code=4
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vdd/2}
+Virep irep 0 0.9
+Vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+Vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 trim2 0 {vdd*floor(code/4)}
+Xdut vin vout vcm trim0 trim1 trim2 irep vdd vss vwpa vwp gain_boosted_ota_probe
+Cload vout 0 2.5p
+Vs vwp vwpa dc 0 ac 1
+Is 0 vwp dc 0 ac 0
+Vm vin vout dc 0 ac 0
+Im 0 vin dc 0 ac 0
+
+* see benches/sweep.sp for why the operating point starts this way
+.options noopiter
+.nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
+.nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
+
+.control
+set num_threads=1
+op
+let gm_pair = @m.xdut.xms1.msky130_fd_pr__nfet_01v8[gm]
+let c_vwp = @m.xdut.xmcvwp.msky130_fd_pr__nfet_01v8[cgg]
+echo "point vwp=$&v(vwp) vmid=$&v(vout) gm_pair=$&gm_pair c_vwp=$&c_vwp"
+
+* servo: a voltage, then a current, injected at vwp
+ac dec 20 0.1 1g
+let tv = -v(vwpa) / v(vwp)
+alter vs acmag = 0
+alter is acmag = 1
+ac dec 20 0.1 1g
+let forward = -i(vs)
+let ti = -forward / (forward + 1)
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+let servo_dc_db = tdb[0]
+* where the servo rails its gain stays under one, and there is no crossing to read
+if servo_dc_db > 0
+  meas ac servo_fc when tdb=0 fall=1
+  meas ac servo_ph find tph at=servo_fc
+  let servo_pm = 180 + servo_ph
+else
+  let servo_fc = 0
+  let servo_pm = 0
+end
+echo "servo dc_db=$&servo_dc_db fc=$&servo_fc pm=$&servo_pm"
+
+* main loop: a voltage, then a current, injected at vin
+alter is acmag = 0
+alter vm acmag = 1
+ac dec 20 0.1 1g
+let tvm = -v(vout) / v(vin)
+alter vm acmag = 0
+alter im acmag = 1
+ac dec 20 0.1 1g
+let forward = -i(vm)
+let tim = -forward / (forward + 1)
+let tm = (ac3.tvm * tim - 1) / (ac3.tvm + tim + 2)
+let tmdb = db(tm)
+let tmph = 180 / pi * cph(tm)
+let main_dc_db = tmdb[0]
+meas ac main_ugb when tmdb=0 fall=1
+meas ac main_ph find tmph at=main_ugb
+let main_pm = 180 + main_ph
+echo "main dc_db=$&main_dc_db ugb=$&main_ugb pm=$&main_pm"
+.endc
+.end

@@ -1,0 +1,47 @@
+Start-up of gain_boosted_ota: vdd and vcm ramped from zero, every node starting at 0 V
+* The runner puts the kit's models, the supply and the block's probe copy below this
+* title (its servo amplifier drives vwpa, and vwpa and vwp are ports). The trim code is
+* the parameter code. With force=1 a switch holds vwp at vforce until release and then
+* opens. The operating point comes first, at the sources' dc values, then the ramp with
+* uic.
+.param code=4 force=0 vforce=1.8
+.param ramp=10u release=30u
+Vdd vdd 0 dc {vdd} PWL(0 0 {ramp} {vdd})
+Vss vss 0 0
+Vcm vcm 0 dc {vdd/2} PWL(0 0 {ramp} {vdd/2})
+Virep irep 0 dc 0.9 PWL(0 0 {ramp} 0.9)
+Vt0 trim0 0 dc {vdd*(code-2*floor(code/2))} PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
+Vt1 trim1 0 dc {vdd*(floor(code/2)-2*floor(code/4))} PWL(0 0 {ramp} {vdd*(floor(code/2)-2*floor(code/4))})
+Vt2 trim2 0 dc {vdd*floor(code/4)} PWL(0 0 {ramp} {vdd*floor(code/4)})
+Xdut vout vout vcm trim0 trim1 trim2 irep vdd vss vwpa vwp gain_boosted_ota_probe
+Cload vout 0 2.5p
+Vs vwp vwpa 0
+Vforce held 0 {vforce}
+Vhold hold 0 dc 0 PWL(0 {force} {release} {force} {release+10n} 0)
+Shold vwp held hold 0 holder
+.model holder sw vt=0.5 vh=0.1 ron=100 roff=1e15
+
+* see benches/sweep.sp for why the operating point starts this way
+.options noopiter
+.nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
+.nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
+
+.control
+set num_threads=1
+op
+let irep_in = -i(virep)
+echo "vmid_op = $&v(vout)"
+echo "vwp_op = $&v(vwp)"
+echo "irep_op = $&irep_in"
+tran 0.1u 400u uic
+meas tran vwp_at_release find v(vwp) at=25u
+let last = length(time) - 1
+let vmid_end = v(vout)[last]
+let vwp_end = v(vwp)[last]
+let irep_end = -i(virep)[last]
+echo "vwp_held = $&vwp_at_release"
+echo "vmid_end = $&vmid_end"
+echo "vwp_end = $&vwp_end"
+echo "irep_end = $&irep_end"
+.endc
+.end
