@@ -21,8 +21,9 @@ Vhold hold 0 dc 0 PWL(0 {force} {release} {force} {release+10n} 0)
 Shold vwp held hold 0 holder
 .model holder sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
-* see benches/sweep.sp for why the operating point starts this way
-.options noopiter
+* See benches/sweep.sp for why the operating point starts this way. Gear's method
+* keeps the trapezoidal rule's sample-to-sample ringing out of fast codes.
+.options noopiter method=gear
 .nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
 .nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
 
