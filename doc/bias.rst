@@ -76,7 +76,38 @@ Each case of the review of the revised plan that this step owns was run in the s
    * - 16, well current
      - The p-well of both M2n draws −4 to −14 pA at the marked codes, a small reverse current.
 
-What the operating point cannot show
-------------------------------------
+Servo stability and start-up
+----------------------------
 
-The servo is a loop around the replica, and an operating point finds its equilibrium whether that equilibrium is stable or not. The sweep therefore says nothing of the servo's phase margin, its settling after a step of vcm, or whether the block powers up into the point found here. Those are the next step's benches.
+The servo is a loop around the replica, and an operating point finds its equilibrium whether that equilibrium is stable or not, so the sweep says nothing of the servo's margin, its settling, or whether the block powers up into the point it finds. ``make settle`` (``sunlay/blocks/ota/servo.py``) runs three benches at every corner, at codes 0 and 7 and the sweep's marked code.
+
+* ``benches/settle.sp`` holds the block in unity feedback with 2.5 pF, steps vcm by +10 mV at 50 µs and back at 550 µs, and writes V_mid and irep. ``benches/settle_post.py`` (``sunlay/blocks/ota/settling.py``) prints the settling time of each into 1 % of its step, the largest overshoot, and the ratio of the last two ringing peaks, the worse of the two steps.
+* ``benches/servo_loop.sp`` breaks the servo between its amplifier's output and vwp, and the main loop at vout, and reads both loop gains by Middlebrook's double injection. It runs on a probe copy of the block whose servo output and vwp are ports, written into the run folder as a test fixture.
+* ``benches/startup.sp`` ramps vdd and vcm from zero over 10 µs with every node at 0 V (``uic``), with vwp free, or held at 1.8 V or at 0.55 V (under its floor) by a switch that opens at 30 µs. It passes when V_mid, vwp and irep end within 1 % of the operating point.
+
+The project's own limits, never eased, are a servo margin of at least 60° at every corner and those three codes, a ratio of the last two ringing peaks under 0.5, settling within 200 µs, and start-up into the operating point from every start. The run ``make settle`` at revision ``ce44f7a`` (``doc/reports/servo.txt``) gave the following.
+
+.. csv-table::
+   :header: "corner", "code", "servo dc gain (dB)", "servo crossing (kHz)", "servo margin (deg)", "main UGB (MHz)", "main margin (deg)", "settling V_mid, irep (µs)", "peak ratio"
+
+   "tt", "0", "15.1", "9.58", "99.5", "0.74", "85.4", "29.5, 37.1", "0.00"
+   "tt", "4, marked", "21.4", "14.24", "94.8", "2.68", "79.7", "19.1, 21.9", "0.00"
+   "tt", "7", "22.7", "20.23", "94.3", "7.55", "65.7", "10.8, 9.2", "0.00"
+   "ss", "0", "19.2", "6.95", "95.6", "0.49", "85.6", "40.9, 52.7", "0.00"
+   "ss", "5, marked", "22.3", "10.55", "94.4", "2.56", "76.6", "27.7, 33.3", "0.00"
+   "ss", "7", "22.7", "13.44", "94.3", "5.18", "65.1", "20.4, 24.0", "0.00"
+   "ff", "0", "−8.6", "none", "−", "1.20", "84.9", "7.9, 5.1", "0.00"
+   "ff", "3, marked", "19.7", "17.49", "95.8", "2.88", "81.6", "16.5, 18.1", "0.00"
+   "ff", "7", "22.3", "28.42", "94.5", "11.03", "65.9", "8.2, 14.2", "0.01"
+   "fs", "0", "−36.5", "none", "−", "0.95", "83.0", "9.7, 7.1", "0.00"
+   "fs", "6, marked", "17.6", "4.51", "97.7", "2.79", "75.4", "89.5, 102.9", "0.00"
+   "fs", "7", "19.8", "5.21", "95.9", "3.98", "69.6", "81.5, 92.1", "0.00"
+   "sf", "0", "22.2", "32.53", "93.5", "1.55", "82.4", "6.1, 12.5", "0.02"
+   "sf", "2, marked", "22.5", "38.98", "93.7", "2.87", "78.2", "6.1, 14.3", "0.03"
+   "sf", "7", "−0.3", "none", "−", "11.78", "55.9", "8.9, 8.9", "0.08"
+
+Every case holds. The servo's crossing lies 2 to 4 decades under the main loop's unity-gain frequency, and its margin is 93.5 to 99.5°, because the MOS capacitor on vwp is its only pole below the replica's own loop. Where the servo rails (ff and fs at code 0, sf at code 7) its loop gain stays under one, so it has no crossing and cannot ring, and the margin is not judged there. The slowest settling is at fs (103 µs for irep), where the amplifier's tail, an nfet on vb5n, carries least. Every start, free or with vwp held at either end, ends on the operating point at every corner.
+
+By hand, the servo crosses where the pair's g_m times the lever over the capacitance on vwp falls to one. At tt and code 4 that is 0.955 µS × 0.0678 / (2π × 0.914 pF) = 11.3 kHz, against 14.2 kHz in AC, 1.26 times. The lever, 61 mV of V_mid over 0.9 V of vwp, is the core study's at tt. The lever grows with the code, which is why the AC crossing rises from code 0 to code 7 while the hand figure barely moves.
+
+No compensation had to change. The first run at revision ``ca8fd30`` read a peak ratio of 7.5 at sf and code 7, where the stack carries 7.7 µA and the main loop's unity-gain frequency is 11.8 MHz. The waveform zigzagged from one 0.2 µs sample to the next, the trapezoidal rule's own ringing, and with Gear's method the same case reads 0.08. Both transient benches now integrate with Gear's method.

@@ -71,7 +71,7 @@ A second reading of the plan and the specification, without simulation, raised f
    * - No bench can see the V_mid servo oscillate, because operating-point, AC and noise analyses find its equilibrium even when that is unstable. A rough estimate puts its crossing near 650 kHz with about 12 degrees of margin.
      - high
      - A transient bench on the extracted netlist steps vcm by 10 mV at every corner and trim code and requires V_mid and irep to settle without sustained ringing.
-     - that bench, with the servo (step 5)
+     - ``make settle`` at ``ce44f7a`` (design note "Bias generator and the block", section Servo stability and start-up): servo margin 93.5 to 99.5° with its crossing at 4.5 to 39 kHz, settling within 103 µs with no ringing, start-up from every start, at every corner and codes 0, 7 and the marked code; the bench on the extracted netlist comes with the layout
    * - The loop bench would take I_Q from vdd alone, while the bias ladders draw from vcm and the replica mirror sinks current from irep. At ff 7.8 µA at vdd plus 0.3 µA at vcm and 0.2 µA at irep passes a check of vdd alone and still misses the 8 µA of the specification.
      - medium
      - iq_ua is the vdd current plus every current that enters the block at vcm and irep.
