@@ -168,11 +168,11 @@ def deck(corner, netlist, temp=27):
     return "\n".join(head + lines[1:]) + "\n"
 
 
-def run(corner, folder, temp=27):
+def run(corner, folder, temp=27, circuit=None):
     folder = Path(folder) / (corner if temp == 27 else f"{corner}_{temp}C")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "gain_boosted_ota.spice"
-    netlist.write_text(spice_plain(bias.circuit()))
+    netlist.write_text(spice_plain(circuit or bias.circuit()))
     try:
         return parse(sim.ngspice(deck(corner, netlist, temp), folder))
     except RuntimeError as error:

@@ -1,0 +1,76 @@
+"""The hand model's prediction of the block's two faults, at each corner's marked code.
+
+The code sweep runs on the clean block and on a copy whose main-core M5p is
+diode-connected. Calibration reads the replica, which neither fault touches, so both
+faulted blocks keep the clean block's code and vwp. The model then gives the faulted
+gain from the faulted operating point with the P booster's gain taken as none, and the
+faulted I_Q from the clean operating point with M3p four times wider.
+"""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sunlay.analysis import hand, report
+from sunlay.blocks.ota import bias, core, study, sweep
+from sunlay.circuit import Circuit
+
+
+def diode_m5p_block():
+    """The block with its main core's M5p diode-connected, for the prediction only."""
+    block = bias.circuit()
+    faulted = Circuit(block.name, ports=list(block.ports))
+    for d in block.devices:
+        nets = {t: d.net(t) for t in d.terminals}
+        if d.kind == "resistor":
+            faulted.add_resistor(d.name, d.model, d.l, nets["r0"], nets["r1"], nets["sub"])
+            continue
+        if d.name == "M5p":
+            nets["g"] = nets["d"]
+        faulted.add(d.name, d.model, d.w, d.l, d.nf, nets["d"], nets["g"], nets["s"], nets["b"])
+    return faulted
+
+
+def table(code):
+    circuit = core.circuit(core.BLOCK_CORE)
+    rows = {d.name: dict(code.devices[d.name], w=d.w) for d in circuit.devices}
+    return hand.checked(rows, names=[d.name for d in circuit.devices])
+
+
+def predict(corner, folder):
+    clean = sweep.run(corner, Path(folder) / "clean")
+    faulted = sweep.run(corner, Path(folder) / "m5p_diode", circuit=diode_m5p_block())
+    marked = sweep.pick([c.irep for c in clean], sweep.STACK_TARGET * sweep.IREP_SHARE)
+    faulted_code = sweep.pick([c.irep for c in faulted], sweep.STACK_TARGET * sweep.IREP_SHARE)
+    d = table(clean[marked])
+    iq = hand.iq_with_wide_m3p(d, clean[marked].iq, report.M3P_SCALE)
+    gain = hand.gain_db(report.without_booster(table(faulted[faulted_code])))
+    return marked, faulted_code, hand.gain_db(d), gain, clean[marked].iq, iq
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.faults")
+    parser.add_argument("--out", default="build/runs/faults")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--report")
+    args = parser.parse_args(argv)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {c: pool.submit(predict, c, Path(args.out) / c) for c in study.CORNERS}
+    lines = [f"Written by python -m sunlay.analysis.faults {' '.join(argv or sys.argv[1:])}, "
+             f"at {study._revision()}.", "",
+             "| corner | code clean / M5p diode | gain clean (dB) | gain M5p diode (dB) "
+             "| I_Q clean (uA) | I_Q M3p x4 (uA) |", "|---|---|---|---|---|---|"]
+    for corner in study.CORNERS:
+        marked, faulted, gain, faulted_gain, iq, wide = futures[corner].result()
+        lines.append(f"| {corner} | {marked} / {faulted} | {gain:.1f} | {faulted_gain:.1f} "
+                     f"| {iq * 1e6:.2f} | {wide * 1e6:.2f} |")
+    output = "\n".join(lines) + "\n"
+    print(output, end="")
+    if args.report:
+        Path(args.report).write_text(output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
