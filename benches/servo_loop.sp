@@ -33,12 +33,14 @@ echo "point vwp=$&v(vwp) vmid=$&v(vout) gm_pair=$&gm_pair c_vwp=$&c_vwp"
 * servo: a voltage, then a current, injected at vwp
 ac dec 20 0.1 1g
 let tv = -v(vwpa) / v(vwp)
+* plots are numbered over the whole session, so each AC's is named as it stands
+set servo_plot = $curplot
 alter vs acmag = 0
 alter is acmag = 1
 ac dec 20 0.1 1g
 let forward = -i(vs)
 let ti = -forward / (forward + 1)
-let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let t = ({$servo_plot}.tv * ti - 1) / ({$servo_plot}.tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 let servo_dc_db = tdb[0]
@@ -58,12 +60,13 @@ alter is acmag = 0
 alter vm acmag = 1
 ac dec 20 0.1 1g
 let tvm = -v(vout) / v(vin)
+set main_plot = $curplot
 alter vm acmag = 0
 alter im acmag = 1
 ac dec 20 0.1 1g
 let forward = -i(vm)
 let tim = -forward / (forward + 1)
-let tm = (ac3.tvm * tim - 1) / (ac3.tvm + tim + 2)
+let tm = ({$main_plot}.tvm * tim - 1) / ({$main_plot}.tvm + tim + 2)
 let tmdb = db(tm)
 let tmph = 180 / pi * cph(tm)
 let main_dc_db = tmdb[0]

@@ -1,18 +1,22 @@
 Settle of gain_boosted_ota: vcm stepped by +10 mV and back, at one trim code
-* The kit's models, the supply (vdd) and the block are put in by the runner. The code
-* is the parameter code. The waveforms go to settle.dat in the run folder, and
+* The kit's models, the supply (vdd) and the block are put in by the runner. With the
+* parameter code under zero, calibration as in benches/loop.sp picks the code, else the
+* code is taken as given. The waveforms go to settle.dat in the run folder, and
 * benches/settle_post.py prints the settling figures from them.
-.param code=4
+.param code=-1
 .param step_at=50u back_at=550u stop=1.05m
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 PWL(0 {vdd/2} {step_at} {vdd/2} {step_at+1n} {vdd/2+0.01} {back_at} {vdd/2+0.01} {back_at+1n} {vdd/2})
 Virep irep 0 0.9
-Vt0 trim0 0 {vdd*(code-2*floor(code/2))}
-Vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 trim2 0 {vdd*floor(code/4)}
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
 Xdut vout vout vcm trim0 trim1 trim2 irep vdd vss gain_boosted_ota
 Cload vout 0 2.5p
+.csparam supply={vdd}
+.csparam irep_target=43.75n
+.csparam fixed_code={code}
 
 * See benches/sweep.sp for why the operating point starts this way. Gear's method
 * keeps the trapezoidal rule's sample-to-sample ringing out of fast codes.
@@ -22,6 +26,43 @@ Cload vout 0 2.5p
 
 .control
 set num_threads=1
+if fixed_code < 0
+* calibration begins: every code in turn, irep read at each, and the code whose irep
+* lies nearest irep_target in ratio kept, the lower code on a tie
+let cal_code = 0
+let cal_best = 0
+let cal_distance = 1e30
+while cal_code < 8
+  let cal_b0 = (cal_code % 2) * supply
+  let cal_b1 = (floor(cal_code / 2) % 2) * supply
+  let cal_b2 = (floor(cal_code / 4) % 2) * supply
+  alter vt0 dc = $&cal_b0
+  alter vt1 dc = $&cal_b1
+  alter vt2 dc = $&cal_b2
+  op
+  let cal_here = abs(ln(-i(virep) / irep_target))
+  if cal_here < cal_distance
+    let cal_distance = cal_here
+    let cal_best = cal_code
+  end
+  let cal_code = cal_code + 1
+end
+let cal_b0 = (cal_best % 2) * supply
+let cal_b1 = (floor(cal_best / 2) % 2) * supply
+let cal_b2 = (floor(cal_best / 4) % 2) * supply
+alter vt0 dc = $&cal_b0
+alter vt1 dc = $&cal_b1
+alter vt2 dc = $&cal_b2
+echo "code = $&cal_best"
+* calibration ends
+else
+  let cal_b0 = (fixed_code % 2) * supply
+  let cal_b1 = (floor(fixed_code / 2) % 2) * supply
+  let cal_b2 = (floor(fixed_code / 4) % 2) * supply
+  alter vt0 dc = $&cal_b0
+  alter vt1 dc = $&cal_b1
+  alter vt2 dc = $&cal_b2
+end
 tran 0.2u 1.05m
 let irep_in = -i(virep)
 wrdata settle.dat v(vout) irep_in

@@ -1,0 +1,89 @@
+Loop gain, I_Q and V_mid of gain_boosted_ota at the code that calibration picks
+* Calibration sets every code in turn and keeps the one whose irep lies nearest 43.75 nA
+* (a 32nd of a 1.4 uA stack) in ratio. At that code the loop is broken at vin and read by
+* Middlebrook's double injection, a voltage and then a current,
+* T = (Tv Ti - 1) / (Tv + Ti + 2), and the operating point gives V_mid and I_Q, which
+* counts every current where it enters the block (vdd, vcm, irep).
+Vm vin vout dc 0 ac 1
+Im 0 vin dc 0 ac 0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vdd/2}
+Virep irep 0 0.9
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Xdut vin vout vcm trim0 trim1 trim2 irep vdd vss gain_boosted_ota
+Cload vout 0 2.5p
+.csparam supply={vdd}
+.csparam irep_target=43.75n
+
+* The xhigh_po model's resistance falls at hundreds of volts, so Newton's first step from
+* zero can land on a solution with the ladder far out of range. Starting from gmin
+* stepping with the ladder's taps set near their values avoids it.
+.options noopiter
+.nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
+.nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
+
+.control
+set num_threads=1
+* calibration begins: every code in turn, irep read at each, and the code whose irep
+* lies nearest irep_target in ratio kept, the lower code on a tie
+let cal_code = 0
+let cal_best = 0
+let cal_distance = 1e30
+while cal_code < 8
+  let cal_b0 = (cal_code % 2) * supply
+  let cal_b1 = (floor(cal_code / 2) % 2) * supply
+  let cal_b2 = (floor(cal_code / 4) % 2) * supply
+  alter vt0 dc = $&cal_b0
+  alter vt1 dc = $&cal_b1
+  alter vt2 dc = $&cal_b2
+  op
+  let cal_here = abs(ln(-i(virep) / irep_target))
+  if cal_here < cal_distance
+    let cal_distance = cal_here
+    let cal_best = cal_code
+  end
+  let cal_code = cal_code + 1
+end
+let cal_b0 = (cal_best % 2) * supply
+let cal_b1 = (floor(cal_best / 2) % 2) * supply
+let cal_b2 = (floor(cal_best / 4) % 2) * supply
+alter vt0 dc = $&cal_b0
+alter vt1 dc = $&cal_b1
+alter vt2 dc = $&cal_b2
+echo "code = $&cal_best"
+* calibration ends
+
+op
+let vmid_mv = v(vout) * 1000
+let ivdd = -i(vdd)
+let ivcm = -i(vcm)
+let iirep = -i(virep)
+let iq_ua = (ivdd + (ivcm + abs(ivcm)) / 2 + (iirep + abs(iirep)) / 2) * 1e6
+echo "vmid_mv = $&vmid_mv"
+echo "iq_ua = $&iq_ua"
+
+ac dec 20 0.1 1g
+let tv = -v(vout) / v(vin)
+* plots are numbered over the whole session, so the first AC's is named as it stands
+set voltage_plot = $curplot
+alter vm acmag = 0
+alter im acmag = 1
+ac dec 20 0.1 1g
+let forward = -i(vm)
+let ti = -forward / (forward + 1)
+let t = ({$voltage_plot}.tv * ti - 1) / ({$voltage_plot}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+let gain_db = tdb[0]
+meas ac ugb_hz when tdb=0 fall=1
+meas ac phase_at_ugb find tph at=ugb_hz
+let ugb_mhz = ugb_hz / 1e6
+let pm_deg = 180 + phase_at_ugb
+echo "gain_db = $&gain_db"
+echo "ugb_mhz = $&ugb_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,73 @@
+Least loop gain of gain_boosted_ota with its output moved 350 mV either side of V_mid
+* Calibration as in benches/loop.sp. The dc source Vm in the feedback path then holds
+* vout at V_mid - Vm while vin stays near V_mid, in 50 mV steps from +350 mV to -350 mV,
+* and at each step the loop gain is read at 0.1 Hz through Vm. At that frequency the
+* input's gate capacitance is far above the output resistance, so the series probe
+* alone reads the dc loop gain.
+Vm vin vout dc 0 ac 1
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vdd/2}
+Virep irep 0 0.9
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 0
+Xdut vin vout vcm trim0 trim1 trim2 irep vdd vss gain_boosted_ota
+Cload vout 0 2.5p
+.csparam supply={vdd}
+.csparam irep_target=43.75n
+
+* The xhigh_po model's resistance falls at hundreds of volts, so Newton's first step from
+* zero can land on a solution with the ladder far out of range. Starting from gmin
+* stepping with the ladder's taps set near their values avoids it.
+.options noopiter
+.nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
+.nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
+
+.control
+set num_threads=1
+* calibration begins: every code in turn, irep read at each, and the code whose irep
+* lies nearest irep_target in ratio kept, the lower code on a tie
+let cal_code = 0
+let cal_best = 0
+let cal_distance = 1e30
+while cal_code < 8
+  let cal_b0 = (cal_code % 2) * supply
+  let cal_b1 = (floor(cal_code / 2) % 2) * supply
+  let cal_b2 = (floor(cal_code / 4) % 2) * supply
+  alter vt0 dc = $&cal_b0
+  alter vt1 dc = $&cal_b1
+  alter vt2 dc = $&cal_b2
+  op
+  let cal_here = abs(ln(-i(virep) / irep_target))
+  if cal_here < cal_distance
+    let cal_distance = cal_here
+    let cal_best = cal_code
+  end
+  let cal_code = cal_code + 1
+end
+let cal_b0 = (cal_best % 2) * supply
+let cal_b1 = (floor(cal_best / 2) % 2) * supply
+let cal_b2 = (floor(cal_best / 4) % 2) * supply
+alter vt0 dc = $&cal_b0
+alter vt1 dc = $&cal_b1
+alter vt2 dc = $&cal_b2
+echo "code = $&cal_best"
+* calibration ends
+
+* the loop's own vectors live in the const plot, which every analysis can see
+setplot const
+let offset = 0.35
+let gain_min_db = 1e9
+while offset > -0.35 - 0.025
+  alter vm dc = $&offset
+  ac lin 1 0.1 0.1
+  let here_db = db(-v(vout) / v(vin))
+  if here_db < gain_min_db
+    let gain_min_db = here_db
+  end
+  let offset = offset - 0.05
+end
+echo "gain_min_db = $&gain_min_db"
+.endc
+.end
