@@ -154,3 +154,19 @@ Figure of merit
 ~~~~~~~~~~~~~~~
 
 Equation (21) of the reference paper is the unity-gain frequency times the load over I_Q. From the paper's post-layout tt row (Table 2: 5.29 MHz, 2.5 pF, 4.79 µA) it is 2761 MHz·pF/mA, while the paper's Table 7 prints 2792. Our core alone, before layout and without its bias generator, gives 2.65 MHz × 2.5 pF / 4.09 µA = 1619 MHz·pF/mA from the study's tt AC run.
+
+Faults of the block, predicted
+------------------------------
+
+Before the two faults enter the block's sign-off, ``python -m sunlay.analysis.faults`` at revision ``31a46be`` (``doc/reports/fault_predictions.txt``) predicted them at each corner's marked code. Calibration and the servo read the replica, which neither fault touches, so the code and vwp hold. The faulted gain is the model's at the operating point of a block whose main M5p is diode-connected, with the P booster's gain taken as none. The faulted I_Q is the model's from the clean operating point with the main core's M3p four times wider, added to the block's own I_Q.
+
+.. csv-table::
+   :header: "corner", "code", "gain clean (dB)", "gain M5p diode (dB)", "I_Q clean (µA)", "I_Q M3p ×4 (µA)"
+
+   "tt", "4", "102.4", "31.6", "4.65", "5.92"
+   "ss", "5", "104.1", "32.3", "3.51", "4.09"
+   "ff", "3", "100.3", "28.7", "6.36", "8.59"
+   "fs", "6 (5 with the fault)", "101.6", "22.1", "5.92", "11.09"
+   "sf", "2", "101.4", "45.4", "5.72", "5.42"
+
+M5p diode-connected should fail the dc gain row at every corner. M3p four times wider should fail the quiescent current row at ff and fs only.
