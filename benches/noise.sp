@@ -16,8 +16,11 @@ Cload vout 0 2.5p
 
 * The xhigh_po model's resistance falls at hundreds of volts, so Newton's first step from
 * zero can land on a solution with the ladder far out of range. Starting from gmin
-* stepping with the ladder's taps set near their values avoids it.
+* stepping with the ladder's taps and the cores' main nodes set near their values avoids
+* it, and keeps Newton away from a second solution with the output near ground.
 .options noopiter
+.nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
+.nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
 .nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
 
