@@ -21,8 +21,10 @@ Cload vout 0 2.5p
 * The xhigh_po model's resistance falls at hundreds of volts, so Newton's first step from
 * zero can land on a solution with the ladder far out of range. Starting from gmin
 * stepping with the ladder's taps and the cores' main nodes set near their values avoids
-* it, and keeps Newton away from a second solution with the output near ground.
-.options noopiter
+* it, and keeps Newton away from a second solution with the output near ground. A
+* shunt of 1e15 ohm on every node (0.5 fA at the wells) keeps gmin stepping from the
+* model's overflow in about one mismatch sample of twenty.
+.options noopiter rshunt=1e15
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492

@@ -20,7 +20,7 @@ Cload vout 0 2.5p
 
 * See benches/sweep.sp for why the operating point starts this way. Gear's method
 * keeps the trapezoidal rule's sample-to-sample ringing out of fast codes.
-.options noopiter method=gear
+.options noopiter rshunt=1e15 method=gear
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
