@@ -36,6 +36,7 @@ study: venv
 # hand model at the five corners beside the study's AC and noise runs
 hand: venv
 	$(PY) -m sunlay.analysis.report --jobs $(or $(JOBS),2) --report doc/reports/hand.txt
+	$(PY) -m sunlay.analysis.block --corner tt --report doc/reports/block_hand.txt
 
 # every trim code of the block at the five corners, and ff at 70 C for the top tap's well
 sweep: venv
@@ -61,6 +62,8 @@ test: layouts
 	awk '/^Marked/ {found = 1} found && /^\| tt / {print; exit}' build/sweep-tt.txt; \
 	$(PY) -m sunlay.blocks.ota.servo --corners tt --out build/runs/servo-tt > build/servo-tt.txt || status=1; \
 	grep '^Servo crossing' build/servo-tt.txt; \
+	$(PY) -m sunlay.analysis.block --corner tt --out build/runs/block-tt > build/block-tt.txt || status=1; \
+	tail -n 1 build/block-tt.txt; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \

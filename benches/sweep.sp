@@ -28,8 +28,8 @@ Cload vout 0 2.5p
 .control
 set num_threads=1
 set fields = ( id vgs vth vds vdsat gm gds gmbs cgg cgs cgb capbd capbs )
-set nfets = ( m1n m4n m5n m6n m2n m3n m7n m8n )
-set pfets = ( m1p m4p m5p m6p m2p m3p )
+set nfets = ( m1n m4n m5n m6n m2n m3n m7n m8n ms1 ms2 mcvwp )
+set pfets = ( m1p m4p m5p m6p m2p m3p ms3 ms4 )
 let code = 0
 while code < 8
   let b0 = (code % 2) * supply
@@ -65,7 +65,7 @@ while code < 8
     echo "node $&code $n $&value"
   end
 
-  * the main core's devices, for the study's pass conditions at this code
+  * the main core's devices, for the study's pass conditions at this code, and the servo's
   foreach d $nfets
     foreach f $fields
       let value = @m.xdut.x{$d}.msky130_fd_pr__nfet_01v8[{$f}]

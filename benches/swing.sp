@@ -24,7 +24,7 @@ Cload vout 0 2.5p
 * shunt of 1e15 ohm on every node (0.5 fA at the wells) keeps gmin stepping from the
 * model's overflow in about one mismatch sample of twenty.
 .options noopiter rshunt=1e15
-.nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
+.nodeset v(vin)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
 .nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
@@ -64,15 +64,19 @@ echo "code = $&cal_best"
 setplot const
 let offset = 0.35
 let gain_min_db = 1e9
+let offset_at_min = 0
 while offset > -0.35 - 0.025
   alter vm dc = $&offset
   ac lin 1 0.1 0.1
   let here_db = db(-v(vout) / v(vin))
   if here_db < gain_min_db
     let gain_min_db = here_db
+    let offset_at_min = offset
   end
   let offset = offset - 0.05
 end
+let offset_at_min_mv = offset_at_min * 1000
 echo "gain_min_db = $&gain_min_db"
+echo "offset_at_min_mv = $&offset_at_min_mv"
 .endc
 .end

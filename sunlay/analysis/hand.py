@@ -355,6 +355,67 @@ def noise(d, kinds, areas, coefficients):
     return math.sqrt(total), {name: power / total for name, power in powers.items()}
 
 
+def input_density(d, kinds, areas, coefficients, frequency):
+    """The core's noise referred to its input (V^2/Hz) at one frequency, before the loop."""
+    gm = transconductance(d)
+    total = 0.0
+    for name, weight in noise_gains(d).items():
+        ratio, coefficient, exponent = coefficients[kinds[name]]
+        current = thermal(d, name, ratio) + flicker(d, name, coefficient, areas[name]) / frequency ** exponent
+        total += (weight / gm) ** 2 * current
+    return total
+
+
+def lever(d):
+    """V_mid's move for a volt of vwp. Raising M2p's well lifts its source by g_mb over the
+    node's conductance, and M1p's gate with it, which moves V_mid by g_m1p over G_m."""
+    node = d["M2p"]["gm"] + d["M2p"]["gmbs"] + d["M2p"]["gds"] + d["M3p"]["gds"]
+    return d["M2p"]["gmbs"] / node * d["M1p"]["gm"] / transconductance(d)
+
+
+def amplifier_density(amp, coefficients, areas, frequency):
+    """The servo amplifier's noise referred to its input (V^2/Hz): both pair devices and
+    both mirror devices, each over the pair's g_m."""
+    gm = amp["Ms1"]["gm"]
+    total = 0.0
+    for name, kind in (("Ms1", "n"), ("Ms2", "n"), ("Ms3", "p"), ("Ms4", "p")):
+        ratio, coefficient, exponent = coefficients[kind]
+        current = (thermal(amp, name, ratio)
+                   + flicker(amp, name, coefficient, areas[name]) / frequency ** exponent)
+        total += current / gm ** 2
+    return total
+
+
+def servo_crossing(d, amp):
+    """The servo's crossing: the pair's g_m times the lever over the capacitance on vwp."""
+    capacitance = cap(amp, "Mcvwp", "cgg") + 2 * ov(amp, "Mcvwp")
+    return amp["Ms1"]["gm"] * lever(d) / (2 * math.pi * capacitance)
+
+
+def block_noise(d, kinds, areas, coefficients, amp, amp_areas, replica=8):
+    """Output noise of the block (V rms) with its shares: the core as in noise(), and
+    what the servo writes onto vwp. Within the servo's bandwidth it holds the replica's
+    midpoint on vcm, so the replica's input noise, which is replica times the core's,
+    and the amplifier's reach the core's output as they are. The ladder's noise reaches
+    both cores alike and cancels there, and above the servo's crossing the MOS
+    capacitors on the taps have filtered it, so it is left out."""
+    frequencies = grid()
+    response = closed_loop(d, frequencies)
+    crossing = servo_crossing(d, amp)
+    core_total, shares = noise(d, kinds, areas, coefficients)
+    core_power = core_total ** 2
+    passed = [1 / (1 + (f / crossing) ** 2) * h for f, h in zip(frequencies, response)]
+    replica_power = integral([replica * input_density(d, kinds, areas, coefficients, f) * g
+                              for f, g in zip(frequencies, passed)], frequencies)
+    amp_power = integral([amplifier_density(amp, coefficients, amp_areas, f) * g
+                          for f, g in zip(frequencies, passed)], frequencies)
+    total = core_power + replica_power + amp_power
+    result = {name: share * core_power / total for name, share in shares.items()}
+    result["replica through the servo"] = replica_power / total
+    result["servo amplifier"] = amp_power / total
+    return math.sqrt(total), result
+
+
 # fault predictions
 
 

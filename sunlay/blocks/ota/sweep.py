@@ -36,8 +36,10 @@ RAIL_UNDER_SOURCE = 0.3
 FIGURES = ("vmid", "vrep", "vwp", "gp", "vwn", "irep", "ivdd", "ivcm", "istack", "rstack",
            "i2n", "i7n", "i2p", "r2n", "r7n", "r2p", "i5p", "i6p", "r5p", "r6p", "itail", "iwell")
 NODES = ("cp", "cn", "g4p", "g4n", "gn")
-DEVICES = ("M1n", "M4n", "M5n", "M6n", "M2n", "M3n", "M7n", "M8n", "M1p", "M4p", "M5p", "M6p",
-           "M2p", "M3p")
+CORE = ("M1n", "M4n", "M5n", "M6n", "M2n", "M3n", "M7n", "M8n", "M1p", "M4p", "M5p", "M6p",
+        "M2p", "M3p")
+SERVO = ("Ms1", "Ms2", "Mcvwp", "Ms3", "Ms4")
+DEVICES = CORE + SERVO
 CODE_LINE = re.compile(r"^code (\d+) (.*)$")
 
 
@@ -137,7 +139,8 @@ def core_checks(code, circuit):
     """The core study's pass conditions at one code, the poles from the hand model."""
     rows = {d.name: dict(code.devices[d.name], w=d.w) for d in circuit.devices}
     d = hand.checked(rows, names=[d.name for d in circuit.devices])
-    headroom = min((abs(v["vds"]) - abs(v["vdsat"]), name) for name, v in code.devices.items())
+    headroom = min((abs(v["vds"]) - abs(v["vdsat"]), name) for name, v in code.devices.items()
+                   if name in CORE)
     strong = [name for name in study.WEAK
               if abs(code.devices[name]["vgs"]) >= abs(code.devices[name]["vth"])]
     ugb = hand.ugb(d)
