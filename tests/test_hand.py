@@ -289,3 +289,44 @@ def test_coefficients_garbled_line_fails():
 def test_coefficients_of_a_flat_spectrum_fail():
     with pytest.raises(report.ReportError, match="does not fall"):
         report.coefficients(DEVICE_RUN.replace("s1=8.2e-11", "s1=2.0e-11"), {"n": 1, "p": 1})
+
+
+# the block's servo path
+
+def amplifier(gm=1e-6, current=50e-9):
+    return {name: device(gm=gm, current=current, cgg=1e-12, overlap=0.0)
+            for name in ("Ms1", "Ms2", "Ms3", "Ms4", "Mcvwp")}
+
+
+def test_lever_by_hand():
+    d = table()
+    # M2p's well moves its source by 1 / 11.2 of a volt, and V_mid by 10 uS over G_m of that
+    assert hand.lever(d) == pytest.approx(1 / 11.2 * 10e-6 / hand.transconductance(d))
+
+
+def test_amplifier_density_by_hand():
+    # four devices of 50 nA at 2 q I_D each, over a pair g_m of 1 uS
+    amp = amplifier()
+    areas = {name: 1.0 for name in amp}
+    found = hand.amplifier_density(amp, {"n": (1.0, 0.0, 1.0), "p": (1.0, 0.0, 1.0)}, areas, 1e3)
+    assert found == pytest.approx(4 * 2 * hand.Q * 50e-9 / 1e-12)
+
+
+def test_servo_crossing_by_hand():
+    d, amp = table(), amplifier()
+    assert hand.servo_crossing(d, amp) == pytest.approx(1e-6 * hand.lever(d) / (2 * math.pi * 1e-12))
+
+
+def test_block_noise_adds_the_servo_path():
+    d = table()
+    kinds = {name: name[-1] for name in hand.DEVICES}
+    areas = {name: 1.0 for name in hand.DEVICES}
+    coefficients = {"n": (1.0, 1e-12, 1.0), "p": (1.0, 1e-12, 1.0)}
+    quiet = amplifier(gm=1.0, current=1e-15)
+    amp_areas = {name: 1e12 for name in quiet}
+    core_only, _ = hand.noise(d, kinds, areas, coefficients)
+    none, shares = hand.block_noise(d, kinds, areas, coefficients, quiet, amp_areas, replica=0)
+    assert none == pytest.approx(core_only, rel=1e-6)
+    more, shares = hand.block_noise(d, kinds, areas, coefficients, quiet, amp_areas, replica=8)
+    assert more > core_only and shares["replica through the servo"] > 0
+    assert sum(shares.values()) == pytest.approx(1)
