@@ -247,3 +247,13 @@ def test_branch_sum_by_hand():
     # the ladder's 0.9 V over 9 MOhm (lengths rounded to the grid)
     assert sweep.branch_sum(c) == pytest.approx(3.0e-6 + 0.375e-6 + 0.05e-6 + 0.03e-6 + 0.1e-6,
                                                 rel=1e-4)
+
+
+def test_prediction_overrides():
+    from sunlay.analysis import predict
+    params = predict.sizing(["m1n=112:0.35:16", "M3n=2:1:4"])
+    assert params.m1n == Size(112.0, 0.35, 16) and params.m3n == Size(2.0, 1.0, 4)
+    with pytest.raises(ValueError, match="names no device"):
+        predict.sizing(["m9n=1:1:1"])
+    with pytest.raises(ValueError, match="not understood"):
+        predict.sizing(["m1n=112:0.35"])
