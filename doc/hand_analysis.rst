@@ -170,3 +170,19 @@ Before the two faults enter the block's sign-off, ``python -m sunlay.analysis.fa
    "sf", "2", "101.4", "45.4", "5.72", "5.42"
 
 M5p diode-connected should fail the dc gain row at every corner. M3p four times wider should fail the quiescent current row at ff and fs only.
+
+Predictions for the block's sizings
+-----------------------------------
+
+``python -m sunlay.analysis.predict`` finds the block's operating point at each corner's marked code with the code sweep and gives the model's gain, unity-gain frequency, p4, p5 and I_Q there. Each sizing's prediction is recorded here before that sizing's loop bench runs. The runs at revision ``d8fdd40`` are in ``doc/reports/sizing_predictions.txt``. Sizing A is the block as the bias step drew it, whose loop bench had already run (design note "Benches of the block"). B, B′ and C change one device each, and D takes the changes of B and C in part.
+
+.. csv-table:: Predictions at the marked codes (tt, ss, ff, fs, sf)
+   :header: "sizing", "change", "codes", "UGB (MHz)", "p5 / UGB", "I_Q (µA)", "failed"
+
+   "A", "none", "4, 5, 3, 6, 2", "2.54 to 2.86", "2.5 (fs) to 10.9", "3.51 to 6.36", "p5 at fs"
+   "B", "M1n 96 µm", "5, 6, 4, 7, 3", "2.70 to 3.09", "2.8 (fs) to 12.5", "3.63 to 6.48", "p5 at fs, fs at the top code"
+   "B′", "M1n 64 µm", "6, 7, 5, 7, 4", "1.97 to 2.70", "5.6 to 17.7", "3.48 to 6.33", "fs at the top code with the servo railed, ss at the top code"
+   "C", "M3n L 1.0 µm", "4, 5, 3, 6, 2", "2.35 to 2.68", "2.9 (fs) to 14.9", "3.47 to 6.49", "p5 at fs"
+   "D", "M1n 112 µm and M3n L 1.0 µm", "5, 6, 4, 6, 3", "2.36 to 3.08", "3.6 (fs) to 13.2", "3.86 to 6.84", "none"
+
+For sizing D the model predicts, corner by corner, a dc gain of 102.3, 104.1, 100.2, 101.6 and 101.4 dB, a unity-gain frequency of 2.96, 2.96, 3.08, 2.36 and 3.00 MHz, p4 of 34.2, 22.9, 50.4, 100.5 and 10.4 MHz, p5 of 19.5, 11.9, 30.8, 8.6 and 39.7 MHz, and I_Q of 5.03, 3.86, 6.84, 5.68 and 6.30 µA (tt, ss, ff, fs, sf).
