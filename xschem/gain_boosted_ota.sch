@@ -55,7 +55,7 @@ N 420 0 460 0 {lab=vss}
 C {lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1n
 L=0.35
-W=128
+W=112
 nf=16
 mult=1
 model=nfet_01v8
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1660 30 0 1 {name=l35 sig_type=std_logic lab=gn}
 N 1620 0 1660 0 {lab=vwn}
 C {lab_pin.sym} 1660 0 0 1 {name=l36 sig_type=std_logic lab=vwn}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M3n
-L=1.4
+L=1
 W=2
 nf=4
 mult=1
@@ -295,7 +295,7 @@ N 1020 200 1060 200 {lab=vss}
 C {lab_pin.sym} 1060 200 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=RM1n
 L=0.35
-W=16
+W=14
 nf=2
 mult=1
 model=nfet_01v8
@@ -486,7 +486,7 @@ C {lab_pin.sym} 1060 430 0 1 {name=l119 sig_type=std_logic lab=Rgn}
 N 1020 400 1060 400 {lab=vwn}
 C {lab_pin.sym} 1060 400 0 1 {name=l120 sig_type=std_logic lab=vwn}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=RM3n_0
-L=1.4
+L=1
 W=0.5
 nf=1
 mult=1
@@ -502,7 +502,7 @@ C {lab_pin.sym} 1260 430 0 1 {name=l123 sig_type=std_logic lab=vss}
 N 1220 400 1260 400 {lab=vss}
 C {lab_pin.sym} 1260 400 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=RM3n_1
-L=1.4
+L=1
 W=0.5
 nf=1
 mult=1
@@ -615,7 +615,7 @@ N 220 600 260 600 {lab=vdd}
 C {lab_pin.sym} 260 600 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=Mirep_0
 L=0.35
-W=8
+W=7
 nf=1
 mult=1
 model=nfet_01v8
@@ -631,7 +631,7 @@ N 420 600 460 600 {lab=vss}
 C {lab_pin.sym} 460 600 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=Mirep_1
 L=0.35
-W=8
+W=7
 nf=1
 mult=1
 model=nfet_01v8
