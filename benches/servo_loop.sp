@@ -27,7 +27,42 @@ Im 0 vin dc 0 ac 0
 
 .control
 set num_threads=1
-op
+* sane operating point begins: the kit's xhigh_po model has solutions hundreds of volts
+* out, so each way in is tried in turn until the ladder's tap vbn sits at its fraction of
+* vcm and the replica near vcm, and the analyses after it keep the way that worked
+setplot const
+let op_way = 0
+let op_sane = 0
+while op_sane < 1
+  if op_way = 0
+    option noopiter gminsteps=10 gmin=1e-12
+  end
+  if op_way = 1
+    option noopiter=0
+  end
+  if op_way = 2
+    option noopiter gminsteps=50
+  end
+  if op_way = 3
+    option noopiter=0 gminsteps=10 gmin=1e-11
+  end
+  if op_way > 3
+    echo "Error: no way in gives a sane operating point"
+    quit 1
+  end
+  op
+  let op_ratio = v(xdut.vbn) / v(vcm)
+  let op_replica = abs(v(xdut.vrep) - v(vcm))
+  if op_ratio > 0.68
+    if op_ratio < 0.73
+      if op_replica < 0.1
+        let op_sane = 1
+      end
+    end
+  end
+  let op_way = op_way + 1
+end
+* sane operating point ends
 let gm_pair = @m.xdut.xms1.msky130_fd_pr__nfet_01v8[gm]
 let c_vwp = @m.xdut.xmcvwp.msky130_fd_pr__nfet_01v8[cgg]
 echo "point vwp=$&v(vwp) vmid=$&v(vout) gm_pair=$&gm_pair c_vwp=$&c_vwp"

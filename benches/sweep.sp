@@ -38,7 +38,42 @@ while code < 8
   alter vt0 dc = $&b0
   alter vt1 dc = $&b1
   alter vt2 dc = $&b2
-  op
+  * sane operating point begins: the kit's xhigh_po model has solutions hundreds of volts
+  * out, so each way in is tried in turn until the ladder's tap vbn sits at its fraction of
+  * vcm and the replica near vcm, and the analyses after it keep the way that worked
+  setplot const
+  let op_way = 0
+  let op_sane = 0
+  while op_sane < 1
+    if op_way = 0
+      option noopiter gminsteps=10 gmin=1e-12
+    end
+    if op_way = 1
+      option noopiter=0
+    end
+    if op_way = 2
+      option noopiter gminsteps=50
+    end
+    if op_way = 3
+      option noopiter=0 gminsteps=10 gmin=1e-11
+    end
+    if op_way > 3
+      echo "Error: no way in gives a sane operating point"
+      quit 1
+    end
+    op
+    let op_ratio = v(xdut.vbn) / v(vcm)
+    let op_replica = abs(v(xdut.vrep) - v(vcm))
+    if op_ratio > 0.68
+      if op_ratio < 0.73
+        if op_replica < 0.1
+          let op_sane = 1
+        end
+      end
+    end
+    let op_way = op_way + 1
+  end
+  * sane operating point ends
 
   * pins, each current as it enters the block
   let ivdd = -i(vdd)
