@@ -35,7 +35,7 @@ let op_way = 0
 let op_sane = 0
 while op_sane < 1
   if op_way = 0
-    option noopiter gminsteps=10 gmin=1e-12
+    option noopiter gminsteps=0 gmin=1e-12
   end
   if op_way = 1
     option noopiter=0
@@ -44,7 +44,7 @@ while op_sane < 1
     option noopiter gminsteps=50
   end
   if op_way = 3
-    option noopiter=0 gminsteps=10 gmin=1e-11
+    option noopiter=0 gminsteps=0 gmin=1e-11
   end
   if op_way > 3
     echo "Error: no way in gives a sane operating point"

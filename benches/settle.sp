@@ -2,9 +2,11 @@ Settle of gain_boosted_ota: vcm stepped by +10 mV and back, at one trim code
 * The kit's models, the supply (vdd) and the block are put in by the runner. With the
 * parameter code under zero, calibration as in benches/loop.sp picks the code, else the
 * code is taken as given. The waveforms go to settle.dat in the run folder, and
-* benches/settle_post.py prints the settling figures from them.
+* benches/settle_post.py prints the settling figures from them. The transient finds its
+* own operating point, which can lie off the one found before it, so the first step
+* waits 400 us for the block to settle there.
 .param code=-1
-.param step_at=50u back_at=550u stop=1.05m
+.param step_at=400u back_at=900u stop=1.4m
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 PWL(0 {vdd/2} {step_at} {vdd/2} {step_at+1n} {vdd/2+0.01} {back_at} {vdd/2+0.01} {back_at+1n} {vdd/2})
@@ -49,7 +51,7 @@ while cal_code < 8
   let op_sane = 0
   while op_sane < 1
     if op_way = 0
-      option noopiter gminsteps=10 gmin=1e-12
+      option noopiter gminsteps=0 gmin=1e-12
     end
     if op_way = 1
       option noopiter=0
@@ -58,7 +60,7 @@ while cal_code < 8
       option noopiter gminsteps=50
     end
     if op_way = 3
-      option noopiter=0 gminsteps=10 gmin=1e-11
+      option noopiter=0 gminsteps=0 gmin=1e-11
     end
     if op_way > 3
       echo "Error: no way in gives a sane operating point"
@@ -108,7 +110,7 @@ let op_way = 0
 let op_sane = 0
 while op_sane < 1
   if op_way = 0
-    option noopiter gminsteps=10 gmin=1e-12
+    option noopiter gminsteps=0 gmin=1e-12
   end
   if op_way = 1
     option noopiter=0
@@ -117,7 +119,7 @@ while op_sane < 1
     option noopiter gminsteps=50
   end
   if op_way = 3
-    option noopiter=0 gminsteps=10 gmin=1e-11
+    option noopiter=0 gminsteps=0 gmin=1e-11
   end
   if op_way > 3
     echo "Error: no way in gives a sane operating point"
@@ -136,7 +138,7 @@ while op_sane < 1
   let op_way = op_way + 1
 end
 * sane operating point ends
-tran 0.2u 1.05m
+tran 0.2u 1.4m
 let irep_in = -i(virep)
 wrdata settle.dat v(vout) irep_in
 .endc

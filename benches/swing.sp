@@ -51,7 +51,7 @@ while cal_code < 8
   let op_sane = 0
   while op_sane < 1
     if op_way = 0
-      option noopiter gminsteps=10 gmin=1e-12
+      option noopiter gminsteps=0 gmin=1e-12
     end
     if op_way = 1
       option noopiter=0
@@ -60,7 +60,7 @@ while cal_code < 8
       option noopiter gminsteps=50
     end
     if op_way = 3
-      option noopiter=0 gminsteps=10 gmin=1e-11
+      option noopiter=0 gminsteps=0 gmin=1e-11
     end
     if op_way > 3
       echo "Error: no way in gives a sane operating point"
@@ -110,7 +110,7 @@ while offset > -0.35 - 0.025
   let op_sane = 0
   while op_sane < 1
     if op_way = 0
-      option noopiter gminsteps=10 gmin=1e-12
+      option noopiter gminsteps=0 gmin=1e-12
     end
     if op_way = 1
       option noopiter=0
@@ -119,7 +119,7 @@ while offset > -0.35 - 0.025
       option noopiter gminsteps=50
     end
     if op_way = 3
-      option noopiter=0 gminsteps=10 gmin=1e-11
+      option noopiter=0 gminsteps=0 gmin=1e-11
     end
     if op_way > 3
       echo "Error: no way in gives a sane operating point"

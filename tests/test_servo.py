@@ -170,3 +170,12 @@ def test_probe_copy_splits_the_servo_output():
     assert probe.ports[-2:] == ["vwpa", "vwp"]
     assert probe.device("Ms2").net("d") == "vwpa" and probe.device("Ms4").net("d") == "vwpa"
     assert probe.device("Mcvwp").net("g") == "vwp"
+
+
+def test_a_waveform_still_moving_before_the_step_fails():
+    times, values = wave(lambda t: math.exp(-t / 20e-6))
+    # a drift of 2 % of the step over the 50 us before it
+    drifting = [v + (0.0002 * (t - (STEP - settling.STILL)) / settling.STILL
+                     if STEP - settling.STILL <= t < STEP else 0.0) for t, v in zip(times, values)]
+    with pytest.raises(settling.SettleError, match="before the step"):
+        settling.step(times, drifting, STEP, BACK)

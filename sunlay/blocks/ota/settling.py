@@ -9,9 +9,11 @@ import math
 
 BAND = 0.01
 # the settle bench's steps of vcm, s
-STEP_AT = 50e-6
-BACK_AT = 550e-6
-STOP = 1.05e-3
+STEP_AT = 400e-6
+BACK_AT = 900e-6
+STOP = 1.4e-3
+# the stretch before a step over which the waveform must already be still, s
+STILL = 50e-6
 # share of each window, at its end, whose mean is taken as the final value
 FINAL_SHARE = 0.1
 
@@ -70,6 +72,10 @@ def step(times, values, start, end, band=BAND):
     if abs(size) <= 1e-9 * max(abs(final), abs(before[-1])):
         raise SettleError(f"the step at {start * 1e6:.1f} us moves nothing")
     limit = band * abs(size)
+    drift = max(abs(v - before[-1]) for t, v in zip(times, values) if start - STILL <= t < start)
+    if drift > limit:
+        raise SettleError(f"the waveform moves {drift / abs(size) * 100:.1f} % of the step in the "
+                          f"{STILL * 1e6:.0f} us before the step at {start * 1e6:.1f} us")
     outside = [t for t, v in window if abs(v - final) > limit]
     settle = (outside[-1] - start) if outside else 0.0
     direction = 1 if size > 0 else -1
