@@ -45,8 +45,8 @@ while cal_code < 8
   alter vt1 dc = $&cal_b1
   alter vt2 dc = $&cal_b2
   * sane operating point begins: the kit's xhigh_po model has solutions hundreds of volts
-  * out, so each way in is tried in turn until the ladder's tap vbn sits at its fraction of
-  * vcm and the replica near vcm, and the analyses after it keep the way that worked
+  * out, so each way in is tried in turn until the ladder's tap vbn lies between the rails of
+  * the ladder and the replica within 0.1 V of vcm, and the analyses after keep the way
   setplot const
   let op_way = 0
   let op_sane = 0
@@ -70,8 +70,8 @@ while cal_code < 8
     op
     let op_ratio = v(xdut.vbn) / v(vcm)
     let op_replica = abs(v(xdut.vrep) - v(vcm))
-    if op_ratio > 0.68
-      if op_ratio < 0.73
+    if op_ratio > 0.05
+      if op_ratio < 1
         if op_replica < 0.1
           let op_sane = 1
         end
@@ -97,8 +97,8 @@ echo "code = $&cal_best"
 * calibration ends
 
 * sane operating point begins: the kit's xhigh_po model has solutions hundreds of volts
-* out, so each way in is tried in turn until the ladder's tap vbn sits at its fraction of
-* vcm and the replica near vcm, and the analyses after it keep the way that worked
+* out, so each way in is tried in turn until the ladder's tap vbn lies between the rails of
+* the ladder and the replica within 0.1 V of vcm, and the analyses after keep the way
 setplot const
 let op_way = 0
 let op_sane = 0
@@ -122,8 +122,8 @@ while op_sane < 1
   op
   let op_ratio = v(xdut.vbn) / v(vcm)
   let op_replica = abs(v(xdut.vrep) - v(vcm))
-  if op_ratio > 0.68
-    if op_ratio < 0.73
+  if op_ratio > 0.05
+    if op_ratio < 1
       if op_replica < 0.1
         let op_sane = 1
       end

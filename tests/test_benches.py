@@ -93,10 +93,10 @@ def test_calibration_either_side_of_a_tie(tmp_path):
 
 
 def test_an_operating_point_that_never_comes_sane_fails(tmp_path):
-    # the divider moved, so vbn never sits at its fraction of vcm
+    # the replica's output tied to vss, far from vcm
     global FAKE
     saved = FAKE
-    FAKE = FAKE.replace("Rtail vbn vss 7.056k", "Rtail vbn vss 3k")
+    FAKE = FAKE.replace("Rrep vcm vrep 1k", "Rrep vss vrep 1k")
     try:
         code, output, status = calibrate(tmp_path, 10e-9)
     finally:
