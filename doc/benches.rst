@@ -18,49 +18,49 @@ Benches of the block
    * - ``benches/settle.sp``
      - Calibration, then vcm stepped by 10 mV and back. ``benches/settle_post.py`` prints the settling times of V_mid and irep, the overshoot and the ratio of the last two ringing peaks.
 
-The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. Every bench starts its operating point with ``.options noopiter rshunt=1e15`` and nodesets on the ladder's taps and the cores' main nodes. Without them the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty. The shunt is 1e15 Ω on every node, 0.5 fA at the wells.
+The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. Every bench starts its operating point with ``.options noopiter rshunt=1e15`` and nodesets on the ladder's taps and the cores' main nodes, and then takes a sane operating point. Without that the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty. A sane point keeps the ladder's tap vbn between its rails and the replica's output within 0.1 V of vcm, and where a way in fails that test the bench tries the next of four (dynamic gmin stepping, plain Newton, fixed gmin stepping in 50 steps, a larger gmin), and fails the run after the fourth. The shunt is 1e15 Ω on every node, 0.5 fA at the wells. The settle bench steps vcm only at 400 µs, because the transient finds its own operating point, which at fs lay off the one found before it and settled within tens of microseconds.
 
 Results on the schematic
 ------------------------
 
-The run ``signoff run signoff/ota.toml`` at revision ``86c54df`` took 93 s on eight cores and gave the following.
+The run ``signoff run signoff/ota.toml`` at revision ``5c58473`` (sizing D of the design note "OTA core", section Sizing of the block) took 116 s on eight cores and gave the following.
 
 .. csv-table::
    :header: "row", "limit", "tt", "ss", "ff", "fs", "sf"
 
-   "dc_gain (dB)", "≥ 80", "102.3", "104.0", "100.2", "101.5", "101.3"
-   "unity_gain_bandwidth (MHz)", "≥ 2", "2.68", "2.56", "2.88", "2.79", "2.87"
-   "phase_margin (deg)", "≥ 60", "79.7", "76.5", "81.6", "75.4", "78.2"
-   "quiescent_current (µA)", "≤ 8", "4.65", "3.50", "6.38", "5.93", "5.72"
-   "output_midpoint (mV)", "840 to 960", "904.0", "902.7", "905.6", "903.5", "905.1"
-   "dc_gain_mismatch, least of 40 (dB)", "≥ 80", "102.2", "103.9", "100.1", "101.3", "101.0"
-   "output_midpoint_mismatch, 40 samples (mV)", "840 to 960", "885 to 921", "883 to 921", "888 to 923", "889 to 921", "886 to 923"
-   "servo_settling_vmid (µs)", "≤ 200", "19.1", "23.7", "18.7", "89.5", "6.1"
-   "servo_settling_irep (µs)", "≤ 200", "21.9", "27.9", "21.5", "102.9", "14.3"
-   "servo_ringing", "< 0.5", "0", "0", "0", "0", "0.025"
-   "swing_gain, stretch (dB)", "≥ 70", "73.1", "52.8", "82.3", "40.1", "40.8"
-   "output_noise, stretch (µV rms)", "≤ 60", "151", "168", "139", "168", "158"
-   "dc_gain_hot, stretch, 70 °C (dB)", "≥ 80", "101.9", "103.9", "99.5", "98.8", "101.5"
+   "dc_gain (dB)", "≥ 80", "102.2", "103.9", "100.2", "101.5", "101.3"
+   "unity_gain_bandwidth (MHz)", "≥ 2", "3.01", "2.97", "3.12", "2.34", "3.02"
+   "phase_margin (deg)", "≥ 60", "80.0", "76.9", "82.0", "78.8", "78.6"
+   "quiescent_current (µA)", "≤ 8", "5.03", "3.84", "6.86", "5.68", "6.30"
+   "output_midpoint (mV)", "840 to 960", "903.2", "902.1", "904.8", "904.0", "904.6"
+   "dc_gain_mismatch, least of 40 (dB)", "≥ 80", "102.2", "103.8", "100.1", "101.3", "100.9"
+   "output_midpoint_mismatch, 40 samples (mV)", "840 to 960", "885 to 922", "883 to 922", "887 to 923", "886 to 922", "885 to 923"
+   "servo_settling_vmid (µs)", "≤ 200", "16.3", "19.5", "16.9", "86.3", "6.1"
+   "servo_settling_irep (µs)", "≤ 200", "16.5", "20.7", "18.9", "100.5", "15.5"
+   "servo_ringing", "< 0.5", "0", "0", "0", "0", "0.032"
+   "swing_gain, stretch (dB)", "≥ 70", "72.4", "51.0", "81.7", "40.2", "40.7"
+   "output_noise, stretch (µV rms)", "≤ 60", "157", "177", "142", "158", "161"
+   "dc_gain_hot, stretch, 70 °C (dB)", "≥ 80", "101.9", "103.8", "99.4", "98.8", "101.5"
 
-Every binding row holds on the schematic at every corner and in every sample. The stretch rows on swing and noise are missed. The least swing gain falls at one end of the swing, and the noise is treated below.
+Every binding row holds on the schematic at every corner and in every sample. The stretch rows on swing and noise are missed. The least swing gain falls at one end of the swing, and the noise is treated below. Signoff notes that some operating points converged only by ngspice's transient fallback. In the logs these are the top codes during calibration at fs and at ff and 70 °C, the far steps of the swing at fs, and the settle bench's first operating point at fs. Each of them passed the benches' sanity check.
 
-Both faults of this step are caught. With M5p diode-connected in the main core, dc_gain fails, and with the main core's M3p four times wider, quiescent_current fails. The hand model had predicted 22 to 45 dB for the first at every corner and 8.59 µA (ff) and 11.09 µA (fs) for the second (design note "Hand analysis", section Faults of the block, predicted).
+Both faults of this step are caught. With M5p diode-connected in the main core, dc_gain fails, and with the main core's M3p four times wider, quiescent_current fails. The hand model had predicted 22 to 45 dB for the first at every corner and 8.59 µA (ff) and 11.09 µA (fs) for the second, for sizing A (design note "Hand analysis", section Faults of the block, predicted).
 
-The figure of merit of equation (21) of the reference paper cannot be formed by signoff at tt, because a goal there reads a row's worst figure over the corners. At tt the loop bench gives 2.68 MHz × 2.5 pF / 4.65 µA = 1441 MHz·pF/mA, against 2761 recomputed from the paper's post-layout tt row (Table 2) and 2792 as its Table 7 prints it. The datasheet step forms it from the tt figures.
+The figure of merit of equation (21) of the reference paper cannot be formed by signoff at tt, because a goal there reads a row's worst figure over the corners. At tt the loop bench gives 3.01 MHz × 2.5 pF / 5.03 µA = 1495 MHz·pF/mA, against 2761 recomputed from the paper's post-layout tt row (Table 2) and 2792 as its Table 7 prints it. The datasheet step forms it from the tt figures.
 
 Held to the hand model
 ----------------------
 
-``python -m sunlay.analysis.block --corner tt`` at revision ``86c54df`` (``doc/reports/block_hand.txt``) runs the sweep, the loop, noise and swing benches at tt and puts the hand model beside them. ``make test`` runs it.
+``python -m sunlay.analysis.block --corner tt`` at revision ``b58a8a0`` (``doc/reports/block_hand.txt``) runs the sweep, the loop, noise and swing benches at tt and puts the hand model beside them. ``make test`` runs it.
 
 .. csv-table::
    :header: "figure", "hand", "bench", "limit"
 
-   "calibrated code", "4", "4", "equal"
-   "dc gain (dB)", "102.4", "102.3", "6 dB"
-   "unity-gain frequency (MHz)", "2.64", "2.68", "1.5 times"
-   "I_Q, branch currents summed by hand (µA)", "4.654", "4.654", "1 %"
-   "output noise (µV rms)", "162.9", "151.2", "30 %"
-   "loop gain with vout 350 mV under V_mid (dB)", "73.05", "73.05", "6 dB"
+   "calibrated code", "5", "5", "equal"
+   "dc gain (dB)", "102.3", "102.2", "6 dB"
+   "unity-gain frequency (MHz)", "2.96", "3.01", "1.5 times"
+   "I_Q, branch currents summed by hand (µA)", "5.026", "5.026", "1 %"
+   "output noise (µV rms)", "171.2", "156.5", "30 %"
+   "loop gain with vout 350 mV under V_mid (dB)", "72.37", "72.37", "6 dB"
 
-The block's noise is 151 µV at tt against the core's 105 µV, and the hand model shows why. Within the servo's bandwidth (14.9 kHz by hand) the servo holds the replica's midpoint on vcm, so it writes the replica's input noise, eight times the core's in power because the replica is an eighth of its size, and its own amplifier's noise onto vwp, and the lever carries both to the output. That path carries 54 % of the output noise power at tt (37 % from the replica, 17 % from the amplifier), much of it flicker noise. A narrower servo would pass less, but the settling rows bind its bandwidth from below.
+The block's noise is 157 µV at tt against the core's 105 µV in the study, and the hand model shows why. Within the servo's bandwidth (15.5 kHz by hand) the servo holds the replica's midpoint on vcm, so it writes the replica's input noise, eight times the core's in power because the replica is an eighth of its size, and its own amplifier's noise onto vwp, and the lever carries both to the output. That path carries 55 % of the output noise power at tt (39 % from the replica, 16 % from the amplifier), much of it flicker noise. A narrower servo would pass less, but the settling rows bind its bandwidth from below.

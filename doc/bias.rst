@@ -41,18 +41,18 @@ Code sweep
 
 ``make sweep`` runs ``benches/sweep.sp`` at the five corners and at ff and 70 °C, one ngspice session a corner, with the block in unity feedback, 2.5 pF on vout, vcm at 0.9 V and irep held at 0.9 V. At each code it prints V_mid, the replica's midpoint, vwp, vwn, irep, the main stack current, I_Q as the current entering at vdd, vcm and irep (each counted only where it enters), every follower's current in the core and in the replica, and the current into M2n's p-well. The code whose irep lies nearest 43.75 nA in ratio is marked, as calibration will pick it. That target is a 32nd of a stack of 1.4 µA, so that the target over the square root of one step of 1.4 still leaves about 1.18 µA.
 
-The run ``make sweep`` at revision ``b12a6bf`` (``doc/reports/bias_sweep.txt``) gave the following at the marked codes. The poles and the unity-gain frequency are the hand model's (design note "Hand analysis") at the marked code.
+The run ``make sweep`` at revision ``eee96f4`` (``doc/reports/bias_sweep.txt``), with the core at its sizing D (design note "OTA core", section Sizing of the block), gave the following at the marked codes. The poles and the unity-gain frequency are the hand model's (design note "Hand analysis") at the marked code.
 
 .. csv-table::
    :header: "corner", "code", "V_mid (mV)", "replica (mV)", "I_Q (µA)", "vwp (V)", "vwp − M2p source (V)", "stack (µA)", "p4, p5, UGB (MHz)", "failed"
 
-   "tt", "4", "904.0", "901.9", "4.65", "1.107", "0.122", "1.30", "34.6, 16.0, 2.64", "none"
-   "ss", "5", "902.7", "900.5", "3.51", "0.945", "−0.021", "1.27", "23.2, 10.1, 2.54", "none"
-   "ff", "3", "905.6", "903.7", "6.37", "1.328", "0.326", "1.38", "50.8, 24.6, 2.84", "none"
-   "fs", "6", "903.5", "904.6", "5.93", "1.564", "0.530", "1.40", "98.8, 7.3, 2.86", "p5"
-   "sf", "2", "905.1", "899.9", "5.72", "0.769", "−0.157", "1.43", "10.4, 31.1, 2.85", "none"
+   "tt", "5", "903.2", "901.6", "5.03", "1.069", "0.091", "1.48", "34.2, 19.5, 2.96", "none"
+   "ss", "6", "902.1", "900.1", "3.86", "0.898", "−0.058", "1.50", "22.9, 11.9, 2.96", "none"
+   "ff", "4", "904.8", "903.4", "6.84", "1.296", "0.299", "1.51", "50.5, 30.8, 3.08", "none"
+   "fs", "6", "904.0", "905.5", "5.68", "1.657", "0.612", "1.15", "100.5, 8.6, 2.36", "none"
+   "sf", "3", "904.6", "899.8", "6.30", "0.755", "−0.167", "1.52", "10.4, 39.7, 3.00", "none"
 
-Every marked code sits at least one code from each end, V_mid lies within 6 mV of 900 mV, I_Q stays at 6.37 µA or less, the servo holds, and the replica's midpoint lies within 5.2 mV of the core's V_mid. The core study's conditions hold at every corner but one. At fs p5 is 7.3 MHz, under three unity-gain frequencies (8.6 MHz), because the N follower carries only 0.48 µA there. Sizing the N follower at fs is the sizing step's work, and ``signoff/pending`` lists it.
+Every marked code sits at least one code from each end, V_mid lies within 5 mV of 900 mV, I_Q stays at 6.84 µA or less, the servo holds, the replica's midpoint lies within 4.8 mV of the core's V_mid, and the core study's conditions hold at every corner. With the first sizing (A, ``make sweep`` at ``b12a6bf``) p5 at fs fell under three unity-gain frequencies, and sizing D was chosen for it.
 
 Cases from the second review
 ----------------------------
@@ -64,17 +64,17 @@ Each case of the review of the revised plan that this step owns was run in the s
    :widths: 20 80
 
    * - Finding
-     - Result (``make sweep`` at ``b12a6bf``)
+     - Result (``make sweep`` at ``eee96f4``)
    * - 10, trim range
-     - The marked codes are 2 (sf), 3 (ff), 4 (tt), 5 (ss) and 6 (fs), each at least one code from each end. The top tap's p-well current at ff and 70 °C is 0.85 nA with both M2n counted, under 1 nA.
+     - The marked codes are 3 (sf), 4 (ff), 5 (tt), 6 (ss) and 6 (fs), each at least one code from each end. The top tap's p-well current at ff and 70 °C is 1.15 nA with both M2n counted, over the 1 nA of the rule. It was 0.85 nA with sizing A, whose smaller N follower left M2n's source higher, and a lower top tap would move fs to the top code, so ``signoff/pending`` lists it.
    * - 11, servo floor
-     - vwp may fall to 0.3 V under M2p's source. At sf it sits 0.157 V under at the marked code, but from code 5 up it falls more than 0.3 V under (vwp is 0.42 V at code 7), because the amplifier has no floor. The rule therefore holds at the marked codes and not at every code, and ``signoff/pending`` lists the missing floor. At fs the servo rails at vdd for codes 0 to 5, because the fast PMOS load makes the P side too strong at weak N codes. Each bit's step in irep, taken over every pair of codes that differ in that bit alone and where the servo holds at both, is 1.39 to 1.49 for trim0, 1.94 to 2.21 for trim1 and 3.88 to 4.66 for trim2 at tt, ss, ff and sf. At fs only trim0 has such a pair (1.49).
+     - vwp may fall to 0.3 V under M2p's source. At sf it sits 0.167 V under at the marked code, but at codes 6 and 7 it falls more than 0.3 V under, because the amplifier has no floor. The rule therefore holds at the marked codes and not at every code, and ``signoff/pending`` lists the missing floor. At fs the servo rails at vdd for codes 0 to 5, because the fast PMOS load makes the P side too strong at weak N codes. Each bit's step in irep, taken over every pair of codes that differ in that bit alone and where the servo holds at both, is 1.39 to 1.50 for trim0, 1.95 to 2.21 for trim1 and 3.90 to 4.66 for trim2 at tt, ss, ff and sf. At fs only trim0 has such a pair (1.49).
    * - 13, replica
-     - The replica's midpoint lies within 5.2 mV of the core's V_mid at every marked code (sf), against a limit of 10 mV.
+     - The replica's midpoint lies within 4.8 mV of V_mid at every marked code (sf), against a limit of 10 mV.
    * - 15, I_Q at the pins
-     - I_Q from the pins and a hand sum of the branches (both cores' stacks, boosters and followers, the servo's tail, the ladder by Ohm's law and irep) agree within 1 nA at every corner.
+     - I_Q from the pins and a hand sum of the branches (both cores' stacks, boosters and followers, the servo's tail, the ladder by Ohm's law and irep) agree within 2 nA at every corner.
    * - 16, well current
-     - The p-well of both M2n draws −4 to −14 pA at the marked codes, a small reverse current.
+     - The p-well of both M2n draws −3.4 to −12.6 pA at the marked codes, a small reverse current.
 
 Servo stability and start-up
 ----------------------------
@@ -85,29 +85,29 @@ The servo is a loop around the replica, and an operating point finds its equilib
 * ``benches/servo_loop.sp`` breaks the servo between its amplifier's output and vwp, and the main loop at vout, and reads both loop gains by Middlebrook's double injection. It runs on a probe copy of the block whose servo output and vwp are ports, written into the run folder as a test fixture.
 * ``benches/startup.sp`` ramps vdd and vcm from zero over 10 µs with every node at 0 V (``uic``), with vwp free, or held at 1.8 V or at 0.55 V (under its floor) by a switch that opens at 30 µs. It passes when V_mid, vwp and irep end within 1 % of the operating point.
 
-The project's own limits, never eased, are a servo margin of at least 60° at every corner and those three codes, a ratio of the last two ringing peaks under 0.5, settling within 200 µs, and start-up into the operating point from every start. The run ``make settle`` at revision ``ce44f7a`` (``doc/reports/servo.txt``) gave the following.
+The project's own limits, never eased, are a servo margin of at least 60° at every corner and those three codes, a ratio of the last two ringing peaks under 0.5, settling within 200 µs, and start-up into the operating point from every start. The run ``make settle`` at revision ``e13f082`` (``doc/reports/servo.txt``), with sizing D, gave the following.
 
 .. csv-table::
-   :header: "corner", "code", "servo dc gain (dB)", "servo crossing (kHz)", "servo margin (deg)", "main UGB (MHz)", "main margin (deg)", "settling V_mid, irep (µs)", "peak ratio"
+   :header: "corner", "code", "servo crossing (kHz)", "servo margin (deg)", "main UGB (MHz)", "main margin (deg)", "settling V_mid, irep (µs)", "peak ratio"
 
-   "tt", "0", "15.1", "9.58", "99.5", "0.74", "85.4", "29.5, 37.1", "0.00"
-   "tt", "4, marked", "21.4", "14.24", "94.8", "2.68", "79.7", "19.1, 21.9", "0.00"
-   "tt", "7", "22.7", "20.23", "94.3", "7.55", "65.7", "10.8, 9.2", "0.00"
-   "ss", "0", "19.2", "6.95", "95.6", "0.49", "85.6", "40.9, 52.7", "0.00"
-   "ss", "5, marked", "22.3", "10.55", "94.4", "2.56", "76.6", "27.7, 33.3", "0.00"
-   "ss", "7", "22.7", "13.44", "94.3", "5.18", "65.1", "20.4, 24.0", "0.00"
-   "ff", "0", "−8.6", "none", "−", "1.20", "84.9", "7.9, 5.1", "0.00"
-   "ff", "3, marked", "19.7", "17.49", "95.8", "2.88", "81.6", "16.5, 18.1", "0.00"
-   "ff", "7", "22.3", "28.42", "94.5", "11.03", "65.9", "8.2, 14.2", "0.01"
-   "fs", "0", "−36.5", "none", "−", "0.95", "83.0", "9.7, 7.1", "0.00"
-   "fs", "6, marked", "17.6", "4.51", "97.7", "2.79", "75.4", "89.5, 102.9", "0.00"
-   "fs", "7", "19.8", "5.21", "95.9", "3.98", "69.6", "81.5, 92.1", "0.00"
-   "sf", "0", "22.2", "32.53", "93.5", "1.55", "82.4", "6.1, 12.5", "0.02"
-   "sf", "2, marked", "22.5", "38.98", "93.7", "2.87", "78.2", "6.1, 14.3", "0.03"
-   "sf", "7", "−0.3", "none", "−", "11.78", "55.9", "8.9, 8.9", "0.08"
+   "tt", "0", "2.33", "164.8", "0.60", "86.1", "13.1, 18.1", "0.00"
+   "tt", "5, marked", "14.84", "94.7", "3.00", "80.0", "16.3, 16.5", "0.00"
+   "tt", "7", "18.78", "94.3", "6.14", "71.9", "11.6, 10.4", "0.00"
+   "ss", "0", "6.65", "97.2", "0.40", "86.3", "36.7, 49.5", "0.00"
+   "ss", "6, marked", "11.09", "94.4", "2.97", "76.9", "23.3, 28.1", "0.00"
+   "ss", "7", "12.53", "94.2", "4.32", "70.7", "21.8, 26.0", "0.00"
+   "ff", "0", "none", "−", "1.05", "85.6", "8.5, 3.1", "0.00"
+   "ff", "4, marked", "18.11", "95.6", "3.12", "82.0", "14.9, 14.9", "0.00"
+   "ff", "7", "26.26", "94.6", "8.83", "72.3", "8.6, 12.6", "0.01"
+   "fs", "0", "none", "−", "0.87", "84.0", "9.7, 7.1", "0.00"
+   "fs", "6, marked", "4.11", "103.8", "2.33", "78.8", "86.3, 100.5", "0.00"
+   "fs", "7", "4.86", "96.5", "3.38", "73.8", "85.9, 97.7", "0.00"
+   "sf", "0", "30.53", "93.3", "1.19", "83.9", "6.1, 12.9", "0.02"
+   "sf", "3, marked", "39.88", "93.7", "3.02", "78.6", "6.1, 15.5", "0.03"
+   "sf", "7", "none", "−", "10.00", "62.5", "7.3, 11.7", "0.10"
 
-Every case holds. The servo's crossing lies 2 to 4 decades under the main loop's unity-gain frequency, and its margin is 93.5 to 99.5°, because the MOS capacitor on vwp is its only pole below the replica's own loop. Where the servo rails (ff and fs at code 0, sf at code 7) its loop gain stays under one, so it has no crossing and cannot ring, and the margin is not judged there. The slowest settling is at fs (103 µs for irep), where the amplifier's tail, an nfet on vb5n, carries least. Every start, free or with vwp held at either end, ends on the operating point at every corner.
+Every case holds. The servo's crossing lies two to three decades under the main loop's unity-gain frequency, and its margin is at least 93.3°, because the MOS capacitor on vwp is its only pole below the replica's own loop. At tt and code 0 the servo's gain is barely above one near dc, and its crossing at 2.3 kHz shows a margin of 165°. Where the servo rails (ff and fs at code 0, sf at code 7) its loop gain stays under one, so it has no crossing and cannot ring, and the margin is not judged there. The slowest settling is at fs (100.5 µs for irep), where the amplifier's tail, an nfet on vb5n, carries least. Every start, free or with vwp held at either end, ends on the operating point at every corner.
 
-By hand, the servo crosses where the pair's g_m times the lever over the capacitance on vwp falls to one. At tt and code 4 that is 0.955 µS × 0.0678 / (2π × 0.914 pF) = 11.3 kHz, against 14.2 kHz in AC, 1.26 times. The lever, 61 mV of V_mid over 0.9 V of vwp, is the core study's at tt. The lever grows with the code, which is why the AC crossing rises from code 0 to code 7 while the hand figure barely moves.
+By hand, the servo crosses where the pair's g_m times the lever over the capacitance on vwp falls to one. At tt and code 5 that is 0.955 µS × 0.0678 / (2π × 0.911 pF) = 11.3 kHz, against 14.8 kHz in AC, 1.31 times. The lever, 61 mV of V_mid over 0.9 V of vwp, is the core study's at tt. The hand model's lever from the operating point, g_mb2p over M2p's node conductance times g_m1p over G_m, is 0.094 at this code and gives 15.5 kHz (design note "Benches of the block"). The lever grows with the code, which is why the AC crossing rises from code 0 to code 7 while the hand figure barely moves.
 
 No compensation had to change. The first run at revision ``ca8fd30`` read a peak ratio of 7.5 at sf and code 7, where the stack carries 7.7 µA and the main loop's unity-gain frequency is 11.8 MHz. The waveform zigzagged from one 0.2 µs sample to the next, the trapezoidal rule's own ringing, and with Gear's method the same case reads 0.08. Both transient benches now integrate with Gear's method.

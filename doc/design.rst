@@ -233,3 +233,45 @@ Some points remain open, and ``signoff/pending`` lists each.
 * The top codes of the well trim sit up to 0.08 V above the follower's source, and the lowest servo setting sits at M2p's source. At the calibrated code the trim's source draws 23 to 80 pA and the servo's 6 to 15 pA, so both wells can be driven from high-impedance taps. The bias generator of step 5 must keep both wells inside these limits.
 * The output noise is 92 to 114 µV rms, above the 60 µV of the specification's stretch row. The hand model (design note "Hand analysis") puts 79 % of the noise power at tt in the followers and their loads and 21 % in M1n and M1p.
 * With M3p four times wider in the core and the servo's lever held, as the second design review asks, I_Q rises to 10.05 µA at ff and 10.94 µA at fs, past the specification's 8 µA, while tt, ss and sf stay under it. The fault can therefore be caught at ff and fs.
+
+Sizing of the block
+-------------------
+
+The block's core (``core.BLOCK_CORE``) is sized so that every binding row holds on the schematic at the five corners and in 40 mismatch samples with room for extraction: a unity-gain frequency of at least 2.3 MHz, a phase margin of at least 65°, I_Q of at most 7.2 µA, V_mid within 40 mV of 900 mV in every sample and a dc gain of at least 90 dB. Each follower is sized at its own worst corner, the N follower and the pre-shifter at fs and the P follower at sf. Before each sizing's loop bench ran, the hand model's prediction was recorded in the design note "Hand analysis", section Predictions for the block's sizings (run ``python -m sunlay.analysis.predict`` at revision ``d8fdd40``).
+
+.. list-table:: Sizings tried
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Sizing
+     - Change
+     - Result
+   * - A
+     - the block as the bias step drew it (M1n 128 µm, M3n 2 µm by 1.4 µm in four fingers)
+     - ``signoff run signoff/ota.toml`` at ``86c54df``: every binding row and margin holds, but p5 at fs (7.3 MHz) lies under three unity-gain frequencies (``make sweep`` at ``b12a6bf``), because the N follower carries 0.48 µA there.
+   * - B, B′
+     - M1n 96 µm, and 64 µm
+     - predicted only (``d8fdd40``). A narrower M1n raises p5 but carries less at each code, so fs moves to the top code, and at 64 µm its servo rails there. Not taken.
+   * - C
+     - M3n 1.0 µm long
+     - predicted only (``d8fdd40``). The N follower gains little at fs (0.51 µA), p5 at fs stays 2.9 times the unity-gain frequency. Not taken.
+   * - D
+     - M1n 112 µm and M3n 1.0 µm long
+     - predicted to pass everything (``d8fdd40``), and taken. ``signoff run signoff/ota.toml`` at ``5c58473`` confirms it (table below).
+
+Sizing D against its prediction and the margins, from the run at ``5c58473``:
+
+.. csv-table::
+   :header: "corner", "code", "gain (dB), predicted / loop", "UGB (MHz), predicted / loop", "PM (deg)", "I_Q (µA), predicted / loop", "V_mid over 40 samples (mV)"
+
+   "tt", "5", "102.3 / 102.2", "2.96 / 3.01", "80.0", "5.03 / 5.03", "885 to 922"
+   "ss", "6", "104.1 / 103.9", "2.96 / 2.97", "76.9", "3.86 / 3.84", "883 to 922"
+   "ff", "4", "100.2 / 100.2", "3.08 / 3.12", "82.0", "6.84 / 6.86", "887 to 923"
+   "fs", "6", "101.6 / 101.5", "2.36 / 2.34", "78.8", "5.68 / 5.68", "886 to 922"
+   "sf", "3", "101.4 / 101.3", "3.00 / 3.02", "78.6", "6.30 / 6.30", "885 to 923"
+
+Every margin holds. The least unity-gain frequency is 2.34 MHz at fs, against the 2.3 MHz margin, and the dc gain in 200 samples is at least 100.1 dB. At the marked codes p5 is at least 3.6 times the unity-gain frequency (fs) and p4 at least 3.5 times (sf) (``make sweep`` at ``eee96f4``).
+
+**Where the current goes.** At tt the block draws 5.03 µA: the main stack 1.48 µA (29 %), the N follower 1.23 µA (24 %), the pre-shifter 0.38 µA (7 %), the P follower 0.69 µA (14 %), the boosters 0.51 µA (10 %), the replica 0.53 µA (11 %), the servo's tail 0.07 µA, the ladder 0.10 µA and irep 0.05 µA. At ff it draws 6.84 µA, of which the stack takes only 1.51 µA (22 %) and the N follower 2.00 µA (29 %). The N follower is sized for p5 at fs, where its fixed-gate load carries 0.42 times its tt current, so at ff it carries 1.6 times. The figures come from the sweep at ``eee96f4`` with the block's own branch currents, and they add up to I_Q at the pins.
+
+**Figure of merit.** Equation (21) of the reference paper gives 3.01 MHz × 2.5 pF / 5.03 µA = 1495 MHz·pF/mA at tt on the schematic (loop bench, ``5c58473``), against 2761 recomputed from the paper's post-layout tt row (Table 2) and 2792 as its Table 7 prints it. Only 29 % of our I_Q flows in the stack, where the paper's inverter carries most of its current, because three followers, two boosters and a replica run beside it.

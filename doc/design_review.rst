@@ -71,7 +71,7 @@ A second reading of the plan and the specification, without simulation, raised f
    * - No bench can see the V_mid servo oscillate, because operating-point, AC and noise analyses find its equilibrium even when that is unstable. A rough estimate puts its crossing near 650 kHz with about 12 degrees of margin.
      - high
      - A transient bench on the extracted netlist steps vcm by 10 mV at every corner and trim code and requires V_mid and irep to settle without sustained ringing.
-     - ``make settle`` at ``ce44f7a`` (design note "Bias generator and the block", section Servo stability and start-up): servo margin 93.5 to 99.5° with its crossing at 4.5 to 39 kHz, settling within 103 µs with no ringing, start-up from every start, at every corner and codes 0, 7 and the marked code; the bench on the extracted netlist comes with the layout
+     - ``make settle`` at ``e13f082`` (design note "Bias generator and the block", section Servo stability and start-up): servo margin at least 93.3° with its crossing at 2.3 to 40 kHz, settling within 101 µs with no ringing, start-up from every start, at every corner and codes 0, 7 and the marked code; the bench on the extracted netlist comes with the layout
    * - The loop bench would take I_Q from vdd alone, while the bias ladders draw from vcm and the replica mirror sinks current from irep. At ff 7.8 µA at vdd plus 0.3 µA at vcm and 0.2 µA at irep passes a check of vdd alone and still misses the 8 µA of the specification.
      - medium
      - iq_ua is the vdd current plus every current that enters the block at vcm and irep.
@@ -97,11 +97,11 @@ The study moved the trim onto M2n's p-well and the servo onto M2p's n-well, and 
    * - The corners alone need about seven trim steps of 1.3 times for a 1.3 µA stack at V_mid = 900 mV (vwn 0.27 V at sf to 0.67 V at fs), so no tap set at that step leaves every corner a code from each end.
      - medium
      - Taps about 80 mV apart (1.4 times a code), a target of at least 1.31 µA, the top tap near 0.75 V with its well current under 1 nA at ff and 70 °C.
-     - ``make sweep`` at ``b12a6bf``: taps 78 mV apart from 0.180 to 0.726 V, marked codes 2 to 6, 0.85 nA at the top tap at ff and 70 °C (design note "Bias generator and the block")
+     - ``make sweep`` at ``eee96f4``: taps 78 mV apart from 0.180 to 0.726 V, marked codes 3 to 6; the top tap draws 1.15 nA at ff and 70 °C, over the rule (``signoff/pending``; design note "Bias generator and the block")
    * - With vwp floored at 0.9 V the servo rails at sf for stacks above 1.32 µA, and a railed servo shrinks the trim's steps towards a stuck bit's.
      - medium
      - vwp may fall to 0.3 V under M2p's source, and bits are judged only where the servo holds.
-     - ``make sweep`` at ``b12a6bf``: vwp printed at every code with the railed codes marked, bit steps over unrailed pairs; the amplifier has no floor yet, so vwp falls past the rule at sf from code 5 up (``signoff/pending``)
+     - ``make sweep`` at ``eee96f4``: vwp printed at every code with the railed codes marked, bit steps over unrailed pairs; the amplifier has no floor yet, so vwp falls past the rule at sf at codes 6 and 7 (``signoff/pending``)
    * - A proof that compares calibration's replica pick with the least code that meets every row compares two rules and fails on a clean design.
      - medium
      - The sweep ranks the main core's own stack current by the same target and ratio rule.
@@ -109,16 +109,16 @@ The study moved the trim onto M2n's p-well and the servo onto M2p's n-well, and 
    * - A replica at an eighth of every width cannot exist, because several core devices are only 1 to 2 µm wide.
      - medium
      - Every core device is drawn as unit fingers, and the replica takes whole units or units in series.
-     - ``make sweep`` at ``b12a6bf``: the replica's midpoint within 5.2 mV of V_mid at every marked code
+     - ``make sweep`` at ``eee96f4``: the replica's midpoint within 4.8 mV of V_mid at every marked code
    * - Follower currents budgeted at tt fall to 0.57 (N side) and 0.30 (P side) of it at their slowest corners, where the poles then fall under three unity-gain frequencies.
      - medium
      - Each follower is sized at its own worst corner.
-     - the sizing step; at ``b12a6bf`` p5 at fs is 7.3 MHz against 8.6 MHz (``signoff/pending``)
+     - sizing D (design note "OTA core", section Sizing of the block): p5 at fs 3.6 and p4 at sf 3.5 times the unity-gain frequency (``make sweep`` at ``eee96f4``), where sizing A had p5 at fs at 2.5 times
    * - A ladder from vdd to vcm returns its current through vcm, so a signed sum of the pin currents reads I_Q low.
      - low
      - I_Q counts each current only where it enters the block.
-     - ``make sweep`` at ``b12a6bf``: I_Q at the pins and a hand sum of the branches agree within 1 nA; the loop bench counts the pins the same way
+     - ``make sweep`` at ``eee96f4``: I_Q at the pins and a hand sum of the branches agree within 2 nA; the loop bench counts the pins the same way
    * - The plan's 80 pA of well current was read at the wrong corner and bias.
      - low
      - The well-current rule is stated at ff and 70 °C.
-     - ``make sweep`` at ``b12a6bf``: −4 to −14 pA at the marked codes
+     - ``make sweep`` at ``eee96f4``: −3.4 to −12.6 pA at the marked codes
