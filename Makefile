@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check study hand sweep settle clean
+.PHONY: all venv layouts views test pytest ring-check calibration-check study hand sweep settle mc proof clean
 
 all: layouts views
 
@@ -45,6 +45,10 @@ sweep: venv
 # the servo's settling, loop gains and start-up at the five corners
 settle: venv
 	$(PY) -m sunlay.blocks.ota.servo --jobs $(or $(JOBS),2) --report doc/reports/servo.txt
+
+# the trim's per-bit check at ff, which the stuck-bit fault must fail
+calibration-check: venv
+	$(PY) -m sunlay.blocks.ota.calibration --corner ff
 
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds

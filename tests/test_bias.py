@@ -257,3 +257,26 @@ def test_prediction_overrides():
         predict.sizing(["m9n=1:1:1"])
     with pytest.raises(ValueError, match="not understood"):
         predict.sizing(["m1n=112:0.35"])
+
+
+def test_per_bit_check_edges():
+    from sunlay.blocks.ota import calibration
+    windows = ((1.25, 1.70), (1.70, 2.60), (3.20, 5.50))
+    for bit, (low, high) in enumerate(windows):
+        for step, flagged in ((low * 1.001, False), (low * 0.999, True), (high * 0.999, False),
+                              (high * 1.001, True)):
+            ireps = [1.0] * 8
+            for k in range(8):
+                if k & 1 << bit:
+                    ireps[k] = step
+            found = calibration.check(codes_with(ireps))
+            assert bool(found[bit][1]) is flagged, (bit, step)
+
+
+def test_per_bit_check_of_a_stuck_bit_and_a_railed_corner():
+    from sunlay.blocks.ota import calibration
+    ireps = [1.45 ** (k & 3) for k in range(8)]
+    lines, ok = calibration.verdict(calibration.check(codes_with(ireps)))
+    assert not ok and lines[2].startswith("trim2 stuck or wrong: step 1.00")
+    lines, ok = calibration.verdict(calibration.check(codes_with(ireps, railed=range(8))))
+    assert ok and all("not judged" in line for line in lines)
