@@ -46,6 +46,14 @@ sweep: venv
 settle: venv
 	$(PY) -m sunlay.blocks.ota.servo --jobs $(or $(JOBS),2) --report doc/reports/servo.txt
 
+# calibration's pick against a full code sweep, at every corner and in eight samples of each
+proof: layouts
+	$(PY) -m sunlay.blocks.ota.proof --report doc/reports/calibration_proof.txt
+
+# the loop bench over MC_RUNS mismatch samples at tt, with histograms
+mc: layouts
+	$(PY) -m sunlay.blocks.ota.mc --samples $(or $(MC_RUNS),500) --report doc/reports/mc.txt
+
 # the trim's per-bit check at ff, which the stuck-bit fault must fail
 calibration-check: venv
 	$(PY) -m sunlay.blocks.ota.calibration --corner ff

@@ -7,7 +7,8 @@ import pytest
 
 BENCHES = Path(__file__).parent.parent / "benches"
 CALIBRATING = ("loop.sp", "noise.sp", "swing.sp", "settle.sp")
-SANE = ("loop.sp", "noise.sp", "swing.sp", "settle.sp", "sweep.sp", "servo_loop.sp", "startup.sp")
+SANE = ("loop.sp", "noise.sp", "swing.sp", "settle.sp", "sweep.sp", "servo_loop.sp", "startup.sp",
+        "calibration_proof.sp")
 
 
 def block(name, begins, ends):

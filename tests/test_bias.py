@@ -280,3 +280,33 @@ def test_per_bit_check_of_a_stuck_bit_and_a_railed_corner():
     assert not ok and lines[2].startswith("trim2 stuck or wrong: step 1.00")
     lines, ok = calibration.verdict(calibration.check(codes_with(ireps, railed=range(8))))
     assert ok and all("not judged" in line for line in lines)
+
+
+def test_mc_statistics_and_histogram():
+    from sunlay.blocks.ota import mc
+    mean, sigma = mc.statistics([1.0, 2.0, 3.0, 4.0])
+    assert mean == 2.5 and sigma == pytest.approx(math.sqrt(5 / 3))
+    rows = mc.histogram([1.0, 1.5, 2.0, 4.0], bins=3)
+    assert [n for _, _, n in rows] == [2, 1, 1] and rows[0][0] == 1.0 and rows[-1][1] == 4.0
+    with pytest.raises(mc.McError, match="too few"):
+        mc.statistics([1.0])
+
+
+def test_mc_reader_fails_on_missing_or_garbled():
+    from sunlay.blocks.ota import mc
+    good = "code = 5\nvmid_mv = 903\niq_ua = 5\ngain_db = 102\nugb_mhz = 3\npm_deg = 80\n"
+    assert mc.read(good)["code"] == 5
+    with pytest.raises(mc.McError, match="no pm_deg"):
+        mc.read(good.replace("pm_deg = 80\n", ""))
+    with pytest.raises(mc.McError, match="not understood"):
+        mc.read(good.replace("ugb_mhz = 3", "ugb_mhz = 3x"))
+
+
+def test_proof_reader():
+    from sunlay.blocks.ota import proof
+    text = "cal_code = 4\ncal_stack_ua = 1.2\nmeeting_codes = 4\nsweep_code = 4\nsweep_stack_ua = 1.2\nagree = 1\n"
+    assert proof.read(text)["agree"] == 1
+    with pytest.raises(proof.ProofError, match="no sweep_code"):
+        proof.read(text.replace("sweep_code = 4\n", ""))
+    with pytest.raises(proof.ProofError, match="not understood"):
+        proof.read(text.replace("agree = 1", "agree = yes"))

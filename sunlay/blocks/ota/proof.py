@@ -1,0 +1,91 @@
+"""make proof: calibration's pick against a full code sweep at every corner and in the
+first eight mismatch samples of each, through signoff's runs of the bench calibration.
+
+Each corner is one 'signoff sim' of signoff/ota.toml's command bench calibration with
+eight samples, and the figures each run prints are read back from its folder.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from sunlay.blocks.ota import study
+
+FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
+FIGURES = ("cal_code", "cal_stack_ua", "meeting_codes", "sweep_code", "sweep_stack_ua", "agree")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class ProofError(RuntimeError):
+    """A proof run that failed or printed too little."""
+
+
+def read(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in FIGURES:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ProofError(f"proof line not understood: {line.strip()!r}") from None
+    wanted = FIGURES if found.get("meeting_codes", 0) > 0 else FIGURES[:3] + ("agree",)
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise ProofError(f"the proof printed no {missing[0]}")
+    return found
+
+
+def run_corner(corner, samples):
+    done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic",
+                           "--corner", corner, "--samples", str(samples)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ProofError(f"{corner}: signoff sim failed: {done.stdout[-300:]}{done.stderr[-300:]}")
+    rows = []
+    for label, name in [("nominal", corner)] + [(f"sample {k}", f"{corner}_sample_{k}")
+                                                for k in range(1, samples + 1)]:
+        log = FOLDER / name / "command.log"
+        if not log.is_file():
+            raise ProofError(f"{corner} {label}: no command log at {log}")
+        rows.append((label, read(log.read_text())))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.proof")
+    parser.add_argument("--samples", type=int, default=8)
+    parser.add_argument("--corners", nargs="+", default=list(study.CORNERS))
+    parser.add_argument("--report")
+    args = parser.parse_args(argv)
+    lines = [f"Written by python -m sunlay.blocks.ota.proof {' '.join(argv or sys.argv[1:])}, "
+             f"at {study._revision()}.",
+             "\nCalibration's code (irep nearest 43.75 nA in ratio) and the sweep's code (among the "
+             "codes that meet every binding row, the main stack nearest 1.4 uA in ratio)\n",
+             "| corner | run | calibration's code | its stack (uA) | codes meeting every row "
+             "| sweep's code | its stack (uA) | agree |", "|" + "---|" * 8]
+    misses, total = [], 0
+    for corner in args.corners:
+        for label, f in run_corner(corner, args.samples):
+            total += 1
+            agree = f["agree"] == 1
+            sweep_code = f"{f['sweep_code']:.0f}" if "sweep_code" in f else "none"
+            sweep_stack = f"{f['sweep_stack_ua']:.3f}" if "sweep_stack_ua" in f else "-"
+            lines.append(f"| {corner} | {label} | {f['cal_code']:.0f} | {f['cal_stack_ua']:.3f} "
+                         f"| {f['meeting_codes']:.0f} | {sweep_code} | {sweep_stack} "
+                         f"| {'yes' if agree else 'MISS'} |")
+            if not agree:
+                misses.append(f"{corner} {label}: calibration {f['cal_code']:.0f}, sweep {sweep_code}")
+    lines.append(f"\n{total - len(misses)} of {total} runs agree.")
+    lines += [f"miss: {m}" for m in misses]
+    output = "\n".join(lines) + "\n"
+    print(output, end="")
+    if args.report:
+        Path(args.report).write_text(output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
