@@ -38,19 +38,30 @@ def read(text):
     return found
 
 
-def run_corner(corner, samples):
-    done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic",
-                           "--corner", corner, "--samples", str(samples)],
-                          capture_output=True, text=True)
+def _sim(corner, samples):
+    command = ["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic", "--corner", corner]
+    if samples:
+        command += ["--samples", str(samples)]
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise ProofError(f"{corner}: signoff sim failed: {done.stdout[-300:]}{done.stderr[-300:]}")
-    rows = []
-    for label, name in [("nominal", corner)] + [(f"sample {k}", f"{corner}_sample_{k}")
-                                                for k in range(1, samples + 1)]:
-        log = FOLDER / name / "command.log"
-        if not log.is_file():
-            raise ProofError(f"{corner} {label}: no command log at {log}")
-        rows.append((label, read(log.read_text())))
+
+
+def _log(corner, label, name):
+    log = FOLDER / name / "command.log"
+    if not log.is_file():
+        raise ProofError(f"{corner} {label}: no command log at {log}")
+    return read(log.read_text())
+
+
+def run_corner(corner, samples):
+    """The nominal run and then the samples, one 'signoff sim' each, since each empties
+    the folder of the one before."""
+    _sim(corner, 0)
+    rows = [("nominal", _log(corner, "nominal", corner))]
+    _sim(corner, samples)
+    rows += [(f"sample {k}", _log(corner, f"sample {k}", f"{corner}_sample_{k}"))
+             for k in range(1, samples + 1)]
     return rows
 
 
