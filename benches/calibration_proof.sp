@@ -91,9 +91,16 @@ while proof_code < 8
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
   let proof_gain = tdb[0]
-  meas ac proof_ugb when tdb=0 fall=1
-  meas ac proof_ph find tph at=proof_ugb
-  let proof_pm = 180 + proof_ph
+  * an AC run whose own operating point lands off the sane one shows no loop gain; its
+  * code then meets no row
+  if proof_gain > 20
+    meas ac proof_ugb when tdb=0 fall=1
+    meas ac proof_ph find tph at=proof_ugb
+    let proof_pm = 180 + proof_ph
+  else
+    let proof_ugb = 0
+    let proof_pm = 0
+  end
   echo "proof code=$&proof_code irep=$&proof_irep stack=$&proof_stack vmid=$&proof_vmid iq=$&proof_iq gain=$&proof_gain ugb=$&proof_ugb pm=$&proof_pm"
   let proof_code = proof_code + 1
 end
