@@ -64,3 +64,31 @@ Held to the hand model
    "loop gain with vout 350 mV under V_mid (dB)", "72.37", "72.37", "6 dB"
 
 The block's noise is 157 µV at tt against the core's 105 µV in the study, and the hand model shows why. Within the servo's bandwidth (15.5 kHz by hand) the servo holds the replica's midpoint on vcm, so it writes the replica's input noise, eight times the core's in power because the replica is an eighth of its size, and its own amplifier's noise onto vwp, and the lever carries both to the output. That path carries 55 % of the output noise power at tt (39 % from the replica, 16 % from the amplifier), much of it flicker noise. A narrower servo would pass less, but the settling rows bind its bandwidth from below.
+
+Calibration's proof and the stuck bit
+-------------------------------------
+
+Calibration picks the code whose irep lies nearest 43.75 nA in ratio. The proof sets every code at a corner or in a sample, reads the main core's own stack current and every binding row at each, and takes, among the codes that meet every row, the one whose stack lies nearest 1.4 µA by the same ratio rule. The two rules are the same on purpose, because the least code that meets every row sits a code below the target's code in most cases (the second review's finding 12). ``benches/calibration_proof.py`` is a command bench of ``signoff/ota.toml``, and ``make proof`` runs it at every corner and in the first eight mismatch samples of each.
+
+The run ``make proof`` at revision ``9733a8d`` (``doc/reports/calibration_proof.txt``) found the two picks equal in 34 of 45 runs, every nominal corner among them. In the other 11, calibration picked one code below the sweep in samples 1 and 6 of every corner and in sample 4 at fs, and one code above it in samples 7 and 8 at fs. In tt's sample 1, for example, calibration's code 4 gives the main stack 1.03 µA and the sweep's code 5 gives 1.48 µA, so the replica and its irep copy read 1.4 times high there against the core. That is mismatch between the core and a replica an eighth of its size, and ``signoff/pending`` lists the misses. The calibrated code still meets every binding row in all 200 samples of the sign-off run.
+
+**Per-bit check.** ``make calibration-check`` (``sunlay/blocks/ota/calibration.py``) runs the code sweep at a corner and, for each bit, takes irep's step over every pair of codes that differ in that bit alone and where the servo holds at both. A step outside the bit's window flags the bit, and a bit with no such pair cannot be judged at that corner. The steps lie 78 mV of tap apart for trim0, so about 1.45 times a step, 2.1 times for trim1 and 4.4 times for trim2. Over the corners the sweep at ``eee96f4`` gave 1.39 to 1.50, 1.95 to 2.21 and 3.90 to 4.66. The windows are 1.25 to 1.70, 1.70 to 2.60 and 3.20 to 5.50, wide enough for mismatch and far from a stuck bit's step of 1.00.
+
+**The stuck bit.** The fault ``trim_stuck`` ties the gates that trim2 drives, its inverter's included, to vss, so trim2 is stuck at 0 (``tests/faults/trim_stuck.patch``). The check flags trim2 with a step of 1.00 at tt, ss, ff and sf, and at fs it cannot judge trim2, because with trim2 stuck the servo rails at vdd at every code there. Signoff's fault entry runs the check at ff.
+
+Mismatch at tt
+--------------
+
+``make mc`` runs the loop bench over 500 mismatch samples at tt through ``signoff sim``, sample k with seed k. The run at revision ``4792c04`` (``doc/reports/mc.txt``) read all 500.
+
+.. csv-table::
+   :header: "figure", "mean", "sigma", "least", "greatest"
+
+   "V_mid (mV)", "903.1", "9.16", "878.4", "937.2"
+   "dc gain (dB)", "102.2", "0.049", "102.1", "102.4"
+   "unity-gain frequency (MHz)", "2.85", "0.49", "1.40", "4.80"
+   "phase margin (deg)", "80.4", "1.39", "74.3", "84.2"
+   "I_Q (µA)", "4.94", "0.28", "4.22", "5.83"
+   "calibrated code", "4.81", "0.43", "4", "6"
+
+The paper's 500-sample distributions of gain, unity-gain frequency, phase margin, I_Q and V_mid are in its Figures 9 to 13 (Section 4.4), which the text copy of the paper does not hold, so no figure of theirs can be set beside ours. V_mid spreads with a sigma of 9.2 mV and stays inside 840 to 960 mV in every sample. The unity-gain frequency falls to 1.40 MHz in the worst sample, under the specification's 2 MHz, which binds only at the corners. Those are the samples where the replica's irep reads high against the main stack and calibration picks a code low, as the proof shows, and ``signoff/pending`` lists it.
