@@ -72,3 +72,12 @@ def ngspice(text, folder):
 
 def run(text, folder, wanted):
     return figures(ngspice(text, folder), wanted)
+
+
+def publish(lines, report=None):
+    """Prints a report's lines and, where a path is given, writes them there too."""
+    output = "\n".join(lines) + "\n"
+    print(output, end="")
+    if report:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(output)

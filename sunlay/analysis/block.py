@@ -7,8 +7,6 @@ beside their figures.
 """
 
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -110,10 +108,7 @@ def main(argv=None):
             text.append(f"| {name} | {share * 100:.1f} |")
     text.append("\nProof at " + args.corner + ": " + ", ".join(
         f"{name.split(' (')[0]} {'holds' if ok else 'MISS'}" for name, _, _, ok in rows_out))
-    output = "\n".join(text) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).write_text(output)
+    sim.publish(text, args.report)
     return 0
 
 

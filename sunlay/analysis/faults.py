@@ -12,6 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sunlay import sim
 from sunlay.analysis import hand, report
 from sunlay.blocks.ota import bias, core, study, sweep
 from sunlay.circuit import Circuit
@@ -65,10 +66,7 @@ def main(argv=None):
         marked, faulted, gain, faulted_gain, iq, wide = futures[corner].result()
         lines.append(f"| {corner} | {marked} / {faulted} | {gain:.1f} | {faulted_gain:.1f} "
                      f"| {iq * 1e6:.2f} | {wide * 1e6:.2f} |")
-    output = "\n".join(lines) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).write_text(output)
+    sim.publish(lines, args.report)
     return 0
 
 

@@ -378,11 +378,7 @@ def main(argv=None):
              f"| {ours:.0f} |",
              "\nProof at tt: " + ", ".join(f"{name} {'holds' if ok else 'MISS'}"
                                            for name, ok in tt.items())]
-    output = "\n".join(text) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(output)
+    sim.publish(text, args.report)
     return 0
 
 

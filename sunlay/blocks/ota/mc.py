@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sunlay import sim
 from sunlay.blocks.ota import study
 
 FOLDER = Path("build/signoff/ota.sim.loop/spec/loop")
@@ -88,10 +89,7 @@ def main(argv=None):
         lines += [f"\nHistogram of {label}\n", "| from | to | samples |", "|---|---|---|"]
         lines += [f"| {a:.4g} | {b:.4g} | {n} |" for a, b, n in histogram(values)]
     lines += [f"failed: {f}" for f in failed]
-    output = "\n".join(lines) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).write_text(output)
+    sim.publish(lines, args.report)
     return 1 if failed else 0
 
 

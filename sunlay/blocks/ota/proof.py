@@ -11,6 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sunlay import sim
 from sunlay.blocks.ota import study
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
@@ -91,10 +92,7 @@ def main(argv=None):
                 misses.append(f"{corner} {label}: calibration {f['cal_code']:.0f}, sweep {sweep_code}")
     lines.append(f"\n{total - len(misses)} of {total} runs agree.")
     lines += [f"miss: {m}" for m in misses]
-    output = "\n".join(lines) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).write_text(output)
+    sim.publish(lines, args.report)
     return 0
 
 

@@ -226,11 +226,7 @@ def main(argv=None):
                 f"| {f['vwp_op']:.4f} / {f['vwp_end']:.4f} "
                 f"| {f['irep_op'] * 1e9:.3f} / {f['irep_end'] * 1e9:.3f} "
                 f"| {'reaches the point' if started(f) else 'MISS'} |")
-    output = "\n".join(text) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(output)
+    sim.publish(text, args.report)
     return status
 
 

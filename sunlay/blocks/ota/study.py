@@ -7,7 +7,6 @@ lever gives the operating points, loop gain, follower poles and output noise.
 """
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -547,11 +546,7 @@ def main(argv=None):
                          f"{port} = {r.lever:.3f} V\n", device_table(r),
                          f"\nCurrent of the trim source {r.sources[0] * 1e12:.1f} pA, "
                          f"of the lever source {r.sources[1] * 1e12:.1f} pA."]
-    output = "\n".join(text) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(output)
+    sim.publish(text, args.report)
     return status
 
 

@@ -284,11 +284,7 @@ def main(argv=None):
              "alone, where the servo holds at both\n", "\n".join(step_lines),
              "\nI_Q from the pins against a hand sum of the branch currents at the marked code\n",
              "\n".join(iq_lines)]
-    output = "\n".join(text) + "\n"
-    print(output, end="")
-    if args.report:
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(output)
+    sim.publish(text, args.report)
     return status
 
 
