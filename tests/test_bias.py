@@ -296,7 +296,7 @@ def test_mc_reader_fails_on_missing_or_garbled():
     from sunlay.blocks.ota import mc
     good = "code = 5\nvmid_mv = 903\niq_ua = 5\ngain_db = 102\nugb_mhz = 3\npm_deg = 80\n"
     assert mc.read(good)["code"] == 5
-    with pytest.raises(mc.McError, match="no pm_deg"):
+    with pytest.raises(mc.McError, match="no value printed for pm_deg"):
         mc.read(good.replace("pm_deg = 80\n", ""))
     with pytest.raises(mc.McError, match="not understood"):
         mc.read(good.replace("ugb_mhz = 3", "ugb_mhz = 3x"))
@@ -306,7 +306,7 @@ def test_proof_reader():
     from sunlay.blocks.ota import proof
     text = "cal_code = 4\ncal_stack_ua = 1.2\nmeeting_codes = 4\nsweep_code = 4\nsweep_stack_ua = 1.2\nagree = 1\n"
     assert proof.read(text)["agree"] == 1
-    with pytest.raises(proof.ProofError, match="no sweep_code"):
+    with pytest.raises(proof.ProofError, match="no value printed for sweep_code"):
         proof.read(text.replace("sweep_code = 4\n", ""))
     with pytest.raises(proof.ProofError, match="not understood"):
         proof.read(text.replace("agree = 1", "agree = yes"))

@@ -48,10 +48,6 @@ def core_table(code):
     return hand.checked(rows(code, names), names=names)
 
 
-def within(model, simulated, limit, kind):
-    return report.within(model, simulated, limit, kind)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.block")
     parser.add_argument("--corner", default="tt", choices=study.CORNERS)
@@ -87,11 +83,11 @@ def main(argv=None):
                                           amp, amp_areas)
     rows_out = [
         ("calibrated code", marked, loop["code"], marked == loop["code"]),
-        ("dc gain (dB)", hand.gain_db(d), loop["gain_db"], within(hand.gain_db(d), loop["gain_db"], GAIN_DB, "difference")),
-        ("unity-gain frequency (MHz)", hand.ugb(d) / 1e6, loop["ugb_mhz"], within(hand.ugb(d) / 1e6, loop["ugb_mhz"], UGB_RATIO, "ratio")),
-        ("I_Q, branches by hand (uA)", sweep.branch_sum(point) * 1e6, loop["iq_ua"], within(sweep.branch_sum(point) * 1e6, loop["iq_ua"], IQ_SHARE, "relative")),
-        ("output noise (uV rms)", noise_hand * 1e6, noise["out_uv"], within(noise_hand * 1e6, noise["out_uv"], NOISE_SHARE, "relative")),
-        (f"loop gain with vout {-offset * 1000:+.0f} mV from V_mid (dB)", swing_hand, swing["gain_min_db"], within(swing_hand, swing["gain_min_db"], GAIN_DB, "difference")),
+        ("dc gain (dB)", hand.gain_db(d), loop["gain_db"], report.within(hand.gain_db(d), loop["gain_db"], GAIN_DB, "difference")),
+        ("unity-gain frequency (MHz)", hand.ugb(d) / 1e6, loop["ugb_mhz"], report.within(hand.ugb(d) / 1e6, loop["ugb_mhz"], UGB_RATIO, "ratio")),
+        ("I_Q, branches by hand (uA)", sweep.branch_sum(point) * 1e6, loop["iq_ua"], report.within(sweep.branch_sum(point) * 1e6, loop["iq_ua"], IQ_SHARE, "relative")),
+        ("output noise (uV rms)", noise_hand * 1e6, noise["out_uv"], report.within(noise_hand * 1e6, noise["out_uv"], NOISE_SHARE, "relative")),
+        (f"loop gain with vout {-offset * 1000:+.0f} mV from V_mid (dB)", swing_hand, swing["gain_min_db"], report.within(swing_hand, swing["gain_min_db"], GAIN_DB, "difference")),
     ]
     text = [f"Written by python -m sunlay.analysis.block {' '.join(argv or sys.argv[1:])}, at {study._revision()}.",
             f"\nHand model at {args.corner}, code {marked}, against the block's benches. Limits: gain and the "

@@ -3,7 +3,6 @@ the mean, sigma and a histogram of each figure."""
 
 import argparse
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,6 @@ from sunlay.blocks.ota import study
 FOLDER = Path("build/signoff/ota.sim.loop/spec/loop")
 FIGURES = (("vmid_mv", "V_mid (mV)"), ("gain_db", "dc gain (dB)"), ("ugb_mhz", "UGB (MHz)"),
            ("pm_deg", "phase margin (deg)"), ("iq_ua", "I_Q (uA)"), ("code", "calibrated code"))
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 BINS = 12
 
 
@@ -23,18 +21,11 @@ class McError(RuntimeError):
 
 
 def read(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in dict(FIGURES):
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise McError(f"line not understood: {line.strip()!r}") from None
-    missing = [name for name, _ in FIGURES if name not in found]
-    if missing:
-        raise McError(f"no {missing[0]} printed")
-    return found
+    """The sample's figures, as sunlay.sim reads any bench's 'name = number' lines."""
+    try:
+        return sim.figures(text, [name for name, _ in FIGURES])
+    except RuntimeError as error:
+        raise McError(str(error)) from None
 
 
 def statistics(values):

@@ -6,7 +6,6 @@ eight samples, and the figures each run prints are read back from its folder.
 """
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,6 @@ from sunlay.blocks.ota import study
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
 FIGURES = ("cal_code", "cal_stack_ua", "meeting_codes", "sweep_code", "sweep_stack_ua", "agree")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 class ProofError(RuntimeError):
@@ -24,18 +22,13 @@ class ProofError(RuntimeError):
 
 
 def read(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ProofError(f"proof line not understood: {line.strip()!r}") from None
-    wanted = FIGURES if found.get("meeting_codes", 0) > 0 else FIGURES[:3] + ("agree",)
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise ProofError(f"the proof printed no {missing[0]}")
+    """The proof's figures; the sweep's code and stack only where some code meets every row."""
+    try:
+        found = sim.figures(text, ("cal_code", "cal_stack_ua", "meeting_codes", "agree"))
+        if found["meeting_codes"] > 0:
+            found = sim.figures(text, FIGURES)
+    except RuntimeError as error:
+        raise ProofError(str(error)) from None
     return found
 
 
