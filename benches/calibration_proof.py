@@ -5,7 +5,9 @@ current, V_mid and I_Q, and double injection at vin gives the loop's gain, unity
 frequency and phase margin. Calibration's rule picks the code whose irep lies nearest
 its target in ratio. The sweep's rule picks, among the codes that meet every binding row,
 the one whose main stack current lies nearest the stack's target in ratio. Both picks
-are printed with their currents, and 'agree' is 1 where they are one code.
+are printed with their currents, and 'agree' is 1 where they are one code. The binding
+rows come from the specification's limits file, signoff/ota.limits.toml: every row on a
+loop figure with no samples, no stretch and no other condition.
 """
 
 import math
@@ -13,12 +15,15 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 IREP_TARGET = 43.75e-9
 STACK_TARGET = 1.4e-6
-ROWS = {"gain": (80, None), "ugb": (2e6, None), "pm": (60, None), "iq": (None, 8e-6),
-        "vmid": (0.84, 0.96)}
+LIMITS = Path(__file__).parent.parent / "signoff" / "ota.limits.toml"
+# the loop bench's figures as the proof prints them: name and scale to the proof's unit
+FIGURES = {"loop.gain_db": ("gain", 1.0), "loop.ugb_mhz": ("ugb", 1e6), "loop.pm_deg": ("pm", 1.0),
+           "loop.iq_ua": ("iq", 1e-6), "loop.vmid_mv": ("vmid", 1e-3)}
 LINE = re.compile(r"^proof code=(\d) (.*)$")
 FIELDS = ("irep", "stack", "vmid", "iq", "gain", "ugb", "pm")
 
@@ -28,9 +33,39 @@ def nearest(values, target):
     return min(range(len(values)), key=lambda k: (abs(math.log(values[k] / target)), k))
 
 
-def passes(figures):
+def rows(text):
+    """The binding loop rows of a limits file's text, as {proof name: (least, greatest)}."""
+    try:
+        specs = tomllib.loads(text).get("spec")
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"limits not understood: {error}") from None
+    if not isinstance(specs, list):
+        raise ValueError("the limits hold no [[spec]] rows")
+    found = {}
+    for spec in specs:
+        figure = spec.get("figure", "")
+        if not figure.startswith("loop.") or set(spec) & {"samples", "stretch", "at", "corners"}:
+            continue
+        if figure not in FIGURES:
+            raise ValueError(f"the proof has no figure for the row on {figure}")
+        name, scale = FIGURES[figure]
+        if "min" not in spec and "max" not in spec:
+            raise ValueError(f"the row on {figure} has no limit")
+        low, high = found.get(name, (None, None))
+        if "min" in spec:
+            low = float(spec["min"]) * scale if low is None else max(low, float(spec["min"]) * scale)
+        if "max" in spec:
+            high = float(spec["max"]) * scale if high is None else min(high, float(spec["max"]) * scale)
+        found[name] = (low, high)
+    missing = [name for name, _ in FIGURES.values() if name not in found]
+    if missing:
+        raise ValueError(f"the limits hold no binding row on {missing[0]}")
+    return found
+
+
+def passes(figures, limits):
     return all((low is None or figures[name] >= low) and (high is None or figures[name] <= high)
-               for name, (low, high) in ROWS.items())
+               for name, (low, high) in limits.items())
 
 
 def parse(text):
@@ -49,15 +84,19 @@ def parse(text):
     return [found[code] for code in range(8)]
 
 
-def picks(codes):
+def picks(codes, limits):
     calibrated = nearest([c["irep"] for c in codes], IREP_TARGET)
-    meeting = [k for k, c in enumerate(codes) if passes(c)]
+    meeting = [k for k, c in enumerate(codes) if passes(c, limits)]
     swept = meeting[nearest([codes[k]["stack"] for k in meeting], STACK_TARGET)] if meeting else None
     return calibrated, swept, meeting
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        limits = rows(LIMITS.read_text())
+    except (OSError, ValueError) as error:
+        sys.exit(f"calibration proof: {error}")
     body = (Path(__file__).with_name("calibration_proof.sp")).read_text()
     deck = folder / "proof.sp"
     deck.write_text(f"calibration proof\n.include {os.environ['SIGNOFF_HEADER']}\n"
@@ -71,7 +110,7 @@ def main():
         codes = parse(output)
     except ValueError as error:
         sys.exit(f"calibration proof: {error}")
-    calibrated, swept, meeting = picks(codes)
+    calibrated, swept, meeting = picks(codes, limits)
     print(f"cal_code = {calibrated}")
     print(f"cal_stack_ua = {codes[calibrated]['stack'] * 1e6:.6g}")
     print(f"meeting_codes = {len(meeting)}")

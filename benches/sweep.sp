@@ -27,6 +27,7 @@ Cload vout 0 2.5p
 
 .control
 set num_threads=1
+set op_wp = xdut.vwp
 set fields = ( id vgs vth vds vdsat gm gds gmbs cgg cgs cgb capbd capbs )
 set nfets = ( m1n m4n m5n m6n m2n m3n m7n m8n ms1 ms2 mcvwp )
 set pfets = ( m1p m4p m5p m6p m2p m3p ms3 ms4 )
@@ -38,47 +39,97 @@ while code < 8
   alter vt0 dc = $&b0
   alter vt1 dc = $&b1
   alter vt2 dc = $&b2
-  * sane operating point begins: the kit's xhigh_po model has solutions hundreds of volts
-  * out, so each way in is tried in turn until the ladder's tap vbn lies between the rails of
-  * the ladder and the replica within 0.1 V of vcm, and the analyses after keep the way
+  * proven operating point begins: the kit's xhigh_po model has solutions hundreds of volts
+  * out, and ngspice's last resort, a transient, can stop with nodes still moving, so each
+  * way in is tried in turn until its point is sane and proven. Sane: the ladder's tap vbn
+  * lies between its rails and the replica within 0.1 V of vcm. Proven: a 2 ms transient
+  * from the point moves no watched node by more than 0.1 mV from its start or from the
+  * point, and over its second half neither irep nor the supply current changes by more
+  * than 1 %, so the point lies within 0.1 mV of a dc solution. A transient operating point
+  * reports the source currents off by a few percent, so the block keeps the currents of
+  * the transient's end in op_irep, op_ivdd and op_ivcm, and benches read currents there.
+  * Way 0 is gmin stepping from the nodesets, then source stepping, then a 10 ms
+  * transient; ways 1 to 3 are transients alone. The analyses after the block find their
+  * own operating point by the way that was proven, and are not proven again. The net
+  * op_wp names vwp in this bench.
   setplot const
   let op_way = 0
+  let op_done = 0
   let op_sane = 0
-  while op_sane < 1
+  let op_vout = 0
+  let op_vrep = 0
+  let op_vbn = 0
+  let op_vwn = 0
+  let op_vwp = 0
+  let op_irep = 0
+  let op_ivdd = 0
+  let op_ivcm = 0
+  let op_end = 0
+  let op_half = 0
+  let op_moved = 0
+  while op_done < 1
     if op_way = 0
-      option noopiter gminsteps=0 gmin=1e-12
+      optran 0 1 1 1u 10m 1m
     end
     if op_way = 1
-      option noopiter=0
+      optran 0 0 0 1u 10m 2m
     end
     if op_way = 2
-      option noopiter gminsteps=50
+      optran 0 0 0 1u 30m 3m
     end
     if op_way = 3
-      option noopiter=0 gminsteps=0 gmin=1e-11
+      optran 0 0 0 0.2u 3m 300u
     end
     if op_way > 3
-      echo "Error: no way in gives a sane operating point"
+      echo "Error: no way in gives a proven operating point"
       quit 1
     end
     op
-    let op_ratio = v(xdut.vbn) / v(vcm)
-    let op_replica = abs(v(xdut.vrep) - v(vcm))
-    if op_ratio > 0.05
-      if op_ratio < 1
-        if op_replica < 0.1
-          let op_sane = 1
-        end
+    set op_plot = $curplot
+    let op_sane = (v(xdut.vbn) gt 0.05 * v(vcm)) * (v(xdut.vbn) lt v(vcm))
+    let op_sane = op_sane * (abs(v(xdut.vrep) - v(vcm)) lt 0.1)
+    if op_sane > 0
+      let op_vout = v(vout)
+      let op_vrep = v(xdut.vrep)
+      let op_vbn = v(xdut.vbn)
+      let op_vwn = v(xdut.vwn)
+      let op_vwp = v($op_wp)
+      tran 20u 2m
+      let op_end = length(time) - 1
+      let op_half = floor(length(time) * (1 - mean(time ge 1e-3)) + 0.5)
+      let op_moved = abs(v(vout)[op_end] - v(vout)[0]) gt 1e-4
+      let op_moved = op_moved + (abs(v(xdut.vrep)[op_end] - v(xdut.vrep)[0]) gt 1e-4)
+      let op_moved = op_moved + (abs(v(xdut.vbn)[op_end] - v(xdut.vbn)[0]) gt 1e-4)
+      let op_moved = op_moved + (abs(v(xdut.vwn)[op_end] - v(xdut.vwn)[0]) gt 1e-4)
+      let op_moved = op_moved + (abs(v($op_wp)[op_end] - v($op_wp)[0]) gt 1e-4)
+      let op_moved = op_moved + (abs(v(vout)[op_end] - op_vout) gt 1e-4)
+      let op_moved = op_moved + (abs(v(xdut.vrep)[op_end] - op_vrep) gt 1e-4)
+      let op_moved = op_moved + (abs(v(xdut.vbn)[op_end] - op_vbn) gt 1e-4)
+      let op_moved = op_moved + (abs(v(xdut.vwn)[op_end] - op_vwn) gt 1e-4)
+      let op_moved = op_moved + (abs(v($op_wp)[op_end] - op_vwp) gt 1e-4)
+      let op_moved = op_moved + (abs(i(virep)[op_end] / i(virep)[op_half] - 1) gt 1e-2)
+      let op_moved = op_moved + (abs(i(vdd)[op_end] / i(vdd)[op_half] - 1) gt 1e-2)
+      let op_irep = i(virep)[op_end]
+      let op_ivdd = i(vdd)[op_end]
+      let op_ivcm = i(vcm)[op_end]
+      setplot $op_plot
+      if op_moved < 1
+        let op_done = 1
+        echo "operating point proven by way $&op_way"
+      else
+        echo "operating point of way $&op_way still moving, refused"
       end
+    else
+      echo "operating point of way $&op_way not sane, refused"
     end
     let op_way = op_way + 1
   end
-  * sane operating point ends
+  * proven operating point ends
 
   * pins, each current as it enters the block
-  let ivdd = -i(vdd)
-  let ivcm = -i(vcm)
-  let iirep = -i(virep)
+  let ivdd = -op_ivdd
+  let ivcm = -op_ivcm
+  let iirep = -op_irep
   let istack = @m.xdut.xm1n.msky130_fd_pr__nfet_01v8[id]
   let rstack = @m.xdut.xrm1n.msky130_fd_pr__nfet_01v8[id]
   let i2n = @m.xdut.xm2n.msky130_fd_pr__nfet_01v8[id]

@@ -1,0 +1,90 @@
+"""The calibration proof's reader, its limits from the specification's file, and its picks."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+SPEC = importlib.util.spec_from_file_location("calibration_proof",
+                                              ROOT / "benches" / "calibration_proof.py")
+proof = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(proof)
+
+LIMITS = (ROOT / "signoff" / "ota.limits.toml").read_text()
+GOOD = {"irep": 43e-9, "stack": 1.4e-6, "vmid": 0.9, "iq": 6e-6, "gain": 95.0, "ugb": 2.5e6,
+        "pm": 75.0}
+
+
+def test_rows_come_from_the_specification():
+    assert proof.rows(LIMITS) == {"gain": (80.0, None), "ugb": (2e6, None), "pm": (60.0, None),
+                                  "iq": (None, 8e-6), "vmid": (0.84, 0.96)}
+
+
+def test_rows_skip_mismatch_stretch_and_hot_rows():
+    # the mismatch rows bind the same figures as the nominal ones; a tighter copy would show
+    extra = ('\n[[spec]]\nname = "x"\nfigure = "loop.gain_db"\nmin = 200\nsamples = 40\n'
+             '\n[[spec]]\nname = "y"\nfigure = "loop.gain_db"\nmin = 200\nstretch = true\n'
+             '\n[[spec]]\nname = "z"\nfigure = "loop.gain_db"\nmin = 200\nat = {temp = 70}\n')
+    assert proof.rows(LIMITS + extra)["gain"] == (80.0, None)
+
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("gain", 80.0, 79.99), ("ugb", 2.0e6, 1.999e6), ("pm", 60.0, 59.99),
+    ("iq", 8.0e-6, 8.001e-6), ("vmid", 0.84, 0.8399), ("vmid", 0.96, 0.9601)])
+def test_a_figure_just_past_its_limit_fails(name, inside, outside):
+    limits = proof.rows(LIMITS)
+    assert proof.passes({**GOOD, name: inside}, limits)
+    assert not proof.passes({**GOOD, name: outside}, limits)
+
+
+def test_two_rows_on_one_figure_keep_the_tighter_bound_in_either_order():
+    first = '\n[[spec]]\nname = "a"\nfigure = "loop.iq_ua"\nmax = 7\n'
+    assert proof.rows(LIMITS + first)["iq"] == (None, 7e-6)
+    assert proof.rows(first + LIMITS.replace('kind = "analog"', ""))["iq"] == (None, 7e-6)
+
+
+def test_a_missing_row_fails():
+    text = LIMITS.replace('figure = "loop.pm_deg"', 'figure = "noise.out_uv"')
+    with pytest.raises(ValueError, match="no binding row on pm"):
+        proof.rows(text)
+
+
+def test_garbled_limits_fail():
+    with pytest.raises(ValueError, match="limits not understood"):
+        proof.rows(LIMITS.replace("min = 80", "min = = 80", 1))
+    with pytest.raises(ValueError, match="no \\[\\[spec\\]\\] rows"):
+        proof.rows('kind = "analog"\n')
+
+
+def test_a_loop_row_the_proof_cannot_read_fails():
+    with pytest.raises(ValueError, match="no figure for the row on loop.slew_vus"):
+        proof.rows(LIMITS + '\n[[spec]]\nname = "s"\nfigure = "loop.slew_vus"\nmin = 1\n')
+
+
+def test_nearest_in_ratio_in_either_order_and_the_lower_code_on_a_tie():
+    assert proof.nearest([1.0, 2.4], 1.5) == 0
+    assert proof.nearest([2.4, 1.0], 1.5) == 1
+    assert proof.nearest([1.0, 4.0], 2.0) == 0
+
+
+def lines(codes):
+    return "\n".join(f"proof code={k} " + " ".join(f"{f}={c[f]}" for f in proof.FIELDS)
+                     for k, c in enumerate(codes))
+
+
+def test_picks_of_calibration_and_of_the_sweep():
+    codes = [dict(GOOD, irep=43.75e-9 * 1.4 ** (k - 3), stack=1.4e-6 * 1.4 ** (k - 5))
+             for k in range(8)]
+    codes[5]["gain"] = 79.0
+    calibrated, swept, meeting = proof.picks(proof.parse(lines(codes)), proof.rows(LIMITS))
+    assert calibrated == 3 and 5 not in meeting and swept in (4, 6)
+
+
+def test_a_code_missing_or_a_garbled_line_fails():
+    codes = [dict(GOOD) for _ in range(8)]
+    text = lines(codes)
+    with pytest.raises(ValueError, match="nothing for code 7"):
+        proof.parse("\n".join(text.splitlines()[:7]))
+    with pytest.raises(ValueError, match="not understood"):
+        proof.parse(text.replace("pm=75.0", "phase=75.0", 1))
