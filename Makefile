@@ -31,7 +31,7 @@ pytest: venv
 
 # operating-point study of the OTA core, five corners for each P-side candidate
 study: venv
-	$(PY) -m sunlay.blocks.ota.study --jobs $(or $(JOBS),2) --devices --widen-m3p 4 --report doc/reports/ota_study.txt
+	$(PY) -m sunlay.characterisation.study --jobs $(or $(JOBS),2) --devices --widen-m3p 4 --report doc/reports/ota_study.txt
 
 # hand model at the five corners beside the study's AC and noise runs
 hand: venv
@@ -40,23 +40,23 @@ hand: venv
 
 # every trim code of the block at the five corners, and ff at 70 C for the top tap's well
 sweep: venv
-	$(PY) -m sunlay.blocks.ota.sweep --jobs $(or $(JOBS),2) --hot --report doc/reports/bias_sweep.txt
+	$(PY) -m sunlay.characterisation.sweep --jobs $(or $(JOBS),2) --hot --report doc/reports/bias_sweep.txt
 
 # the servo's settling, loop gains and start-up at the five corners
 settle: venv
-	$(PY) -m sunlay.blocks.ota.servo --jobs $(or $(JOBS),2) --report doc/reports/servo.txt
+	$(PY) -m sunlay.characterisation.servo --jobs $(or $(JOBS),2) --report doc/reports/servo.txt
 
 # calibration's pick against a full code sweep, at every corner and in eight samples of each
 proof: layouts
-	$(PY) -m sunlay.blocks.ota.proof --report doc/reports/calibration_proof.txt
+	$(PY) -m sunlay.characterisation.proof --report doc/reports/calibration_proof.txt
 
 # the loop bench over MC_RUNS mismatch samples at tt, with histograms
 mc: layouts
-	$(PY) -m sunlay.blocks.ota.mc --samples $(or $(MC_RUNS),500) --report doc/reports/mc.txt
+	$(PY) -m sunlay.characterisation.mc --samples $(or $(MC_RUNS),500) --report doc/reports/mc.txt
 
 # the trim's per-bit check at ff, which the stuck-bit fault must fail
 calibration-check: venv
-	$(PY) -m sunlay.blocks.ota.calibration --corner ff
+	$(PY) -m sunlay.characterisation.calibration --corner ff
 
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds
@@ -70,9 +70,9 @@ test: layouts
 	tail -n 1 build/ring-check.txt; \
 	$(PY) -m sunlay.analysis.report --corners tt --out build/runs/hand-tt > build/hand-tt.txt || status=1; \
 	tail -n 1 build/hand-tt.txt; \
-	$(PY) -m sunlay.blocks.ota.sweep --corners tt --out build/runs/sweep-tt > build/sweep-tt.txt || status=1; \
+	$(PY) -m sunlay.characterisation.sweep --corners tt --out build/runs/sweep-tt > build/sweep-tt.txt || status=1; \
 	awk '/^Marked/ {found = 1} found && /^\| tt / {print; exit}' build/sweep-tt.txt; \
-	$(PY) -m sunlay.blocks.ota.servo --corners tt --out build/runs/servo-tt > build/servo-tt.txt || status=1; \
+	$(PY) -m sunlay.characterisation.servo --corners tt --out build/runs/servo-tt > build/servo-tt.txt || status=1; \
 	grep '^Servo crossing' build/servo-tt.txt; \
 	$(PY) -m sunlay.analysis.block --corner tt --out build/runs/block-tt > build/block-tt.txt || status=1; \
 	tail -n 1 build/block-tt.txt; \

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sunlay.blocks.ota import settling  # noqa: E402
+from sunlay.characterisation import settling  # noqa: E402
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 path = folder / "settle.dat"

@@ -1,5 +1,5 @@
 Code sweep of gain_boosted_ota: operating point at every trim code in one session
-* sunlay.blocks.ota.sweep puts the kit's models, the supply, the temperature and the
+* sunlay.characterisation.sweep puts the kit's models, the supply, the temperature and the
 * block's netlist below this title. The block sits in unity feedback with its 2.5 pF
 * load, vcm at half of vdd and irep held at 0.9 V.
 Vdd vdd 0 {vdd}

@@ -79,9 +79,9 @@ Each case of the review of the revised plan that this step owns was run in the s
 Servo stability and start-up
 ----------------------------
 
-The servo is a loop around the replica, and an operating point finds its equilibrium whether that equilibrium is stable or not, so the sweep says nothing of the servo's margin, its settling, or whether the block powers up into the point it finds. ``make settle`` (``sunlay/blocks/ota/servo.py``) runs three benches at every corner, at codes 0 and 7 and the sweep's marked code.
+The servo is a loop around the replica, and an operating point finds its equilibrium whether that equilibrium is stable or not, so the sweep says nothing of the servo's margin, its settling, or whether the block powers up into the point it finds. ``make settle`` (``sunlay/characterisation/servo.py``) runs three benches at every corner, at codes 0 and 7 and the sweep's marked code.
 
-* ``benches/settle.sp`` holds the block in unity feedback with 2.5 pF, steps vcm by +10 mV at 50 µs and back at 550 µs, and writes V_mid and irep. ``benches/settle_post.py`` (``sunlay/blocks/ota/settling.py``) prints the settling time of each into 1 % of its step, the largest overshoot, and the ratio of the last two ringing peaks, the worse of the two steps.
+* ``benches/settle.sp`` holds the block in unity feedback with 2.5 pF, steps vcm by +10 mV at 50 µs and back at 550 µs, and writes V_mid and irep. ``benches/settle_post.py`` (``sunlay/characterisation/settling.py``) prints the settling time of each into 1 % of its step, the largest overshoot, and the ratio of the last two ringing peaks, the worse of the two steps.
 * ``benches/servo_loop.sp`` breaks the servo between its amplifier's output and vwp, and the main loop at vout, and reads both loop gains by Middlebrook's double injection. It runs on a probe copy of the block whose servo output and vwp are ports, written into the run folder as a test fixture.
 * ``benches/startup.sp`` ramps vdd and vcm from zero over 10 µs with every node at 0 V (``uic``), with vwp free, or held at 1.8 V or at 0.55 V (under its floor) by a switch that opens at 30 µs. It passes when V_mid, vwp and irep end within 1 % of the operating point.
 

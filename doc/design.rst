@@ -100,7 +100,7 @@ The first study sizing followed "Sunlay architecture", section What changes in S
 Study
 -----
 
-``make study`` runs ``python -m sunlay.blocks.ota.study --jobs 2 --devices --widen-m3p 4 --report doc/reports/ota_study.txt``. The benches are ``benches/study/sweep.sp`` and ``benches/study/point.sp``, with the candidate's netlist, its instance and its bias sources put in below the title. Each run is one corner of one candidate, in a run folder of its own under ``build/runs/study``, with one ngspice thread.
+``make study`` runs ``python -m sunlay.characterisation.study --jobs 2 --devices --widen-m3p 4 --report doc/reports/ota_study.txt``. The benches are ``benches/study/sweep.sp`` and ``benches/study/point.sp``, with the candidate's netlist, its instance and its bias sources put in below the title. Each run is one corner of one candidate, in a run folder of its own under ``build/runs/study``, with one ngspice thread.
 
 The sweep bench holds the core in unity feedback with the 2.5 pF load and steps the trim codes and, at each code, the servo's lever over its range. At each code the lever setting that brings V_mid to 900 mV is interpolated between the two steps around it, or the nearest step is taken where V_mid does not reach 900 mV. Calibration is then emulated by taking the code whose stack current at that setting lies nearest 1.2 µA. The point bench runs at that code and setting. It prints every device's operating point, the loop gain through a series probe between vout and vin (dc gain, unity-gain frequency and phase margin of the core alone), the −3 dB frequency of each follower from its gate to its source, and the output noise integrated from 1 Hz to 10 MHz.
 

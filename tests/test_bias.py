@@ -3,7 +3,8 @@ from dataclasses import replace
 
 import pytest
 
-from sunlay.blocks.ota import bias, core, sweep
+from sunlay.blocks.ota import bias, core
+from sunlay.characterisation import sweep
 from sunlay.blocks.ota.core import Size
 from sunlay.circuit import cards, spice_hdl21, spice_plain
 
@@ -260,7 +261,7 @@ def test_prediction_overrides():
 
 
 def test_per_bit_check_edges():
-    from sunlay.blocks.ota import calibration
+    from sunlay.characterisation import calibration
     windows = ((1.25, 1.70), (1.70, 2.60), (3.20, 5.50))
     for bit, (low, high) in enumerate(windows):
         for step, flagged in ((low * 1.001, False), (low * 0.999, True), (high * 0.999, False),
@@ -274,7 +275,7 @@ def test_per_bit_check_edges():
 
 
 def test_per_bit_check_of_a_stuck_bit_and_a_railed_corner():
-    from sunlay.blocks.ota import calibration
+    from sunlay.characterisation import calibration
     ireps = [1.45 ** (k & 3) for k in range(8)]
     lines, ok = calibration.verdict(calibration.check(codes_with(ireps)))
     assert not ok and lines[2].startswith("trim2 stuck or wrong: step 1.00")
@@ -283,7 +284,7 @@ def test_per_bit_check_of_a_stuck_bit_and_a_railed_corner():
 
 
 def test_mc_statistics_and_histogram():
-    from sunlay.blocks.ota import mc
+    from sunlay.characterisation import mc
     mean, sigma = mc.statistics([1.0, 2.0, 3.0, 4.0])
     assert mean == 2.5 and sigma == pytest.approx(math.sqrt(5 / 3))
     rows = mc.histogram([1.0, 1.5, 2.0, 4.0], bins=3)
@@ -293,7 +294,7 @@ def test_mc_statistics_and_histogram():
 
 
 def test_mc_reader_fails_on_missing_or_garbled():
-    from sunlay.blocks.ota import mc
+    from sunlay.characterisation import mc
     good = "code = 5\nvmid_mv = 903\niq_ua = 5\ngain_db = 102\nugb_mhz = 3\npm_deg = 80\n"
     assert mc.read(good)["code"] == 5
     with pytest.raises(mc.McError, match="no value printed for pm_deg"):
@@ -303,7 +304,7 @@ def test_mc_reader_fails_on_missing_or_garbled():
 
 
 def test_proof_reader():
-    from sunlay.blocks.ota import proof
+    from sunlay.characterisation import proof
     text = "cal_code = 4\ncal_stack_ua = 1.2\nmeeting_codes = 4\nsweep_code = 4\nsweep_stack_ua = 1.2\nagree = 1\n"
     assert proof.read(text)["agree"] == 1
     with pytest.raises(proof.ProofError, match="no value printed for sweep_code"):

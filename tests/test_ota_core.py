@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from sunlay.blocks.ota import core, study
+from sunlay.blocks.ota import core
+from sunlay.characterisation import study
 from sunlay.circuit import cards, spice_hdl21, spice_plain
 
 
@@ -382,3 +383,21 @@ def test_length_lines_read_and_fail():
         study.parse_lengths("\n".join(text.splitlines()[:5]))
     with pytest.raises(study.StudyError, match="not understood"):
         study.parse_lengths(text + "\nlength l=2 vgs_n= vsg_p=0.9")
+
+
+def test_the_block_package_imports_no_characterisation():
+    # the block's folder holds parameters and schematics; study, sweep, servo, proof and
+    # the mismatch runs live in sunlay.characterisation and import it, never the reverse
+    import ast
+    from pathlib import Path
+    folder = Path(__file__).parent.parent / "sunlay" / "blocks" / "ota"
+    for path in sorted(folder.glob("*.py")):
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            names = ([node.module or ""] if isinstance(node, ast.ImportFrom)
+                     else [a.name for a in node.names] if isinstance(node, ast.Import) else [])
+            for name in names:
+                assert not name.startswith(("sunlay.characterisation", "sunlay.analysis")), \
+                    f"{path.name} imports {name}"
+    assert sorted(p.name for p in folder.glob("*.py")) == ["__init__.py", "bias.py", "core.py",
+                                                           "schematic.py"]

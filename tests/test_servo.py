@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from sunlay.blocks.ota import servo, settling
+from sunlay.characterisation import servo, settling
 
 STEP, BACK, STOP = settling.STEP_AT, settling.BACK_AT, settling.STOP
 

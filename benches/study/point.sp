@@ -1,5 +1,5 @@
 OTA core study: operating point, loop gain, follower poles and output noise
-* sunlay.blocks.ota.study puts the kit's models and the candidate ahead of this text.
+* sunlay.characterisation.study puts the kit's models and the candidate ahead of this text.
 * The candidate is the core netlist, the instance Xdut, the bias sources, the lever
 * source Vlever, and in a control block the device lists nfets and pfets and the
 * follower nodes p5_in, p5_out, p4_in and p4_out.

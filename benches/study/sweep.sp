@@ -1,5 +1,5 @@
 OTA core study: V_mid, I_Q and the stack current over the trim codes and the servo's lever
-* sunlay.blocks.ota.study puts the kit's models and the candidate ahead of this text.
+* sunlay.characterisation.study puts the kit's models and the candidate ahead of this text.
 * The candidate is the core netlist, the instance Xdut, the fixed bias sources, the trim
 * source Vtrim with its codes as the parameters tfirst, tlast and tstep, and the lever
 * source Vlever with its range as the parameters first, last and step.

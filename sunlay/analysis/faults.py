@@ -14,7 +14,8 @@ from pathlib import Path
 
 from sunlay import sim
 from sunlay.analysis import hand, report
-from sunlay.blocks.ota import bias, core, study, sweep
+from sunlay.blocks.ota import bias, core
+from sunlay.characterisation import study, sweep
 from sunlay.circuit import Circuit
 
 

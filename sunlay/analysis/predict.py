@@ -13,7 +13,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from sunlay.analysis import hand
-from sunlay.blocks.ota import bias, core, study, sweep
+from sunlay.blocks.ota import bias, core
+from sunlay.characterisation import study, sweep
 from sunlay.blocks.ota.core import Size
 
 

@@ -16,7 +16,8 @@ from pathlib import Path
 
 from sunlay import sim
 from sunlay.analysis import hand
-from sunlay.blocks.ota import core, study
+from sunlay.blocks.ota import core
+from sunlay.characterisation import study
 from sunlay.circuit import Circuit, spice_plain
 
 ROOT = Path(__file__).resolve().parents[2]

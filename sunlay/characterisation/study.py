@@ -73,7 +73,7 @@ class StudyError(RuntimeError):
     """An ngspice run of the study that cannot be read."""
 
 
-BENCHES = Path(__file__).resolve().parents[3] / "benches" / "study"
+BENCHES = Path(__file__).resolve().parents[2] / "benches" / "study"
 
 
 def _range(steps):
@@ -89,7 +89,7 @@ def dut(params, trim, corner, lever, code, circuit=None):
     port, steps = SERVO[params.shifter]
     trim_port, codes = TRIMS[trim]
     lines = [f"* the {params.shifter} candidate with the trim '{trim}' at {corner}, "
-             "written by sunlay.blocks.ota.study",
+             "written by sunlay.characterisation.study",
              spice_plain(circuit),
              "Xdut " + " ".join(circuit.ports) + f" {circuit.name}"]
     for name in circuit.ports:
@@ -488,7 +488,7 @@ def _revision():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.study")
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.study")
     parser.add_argument("--out", default="build/runs/study")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--devices", action="store_true",
@@ -508,7 +508,7 @@ def main(argv=None):
     status = 0
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {job: pool.submit(run_one, *job, args.out) for job in jobs}
-    text = [f"Written by python -m sunlay.blocks.ota.study {' '.join(argv or sys.argv[1:])}, "
+    text = [f"Written by python -m sunlay.characterisation.study {' '.join(argv or sys.argv[1:])}, "
             f"at {revision}."]
     try:
         text += ["\n|V_GS| (V) of a diode-connected device, W = 5 um, at 20 nA/um, "

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from sunlay import sim
-from sunlay.blocks.ota import study
+from sunlay.characterisation import study
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
 FIGURES = ("cal_code", "cal_stack_ua", "meeting_codes", "sweep_code", "sweep_stack_ua", "agree")
@@ -60,12 +60,12 @@ def run_corner(corner, samples):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.proof")
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.proof")
     parser.add_argument("--samples", type=int, default=8)
     parser.add_argument("--corners", nargs="+", default=list(study.CORNERS))
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    lines = [f"Written by python -m sunlay.blocks.ota.proof {' '.join(argv or sys.argv[1:])}, "
+    lines = [f"Written by python -m sunlay.characterisation.proof {' '.join(argv or sys.argv[1:])}, "
              f"at {study._revision()}.",
              "\nCalibration's code (irep nearest 43.75 nA in ratio) and the sweep's code (among the "
              "codes that meet every binding row, the main stack nearest 1.4 uA in ratio)\n",

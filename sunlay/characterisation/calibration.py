@@ -10,7 +10,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from sunlay.blocks.ota import study, sweep
+from sunlay.characterisation import study, sweep
 
 # least and greatest step of irep for each bit (trim0, trim1, trim2)
 WINDOWS = ((1.25, 1.70), (1.70, 2.60), (3.20, 5.50))
@@ -43,7 +43,7 @@ def verdict(found, windows=WINDOWS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.calibration")
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.calibration")
     parser.add_argument("--corner", default="ff", choices=study.CORNERS)
     parser.add_argument("--out", default="build/runs/calibration")
     args = parser.parse_args(argv)

@@ -15,11 +15,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sunlay import sim
-from sunlay.blocks.ota import bias, settling, study
+from sunlay.blocks.ota import bias
+from sunlay.characterisation import settling, study
 from sunlay.circuit import Circuit, spice_plain
 
-BENCHES = Path(__file__).resolve().parents[3] / "benches"
-SWEEP_REPORT = Path(__file__).resolve().parents[3] / "doc" / "reports" / "bias_sweep.txt"
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+SWEEP_REPORT = Path(__file__).resolve().parents[2] / "doc" / "reports" / "bias_sweep.txt"
 # the project's own limits on the servo
 PM_MIN = 60.0
 RATIO_MAX = 0.5
@@ -152,7 +153,7 @@ def verdicts(settle, servo):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.servo")
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.servo")
     parser.add_argument("--corners", nargs="+", default=list(study.CORNERS))
     parser.add_argument("--out", default="build/runs/servo")
     parser.add_argument("--jobs", type=int, default=2)
@@ -168,7 +169,7 @@ def main(argv=None):
         starts = {(c, s[0]): pool.submit(run_start, c, marked[c], s, args.out)
                   for c in args.corners for s in STARTS}
     status = 0
-    text = [f"Written by python -m sunlay.blocks.ota.servo {' '.join(argv or sys.argv[1:])}, "
+    text = [f"Written by python -m sunlay.characterisation.servo {' '.join(argv or sys.argv[1:])}, "
             f"at {study._revision()}.",
             f"\nServo and main loop by double injection, and vcm stepped by 10 mV and back. Limits: "
             f"servo margin at least {PM_MIN:g} deg, ratio of the last two ringing peaks under "

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from sunlay import sim
-from sunlay.blocks.ota import study
+from sunlay.characterisation import study
 
 FOLDER = Path("build/signoff/ota.sim.loop/spec/loop")
 FIGURES = (("vmid_mv", "V_mid (mV)"), ("gain_db", "dc gain (dB)"), ("ugb_mhz", "UGB (MHz)"),
@@ -50,7 +50,7 @@ def histogram(values, bins=BINS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.mc")
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.mc")
     parser.add_argument("--samples", type=int, default=500)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
@@ -66,7 +66,7 @@ def main(argv=None):
             samples.append(read(log.read_text()))
         except (OSError, McError) as error:
             failed.append(f"sample {k}: {error}")
-    lines = [f"Written by python -m sunlay.blocks.ota.mc {' '.join(argv or sys.argv[1:])}, at "
+    lines = [f"Written by python -m sunlay.characterisation.mc {' '.join(argv or sys.argv[1:])}, at "
              f"{study._revision()}.",
              f"\nThe loop bench at tt over {args.samples} mismatch samples of 'signoff sim', sample k "
              f"with seed k. {len(samples)} samples were read, {len(failed)} failed.\n",

@@ -16,10 +16,11 @@ from pathlib import Path
 
 from sunlay import sim
 from sunlay.analysis import hand
-from sunlay.blocks.ota import bias, study
+from sunlay.blocks.ota import bias
+from sunlay.characterisation import study
 from sunlay.circuit import spice_plain
 
-BENCH = Path(__file__).resolve().parents[3] / "benches" / "sweep.sp"
+BENCH = Path(__file__).resolve().parents[2] / "benches" / "sweep.sp"
 CODES = 8
 # the stack current that calibration aims for, and irep's share of it: a quarter of the
 # replica, which is an eighth of the core
@@ -224,7 +225,7 @@ def branch_sum(code, params=bias.BiasParams()):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.sweep")
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.sweep")
     parser.add_argument("--corners", nargs="+", default=list(study.CORNERS))
     parser.add_argument("--out", default="build/runs/sweep")
     parser.add_argument("--jobs", type=int, default=2)
@@ -239,7 +240,7 @@ def main(argv=None):
         futures = {job: pool.submit(run, job[0], args.out, job[1]) for job in jobs}
     status = 0
     circuit_core = bias.core.circuit(bias.core.BLOCK_CORE)
-    text = [f"Written by python -m sunlay.blocks.ota.sweep {' '.join(argv or sys.argv[1:])}, "
+    text = [f"Written by python -m sunlay.characterisation.sweep {' '.join(argv or sys.argv[1:])}, "
             f"at {study._revision()}.",
             f"\nTarget stack current {STACK_TARGET * 1e6:.2f} uA, so irep aims for "
             f"{STACK_TARGET * IREP_SHARE * 1e9:.2f} nA. A star marks the code whose irep lies "

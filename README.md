@@ -27,7 +27,8 @@ The limits files `signoff/primitives.limits.toml` and `signoff/ota.limits.toml` 
 | `sunlay/circuit.py` | the `Circuit` and its Hdl21 and plain SPICE writers |
 | `sunlay/layout/` | boxes, contact rows and labels on klayout.db |
 | `sunlay/primitives/` | the strip drawing, `mos`, `mirror`, `pair`, `cascode`, `isolated`, the tap rings |
-| `sunlay/blocks/ota/` | the OTA core's generator, the bias generator and the block `gain_boosted_ota`, the xschem schematic writer, the operating-point study and the code sweep |
+| `sunlay/blocks/ota/` | the OTA core's parameters and generator, the bias generator and the block `gain_boosted_ota`, the xschem schematic writer; nothing here imports the characterisation |
+| `sunlay/characterisation/` | the operating-point study, the code sweep, the servo's settling and start-up, calibration's proof and per-bit check, the mismatch runs |
 | `sunlay/analysis/` | the hand model of the OTA core and `make hand` |
 | `sunlay/checks/` | the ring-closure check |
 | `sunlay/sim.py` | our own ngspice runs and the reading of their figures |
