@@ -122,3 +122,33 @@ The study moved the trim onto M2n's p-well and the servo onto M2p's n-well, and 
      - low
      - The well-current rule is stated at ff and 70 °C.
      - ``make sweep`` at ``eee96f4``: −3.4 to −12.6 pA at the marked codes
+
+Review of the plan for calibration accuracy, temperature and layout
+-------------------------------------------------------------------
+
+Once the block met every binding row on the schematic, the plan in "Sunlay architecture" gained sections on the calibrated stack's accuracy, on temperature, on the block's layout and on the order of work from step 10. A review of that plan worked from the project's reports and a small calibration model fitted to ``make mc`` at ``4792c04``, and ran no simulation of its own. Its four findings, in our words, with the step or run that covers each. None of the fixes is built yet: each is a rule for the step named, and the rows that stand open today are in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Calibration's target leaves no margin for our own row on the unity-gain frequency over mismatch. At fs the nominal code carries about 0.82 of the 1.4 µA stack target and gives 2.34 MHz, so a core a few percent weaker in one sample misses the margin the plan keeps above 2 MHz. Quantisation at a corner is a fixed offset; the spread over samples comes from the replica's mismatch, a σ of ln(I_stack / irep) near 0.14, at which 40 samples at five corners almost surely leave one under the margin.
+     - high
+     - The target is set from the row at its worst corner, from the margin, the slow corner's current factor, the trim's step and about 2.8 σ of the replica's tracking, which gives about 1.85 µA at σ = 0.10. A σ of at most 0.10 is the goal of step 12, and irep's copy is resized with the replica.
+     - the mismatch model held to ``make mc`` at tt and fs (step 12); the rows ``unity_gain_bandwidth_mismatch`` and ``quiescent_current_mismatch`` in 40 samples at five corners (step 13). Until then ``sunlay:mc-ugb`` in ``signoff/pending`` lists the draw of the issue on proven operating points, with the samples under 2 MHz at each corner.
+   * - The supply current at ff cannot pay for a higher target. The code sweep puts I_Q at ff at about 5.1 µA plus 1.17 times the stack current, and the block already draws 7.6 µA one code above its target; a 1.8 µA target with one code of margin reaches about 8.1 µA, over the specification's 8 µA.
+     - medium
+     - The budget names the stack current's cap at ff and the current outside the stack at ff, branch by branch. Area added for accuracy is current-neutral (series-parallel units). Where the cap cannot hold, the current outside the stack at ff is cut, by sizing first and last by loads that follow the calibrated current (step 13).
+     - ``quiescent_current_mismatch`` in 40 samples at ff (step 13) and the sweep's I_Q at ff against the budget; today ``sunlay:mc-ugb`` records the greatest I_Q of the draw at ff
+   * - The trim's end codes cover the wrong cases. At fs the nominal irep sits just under the boundary between codes 6 and 7, so a replica a little low takes the top code, and a higher target would need a code past the top. The low codes kept for heat do not help: at ff and 70 °C code 0 still leaves the current outside the stack over the row by itself, so I_Q at ff holds only up to about 40 °C.
+     - medium
+     - The taps move up one code, so that fs sits one code below the top; the top tap's well current and p5 at fs are checked at the top code; the temperature span at ff is measured and stated in the datasheet.
+     - the code sweep at five corners after the taps move (step 13), p5 at fs at the top code, the crossing run (step 18)
+   * - More gate area at the same W/L changes the currents. A longer M3p at the same W/L would about halve the P follower's current, pulling p4 at sf from 3.5 to about 1.8 unity-gain frequencies and the tt current under the level at which the fault "M3p four times wider" is still caught; a longer pre-shifter would lift n7 by about 40 mV.
+     - medium
+     - Area is added as series-parallel arrays of each device's existing unit, and no L changes. p4 at sf and the faulted I_Q are predicted by the hand model before each resize is simulated.
+     - the hand model's prediction of p4 at sf and of the m3p_wide fault for every resize (step 12), and the fault entry m3p_wide of ``signoff/ota.toml``
