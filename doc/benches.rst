@@ -18,31 +18,31 @@ Benches of the block
    * - ``benches/settle.sp``
      - Calibration, then vcm stepped by 10 mV and back. ``benches/settle_post.py`` prints the settling times of V_mid and irep, the overshoot and the ratio of the last two ringing peaks.
 
-The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. Every bench starts its operating point with ``.options noopiter rshunt=1e15`` and nodesets on the ladder's taps and the cores' main nodes, and then takes a sane operating point. Without that the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty. A sane point keeps the ladder's tap vbn between its rails and the replica's output within 0.1 V of vcm, and where a way in fails that test the bench tries the next of four (dynamic gmin stepping, plain Newton, fixed gmin stepping in 50 steps, a larger gmin), and fails the run after the fourth. The shunt is 1e15 Ω on every node, 0.5 fA at the wells. The settle bench steps vcm only at 400 µs, because the transient finds its own operating point, which at fs lay off the one found before it and settled within tens of microseconds.
+The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. Every operating point that a bench reads is proven a dc solution first, by one block of text that all the benches share (from ``proven operating point begins`` to ``proven operating point ends``). It stands in calibration's code loop at every code, after the code is chosen, at every step of the swing, and in the sweep, servo, start-up and calibration-proof benches before their readings. It tries up to four ways in. Way 0 is dynamic gmin stepping from nodesets on the ladder's taps and the cores' main nodes, then source stepping, then a 10 ms transient; ways 1 to 3 are transients alone (10 ms with the sources ramped over 2 ms, 30 ms over 3 ms, and 3 ms over 300 µs in 0.2 µs steps). A point is sane when the ladder's tap vbn lies between its rails and the replica's output within 0.1 V of vcm; without the nodesets the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty. A sane point is proven when a 2 ms transient from it moves none of vout, the replica's output, vbn, vwn and vwp by more than 0.1 mV from the transient's start or from the point, and neither irep nor the supply current changes by more than 1 % over the transient's second half. A point that fails either test is refused and the next way is tried; after the fourth the bench prints an error and fails the run. ngspice reports the source currents of a transient operating point off by a few percent (at fs, sample 612250020 of the issue's draw, a 3 ms transient read 10.3 µA from vdd where the solution draws 5.46 µA, with every watched voltage within 35 µV), so the benches read irep, I_Q and the calibration's irep from the proving transient's end. The analyses after the block (AC, noise, the settle and start-up transients) find their own operating point by the way that was proven, and are not proven again. The shunt ``rshunt=1e15`` is 1e15 Ω on every node, 0.5 fA at the wells. Test cases on a stand-in (``tests/test_benches.py``) refuse a node that every transient leaves moving and fail the run, prove a slower node by a later way, and hold the 0.1 mV and 1 % bounds just under and just past. The settle bench steps vcm only at 400 µs, because the transient finds its own operating point, which at fs lay off the one found before it and settled within tens of microseconds.
 
 Results on the schematic
 ------------------------
 
-The run ``signoff run signoff/ota.toml`` at revision ``5c58473`` (sizing D of the design note "OTA core", section Sizing of the block) took 116 s on eight cores and gave the following.
+The run ``signoff run signoff/ota.toml`` at revision ``5f301a8`` (sizing D of the design note "OTA core", section Sizing of the block), on proven operating points, took 230 s on eight cores and gave the following. The run at ``5c58473``, before the proof, gave the same figures within one unit of the last digit shown but for those of the settle bench at fs (86.3 and 100.5 µs) and the extremes over mismatch.
 
 .. csv-table::
    :header: "row", "limit", "tt", "ss", "ff", "fs", "sf"
 
    "dc_gain (dB)", "≥ 80", "102.2", "103.9", "100.2", "101.5", "101.3"
-   "unity_gain_bandwidth (MHz)", "≥ 2", "3.01", "2.97", "3.12", "2.34", "3.02"
-   "phase_margin (deg)", "≥ 60", "80.0", "76.9", "82.0", "78.8", "78.6"
+   "unity_gain_bandwidth (MHz)", "≥ 2", "3.00", "2.97", "3.12", "2.33", "3.02"
+   "phase_margin (deg)", "≥ 60", "80.0", "76.9", "82.0", "78.9", "78.6"
    "quiescent_current (µA)", "≤ 8", "5.03", "3.84", "6.86", "5.68", "6.30"
-   "output_midpoint (mV)", "840 to 960", "903.2", "902.1", "904.8", "904.0", "904.6"
-   "dc_gain_mismatch, least of 40 (dB)", "≥ 80", "102.2", "103.8", "100.1", "101.3", "100.9"
+   "output_midpoint (mV)", "840 to 960", "903.2", "902.1", "904.7", "904.0", "904.6"
+   "dc_gain_mismatch, least of 40 (dB)", "≥ 80", "102.2", "103.8", "100.1", "101.2", "100.9"
    "output_midpoint_mismatch, 40 samples (mV)", "840 to 960", "885 to 922", "883 to 922", "887 to 923", "886 to 922", "885 to 923"
-   "servo_settling_vmid (µs)", "≤ 200", "16.3", "19.5", "16.9", "86.3", "6.1"
-   "servo_settling_irep (µs)", "≤ 200", "16.5", "20.7", "18.9", "100.5", "15.5"
+   "servo_settling_vmid (µs)", "≤ 200", "16.3", "19.5", "16.9", "86.1", "6.1"
+   "servo_settling_irep (µs)", "≤ 200", "16.5", "20.7", "18.9", "100.3", "15.5"
    "servo_ringing", "< 0.5", "0", "0", "0", "0", "0.032"
    "swing_gain, stretch (dB)", "≥ 70", "72.4", "51.0", "81.7", "40.2", "40.7"
-   "output_noise, stretch (µV rms)", "≤ 60", "157", "177", "142", "158", "161"
+   "output_noise, stretch (µV rms)", "≤ 60", "156", "177", "142", "157", "161"
    "dc_gain_hot, stretch, 70 °C (dB)", "≥ 80", "101.9", "103.8", "99.4", "98.8", "101.5"
 
-Every binding row holds on the schematic at every corner and in every sample. The stretch rows on swing and noise are missed. The least swing gain falls at one end of the swing, and the noise is treated below. Signoff notes that some operating points converged only by ngspice's transient fallback. In the logs these are the top codes during calibration at fs and at ff and 70 °C, the far steps of the swing at fs, and the settle bench's first operating point at fs. Each of them passed the benches' sanity check.
+Every binding row holds on the schematic at every corner and in every sample. The stretch rows on swing and noise are missed. The least swing gain falls at one end of the swing, and the noise is treated below. Signoff notes that some operating points converged only by a transient, which in this run are the proven transient ways and way 0's last resort. At ``5c58473`` the same note named points that the benches then took unproven from ngspice's own fallback, a 10 µs transient: the top codes during calibration at fs and at ff and 70 °C, the far steps of the swing at fs, and the settle bench's first point at fs. They passed the sanity test of that revision, which asked only that the point be sane, and were not shown to be solutions; the 40-sample draw of the review (seed 20261225) found one, fs sample 612250030, whose calibration read the top code's irep from such a point and chose code 6 with V_mid 955.1 mV, where the proven points choose code 7 (irep 50.4 nA against 33.7 nA at code 6, for a target of 43.75 nA) with V_mid 917.8 mV and the replica's output at 907.8 mV. In the run at ``5f301a8`` every point read was proven: 36 of its 225 bench runs (34 of 210 loop runs, one swing run at fs and the settle run at sf) needed another way in at least once, 49 points were refused, and 46 were then proven by way 1 and one by way 3.
 
 Both faults of this step are caught. With M5p diode-connected in the main core, dc_gain fails, and with the main core's M3p four times wider, quiescent_current fails. The hand model had predicted 22 to 45 dB for the first at every corner and 8.59 µA (ff) and 11.09 µA (fs) for the second, for sizing A (design note "Hand analysis", section Faults of the block, predicted).
 
