@@ -52,7 +52,7 @@ The run ``make sweep`` at revision ``eee96f4`` (``doc/reports/bias_sweep.txt``),
    "fs", "6", "904.0", "905.5", "5.68", "1.657", "0.612", "1.15", "100.5, 8.6, 2.36", "none"
    "sf", "3", "904.6", "899.8", "6.30", "0.755", "−0.167", "1.52", "10.4, 39.7, 3.00", "none"
 
-Every marked code sits at least one code from each end, V_mid lies within 5 mV of 900 mV, I_Q stays at 6.84 µA or less, the servo holds, the replica's midpoint lies within 4.8 mV of the core's V_mid, and the core study's conditions hold at every corner. With the first sizing (A, ``make sweep`` at ``b12a6bf``) p5 at fs fell under three unity-gain frequencies, and sizing D was chosen for it.
+Every marked code sits at least one code from each end, V_mid lies within 5 mV of 900 mV, I_Q stays at 6.84 µA or less, the servo holds, the replica's midpoint lies within 4.8 mV of the core's V_mid, and the core study's conditions hold at every corner. With the first sizing (A, ``make sweep`` at ``b12a6bf``) p5 at fs fell under three unity-gain frequencies, and sizing D was chosen for it. The sweep run again at ``5c918d7``, with every operating point proven a dc solution (design note "Benches of the block"), now stands in ``doc/reports/bias_sweep.txt``; at the five corners it agrees with the run at ``eee96f4`` at every code within 0.1 mV in V_mid and the replica's midpoint, 1 mV in vwp, 0.2 % in irep, 0.1 % in I_Q, 4 nA in any follower's current and 0.1 pA in the well current. At ff and 70 °C it does not: there the run at ``eee96f4`` had read codes 4 to 7 from points that were sane but not solutions (code 4 with vwn at 0.504 V where its tap gives 0.492 V, and only 0.052 µA entering at vcm where the ladder draws 0.100 µA), which the rerun replaces with proven ones.
 
 Cases from the second review
 ----------------------------
@@ -66,7 +66,7 @@ Each case of the review of the revised plan that this step owns was run in the s
    * - Finding
      - Result (``make sweep`` at ``eee96f4``)
    * - 10, trim range
-     - The marked codes are 3 (sf), 4 (ff), 5 (tt), 6 (ss) and 6 (fs), each at least one code from each end. The top tap's p-well current at ff and 70 °C is 1.15 nA with both M2n counted, over the 1 nA of the rule. It was 0.85 nA with sizing A, whose smaller N follower left M2n's source higher, and a lower top tap would move fs to the top code, so ``signoff/pending`` lists it.
+     - The marked codes are 3 (sf), 4 (ff), 5 (tt), 6 (ss) and 6 (fs), each at least one code from each end. The top tap's p-well current at ff and 70 °C read 1.15 nA with both M2n counted, over the 1 nA of the rule, but from a point that was not a solution. The rerun at ``5c918d7`` on proven points gives 0.995 nA at that code, under the rule by 0.5 %, so the rule holds with almost no margin and its row has left ``signoff/pending``. It was 0.85 nA with sizing A, whose smaller N follower left M2n's source higher.
    * - 11, servo floor
      - vwp may fall to 0.3 V under M2p's source. At sf it sits 0.167 V under at the marked code, but at codes 6 and 7 it falls more than 0.3 V under, because the amplifier has no floor. The rule therefore holds at the marked codes and not at every code, and ``signoff/pending`` lists the missing floor. At fs the servo rails at vdd for codes 0 to 5, because the fast PMOS load makes the P side too strong at weak N codes. Each bit's step in irep, taken over every pair of codes that differ in that bit alone and where the servo holds at both, is 1.39 to 1.50 for trim0, 1.95 to 2.21 for trim1 and 3.90 to 4.66 for trim2 at tt, ss, ff and sf. At fs only trim0 has such a pair (1.49).
    * - 13, replica

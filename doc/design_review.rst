@@ -97,7 +97,7 @@ The study moved the trim onto M2n's p-well and the servo onto M2p's n-well, and 
    * - The corners alone need about seven trim steps of 1.3 times for a 1.3 µA stack at V_mid = 900 mV (vwn 0.27 V at sf to 0.67 V at fs), so no tap set at that step leaves every corner a code from each end.
      - medium
      - Taps about 80 mV apart (1.4 times a code), a target of at least 1.31 µA, the top tap near 0.75 V with its well current under 1 nA at ff and 70 °C.
-     - ``make sweep`` at ``eee96f4``: taps 78 mV apart from 0.180 to 0.726 V, marked codes 3 to 6; the top tap draws 1.15 nA at ff and 70 °C, over the rule (``signoff/pending``; design note "Bias generator and the block")
+     - ``make sweep`` at ``eee96f4``: taps 78 mV apart from 0.180 to 0.726 V, marked codes 3 to 6; the top tap read 1.15 nA at ff and 70 °C, over the rule, from a point not proven a solution; the rerun at ``5c918d7`` on proven points gives 0.995 nA, under it (design note "Bias generator and the block")
    * - With vwp floored at 0.9 V the servo rails at sf for stacks above 1.32 µA, and a railed servo shrinks the trim's steps towards a stuck bit's.
      - medium
      - vwp may fall to 0.3 V under M2p's source, and bits are judged only where the servo holds.
