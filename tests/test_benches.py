@@ -181,3 +181,18 @@ def test_a_missing_node_fails_the_run(tmp_path):
                                             ("Rwn2 vwn vss 1meg", "Rwn2 vwx vss 1meg")])
     with pytest.raises(RuntimeError):
         sim.figures(output, ["code"])
+
+
+@pytest.mark.parametrize("name, begins, ends", [
+    ("loop.sp", "calibration begins", "calibration ends"),
+    ("sweep.sp", "while code < 8", "let code = code + 1"),
+    ("calibration_proof.sp", "while proof_code < 8", "let proof_code = proof_code + 1")])
+def test_every_code_loop_proves_its_operating_point_before_reading_irep(name, begins, ends):
+    # calibration's loop (the same text in loop, noise, swing and settle), the sweep's and
+    # the proof's: the proof stands inside the loop, ahead of every reading of irep
+    text = (BENCHES / name).read_text()
+    loop = text[text.index(begins):text.index(ends)]
+    before, rest = loop.split("* proven operating point begins", 1)
+    inside, after = rest.split("* proven operating point ends", 1)
+    assert "i(virep)" not in before and "op_irep" not in before, name
+    assert "op_irep" in after and "i(virep)" not in after, name
