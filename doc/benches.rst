@@ -79,7 +79,7 @@ The run ``make proof`` at revision ``f48e892`` (``doc/reports/calibration_proof.
 Mismatch at tt
 --------------
 
-``make mc`` runs the loop bench over 500 mismatch samples at tt through ``signoff sim``, sample k with seed k. The run at revision ``4792c04`` (``doc/reports/mc.txt``) read all 500.
+``make mc`` runs the loop bench over 500 mismatch samples at tt through ``signoff sim``, sample k with seed k. The run at revision ``69a08c1`` (``doc/reports/mc.txt``), on proven operating points, read all 500; 59 of its 502 runs needed another way in for at least one point. It matches the run at ``4792c04``, before the proof, within 0.003 in every mean and sigma of the table and 0.003 MHz in the unity-gain frequency's extremes.
 
 .. csv-table::
    :header: "figure", "mean", "sigma", "least", "greatest"
@@ -87,8 +87,8 @@ Mismatch at tt
    "V_mid (mV)", "903.1", "9.16", "878.4", "937.2"
    "dc gain (dB)", "102.2", "0.049", "102.1", "102.4"
    "unity-gain frequency (MHz)", "2.85", "0.49", "1.40", "4.80"
-   "phase margin (deg)", "80.4", "1.39", "74.3", "84.2"
-   "I_Q (µA)", "4.94", "0.28", "4.22", "5.83"
-   "calibrated code", "4.81", "0.43", "4", "6"
+   "phase margin (deg)", "80.4", "1.39", "74.35", "84.15"
+   "I_Q (µA)", "4.94", "0.28", "4.22", "5.835"
+   "calibrated code", "4.82", "0.43", "4", "6"
 
 The paper's 500-sample distributions of gain, unity-gain frequency, phase margin, I_Q and V_mid are in its Figures 9 to 13 (Section 4.4), which the text copy of the paper does not hold, so no figure of theirs can be set beside ours. V_mid spreads with a sigma of 9.2 mV and stays inside 840 to 960 mV in every sample. The unity-gain frequency falls to 1.40 MHz in the worst sample, under the specification's 2 MHz, which binds only at the corners. Those are the samples where the replica's irep reads high against the main stack and calibration picks a code low, as the proof shows, and ``signoff/pending`` lists it.
