@@ -85,29 +85,29 @@ The servo is a loop around the replica, and an operating point finds its equilib
 * ``benches/servo_loop.sp`` breaks the servo between its amplifier's output and vwp, and the main loop at vout, and reads both loop gains by Middlebrook's double injection. It runs on a probe copy of the block whose servo output and vwp are ports, written into the run folder as a test fixture.
 * ``benches/startup.sp`` ramps vdd and vcm from zero over 10 µs with every node at 0 V (``uic``), with vwp free, or held at 1.8 V or at 0.55 V (under its floor) by a switch that opens at 30 µs. It passes when V_mid, vwp and irep end within 1 % of the operating point.
 
-The project's own limits, never eased, are a servo margin of at least 60° at every corner and those three codes, a ratio of the last two ringing peaks under 0.5, settling within 200 µs, and start-up into the operating point from every start. The run ``make settle`` at revision ``e13f082`` (``doc/reports/servo.txt``), with sizing D, gave the following.
+The project's own limits, never eased, are a servo margin of at least 60° at every corner and those three codes, a ratio of the last two ringing peaks under 0.5, settling within 200 µs, and start-up into the operating point from every start. The run ``make settle`` at revision ``c6bd8c1`` (``doc/reports/servo.txt``), with sizing D and every operating point proven a dc solution (design note "Benches of the block"), gave the following. The run at ``e13f082``, before the proof, differed in two places: at sf and code 7 its servo-loop bench had read an operating point that was not a solution (servo gain −105 dB and a main loop of 0.00 MHz), and at tt and code 0 it read the crossing at 2.33 kHz.
 
 .. csv-table::
    :header: "corner", "code", "servo crossing (kHz)", "servo margin (deg)", "main UGB (MHz)", "main margin (deg)", "settling V_mid, irep (µs)", "peak ratio"
 
-   "tt", "0", "2.33", "164.8", "0.60", "86.1", "13.1, 18.1", "0.00"
-   "tt", "5, marked", "14.84", "94.7", "3.00", "80.0", "16.3, 16.5", "0.00"
-   "tt", "7", "18.78", "94.3", "6.14", "71.9", "11.6, 10.4", "0.00"
+   "tt", "0", "1.91", "167.6", "0.60", "86.1", "12.9, 17.7", "0.00"
+   "tt", "5, marked", "14.85", "94.7", "3.00", "80.0", "16.3, 16.5", "0.00"
+   "tt", "7", "18.79", "94.3", "6.14", "71.9", "11.6, 10.2", "0.00"
    "ss", "0", "6.65", "97.2", "0.40", "86.3", "36.7, 49.5", "0.00"
-   "ss", "6, marked", "11.09", "94.4", "2.97", "76.9", "23.3, 28.1", "0.00"
-   "ss", "7", "12.53", "94.2", "4.32", "70.7", "21.8, 26.0", "0.00"
+   "ss", "6, marked", "11.10", "94.4", "2.97", "77.0", "23.3, 28.1", "0.00"
+   "ss", "7", "12.54", "94.2", "4.32", "70.8", "21.8, 26.0", "0.00"
    "ff", "0", "none", "−", "1.05", "85.6", "8.5, 3.1", "0.00"
-   "ff", "4, marked", "18.11", "95.6", "3.12", "82.0", "14.9, 14.9", "0.00"
-   "ff", "7", "26.26", "94.6", "8.83", "72.3", "8.6, 12.6", "0.01"
+   "ff", "4, marked", "18.12", "95.6", "3.12", "82.0", "14.9, 14.9", "0.00"
+   "ff", "7", "26.28", "94.6", "8.83", "72.4", "8.6, 12.6", "0.01"
    "fs", "0", "none", "−", "0.87", "84.0", "9.7, 7.1", "0.00"
-   "fs", "6, marked", "4.11", "103.8", "2.33", "78.8", "86.3, 100.5", "0.00"
-   "fs", "7", "4.86", "96.5", "3.38", "73.8", "85.9, 97.7", "0.00"
-   "sf", "0", "30.53", "93.3", "1.19", "83.9", "6.1, 12.9", "0.02"
-   "sf", "3, marked", "39.88", "93.7", "3.02", "78.6", "6.1, 15.5", "0.03"
-   "sf", "7", "none", "−", "10.00", "62.5", "7.3, 11.7", "0.10"
+   "fs", "6, marked", "4.11", "104.0", "2.33", "78.9", "86.1, 100.3", "0.00"
+   "fs", "7", "4.86", "96.5", "3.38", "73.9", "85.9, 97.7", "0.00"
+   "sf", "0", "30.54", "93.3", "1.19", "83.9", "6.1, 12.9", "0.02"
+   "sf", "3, marked", "39.91", "93.7", "3.02", "78.6", "6.1, 15.5", "0.03"
+   "sf", "7", "69.08", "109.5", "10.00", "62.7", "7.3, 11.7", "0.10"
 
-Every case holds. The servo's crossing lies two to three decades under the main loop's unity-gain frequency, and its margin is at least 93.3°, because the MOS capacitor on vwp is its only pole below the replica's own loop. At tt and code 0 the servo's gain is barely above one near dc, and its crossing at 2.3 kHz shows a margin of 165°. Where the servo rails (ff and fs at code 0, sf at code 7) its loop gain stays under one, so it has no crossing and cannot ring, and the margin is not judged there. The slowest settling is at fs (100.5 µs for irep), where the amplifier's tail, an nfet on vb5n, carries least. Every start, free or with vwp held at either end, ends on the operating point at every corner.
+Every case holds. The servo's crossing lies two to three decades under the main loop's unity-gain frequency, and its margin is at least 93.3°, because the MOS capacitor on vwp is its only pole below the replica's own loop. At tt and code 0 the servo's gain is barely above one near dc, and its crossing at 1.9 kHz shows a margin of 168°. Where the servo rails (ff and fs at code 0) its loop gain stays under one, so it has no crossing and cannot ring, and the margin is not judged there; at sf and code 7 the servo holds on the proven point, with 9.4 dB of gain and a crossing at 69 kHz. The slowest settling is at fs (100.3 µs for irep), where the amplifier's tail, an nfet on vb5n, carries least. Every start, free or with vwp held at either end, ends on the operating point at every corner.
 
-By hand, the servo crosses where the pair's g_m times the lever over the capacitance on vwp falls to one. At tt and code 5 that is 0.955 µS × 0.0678 / (2π × 0.911 pF) = 11.3 kHz, against 14.8 kHz in AC, 1.31 times. The lever, 61 mV of V_mid over 0.9 V of vwp, is the core study's at tt. The hand model's lever from the operating point, g_mb2p over M2p's node conductance times g_m1p over G_m, is 0.094 at this code and gives 15.5 kHz (design note "Benches of the block"). The lever grows with the code, which is why the AC crossing rises from code 0 to code 7 while the hand figure barely moves.
+By hand, the servo crosses where the pair's g_m times the lever over the capacitance on vwp falls to one. At tt and code 5 that is 0.955 µS × 0.0678 / (2π × 0.911 pF) = 11.3 kHz, against 14.85 kHz in AC, 1.31 times. The lever, 61 mV of V_mid over 0.9 V of vwp, is the core study's at tt. The hand model's lever from the operating point, g_mb2p over M2p's node conductance times g_m1p over G_m, is 0.094 at this code and gives 15.5 kHz (design note "Benches of the block"). The lever grows with the code, which is why the AC crossing rises from code 0 to code 7 while the hand figure barely moves.
 
 No compensation had to change. The first run at revision ``ca8fd30`` read a peak ratio of 7.5 at sf and code 7, where the stack carries 7.7 µA and the main loop's unity-gain frequency is 11.8 MHz. The waveform zigzagged from one 0.2 µs sample to the next, the trapezoidal rule's own ringing, and with Gear's method the same case reads 0.08. Both transient benches now integrate with Gear's method.

@@ -71,7 +71,7 @@ A second reading of the plan and the specification, without simulation, raised f
    * - No bench can see the V_mid servo oscillate, because operating-point, AC and noise analyses find its equilibrium even when that is unstable. A rough estimate puts its crossing near 650 kHz with about 12 degrees of margin.
      - high
      - A transient bench on the extracted netlist steps vcm by 10 mV at every corner and trim code and requires V_mid and irep to settle without sustained ringing.
-     - ``make settle`` at ``e13f082`` (design note "Bias generator and the block", section Servo stability and start-up): servo margin at least 93.3° with its crossing at 2.3 to 40 kHz, settling within 101 µs with no ringing, start-up from every start, at every corner and codes 0, 7 and the marked code; the bench on the extracted netlist comes with the layout
+     - ``make settle`` at ``c6bd8c1`` on proven operating points (design note "Bias generator and the block", section Servo stability and start-up): servo margin at least 93.3° with its crossing at 1.9 to 69 kHz, settling within 101 µs with no ringing, start-up from every start, at every corner and codes 0, 7 and the marked code; the bench on the extracted netlist comes with the layout
    * - The loop bench would take I_Q from vdd alone, while the bias ladders draw from vcm and the replica mirror sinks current from irep. At ff 7.8 µA at vdd plus 0.3 µA at vcm and 0.2 µA at irep passes a check of vdd alone and still misses the 8 µA of the specification.
      - medium
      - iq_ua is the vdd current plus every current that enters the block at vcm and irep.
