@@ -10,6 +10,10 @@ Vsense hold out 0
 
 .control
 set num_threads=1
+* Only a converged Newton solution counts as an operating point here: direct Newton, then
+* gmin and source stepping, and no transient fallback (its final time 0). A point that
+* none of them reaches prints an error and fails the run instead of being read.
+optran 1 1 1 0 0 0
 op
 let ratio = i(vsense) / 1e-6
 let ratio_error_pct = abs(ratio / 4 - 1) * 100

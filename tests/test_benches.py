@@ -196,3 +196,20 @@ def test_every_code_loop_proves_its_operating_point_before_reading_irep(name, be
     inside, after = rest.split("* proven operating point ends", 1)
     assert "i(virep)" not in before and "op_irep" not in before, name
     assert "op_irep" in after and "i(virep)" not in after, name
+
+
+ALL_BENCHES = sorted(BENCHES.rglob("*.sp"))
+
+
+@pytest.mark.parametrize("path", ALL_BENCHES, ids=lambda p: str(p.relative_to(BENCHES)))
+def test_every_bench_proves_its_operating_point_or_turns_the_fallback_off(path):
+    # a bench either proves each point by the shared block, or accepts only a converged
+    # Newton solution: ngspice's transient fallback off before its first analysis
+    text = path.read_text()
+    first = re.search(r"^\s*(op|ac|noise|tran|dc)\b", text, re.M)
+    assert first, path
+    if "* proven operating point begins" in text:
+        assert text.index("* proven operating point begins") < first.start(), path
+    else:
+        fallback_off = re.search(r"^optran 1 1 1 0 0 0$", text, re.M)
+        assert fallback_off and fallback_off.start() < first.start(), path

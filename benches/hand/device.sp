@@ -14,6 +14,10 @@ Hp outp 0 Vdp 1
 
 .control
 set num_threads=1
+* Only a converged Newton solution counts as an operating point here: direct Newton, then
+* gmin and source stepping, and no transient fallback (its final time 0). A point that
+* none of them reaches prints an error and fails the run instead of being read.
+optran 1 1 1 0 0 0
 op
 let id_n = abs(i(vdn))
 let id_p = abs(i(vdp))

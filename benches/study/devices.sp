@@ -10,6 +10,10 @@ In 0 gn 100n
 
 .control
 set num_threads=1
+* Only a converged Newton solution counts as an operating point here: direct Newton, then
+* gmin and source stepping, and no transient fallback (its final time 0). A point that
+* none of them reaches prints an error and fails the run instead of being read.
+optran 1 1 1 0 0 0
 foreach l 0.15 0.18 0.25 0.35 0.5 1
   alterparam length=$l
   reset

@@ -10,6 +10,10 @@ Cload vout 0 2.5p
 
 .control
 set num_threads=1
+* Only a converged Newton solution counts as an operating point here: direct Newton, then
+* gmin and source stepping, and no transient fallback (its final time 0). A point that
+* none of them reaches prints an error and fails the run instead of being read.
+optran 1 1 1 0 0 0
 set fields = ( id vgs vth vds vdsat gm gds gmbs cgg cgs cgb capbd capbs )
 op
 
