@@ -51,15 +51,15 @@ The figure of merit of equation (21) of the reference paper cannot be formed by 
 Held to the hand model
 ----------------------
 
-``python -m sunlay.analysis.block --corner tt`` at revision ``b58a8a0`` (``doc/reports/block_hand.txt``) runs the sweep, the loop, noise and swing benches at tt and puts the hand model beside them. ``make test`` runs it.
+``python -m sunlay.analysis.block --corner tt`` at revision ``fbd28d3``, on proven operating points (``doc/reports/block_hand.txt``; the run at ``b58a8a0`` differed by at most 0.002 MHz and 1 nA), runs the sweep, the loop, noise and swing benches at tt and puts the hand model beside them. ``make test`` runs it.
 
 .. csv-table::
    :header: "figure", "hand", "bench", "limit"
 
    "calibrated code", "5", "5", "equal"
    "dc gain (dB)", "102.3", "102.2", "6 dB"
-   "unity-gain frequency (MHz)", "2.96", "3.01", "1.5 times"
-   "I_Q, branch currents summed by hand (µA)", "5.026", "5.026", "1 %"
+   "unity-gain frequency (MHz)", "2.96", "3.00", "1.5 times"
+   "I_Q, branch currents summed by hand (µA)", "5.027", "5.027", "1 %"
    "output noise (µV rms)", "171.2", "156.5", "30 %"
    "loop gain with vout 350 mV under V_mid (dB)", "72.37", "72.37", "6 dB"
 

@@ -128,7 +128,7 @@ The study checks these pass conditions at every corner.
 
 The fixed biases are vbn = 0.635 V, vbp = 1.06 V, vb5n = 0.60 V and vb6p = 0.75 V. The servo's range is 0.30 to 1.50 V for vbp and 0.90 to 1.80 V for vwp. The trim codes are 0.56 to 0.70 V in 20 mV steps for vbn and 0.12 to 0.54 V in 60 mV steps for vwn.
 
-The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote at revision ``3e90b9e``. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
+The tables below are copied from ``doc/reports/ota_study.txt``, which ``make study`` wrote at revision ``3e90b9e``; the rerun at ``69dd372``, with ngspice's transient fallback turned off (design note "Benches of the block"), gave the same figures and now stands in that file. That report also holds, for every candidate and corner, V_mid over the whole lever range and every device's I_D, V_GS, V_TH, V_DS, V_DSAT, gm/I_D and region.
 
 Candidates at fixed biases
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -103,7 +103,7 @@ The core study ran AC on the core at revision ``fa3f652``, before this model exi
 Comparison with the study
 -------------------------
 
-``make hand`` at revision ``980326f`` (``doc/reports/hand.txt``) evaluated the model at the five corners and put it beside the study's AC and noise runs of the same operating points. The proof's limits apply at tt: the dc gain within 6 dB, the unity-gain frequency within a factor of 1.5, the phase margin within 5°, p4 and p5 within a factor of 1.3 and the integrated noise within 30 % in rms voltage. Every figure holds at tt, and every figure at the other corners lies inside the same limits. CI runs the tt corner on every change (``make test``).
+``make hand`` at revision ``980326f`` (``doc/reports/hand.txt``) evaluated the model at the five corners and put it beside the study's AC and noise runs of the same operating points. The rerun at ``fbd28d3``, with ngspice's transient fallback turned off, gave the same figures and now stands in that file. The proof's limits apply at tt: the dc gain within 6 dB, the unity-gain frequency within a factor of 1.5, the phase margin within 5°, p4 and p5 within a factor of 1.3 and the integrated noise within 30 % in rms voltage. Every figure holds at tt, and every figure at the other corners lies inside the same limits. CI runs the tt corner on every change (``make test``).
 
 .. csv-table:: Hand model against the study (hand / study)
    :header: "corner", "gain (dB)", "UGB (MHz)", "PM (deg)", "p4 (MHz)", "p5 (MHz)", "noise (µV rms)"
