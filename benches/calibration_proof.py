@@ -10,7 +10,6 @@ rows come from the specification's limits file, signoff/ota.limits.toml: every r
 loop figure with no samples, no stretch and no other condition.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -18,19 +17,17 @@ import sys
 import tomllib
 from pathlib import Path
 
-IREP_TARGET = 43.75e-9
-STACK_TARGET = 1.4e-6
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sunlay.characterisation.sweep import IREP_SHARE, STACK_TARGET, SweepError, pick  # noqa: E402
+
+IREP_TARGET = STACK_TARGET * IREP_SHARE
 LIMITS = Path(__file__).parent.parent / "signoff" / "ota.limits.toml"
 # the loop bench's figures as the proof prints them: name and scale to the proof's unit
 FIGURES = {"loop.gain_db": ("gain", 1.0), "loop.ugb_mhz": ("ugb", 1e6), "loop.pm_deg": ("pm", 1.0),
            "loop.iq_ua": ("iq", 1e-6), "loop.vmid_mv": ("vmid", 1e-3)}
 LINE = re.compile(r"^proof code=(\d) (.*)$")
 FIELDS = ("irep", "stack", "vmid", "iq", "gain", "ugb", "pm")
-
-
-def nearest(values, target):
-    """Index of the value nearest the target in ratio, the lower index on a tie."""
-    return min(range(len(values)), key=lambda k: (abs(math.log(values[k] / target)), k))
 
 
 def rows(text):
@@ -85,9 +82,9 @@ def parse(text):
 
 
 def picks(codes, limits):
-    calibrated = nearest([c["irep"] for c in codes], IREP_TARGET)
+    calibrated = pick([c["irep"] for c in codes], IREP_TARGET)
     meeting = [k for k, c in enumerate(codes) if passes(c, limits)]
-    swept = meeting[nearest([codes[k]["stack"] for k in meeting], STACK_TARGET)] if meeting else None
+    swept = meeting[pick([codes[k]["stack"] for k in meeting], STACK_TARGET)] if meeting else None
     return calibrated, swept, meeting
 
 
@@ -108,9 +105,9 @@ def main():
         sys.exit("calibration proof: ngspice failed, see proof.log")
     try:
         codes = parse(output)
-    except ValueError as error:
+        calibrated, swept, meeting = picks(codes, limits)
+    except (ValueError, SweepError) as error:
         sys.exit(f"calibration proof: {error}")
-    calibrated, swept, meeting = picks(codes, limits)
     print(f"cal_code = {calibrated}")
     print(f"cal_stack_ua = {codes[calibrated]['stack'] * 1e6:.6g}")
     print(f"meeting_codes = {len(meeting)}")

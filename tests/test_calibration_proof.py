@@ -62,10 +62,13 @@ def test_a_loop_row_the_proof_cannot_read_fails():
         proof.rows(LIMITS + '\n[[spec]]\nname = "s"\nfigure = "loop.slew_vus"\nmin = 1\n')
 
 
-def test_nearest_in_ratio_in_either_order_and_the_lower_code_on_a_tie():
-    assert proof.nearest([1.0, 2.4], 1.5) == 0
-    assert proof.nearest([2.4, 1.0], 1.5) == 1
-    assert proof.nearest([1.0, 4.0], 2.0) == 0
+def test_a_current_that_is_not_positive_fails_the_pick():
+    # the picks use the sweep's rule (nearest in ratio, the lower code on a tie), whose
+    # orders and tie tests/test_bias.py holds; a zero irep cannot be placed in ratio
+    codes = [dict(GOOD) for _ in range(8)]
+    codes[3]["irep"] = 0.0
+    with pytest.raises(proof.SweepError, match="not positive"):
+        proof.picks(codes, proof.rows(LIMITS))
 
 
 def lines(codes):
