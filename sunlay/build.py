@@ -6,7 +6,7 @@ from pathlib import Path
 
 from sunlay import circuit as netlists
 from sunlay.blocks.ota import bias
-from sunlay.primitives import cascode, mirror, pair
+from sunlay.primitives import cascode, mim, mirror, moscap, pair, resistor
 from sunlay.primitives.guarded import guard, guarded_mos
 from sunlay.primitives.isolated import guarded_isolated
 from sunlay.primitives.mos import MosParams
@@ -38,6 +38,11 @@ PRIMITIVES = {
         cascode.CascodeParams("pfet_01v8", 2.0, 1.0, 0.5, 2, form="separate"), name),
     "cascode_n_w2_l1_l0p5_wells": lambda name: cascode.draw(
         cascode.CascodeParams("nfet_01v8", 2.0, 1.0, 0.5, 2, form="separate"), name),
+    "resistor_l10_x12": lambda name: resistor.draw(resistor.ResistorParams(
+        10.0, 12, (("lo", 0), ("t4", 4), ("t7", 7), ("hi", 12)), "vss"), name),
+    "moscap_n_a100": lambda name: moscap.draw(moscap.MoscapParams("nfet_01v8", 100.0), name),
+    "moscap_p_a100": lambda name: moscap.draw(moscap.MoscapParams("pfet_01v8", 100.0), name),
+    "mim_1000f_r1p5": lambda name: mim.draw(mim.MimParams(1000.0, 1.5), name),
 }
 
 

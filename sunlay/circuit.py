@@ -8,6 +8,8 @@ from sunlay.tech import sky130
 
 TERMINALS = ("d", "g", "s", "b")
 RESISTOR_TERMINALS = ("r0", "r1", "sub")
+# the kit's MIM terminals, top plate first
+CAPACITOR_TERMINALS = ("c0", "c1")
 
 # S/D region length as the strip generator draws it, um
 REGION_UM = 0.29
@@ -24,11 +26,14 @@ class Device:
 
     @property
     def kind(self):
-        return "resistor" if self.model in sky130.RESISTORS else "mos"
+        if self.model in sky130.RESISTORS:
+            return "resistor"
+        return "capacitor" if self.model in sky130.CAPACITORS else "mos"
 
     @property
     def terminals(self):
-        return RESISTOR_TERMINALS if self.kind == "resistor" else TERMINALS
+        return {"resistor": RESISTOR_TERMINALS, "capacitor": CAPACITOR_TERMINALS}.get(
+            self.kind, TERMINALS)
 
     def net(self, terminal):
         if terminal not in self.terminals:
@@ -56,6 +61,16 @@ class Circuit:
         sky130.to_nm(l)
         width = sky130.RESISTORS[model]["w"]
         return self._append(Device(name, model, width, l, 1, {"r0": r0, "r1": r1, "sub": sub}))
+
+    def add_capacitor(self, name, model, w, l, top, bottom):
+        """A MIM capacitor of w by l um, its top plate first as the kit's model has it."""
+        if model not in sky130.CAPACITORS:
+            raise ValueError(f"capacitor: unknown model {model!r}")
+        for value in (w, l):
+            if not value > 0:
+                raise ValueError(f"capacitor: w = {w}, l = {l} um must be positive")
+            sky130.to_nm(value)
+        return self._append(Device(name, model, w, l, 1, {"c0": top, "c1": bottom}))
 
     def _append(self, device):
         if any(other.name == device.name for other in self.devices):
@@ -115,6 +130,12 @@ def spice_plain(circuit):
             spice = sky130.RESISTORS[device.model]["spice"]
             lines.append(f"x{device.name} {nets} {spice} l='{_number(device.l)}' mult='1'")
             continue
+        if device.kind == "capacitor":
+            nets = " ".join(device.nets[t] for t in CAPACITOR_TERMINALS)
+            spice = sky130.CAPACITORS[device.model]["spice"]
+            lines.append(f"x{device.name} {nets} {spice} w='{_number(device.w)}' "
+                         f"l='{_number(device.l)}' mult='1'")
+            continue
         nets = " ".join(device.nets[t] for t in TERMINALS)
         params = " ".join(f"{key}='{_number(value)}'" for key, value in instance_params(device))
         spice = sky130.DEVICES[device.model]["spice"]
@@ -131,6 +152,7 @@ def hdl21_module(circuit):
         "nfet_01v8": pdk.primitives.NMOS_1p8V_STD,
         "pfet_01v8": pdk.primitives.PMOS_1p8V_STD,
         "res_xhigh_po_0p35": pdk.primitives.PM_PREC_0p35,
+        "cap_mim_m3_1": pdk.primitives.MIM_M3,
     }
     module = h.Module(name=circuit.name)
     for port in circuit.ports:
@@ -143,6 +165,13 @@ def hdl21_module(circuit):
             params = pdk.Sky130PrecResParams(l=device.l, mult=1)
             conns = {port: module.get(device.nets[t])
                      for port, t in zip(("p", "n", "b"), RESISTOR_TERMINALS)}
+            module.add(primitive[device.model](params)(**conns), name=device.name)
+            continue
+        if device.kind == "capacitor":
+            # the kit's ports c0 c1 are Hdl21's p n
+            params = pdk.Sky130MimParams(w=device.w, l=device.l, mf=1)
+            conns = {port: module.get(device.nets[t])
+                     for port, t in zip(("p", "n"), CAPACITOR_TERMINALS)}
             module.add(primitive[device.model](params)(**conns), name=device.name)
             continue
         params = pdk.Sky130MosParams(**dict(instance_params(device)))
@@ -172,6 +201,9 @@ def spice(circuit):
 def _param(word):
     key, value = word.split("=", 1)
     value = value.strip("'")
+    # Hdl21 names the MIM's multiplier mf, the kit's model mult
+    if key.lower() == "mf":
+        key = "mult"
     try:
         value = _number(float(value))
     except ValueError:

@@ -14,7 +14,7 @@ def shapes(cell, name):
 
 def labels(cell):
     found = {}
-    for metal in ("met1", "met2"):
+    for metal in ("met1", "met2", "met3", "met4"):
         number, datatype = sky130.LAYERS[metal + ".label"]
         for shape in cell.each_shape(cell.layout().layer(number, datatype)):
             if shape.is_text():
@@ -23,7 +23,7 @@ def labels(cell):
 
 
 @pytest.mark.parametrize("name", list(build.PRIMITIVES))
-def test_every_port_labelled_on_met1(name, tmp_path):
+def test_every_port_labelled_on_metal(name, tmp_path):
     circuit, top = build.PRIMITIVES[name](name)
     build.write(circuit, top, tmp_path)
     found = labels(top.cell)
@@ -94,12 +94,20 @@ def written_points(name, folder):
     return circuit, dbu, points
 
 
+# layers that a test instance must hold beside its ring's tap, licon1, li1, mcon and met1
+DEVICE_LAYERS = {
+    "resistor": ("poly", "poly.res", "urpm", "npc"),
+    "mim": ("met3", "capm", "via3", "met4"),
+}
+
+
 @pytest.mark.parametrize("name", list(build.PRIMITIVES))
 def test_written_polygons_are_on_grid(name, tmp_path):
     _, dbu, points = written_points(name, tmp_path)
     vertices = [point for point in points if point[0] == "vertex"]
     layers = {layer for _, layer, _, _ in vertices}
-    for drawn in ("diff", "poly", "licon1", "li1", "mcon", "met1", "tap"):
+    device = DEVICE_LAYERS.get(name.split("_")[0], ("diff", "poly"))
+    for drawn in ("licon1", "li1", "mcon", "met1", "tap") + device:
         assert "{}/{}".format(*sky130.LAYERS[drawn]) in layers, drawn
     assert off_grid(dbu, vertices) == []
 

@@ -2,8 +2,10 @@
 
 Every NMOS diffusion outside an n-well must lie in the hole of a closed p+ tap loop, and
 every n-well must hold a closed n+ tap loop with all its p diffusion in the loop's hole.
-A loop counts only where it is one piece of tap with contacts along every side. The
-check reads nothing but the GDS, and a GDS without device diffusion is an error.
+A poly resistor body lies in the hole of a p+ loop, or of an n+ loop where it sits in an
+n-well, and a MIM capacitor's capm in the hole of a loop of either kind. A loop counts
+only where it is one piece of tap with contacts along every side. The check reads
+nothing but the GDS, and a GDS without any of these devices is an error.
 """
 
 import argparse
@@ -19,7 +21,7 @@ CONTACT_GAP = 2000
 
 
 class CheckError(Exception):
-    """The GDS is unreadable, has no single top cell or holds no device diffusion."""
+    """The GDS is unreadable, has no single top cell or holds no device."""
 
 
 def load(path):
@@ -99,8 +101,11 @@ def check(path):
     licon = region(layout, top, "licon1")
     nsdm = region(layout, top, "nsdm")
     psdm = region(layout, top, "psdm")
-    if diff.is_empty():
-        raise CheckError(f"{path}: no device diffusion, nothing for the ring check to judge")
+    resistors = region(layout, top, "poly.res") & region(layout, top, "poly")
+    plates = region(layout, top, "capm")
+    if diff.is_empty() and resistors.is_empty() and plates.is_empty():
+        raise CheckError(f"{path}: no device diffusion, poly resistor or MIM capacitor, "
+                         f"nothing for the ring check to judge")
     lines, passed = [], True
 
     ptaps = tap & psdm
@@ -138,6 +143,30 @@ def check(path):
         else:
             lines.append(f"ok   nmos diffusion at {place(shape.bbox(), dbu)}: "
                          f"inside the p+ ring at {place(ring.bbox(), dbu)}")
+
+    for shape in resistors.each():
+        where = place(shape.bbox(), dbu)
+        in_well = (kdb.Region(shape) - nwell).is_empty()
+        kind, found = ("n+", n_loops) if in_well else ("p+", p_loops)
+        ring = guarded(shape, found)
+        if ring is None:
+            passed = False
+            lines.append(f"FAIL poly resistor at {where}: not inside a closed {kind} ring"
+                         f"{open_near(shape, ntaps if in_well else ptaps)}")
+        else:
+            lines.append(f"ok   poly resistor at {where}: inside the {kind} ring at "
+                         f"{place(ring.bbox(), dbu)}")
+
+    for shape in plates.each():
+        where = place(shape.bbox(), dbu)
+        ring = guarded(shape, p_loops) or guarded(shape, n_loops)
+        if ring is None:
+            passed = False
+            lines.append(f"FAIL MIM capacitor at {where}: not inside a closed tap ring"
+                         f"{open_near(shape, tap)}")
+        else:
+            lines.append(f"ok   MIM capacitor at {where}: inside the ring at "
+                         f"{place(ring.bbox(), dbu)}")
 
     for well in nwell.each():
         inside = [entry for entry in n_loops

@@ -22,6 +22,15 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2.label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "capm": (89, 44),
+    "poly.res": (66, 13),
+    "urpm": (79, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "boundary": (235, 4),
@@ -64,7 +73,7 @@ RULES = {
     "li.1": 170,
     "li.3": 170,
     "li.5": 80,  # li enclosure of licon, one direction
-    "li.6": 56100,  # li area (nm2 / 1000)
+    "li.6": 56100,  # li area (nm2)
     # mcon and metal 1
     "ct.1": 170,  # mcon size
     "ct.2": 190,  # mcon spacing
@@ -72,13 +81,39 @@ RULES = {
     "m1.2": 140,
     "m1.4": 30,  # met1 enclosure of mcon
     "m1.5": 60,  # met1 enclosure of mcon, one direction
-    "m1.6": 83000,  # met1 area (nm2 / 1000)
+    "m1.6": 83000,  # met1 area (nm2)
     # implants
     "nsdm.1": 380,
     "nsdm.2": 380,
     "psdm.1": 380,
     "psdm.2": 380,
     "nsd.5a": 125,  # implant enclosure of diffusion
+    # precision poly resistor
+    "licon.1b": 190,  # poly resistor contact width
+    "licon.1c": 2000,  # poly resistor contact length
+    "xpc.extend": 2160,  # contacted head beyond the resistor body
+    "poly.9": 480,  # poly resistor to diffusion and to unrelated poly
+    "urpm.1a": 1270,
+    "urpm.2": 840,
+    "urpm.enclosure": 200,  # urpm grown around body and heads, as Magic writes it
+    "npc.poly_res": 95,  # npc grown around body and heads, as Magic writes it
+    "psdm.poly_res": 110,  # psdm grown around body and heads, as Magic writes it
+    # metal 3, metal 4 and the MIM capacitor
+    "m3.1": 300,
+    "m3.2": 300,
+    "via3.1": 200,  # via3 size
+    "via3.2": 200,
+    "via3.4": 60,  # met3 enclosure of via3
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,  # met4 enclosure of via3
+    "m4.4a": 240000,  # met4 area (nm2)
+    "capm.1": 1000,
+    "capm.2a": 840,
+    "capm.2b": 1200,  # bottom plate to other met3
+    "capm.3": 140,  # met3 enclosure of capm
+    "capm.4": 140,  # capm enclosure of via3
+    "capm.11": 500,  # capm to met3 that is not its bottom plate
     # wells
     "nwell.1": 840,
     "nwell.2a": 1270,
@@ -95,6 +130,12 @@ DEVICES = {
 # resistor models, their SPICE name and width in um
 RESISTORS = {
     "res_xhigh_po_0p35": {"spice": "sky130_fd_pr__res_xhigh_po_0p35", "w": 0.35},
+}
+
+# MIM capacitor models and their SPICE name. The kit's model gives 2 fF per um2 of
+# (w + 0.15 um) by (l + 0.15 um) at nominal (libs.tech/combined, models_capacitors.spice).
+CAPACITORS = {
+    "cap_mim_m3_1": {"spice": "sky130_fd_pr__cap_mim_m3_1", "ff_per_um2": 2.0, "dw": 0.15},
 }
 
 
