@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check calibration-check study hand sweep settle mc proof clean
+.PHONY: all venv layouts views test pytest ring-check passives calibration-check study hand sweep settle mc proof clean
 
 all: layouts views
 
@@ -61,6 +61,10 @@ calibration-check: venv
 ring-check: layouts
 	$(PY) -m sunlay.checks.rings build/gds/*.gds
 
+# the passive test instances, extracted and simulated at tt, against their hand values
+passives: layouts
+	$(PY) -m sunlay.characterisation.passives --jobs $(or $(JOBS),2) --report doc/reports/passives.txt
+
 # Both signoff runs go ahead even when pytest fails, so that one CI run shows every
 # failure; the target fails if any of the three did.
 test: layouts
@@ -68,6 +72,8 @@ test: layouts
 	$(PY) -m pytest -q || status=1; \
 	$(PY) -m sunlay.checks.rings build/gds/*.gds > build/ring-check.txt || status=1; \
 	tail -n 1 build/ring-check.txt; \
+	$(PY) -m sunlay.characterisation.passives --out build/runs/passives > build/passives.txt || status=1; \
+	tail -n 1 build/passives.txt; \
 	$(PY) -m sunlay.analysis.report --corners tt --out build/runs/hand-tt > build/hand-tt.txt || status=1; \
 	tail -n 1 build/hand-tt.txt; \
 	$(PY) -m sunlay.characterisation.sweep --corners tt --out build/runs/sweep-tt > build/sweep-tt.txt || status=1; \

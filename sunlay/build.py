@@ -18,6 +18,15 @@ def guarded_mirror(params, name):
     return circuit, guard(circuit, mirror.spec(params, source), source, tie=source)
 
 
+# parameters of the passive test instances, which the hand comparison reads too
+PASSIVES = {
+    "resistor_l10_x12": resistor.ResistorParams(
+        10.0, 12, (("lo", 0), ("t4", 4), ("t7", 7), ("hi", 12)), "vss"),
+    "moscap_n_a100": moscap.MoscapParams("nfet_01v8", 100.0),
+    "moscap_p_a100": moscap.MoscapParams("pfet_01v8", 100.0),
+    "mim_1000f_r1p5": mim.MimParams(1000.0, 1.5),
+}
+
 # test instances of the primitives, as signoff/primitives.toml lists them
 PRIMITIVES = {
     "mos_n_w4_l1_f4": lambda name: guarded_mos(MosParams("nfet_01v8", 4.0, 1.0, 4), name),
@@ -38,11 +47,10 @@ PRIMITIVES = {
         cascode.CascodeParams("pfet_01v8", 2.0, 1.0, 0.5, 2, form="separate"), name),
     "cascode_n_w2_l1_l0p5_wells": lambda name: cascode.draw(
         cascode.CascodeParams("nfet_01v8", 2.0, 1.0, 0.5, 2, form="separate"), name),
-    "resistor_l10_x12": lambda name: resistor.draw(resistor.ResistorParams(
-        10.0, 12, (("lo", 0), ("t4", 4), ("t7", 7), ("hi", 12)), "vss"), name),
-    "moscap_n_a100": lambda name: moscap.draw(moscap.MoscapParams("nfet_01v8", 100.0), name),
-    "moscap_p_a100": lambda name: moscap.draw(moscap.MoscapParams("pfet_01v8", 100.0), name),
-    "mim_1000f_r1p5": lambda name: mim.draw(mim.MimParams(1000.0, 1.5), name),
+    "resistor_l10_x12": lambda name: resistor.draw(PASSIVES[name], name),
+    "moscap_n_a100": lambda name: moscap.draw(PASSIVES[name], name),
+    "moscap_p_a100": lambda name: moscap.draw(PASSIVES[name], name),
+    "mim_1000f_r1p5": lambda name: mim.draw(PASSIVES[name], name),
 }
 
 

@@ -1,6 +1,7 @@
 import klayout.db as kdb
 import pytest
 
+from sunlay import build
 from sunlay.checks import rings as check
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives import mos, rings
@@ -206,3 +207,48 @@ def test_only_the_unguarded_device_is_reported(tmp_path, guarded_first):
     assert len(failed) == 1
     bare_x = 20.0 if guarded_first else 0.0
     assert f"nmos diffusion at ({bare_x:.3f}," in failed[0]
+
+
+# passive devices
+
+def passive(name):
+    return build.PRIMITIVES[name](name)[1]
+
+
+def drop_ring(top):
+    top.cell.shapes(layer(top, "tap")).clear()
+
+
+@pytest.mark.parametrize("name, says", [
+    ("resistor_l10_x12", "ok   poly resistor"), ("mim_1000f_r1p5", "ok   MIM capacitor")])
+def test_passive_in_its_ring_passes(tmp_path, name, says):
+    lines, passed = check.check(write(passive(name), tmp_path))
+    assert passed
+    assert any(line.startswith(says) for line in lines)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("resistor_l10_x12", "FAIL poly resistor"), ("mim_1000f_r1p5", "FAIL MIM capacitor")])
+def test_passive_without_its_ring_fails(tmp_path, name, says):
+    top = passive(name)
+    drop_ring(top)
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert any(line.startswith(says) for line in lines)
+
+
+def test_resistor_in_an_nwell_needs_an_n_ring(tmp_path):
+    top = passive("resistor_l10_x12")
+    x1, y1, x2, y2 = top.bbox("poly")
+    top.rect("nwell", x1 - 1000, y1 - 1000, x2 + 1000, y2 + 1000)
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert any(line.startswith("FAIL poly resistor") and "closed n+ ring" in line
+               for line in lines)
+
+
+def test_plain_poly_alone_is_no_device(tmp_path):
+    top = Cell(new_layout(), "poly")
+    top.rect("poly", 0, 0, 350, 5000)
+    with pytest.raises(check.CheckError, match="no device"):
+        check.check(write(top, tmp_path))

@@ -15,6 +15,10 @@ KLAYOUT = {
     "licon.4": "licon.4", "li.1": "li.1", "li.3": "li.3", "ct.2": "ct.2",
     "m1.1": "m1.1", "m1.2": "m1.2", "nwell.1": "nwell.1", "nwell.2a": "nwell.2a",
     "nsdm.1": "nsdm.1", "nsdm.2": "nsdm.2", "psdm.1": "psdm.1", "psdm.2": "psdm.2",
+    "urpm.1a": "urpm.1a", "urpm.2": "urpm.2", "m3.1": "m3.1", "m3.2": "m3.2",
+    "via3.1": "via3.1_a", "via3.2": "via3.2", "via3.4": "via3.4", "m4.1": "m4.1",
+    "m4.2": "m4.2", "m4.3": "m4.3", "capm.1": "capm.1", "capm.2a": "capm.2a",
+    "capm.2b": "capm.2b", "capm.3": "capm.3", "capm.4": "capm.4", "capm.11": "capm.11",
 }
 MAGIC = {
     "difftap.2": "diff/tap.2", "difftap.8": "diff/tap.8", "difftap.9": "diff/tap.9",
@@ -24,6 +28,7 @@ MAGIC = {
     "licon.11": "licon.11", "licon.14": "licon.14", "li.5": "li.5", "li.6": "li.6",
     "ct.1": "mcon.1", "m1.4": "met1.4", "m1.5": "met1.5", "m1.6": "met1.6",
     "nsd.5a": "nsd.5a", "dnwell.2": "dnwell.2", "dnwell.3": "dnwell.3",
+    "poly.9": "poly.9", "xpc.extend": "licon.1c + li.5",
 }
 
 
@@ -77,3 +82,29 @@ def test_kit_name():
     sky130.check_kit("sky130")
     with pytest.raises(ValueError, match="nokit"):
         sky130.check_kit("nokit")
+
+
+def test_poly_resistor_contact_matches_magic_tech():
+    tech = magic_values()
+    slot = sky130.RULES["licon.1b"] + 2 * sky130.RULES["li.5"]
+    assert slot in tech["licon.1b + 2 * li.5"]
+    # Magic asks for the contact's area at the slot's width
+    assert sky130.RULES["licon.1c"] * slot in tech["licon.1c"]
+
+
+def test_met4_area_matches_klayout_deck():
+    deck = (KIT / "klayout" / "drc" / "sky130A_mr.drc").read_text()
+    found = re.search(r'"m4.4a : min. m4 area : ([0-9.]+)um', deck)
+    assert found and round(float(found.group(1)) * 1e6) == sky130.RULES["m4.4a"]
+
+
+@pytest.mark.parametrize("rule, before", [
+    ("urpm.enclosure", r"layer URPM\s+bloat-all uhrpoly xpc"),
+    ("npc.poly_res", r"layer NPC xpc,xhrpoly,uhrpoly"),
+    ("psdm.poly_res", r"grow\s+15\s+or\s+xhrpoly,uhrpoly,xpc"),
+])
+def test_poly_resistor_implants_grow_as_magic_writes_them(rule, before):
+    text = (KIT / "magic" / "sky130A.tech").read_text()
+    found = re.search(before + r"\s+(?:#[^\n]*\s+)?grow\s+(\d+)", text)
+    assert found, rule
+    assert int(found.group(1)) == sky130.RULES[rule]

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from sunlay.circuit import Circuit
 from sunlay.primitives import guarded
-from sunlay.primitives.strip import StripSpec
+from sunlay.primitives.strip import REGION, StripSpec
 from sunlay.tech import sky130
 from sunlay.tech.sky130 import rule
 
@@ -51,6 +51,14 @@ def strip_spec(kind, finger, length, nf):
         dummies=False)
 
 
+def outline(kind, finger, length, nf):
+    """Width and height (nm) of the drawn strip. Each finger adds a gate and a region to
+    the width, and the finger width adds to the height, so one drawn strip gives all."""
+    least = rule("difftap.2")
+    x1, y1, x2, y2 = guarded.bounds(strip_spec(kind, least, length, 1))
+    return (x2 - x1 + (nf - 1) * (length + REGION), y2 - y1 + finger - least)
+
+
 def fold(params):
     """Finger width (nm) and count whose realised area lies within AREA_TOLERANCE and
     whose drawn outline comes nearest the aspect; fewer fingers on a tie."""
@@ -63,8 +71,8 @@ def fold(params):
         realised = nf * finger * length / 1e6
         if abs(realised - params.area) > AREA_TOLERANCE * params.area:
             continue
-        x1, y1, x2, y2 = guarded.bounds(strip_spec(params.kind, finger, length, nf))
-        miss = abs(math.log((x2 - x1) / (y2 - y1) / params.aspect))
+        width, height = outline(params.kind, finger, length, nf)
+        miss = abs(math.log(width / height / params.aspect))
         if best is None or miss < best[0] - 1e-9:
             best = (miss, finger, nf)
     if best is None:

@@ -1,0 +1,183 @@
+"""Values of the passive test instances, from their extracted netlists beside hand values.
+
+signoff does not compare resistor bodies or capacitor values, so each passive test
+instance is extracted with `signoff extract` and simulated at tt, and its value is held to
+a hand calculation: within 2 % for the ladder's end-to-end resistance and 5 % for the
+capacitors. The schematic netlist is simulated too, as a second figure.
+"""
+
+import argparse
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sunlay import build, sim
+from sunlay.primitives import mim, moscap
+from sunlay.tech import sky130
+
+CONFIG = "signoff/primitives.toml"
+BENCHES = Path("benches/passives")
+
+# 0.35 um xhigh_po at nominal, from the kit's model: 2000 ohm per square, an electrical
+# width of 0.35 - 0.056 - 0.0672 * (0.69 - 0.35) um, l shortened by 0.0592 um, and a
+# head of 188.2 / (0.2712 + 1.41) ohm at each end
+SHEET = 2000.0
+W_ELECTRICAL = 0.2712
+L_LESS = 0.0592
+HEAD = 111.95
+
+# Gate oxide from the kit's model cards, and the gate overlap capacitance of the bin
+# that holds the MOS capacitors' fingers (W 12.5 um, L 4 um).
+TOX_NM = {"nfet_01v8": 4.148, "pfet_01v8": 4.23}
+OVERLAP_F_PER_M = {"nfet_01v8": 2.449e-10, "pfet_01v8": 5.249e-11}
+EPS0 = 8.854e-12
+EPS_OX, EPS_SI = 3.9, 11.7
+# In strong inversion the channel charge sits about 1 nm into the silicon, which adds
+# 1 nm * 3.9 / 11.7 to the oxide in series.
+CENTROID_NM = 1.0
+
+TOLERANCE = {"resistor": 0.02, "moscap": 0.05, "mim": 0.05}
+UNIT = {"resistor": ("kohm", 1e3), "moscap": ("fF", 1e-15), "mim": ("fF", 1e-15)}
+
+
+def kind(name):
+    params = build.PASSIVES[name]
+    if isinstance(params, moscap.MoscapParams):
+        return "moscap"
+    if isinstance(params, mim.MimParams):
+        return "mim"
+    return "resistor"
+
+
+def hand_resistor(params):
+    """End-to-end resistance in ohm: the sum of the legs, each a body and two heads."""
+    params.validate()
+    leg = SHEET * (params.l - L_LESS) / W_ELECTRICAL + 2 * HEAD
+    return params.legs * leg
+
+
+def hand_moscap(params):
+    """Gate capacitance in F in strong inversion: the oxide with the channel's charge
+    centroid in series over the gate area, and the overlap at both edges of each finger."""
+    finger, nf = moscap.fold(params)
+    width, length = finger * 1e-9, params.l * 1e-6
+    thickness = (TOX_NM[params.model] + CENTROID_NM * EPS_OX / EPS_SI) * 1e-9
+    area = nf * width * length * EPS_OX * EPS0 / thickness
+    return area + 2 * nf * width * OVERLAP_F_PER_M[params.model]
+
+
+def hand_mim(params):
+    """Capacitance in F of the drawn capm, from the kit's area value."""
+    w, l = params.validate()
+    return mim.value(params.model, w / 1000, l / 1000) * 1e-15
+
+
+HAND = {"resistor": hand_resistor, "moscap": hand_moscap, "mim": hand_mim}
+FIGURE = {"resistor": "ohms", "moscap": "farads", "mim": "farads"}
+
+
+def hand(name):
+    return HAND[kind(name)](build.PASSIVES[name])
+
+
+def compare(measured, expected, tolerance):
+    """Relative error of a measured value against the hand value, and whether it lies
+    within the tolerance. A value that is no positive number fails."""
+    for value in (measured, expected):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"passives: {value!r} is no positive value")
+    error = measured / expected - 1
+    return error, abs(error) <= tolerance
+
+
+def extract(names):
+    """Runs signoff's extraction and returns each instance's extracted netlist."""
+    try:
+        result = subprocess.run(["signoff", "extract", CONFIG, *names], capture_output=True,
+                                text=True)
+    except FileNotFoundError:
+        raise RuntimeError("signoff is not installed, so nothing can be extracted") from None
+    if result.returncode != 0:
+        raise RuntimeError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
+    paths = {name: Path("build/extracted") / f"{name}.spice" for name in names}
+    for name, path in paths.items():
+        if not path.is_file():
+            raise RuntimeError(f"signoff extract wrote no netlist for {name}: {path}")
+    return paths
+
+
+def measure(name, netlist, folder):
+    bench = BENCHES / f"{name}.sp"
+    if not bench.is_file():
+        raise RuntimeError(f"passives: no bench for {name}: {bench}")
+    figure = FIGURE[kind(name)]
+    return sim.run(sim.deck(bench, [netlist]), folder, [figure])[figure]
+
+
+def rows(names, out, jobs):
+    extracted = extract(names)
+    jobs_list = []
+    for name in names:
+        jobs_list.append((name, "schematic", Path("build/spice") / f"{name}.spice"))
+        jobs_list.append((name, "extracted", extracted[name]))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        values = list(pool.map(
+            lambda job: measure(job[0], job[2], Path(out) / f"{job[0]}-{job[1]}"), jobs_list))
+    measured = {(job[0], job[1]): value for job, value in zip(jobs_list, values)}
+    result = []
+    for name in names:
+        sort = kind(name)
+        expected = hand(name)
+        error, ok = compare(measured[(name, "extracted")], expected, TOLERANCE[sort])
+        result.append((name, sort, expected, measured[(name, "schematic")],
+                       measured[(name, "extracted")], error, ok))
+    return result
+
+
+def report(table, revision):
+    lines = [f"Passive test instances at tt, 27 C, extracted by signoff extract ({revision})", "",
+             "| Instance | Unit | Hand | Schematic | Extracted | Extracted to hand | Allowed |",
+             "|---|---|---|---|---|---|---|"]
+    for name, sort, expected, schematic, extracted, error, ok in table:
+        unit, scale = UNIT[sort]
+        lines.append(f"| {name} | {unit} | {expected / scale:.1f} | {schematic / scale:.1f} | "
+                     f"{extracted / scale:.1f} | {error:+.2%} | {TOLERANCE[sort]:.0%} "
+                     f"{'met' if ok else 'MISSED'} |")
+    missed = [row[0] for row in table if not row[6]]
+    lines += ["", "Hand values within tolerance: " + ("all" if not missed else
+                                                      "no, missed by " + ", ".join(missed))]
+    return lines, not missed
+
+
+def revision():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                            text=True)
+    return result.stdout.strip() if result.returncode == 0 else "no revision"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.passives")
+    parser.add_argument("--out", default="build/runs/passives")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--report")
+    parser.add_argument("cells", nargs="*", help="passive test instances (default: all)")
+    args = parser.parse_args(argv)
+    names = args.cells or list(build.PASSIVES)
+    unknown = [name for name in names if name not in build.PASSIVES]
+    if unknown:
+        print(f"passives: no passive test instance named {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    try:
+        table = rows(names, args.out, args.jobs)
+    except RuntimeError as error:
+        print(f"passives: {error}", file=sys.stderr)
+        return 2
+    lines, passed = report(table, revision())
+    sim.publish(lines, args.report)
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
