@@ -46,7 +46,7 @@ def test_moscap_hand_value_is_near_the_oxide(model):
 
 
 def table_row(name, error, ok):
-    return (name, passives.kind(name), 1.0, 1.0, 1.0 + error, error, ok)
+    return (name, passives.kind(name), 1.0, 1.0, 1.0 + error, error, ok, 100.0)
 
 
 def test_report_names_a_miss():
@@ -93,3 +93,18 @@ def test_extraction_that_fails_or_writes_nothing_fails(tmp_path, monkeypatch):
 def test_unknown_instance_fails(capsys):
     assert passives.main(["nocell"]) == 2
     assert "no passive test instance named nocell" in capsys.readouterr().err
+
+
+def test_area_of_an_unbuilt_instance_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(RuntimeError, match="not built"):
+        passives.area("mim_1000f_r1p5")
+
+
+def test_area_per_value_in_the_report():
+    row = ("mim_1000f_r1p5", "mim", 1e-12, 1e-12, 2e-12, 1.0, False, 500.0)
+    lines, _ = passives.report([row], "abc")
+    assert "| 500.0 | 250 um2/pF |" in lines[4]
+    row = ("resistor_l10_x12", "resistor", 1e6, 1e6, 0.5e6, -0.5, False, 100.0)
+    lines, _ = passives.report([row], "abc")
+    assert "| 100.0 | 200 um2/Mohm |" in lines[4]

@@ -40,6 +40,8 @@ CENTROID_NM = 1.0
 
 TOLERANCE = {"resistor": 0.02, "moscap": 0.05, "mim": 0.05}
 UNIT = {"resistor": ("kohm", 1e3), "moscap": ("fF", 1e-15), "mim": ("fF", 1e-15)}
+# area per unit value: um2 per Mohm or per pF
+DENSITY = {"resistor": ("um2/Mohm", 1e6), "moscap": ("um2/pF", 1e-12), "mim": ("um2/pF", 1e-12)}
 
 
 def kind(name):
@@ -108,6 +110,19 @@ def extract(names):
     return paths
 
 
+def area(name):
+    """Bounding-box area in um2 of the built test instance, ring included."""
+    import klayout.db as kdb
+
+    path = Path("build/gds") / f"{name}.gds"
+    if not path.is_file():
+        raise RuntimeError(f"passives: {name} is not built: {path}")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    box = layout.top_cells()[0].dbbox()
+    return box.width() * box.height()
+
+
 def measure(name, netlist, folder):
     bench = BENCHES / f"{name}.sp"
     if not bench.is_file():
@@ -132,19 +147,22 @@ def rows(names, out, jobs):
         expected = hand(name)
         error, ok = compare(measured[(name, "extracted")], expected, TOLERANCE[sort])
         result.append((name, sort, expected, measured[(name, "schematic")],
-                       measured[(name, "extracted")], error, ok))
+                       measured[(name, "extracted")], error, ok, area(name)))
     return result
 
 
 def report(table, revision):
     lines = [f"Passive test instances at tt, 27 C, extracted by signoff extract ({revision})", "",
-             "| Instance | Unit | Hand | Schematic | Extracted | Extracted to hand | Allowed |",
-             "|---|---|---|---|---|---|---|"]
-    for name, sort, expected, schematic, extracted, error, ok in table:
+             "| Instance | Unit | Hand | Schematic | Extracted | Extracted to hand | Allowed "
+             "| Area in its ring (um2) | Area per value |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, sort, expected, schematic, extracted, error, ok, drawn in table:
         unit, scale = UNIT[sort]
+        per, per_scale = DENSITY[sort]
         lines.append(f"| {name} | {unit} | {expected / scale:.1f} | {schematic / scale:.1f} | "
                      f"{extracted / scale:.1f} | {error:+.2%} | {TOLERANCE[sort]:.0%} "
-                     f"{'met' if ok else 'MISSED'} |")
+                     f"{'met' if ok else 'MISSED'} | {drawn:.1f} | "
+                     f"{drawn / (extracted / per_scale):.0f} {per} |")
     missed = [row[0] for row in table if not row[6]]
     lines += ["", "Hand values within tolerance: " + ("all" if not missed else
                                                       "no, missed by " + ", ".join(missed))]
