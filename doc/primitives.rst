@@ -1,7 +1,7 @@
 Layout primitives
 =================
 
-Every MOS primitive is drawn by one strip generator (``sunlay/primitives/strip.py``). A strip is a single horizontal diffusion with vertical gate fingers and a shorted dummy finger at each end. The source and drain regions are 0.29 µm long, which holds one licon column with 0.06 µm to each gate. Each region is routed by its net in one of four ways:
+Every MOS primitive is drawn by one strip generator (``sunlay/primitives/strip.py``). A strip is a single horizontal diffusion with vertical gate fingers and a shorted dummy finger at each end, except in the MOS capacitor, whose strip has none. The source and drain regions are 0.29 µm long, which holds one licon column with 0.06 µm to each gate. Each region is routed by its net in one of four ways:
 
 .. list-table::
    :header-rows: 1
@@ -43,6 +43,15 @@ Primitives
    * - ``isolated``
      - d g s b and the deep n-well's net
      - an nfet in an isolated p-well, described below
+   * - ``resistor``
+     - the chosen taps, both ends among them, and the body net
+     - a ladder of 0.35 µm xhigh_po legs joined in series on li1, a dummy leg at each end, described below
+   * - ``moscap``
+     - g b
+     - one strip without end dummies, source, drain and body on b, folded to a gate area and an outline aspect
+   * - ``mim``
+     - top bottom
+     - a sky130_fd_pr__cap_mim_m3_1 on met3 and met4 only, its top plate on met4
    * - ``rings``
      - the ring's net
      - a closed p+ ring on the substrate or an n+ ring in its n-well, 0.34 µm wide, contacted on li1 and met1 every 0.51 µm
@@ -50,6 +59,55 @@ Primitives
 The schematic netlist writes each kit device as one finger with ``m`` equal to the finger count. ngspice chooses the kit's model bin from the whole width but evaluates BSIM4 finger by finger, and at W = 4 µm, L = 1 µm, nf = 4 that combination stops in a bin whose Dsub is negative. One finger with ``m`` is also the form in which Magic extracts the layout. For the same reason the drain and source areas are written as numbers, because the kit's default expressions name ``w`` and ``nf`` and ngspice reads them in the calling netlist.
 
 On one strip the cascode splits into one series pair per input finger, each with a middle node of its own (``mid0``, ``mid1`` and so on), because each uncontacted middle region joins one input finger to one cascode finger. The schematic describes it the same way so that LVS can match it. A gain-boosted stack, whose booster senses the middle node, needs the separate form.
+
+Passive primitives
+------------------
+
+The ladder ``resistor`` stands its legs side by side, each a vertical poly stripe 0.35 µm wide with a contacted head at each end. The stripes sit 0.21 µm apart (poly.2), a pitch of 0.56 µm. A head is 2.16 µm long and holds one licon slot of 0.19 µm by 2.0 µm (licon.1b, licon.1c) under li1 as wide as the poly. The resistor marker (66/13) runs from contact edge to contact edge, which is the ``l`` of the kit's model and the length that Magic extracts, so a leg's body between the heads is ``l`` less 0.16 µm. One urpm, npc and psdm shape covers all legs and heads, grown by 0.2 µm, 0.095 µm and 0.11 µm as Magic writes them. Leg k runs up for even k and down for odd k, so the li1 bridges between heads alternate between the top and the bottom. Each chosen boundary gets an mcon and a met1 pad, and its net is a port. The netlist has one ``sky130_fd_pr__res_xhigh_po_0p35`` for each leg, with the same heads as the layout. The dummy legs are full resistors whose heads are tied on li1 to the substrate ring, so LVS drops them as shorted devices. The ring keeps 0.48 µm from the poly (poly.9), and one psdm over the ring and the ladder closes the gap that psdm.2 would otherwise flag.
+
+The MOS capacitor ``moscap`` uses the strip drawing with its end dummies left out. All regions are on the body net, routed down to a met1 bus right under the strip and from there to the ring, and the gate row ends in its met1 pad as in every strip. For a gate area, an outline aspect and a finger length the generator tries every finger count, rounds the finger width to the grid, keeps the counts whose drawn area lies within 1 % of the one asked for, and takes the one whose strip outline comes nearest the aspect. An nfet capacitor sits in a p+ ring and a pfet capacitor in an n-well with its n+ ring, the ring tied to b in both.
+
+The MIM capacitor ``mim`` solves the kit's value, 2 fF/µm² over (w + 0.15 µm) by (l + 0.15 µm), for the capm's width and height at the asked aspect, between 1 µm (capm.1) and the 30 µm that the kit's own generator allows. Two via3 columns along the capm's right edge, 0.14 µm inside it (capm.4), carry the top plate to a met4 strip. The rest of met4 above the capacitor stays free for routing. It also keeps Magic from counting met4 over met3 across the whole plate. Magic does not see the capm between the two metals and would count 0.084 fF/µm² there (its extraction table in the kit's Magic technology file), about 4 % more on this capacitor. The met3 bottom plate encloses the capm by 0.14 µm (capm.3) and runs 0.6 µm further out on the left, where a via2 can land 0.1 µm clear of the capm. Nothing is drawn under met3, so the capacitor can be placed over other cells where met3 and met4 are free. In the netlist the top plate is the first terminal.
+
+The test instances are ``resistor_l10_x12`` (12 legs of 10 µm, taps at boundaries 0, 4, 7 and 12), ``moscap_n_a100`` and ``moscap_p_a100`` (100 µm² of gate at L = 4 µm and aspect 1, folded to two fingers of 12.5 µm), and ``mim_1000f_r1p5`` (1 pF at aspect 1.5, a 27.2 µm by 18.13 µm capm). signoff compares neither resistor bodies nor capacitor values, so ``make passives`` extracts each instance with ``signoff extract``, simulates the schematic and the extracted netlist at tt with the benches in ``benches/passives/``, and holds the extracted value to a hand value: within 2 % for the ladder and 5 % for the capacitors. The hand value of the ladder is the sum of its legs, each 2000 Ω per square over the body's electrical width of 0.2712 µm and a length of ``l`` less 0.0592 µm, plus 112 Ω for each head, all from the kit's model. The MOS capacitor's is the gate area over the oxide (4.148 nm for the nfet and 4.23 nm for the pfet) in series with 0.33 nm more, worth the inversion charge's centroid about 1 nm into the silicon, plus the model's overlap capacitance at both edges of each finger. The capacitance is measured at 100 kHz with 1.8 V from gate to channel. The MIM's hand value is the kit's value of the drawn capm. ``make test`` runs the same comparison and fails on a miss.
+
+``make passives`` at revision ``a8e5188`` wrote ``doc/reports/passives.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Hand
+     - Extracted
+     - Difference
+     - Area in its ring
+     - Area per value
+   * - ``resistor_l10_x12``
+     - 882.4 kΩ
+     - 882.5 kΩ
+     - +0.01 %
+     - 152.8 µm²
+     - 173 µm²/MΩ
+   * - ``moscap_n_a100``
+     - 782.8 fF
+     - 800.2 fF
+     - +2.22 %
+     - 166.6 µm²
+     - 208 µm²/pF
+   * - ``moscap_p_a100``
+     - 759.3 fF
+     - 762.2 fF
+     - +0.38 %
+     - 170.6 µm²
+     - 224 µm²/pF
+   * - ``mim_1000f_r1p5``
+     - 999.9 fF
+     - 1002.5 fF
+     - +0.26 %
+     - 590.4 µm²
+     - 589 µm²/pF
+
+The areas are the cells' bounding boxes, ring included, and equal the area_um2 figures of ``signoff run signoff/primitives.toml`` at the same revision, which ended in SIGNOFF PASS. Without its ring the ladder's poly, li1 and met1 span 7.63 µm by 14.16 µm, 108 µm² or 122 µm²/MΩ, and the MOS capacitors' strips about 1.3 times their gate area. The nfet capacitor's extracted value is 7.5 fF above its schematic's, which is the wiring capacitance between g and b that Magic extracts.
 
 Isolated p-well
 ---------------
@@ -61,7 +119,7 @@ For the test instance (nfet W = 4 µm, L = 1 µm, 4 fingers, deep n-well 12.9 µ
 Ring closure
 ------------
 
-``python -m sunlay.checks.rings FILE.gds ...`` reads the built GDS and nothing else. Every NMOS diffusion outside an n-well must lie in the hole of a closed p+ tap loop, and every n-well must hold a closed n+ tap loop with all its p diffusion in the hole. A loop counts only where no stretch of any of its four sides runs longer than 2 µm without a licon. The check prints one line for each ring, NMOS diffusion and n-well, and exits with 1 on a fault and 2 on a file it cannot read or a layout without exactly one top cell. ``make test`` runs it on every cell in ``build/gds``.
+``python -m sunlay.checks.rings FILE.gds ...`` reads the built GDS and nothing else. Every NMOS diffusion outside an n-well must lie in the hole of a closed p+ tap loop, and every n-well must hold a closed n+ tap loop with all its p diffusion in the hole. A poly resistor body (poly under the 66/13 marker) must lie in the hole of a p+ loop, or of an n+ loop where it sits in an n-well, and a MIM capacitor's capm in the hole of a loop of either kind. A loop counts only where no stretch of any of its four sides runs longer than 2 µm without a licon. The check prints one line for each ring, NMOS diffusion and n-well, and exits with 1 on a fault and 2 on a file it cannot read or a layout without exactly one top cell. ``make test`` runs it on every cell in ``build/gds``.
 
 Faults
 ------

@@ -26,9 +26,9 @@ The limits files `signoff/primitives.limits.toml` and `signoff/ota.limits.toml` 
 | `sunlay/tech/sky130.py` | GDS layers, the 5 nm grid and the rule values, under the kit's rule names |
 | `sunlay/circuit.py` | the `Circuit` and its Hdl21 and plain SPICE writers |
 | `sunlay/layout/` | boxes, contact rows and labels on klayout.db |
-| `sunlay/primitives/` | the strip drawing, `mos`, `mirror`, `pair`, `cascode`, `isolated`, the tap rings |
+| `sunlay/primitives/` | the strip drawing, `mos`, `mirror`, `pair`, `cascode`, `isolated`, `resistor`, `moscap`, `mim`, the tap rings |
 | `sunlay/blocks/ota/` | the OTA core's parameters and generator, the bias generator and the block `gain_boosted_ota`, the xschem schematic writer; nothing here imports the characterisation |
-| `sunlay/characterisation/` | the operating-point study, the code sweep, the servo's settling and start-up, calibration's proof and per-bit check, the mismatch runs |
+| `sunlay/characterisation/` | the operating-point study, the code sweep, the servo's settling and start-up, calibration's proof and per-bit check, the mismatch runs, the passive test instances' values |
 | `sunlay/analysis/` | the hand model of the OTA core and `make hand` |
 | `sunlay/checks/` | the ring-closure check |
 | `sunlay/sim.py` | our own ngspice runs and the reading of their figures |
@@ -48,6 +48,9 @@ The limits files `signoff/primitives.limits.toml` and `signoff/ota.limits.toml` 
 | `pair` | two matched devices in common centroid, ABBA in one row or ABBA over BAAB in two, drains routed alike |
 | `cascode` | an input device and its cascode interdigitated on one strip, or side by side with the cascode in a well of its own tied to the middle node |
 | `isolated` | an nfet in an isolated p-well inside a deep n-well, its body on a port of its own |
+| `resistor` | a ladder of equal 0.35 µm xhigh_po legs at a 0.56 µm pitch, joined in series on li1, chosen taps on met1 pads, a dummy leg at each end |
+| `moscap` | an nfet or pfet MOS capacitor without end dummies, folded to a gate area and an outline aspect |
+| `mim` | a MIM capacitor of a given value and aspect on met3 and met4 only, top plate up to met4 |
 | `rings` | a closed p+ tap ring on the substrate, or an n+ ring in the n-well it draws, contacted on li1 and met1 every 0.51 µm |
 
 A generator that gets a parameter it cannot draw raises `ValueError` naming the rule and the value, and writes nothing. The design note "Layout primitives" describes the drawing, the netlist form and what Magic extracts from the isolated p-well.
@@ -69,8 +72,12 @@ Test instances, all in `signoff/primitives.toml` and each inside the guard ring 
 | `cascode_p_w2_l1_l0p5` | the pfet version in one n-well |
 | `cascode_p_w2_l1_l0p5_wells` | the pfet version with the cascode in its own n-well |
 | `cascode_n_w2_l1_l0p5_wells` | the nfet version with the cascode in an isolated p-well |
+| `resistor_l10_x12` | xhigh_po ladder of 12 legs of 10 µm, taps lo, t4, t7 and hi, in a substrate ring on vss |
+| `moscap_n_a100` | nfet MOS capacitor, 100 µm² of gate at L = 4 µm, ports g and b |
+| `moscap_p_a100` | the pfet version in its n-well |
+| `mim_1000f_r1p5` | 1 pF MIM capacitor at aspect 1.5, ports top and bottom, in a substrate ring on vss |
 
-W is the total width over all fingers. `python -m sunlay.checks.rings build/gds/*.gds` checks that every device lies inside a closed ring of its type, and `make test` runs it.
+W is the total width over all fingers. `python -m sunlay.checks.rings build/gds/*.gds` checks that every device lies inside a closed ring of its type, and `make test` runs it. `make passives` extracts the four passive instances with `signoff extract`, simulates them at tt and holds their values to hand values (2 % for the ladder, 5 % for the capacitors); `make test` runs the same comparison. Its report is `doc/reports/passives.txt`.
 
 ## OTA core
 
