@@ -5,6 +5,7 @@ vlo lo 0 dc 0
 
 .control
 set num_threads=1
+optran 1 1 1 0 0 0
 op
 let ohms = 0.1 / i(vlo)
 print ohms
