@@ -71,7 +71,7 @@ The MIM capacitor ``mim`` solves the kit's value, 2 fF/µm² over (w + 0.15 µm)
 
 The test instances are ``resistor_l10_x12`` (12 legs of 10 µm, taps at boundaries 0, 4, 7 and 12), ``moscap_n_a100`` and ``moscap_p_a100`` (100 µm² of gate at L = 4 µm and aspect 1, folded to two fingers of 12.5 µm), and ``mim_1000f_r1p5`` (1 pF at aspect 1.5, a 27.2 µm by 18.13 µm capm). signoff compares neither resistor bodies nor capacitor values, so ``make passives`` extracts each instance with ``signoff extract``, simulates the schematic and the extracted netlist at tt with the benches in ``benches/passives/``, and holds the extracted value to a hand value: within 2 % for the ladder and 5 % for the capacitors. The hand value of the ladder is the sum of its legs, each 2000 Ω per square over the body's electrical width of 0.2712 µm and a length of ``l`` less 0.0592 µm, plus 112 Ω for each head, all from the kit's model. The MOS capacitor's is the gate area over the oxide (4.148 nm for the nfet and 4.23 nm for the pfet) in series with 0.33 nm more, worth the inversion charge's centroid about 1 nm into the silicon, plus the model's overlap capacitance at both edges of each finger. The capacitance is measured at 100 kHz with 1.8 V from gate to channel. The MIM's hand value is the kit's value of the drawn capm. ``make test`` runs the same comparison and fails on a miss.
 
-``make passives`` at revision ``a8e5188`` wrote ``doc/reports/passives.txt``:
+``make passives`` at revision ``2c85c23`` wrote ``doc/reports/passives.txt``:
 
 .. list-table::
    :header-rows: 1
