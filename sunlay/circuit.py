@@ -54,8 +54,7 @@ class Circuit:
         return self._append(Device(name, model, w, l, nf, {"d": d, "g": g, "s": s, "b": b}))
 
     def add_resistor(self, name, model, l, r0, r1, sub):
-        if model not in sky130.RESISTORS:
-            raise ValueError(f"resistor: unknown model {model!r}")
+        sky130.check_resistor(model)
         if l <= 0:
             raise ValueError(f"resistor: length l = {l} um must be positive")
         sky130.to_nm(l)
@@ -64,8 +63,7 @@ class Circuit:
 
     def add_capacitor(self, name, model, w, l, top, bottom):
         """A MIM capacitor of w by l um, its top plate first as the kit's model has it."""
-        if model not in sky130.CAPACITORS:
-            raise ValueError(f"capacitor: unknown model {model!r}")
+        sky130.check_capacitor(model)
         for value in (w, l):
             if not value > 0:
                 raise ValueError(f"capacitor: w = {w}, l = {l} um must be positive")

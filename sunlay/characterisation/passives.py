@@ -13,6 +13,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as kdb
+
 from sunlay import build, sim
 from sunlay.primitives import mim, moscap
 from sunlay.tech import sky130
@@ -112,8 +114,6 @@ def extract(names):
 
 def area(name):
     """Bounding-box area in um2 of the built test instance, ring included."""
-    import klayout.db as kdb
-
     path = Path("build/gds") / f"{name}.gds"
     if not path.is_file():
         raise RuntimeError(f"passives: {name} is not built: {path}")

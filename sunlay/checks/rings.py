@@ -133,40 +133,25 @@ def check(path):
         nearest = min(near, key=lambda p: p.bbox().center().distance(shape.bbox().center()))
         return f" (the tap at {place(nearest.bbox(), dbu)} is no closed loop)"
 
-    ndiff = (diff & nsdm) - nwell
-    for shape in ndiff.each():
-        ring = guarded(shape, p_loops)
-        if ring is None:
-            passed = False
-            lines.append(f"FAIL nmos diffusion at {place(shape.bbox(), dbu)}: "
-                         f"not inside a closed p+ ring{open_near(shape, ptaps)}")
-        else:
-            lines.append(f"ok   nmos diffusion at {place(shape.bbox(), dbu)}: "
-                         f"inside the p+ ring at {place(ring.bbox(), dbu)}")
-
-    for shape in resistors.each():
+    def judge(what, shape, found, kind, taps):
         where = place(shape.bbox(), dbu)
-        in_well = (kdb.Region(shape) - nwell).is_empty()
-        kind, found = ("n+", n_loops) if in_well else ("p+", p_loops)
         ring = guarded(shape, found)
         if ring is None:
-            passed = False
-            lines.append(f"FAIL poly resistor at {where}: not inside a closed {kind} ring"
-                         f"{open_near(shape, ntaps if in_well else ptaps)}")
-        else:
-            lines.append(f"ok   poly resistor at {where}: inside the {kind} ring at "
-                         f"{place(ring.bbox(), dbu)}")
+            lines.append(f"FAIL {what} at {where}: not inside a closed {kind} ring"
+                         f"{open_near(shape, taps)}")
+            return False
+        lines.append(f"ok   {what} at {where}: inside the {kind} ring at {place(ring.bbox(), dbu)}")
+        return True
 
-    for shape in plates.each():
-        where = place(shape.bbox(), dbu)
-        ring = guarded(shape, p_loops) or guarded(shape, n_loops)
-        if ring is None:
-            passed = False
-            lines.append(f"FAIL MIM capacitor at {where}: not inside a closed tap ring"
-                         f"{open_near(shape, tap)}")
+    for shape in ((diff & nsdm) - nwell).each():
+        passed &= judge("nmos diffusion", shape, p_loops, "p+", ptaps)
+    for shape in resistors.each():
+        if (kdb.Region(shape) - nwell).is_empty():
+            passed &= judge("poly resistor", shape, n_loops, "n+", ntaps)
         else:
-            lines.append(f"ok   MIM capacitor at {where}: inside the ring at "
-                         f"{place(ring.bbox(), dbu)}")
+            passed &= judge("poly resistor", shape, p_loops, "p+", ptaps)
+    for shape in plates.each():
+        passed &= judge("MIM capacitor", shape, p_loops + n_loops, "tap", tap)
 
     for well in nwell.each():
         inside = [entry for entry in n_loops

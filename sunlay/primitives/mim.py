@@ -34,8 +34,7 @@ class MimParams:
 
     def validate(self):
         sky130.check_kit(self.kit)
-        if self.model not in sky130.CAPACITORS:
-            raise ValueError(f"capacitor: unknown model {self.model!r}")
+        sky130.check_capacitor(self.model)
         if not self.value > 0:
             raise ValueError(f"capacitor: value {self.value} fF must be positive")
         if not self.aspect > 0:

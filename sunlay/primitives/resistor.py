@@ -36,8 +36,7 @@ class ResistorParams:
 
     def validate(self):
         sky130.check_kit(self.kit)
-        if self.model not in sky130.RESISTORS:
-            raise ValueError(f"resistor: unknown model {self.model!r}")
+        sky130.check_resistor(self.model)
         length = sky130.to_nm(self.l)
         if length < LEAST_L:
             raise ValueError(f"resistor: l = {self.l} um is under the kit generator's least "

@@ -162,6 +162,16 @@ def check_model(model):
     return DEVICES[model]["type"]
 
 
+def check_resistor(model):
+    if model not in RESISTORS:
+        raise ValueError(f"resistor: unknown model {model!r}")
+
+
+def check_capacitor(model):
+    if model not in CAPACITORS:
+        raise ValueError(f"capacitor: unknown model {model!r}")
+
+
 def check_length(microns, what="L"):
     """Gate length in nm, at least poly.1a."""
     length = to_nm(microns)
