@@ -2,6 +2,7 @@
 source, drain and body on the other. The fingers are folded to a gate area and an outline
 aspect (width over height)."""
 
+import functools
 import math
 from dataclasses import dataclass
 
@@ -51,12 +52,17 @@ def strip_spec(kind, finger, length, nf):
         dummies=False)
 
 
+@functools.lru_cache(maxsize=None)
+def _least_strip(kind, length):
+    x1, y1, x2, y2 = guarded.bounds(strip_spec(kind, rule("difftap.2"), length, 1))
+    return x2 - x1, y2 - y1
+
+
 def outline(kind, finger, length, nf):
     """Width and height (nm) of the drawn strip. Each finger adds a gate and a region to
     the width, and the finger width adds to the height, so one drawn strip gives all."""
-    least = rule("difftap.2")
-    x1, y1, x2, y2 = guarded.bounds(strip_spec(kind, least, length, 1))
-    return (x2 - x1 + (nf - 1) * (length + REGION), y2 - y1 + finger - least)
+    width, height = _least_strip(kind, length)
+    return (width + (nf - 1) * (length + REGION), height + finger - rule("difftap.2"))
 
 
 def fold(params):
