@@ -6,10 +6,15 @@ from pathlib import Path
 
 from sunlay import circuit as netlists
 from sunlay.blocks.ota import bias
-from sunlay.primitives import cascode, mim, mirror, moscap, pair, resistor
+from sunlay.circuit import Circuit
+from sunlay.layout.draw import Cell, new_layout
+from sunlay.layout.route import edge_pin, route
+from sunlay.primitives import cascode, mim, mirror, mos, moscap, pair, resistor, row, stack
 from sunlay.primitives.guarded import guard, guarded_mos
 from sunlay.primitives.isolated import guarded_isolated
 from sunlay.primitives.mos import MosParams
+from sunlay.primitives.stack import StackParams
+from sunlay.primitives.strip import renamed
 
 
 def guarded_mirror(params, name):
@@ -26,6 +31,80 @@ PASSIVES = {
     "moscap_p_a100": moscap.MoscapParams("pfet_01v8", 100.0),
     "mim_1000f_r1p5": mim.MimParams(1000.0, 1.5),
 }
+
+def members(circuit, parts):
+    """Adds each part, as (prefix, params, nets d g s b), to the circuit and returns the
+    strips of the parts with their nets renamed."""
+    specs = []
+    for prefix, params, nets in parts:
+        module = stack if isinstance(params, StackParams) else mos
+        for device in module.circuit(params, "part", nets, prefix).devices:
+            circuit.add(device.name, device.model, device.w, device.l, device.nf,
+                        *(device.net(t) for t in "dgsb"))
+        specs.append(renamed(module.spec(params), dict(zip("dgs", nets))))
+    return specs
+
+
+def row_lines(name):
+    """Three nfets in one substrate ring in two lines, da joined across the lines on
+    met2 and met3, and every port on met2 at the ring's edge."""
+    circuit = Circuit(name, ports=["da", "db", "ga", "gb", "gc", "vss"])
+    specs = members(circuit, [
+        ("MA", MosParams("nfet_01v8", 4.0, 1.0, 4), ("da", "ga", "vss", "vss")),
+        ("MB", StackParams("nfet_01v8", 0.5, 4.0, 4), ("db", "gb", "vss", "vss")),
+        ("MC", MosParams("nfet_01v8", 2.0, 0.5, 2), ("da", "gc", "vss", "vss")),
+    ])
+    top = Cell(new_layout(), name)
+    drawn = row.draw_row(top, specs, ties=("vss",), width=36000)
+    a, b, c = drawn.strips
+
+    def centre(box):
+        x1, y1, x2, y2 = box
+        return ((x1 + x2) // 2, (y1 + y2) // 2)
+
+    route(top, centre(a.buses["da"]), centre(c.buses["da"]))
+    x1, y1, x2, y2 = drawn.outer
+    width = drawn.ring.width
+    edge_pin(top, "da", centre(c.buses["da"]), "top", y2)
+    edge_pin(top, "db", centre(b.buses["db"]), "top", y2)
+    edge_pin(top, "gb", centre(b.buses["gb"]), "top", y2)
+    edge_pin(top, "ga", centre(a.buses["ga"]), "left", x1)
+    edge_pin(top, "gc", centre(c.buses["gc"]), "left", x1)
+    edge_pin(top, "vss", (x1 + width // 2, y1 + width // 2), "left", x1)
+    return circuit, top
+
+
+def row_pfets(name):
+    """A pfet and a stack of two pfets in one n-well and its ring, sources on vdd."""
+    circuit = Circuit(name, ports=["da", "db", "ga", "gb", "vdd"])
+    specs = members(circuit, [
+        ("MA", MosParams("pfet_01v8", 4.0, 1.0, 4), ("da", "ga", "vdd", "vdd")),
+        ("MB", StackParams("pfet_01v8", 0.42, 0.5, 2), ("db", "gb", "vdd", "vdd")),
+    ])
+    top = Cell(new_layout(), name)
+    drawn = row.draw_row(top, specs, ties=("vdd",))
+    row.label_row(top, drawn, "vdd")
+    return circuit, top
+
+
+def row_pwells(name):
+    """Two isolated p-wells in one deep n-well on vdd: two followers on body ba, and one
+    nfet whose source is its body bb."""
+    circuit = Circuit(name, ports=["d1", "g1", "s1", "d2", "g2", "s2", "ba", "d3", "g3", "bb",
+                                   "vdd"])
+    first = members(circuit, [
+        ("MA", MosParams("nfet_01v8", 6.0, 0.5, 2), ("d1", "g1", "s1", "ba")),
+        ("MB", MosParams("nfet_01v8", 3.0, 0.5, 1), ("d2", "g2", "s2", "ba")),
+    ])
+    second = members(circuit, [
+        ("MC", MosParams("nfet_01v8", 2.0, 0.5, 2), ("d3", "g3", "bb", "bb")),
+    ])
+    top = Cell(new_layout(), name)
+    rows, _ = row.draw_pwells(top, [(first, (), None), (second, ("bb",), None)], "vdd")
+    row.label_row(top, rows[0], "ba")
+    row.label_row(top, rows[1], "bb")
+    return circuit, top
+
 
 # test instances of the primitives, as signoff/primitives.toml lists them
 PRIMITIVES = {
@@ -51,6 +130,11 @@ PRIMITIVES = {
     "moscap_n_a100": lambda name: moscap.draw(PASSIVES[name], name),
     "moscap_p_a100": lambda name: moscap.draw(PASSIVES[name], name),
     "mim_1000f_r1p5": lambda name: mim.draw(PASSIVES[name], name),
+    "stack_n_w0p5_l4_x4": lambda name: stack.draw(StackParams("nfet_01v8", 0.5, 4.0, 4), name),
+    "stack_p_w0p42_l0p5_x2": lambda name: stack.draw(StackParams("pfet_01v8", 0.42, 0.5, 2), name),
+    "row_n_lines": row_lines,
+    "row_p_mos_stack": row_pfets,
+    "row_n_pwells": row_pwells,
 }
 
 

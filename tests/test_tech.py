@@ -19,6 +19,10 @@ KLAYOUT = {
     "via3.1": "via3.1_a", "via3.2": "via3.2", "via3.4": "via3.4", "m4.1": "m4.1",
     "m4.2": "m4.2", "m4.3": "m4.3", "capm.1": "capm.1", "capm.2a": "capm.2a",
     "capm.2b": "capm.2b", "capm.3": "capm.3", "capm.4": "capm.4", "capm.11": "capm.11",
+    "via.1a": "via.1a_a", "via.2": "via.2", "via.4a": "via.4a", "via.5a": "via.5a",
+    "m2.1": "m2.1", "m2.2": "m2.2", "m2.4": "m2.4", "m2.5": "m2.5", "via2.1a": "via2.1a_a",
+    "via2.2": "via2.2", "via2.4": "via2.4", "via2.5": "via2.5", "m3.4": "m3.4",
+    "nwell.6": "nwell.6",
 }
 MAGIC = {
     "difftap.2": "diff/tap.2", "difftap.8": "diff/tap.8", "difftap.9": "diff/tap.9",
@@ -28,7 +32,8 @@ MAGIC = {
     "licon.11": "licon.11", "licon.14": "licon.14", "li.5": "li.5", "li.6": "li.6",
     "ct.1": "mcon.1", "m1.4": "met1.4", "m1.5": "met1.5", "m1.6": "met1.6",
     "nsd.5a": "nsd.5a", "dnwell.2": "dnwell.2", "dnwell.3": "dnwell.3",
-    "poly.9": "poly.9", "xpc.extend": "licon.1c + li.5",
+    "poly.9": "poly.9", "xpc.extend": "licon.1c + li.5", "nwell.7": "nwell.7",
+    "m2.6": "met2.6", "m3.6": "met3.6",
 }
 
 

@@ -4,8 +4,9 @@ from dataclasses import dataclass
 
 from sunlay.circuit import Circuit
 from sunlay.layout.draw import Cell, new_layout
+from sunlay.layout.route import via1
 from sunlay.primitives import rings
-from sunlay.primitives.guarded import bounds, guard, guard_strip, label_pins, via1
+from sunlay.primitives.guarded import bounds, guard, guard_strip, label_pins
 from sunlay.primitives.isolated import HOLE_GAP, INSIDE, OUTSIDE, isolate
 from sunlay.primitives.strip import StripSpec
 from sunlay.tech import sky130

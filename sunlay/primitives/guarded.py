@@ -4,8 +4,7 @@ from dataclasses import dataclass
 
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives import mos, rings
-from sunlay.primitives.strip import VIA, VIA_M1, VIA_M1_END, draw_strip
-from sunlay.tech import sky130
+from sunlay.primitives.strip import draw_strip
 
 
 @dataclass
@@ -44,18 +43,6 @@ def guard_strip(top, spec, x0=0, y0=0, tie=None, ring=None):
         bx1, by1, bx2, _ = strip.buses[tie]
         top.rect("met1", bx1, outer[1] + ring.width, bx2, by1)
     return Guarded(strip, outer, body, ring)
-
-
-def via1(cell, x, y):
-    """A via1 centred near (x, y) with met1 and met2 pads around it."""
-    x -= x % sky130.GRID
-    y -= y % sky130.GRID
-    half = VIA // 2
-    x1, y1 = x - half - half % sky130.GRID, y - half - half % sky130.GRID
-    cell.rect("via", x1, y1, x1 + VIA, y1 + VIA)
-    cell.rect("met1", x1 - VIA_M1_END, y1 - VIA_M1, x1 + VIA + VIA_M1_END, y1 + VIA + VIA_M1)
-    cell.rect("met2", x1 - VIA_M1_END, y1 - VIA_M1, x1 + VIA + VIA_M1_END, y1 + VIA + VIA_M1)
-    return x1 + half, y1 + half
 
 
 def label_pins(top, guarded, skip=()):

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 from sunlay.circuit import Circuit
 from sunlay.layout.draw import Cell, new_layout
+from sunlay.layout.route import via1
 from sunlay.primitives import rings
-from sunlay.primitives.guarded import via1
 from sunlay.primitives.strip import StripSpec, draw_strip
 from sunlay.tech import sky130
 

@@ -6,7 +6,7 @@ dummy finger at each end takes the net of the region beside it and is thereby sh
 a MOS capacitor's strip has none.
 """
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from sunlay.layout.draw import contact_row, cut, snap_down
 from sunlay.tech import sky130
@@ -293,3 +293,21 @@ def draw_strip(cell, spec, x0=0, y0=0):
         strip.end_dummies()
     return StripLayout(strip.pins, strip.buses, (x0, y0, x0 + strip.width, y0 + spec.finger),
                        strip.width)
+
+
+def renamed(spec, nets):
+    """The same strip with its nets renamed by the mapping nets; a net not named keeps its
+    name. Two nets that meet under one name must not need two routes."""
+    def name(net):
+        return None if net is None else nets.get(net, net)
+
+    routes = {}
+    for net, route in spec.routes.items():
+        if routes.setdefault(name(net), route) != route:
+            raise ValueError(f"routing: nets renamed to {name(net)!r} need routes "
+                             f"{routes[name(net)]} and {route}")
+    rows = tuple(dict.fromkeys(name(net) for net in spec.rows))
+    if len(rows) != len(spec.rows):
+        raise ValueError(f"strip: gate rows {spec.rows} would merge under {rows}")
+    return replace(spec, gates=tuple(name(n) for n in spec.gates),
+                   regions=tuple(name(n) for n in spec.regions), rows=rows, routes=routes)

@@ -98,6 +98,22 @@ RULES = {
     "urpm.enclosure": 200,  # urpm grown around body and heads, as Magic writes it
     "npc.poly_res": 95,  # npc grown around body and heads, as Magic writes it
     "psdm.poly_res": 110,  # psdm grown around body and heads, as Magic writes it
+    # via1, metal 2 and via2
+    "via.1a": 150,  # via1 size
+    "via.2": 170,  # via1 spacing
+    "via.4a": 55,  # met1 enclosure of via1
+    "via.5a": 85,  # met1 enclosure of via1, one direction
+    "m2.1": 140,
+    "m2.2": 140,
+    "m2.4": 55,  # met2 enclosure of via1
+    "m2.5": 85,  # met2 enclosure of via1, one direction
+    "m2.6": 67600,  # met2 area (nm2)
+    "via2.1a": 200,  # via2 size
+    "via2.2": 200,  # via2 spacing
+    "via2.4": 40,  # met2 enclosure of via2
+    "via2.5": 85,  # met2 enclosure of via2, one direction
+    "m3.4": 65,  # met3 enclosure of via2
+    "m3.6": 240000,  # met3 area (nm2)
     # metal 3, metal 4 and the MIM capacitor
     "m3.1": 300,
     "m3.2": 300,
@@ -117,6 +133,8 @@ RULES = {
     # wells
     "nwell.1": 840,
     "nwell.2a": 1270,
+    "nwell.6": 1030,  # deep n-well enclosure of an n-well hole
+    "nwell.7": 4500,  # deep n-well to an n-well that does not surround it
     "dnwell.2": 3000,
     "dnwell.3": 6300,
 }
