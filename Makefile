@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check passives calibration-check study hand sweep settle mc proof clean
+.PHONY: all venv layouts views test pytest ring-check passives floorplan calibration-check study hand sweep settle mc proof clean
 
 all: layouts views
 
@@ -65,6 +65,10 @@ ring-check: layouts
 passives: layouts
 	$(PY) -m sunlay.characterisation.passives --jobs $(or $(JOBS),2) --report doc/reports/passives.txt
 
+# every region of the block drawn with the primitives at the current sizing, and its area
+floorplan: venv
+	$(PY) -m sunlay.blocks.ota.floorplan --report doc/reports/area.txt
+
 # Both signoff runs go ahead even when pytest fails, so that one CI run shows every
 # failure; the target fails if any of the three did.
 test: layouts
@@ -82,6 +86,8 @@ test: layouts
 	grep '^Servo crossing' build/servo-tt.txt; \
 	$(PY) -m sunlay.analysis.block --corner tt --out build/runs/block-tt > build/block-tt.txt || status=1; \
 	tail -n 1 build/block-tt.txt; \
+	$(PY) -m sunlay.blocks.ota.floorplan > build/floorplan.txt || status=1; \
+	grep '^Sum of regions' build/floorplan.txt || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \

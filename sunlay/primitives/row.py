@@ -51,10 +51,10 @@ def check(specs, ties, width):
             raise ValueError(f"routing: only a net routed down can be tied to the ring, not {tie!r}")
 
 
-def placement(specs, width=None):
+def placement(specs, width=None, boxes=None):
     """Origin of each strip and its line, and the box of all their bounds, with the first
-    line's lower left bound at (0, 0)."""
-    boxes = [bounds(spec) for spec in specs]
+    line's lower left bound at (0, 0). Boxes are the strips' bounds where already known."""
+    boxes = boxes or [bounds(spec) for spec in specs]
     lines, current = [], []
     cursor = 0
     for index, (x1, _, x2, _) in enumerate(boxes):
