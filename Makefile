@@ -67,7 +67,7 @@ passives: layouts
 
 # every region of the block drawn with the primitives at the current sizing, and its area
 floorplan: venv
-	$(PY) -m sunlay.blocks.ota.floorplan --report doc/reports/area.txt
+	$(PY) -m sunlay.characterisation.floorplan --report doc/reports/area.txt
 
 # Both signoff runs go ahead even when pytest fails, so that one CI run shows every
 # failure; the target fails if any of the three did.
@@ -86,7 +86,7 @@ test: layouts
 	grep '^Servo crossing' build/servo-tt.txt; \
 	$(PY) -m sunlay.analysis.block --corner tt --out build/runs/block-tt > build/block-tt.txt || status=1; \
 	tail -n 1 build/block-tt.txt; \
-	$(PY) -m sunlay.blocks.ota.floorplan > build/floorplan.txt || status=1; \
+	$(PY) -m sunlay.characterisation.floorplan > build/floorplan.txt || status=1; \
 	grep '^Sum of regions' build/floorplan.txt || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/ota.toml || status=1; \

@@ -81,3 +81,10 @@ def publish(lines, report=None):
     if report:
         Path(report).parent.mkdir(parents=True, exist_ok=True)
         Path(report).write_text(output)
+
+
+def revision():
+    """The checkout's revision as git describes it, dirty where files are changed."""
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                            text=True)
+    return result.stdout.strip() if result.returncode == 0 else "no revision"

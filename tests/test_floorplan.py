@@ -1,7 +1,8 @@
 import pytest
 
 from sunlay import build
-from sunlay.blocks.ota import bias, floorplan
+from sunlay.blocks.ota import bias
+from sunlay.characterisation import floorplan
 from sunlay.circuit import Circuit
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives import row

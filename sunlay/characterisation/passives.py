@@ -169,12 +169,6 @@ def report(table, revision):
     return lines, not missed
 
 
-def revision():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                            text=True)
-    return result.stdout.strip() if result.returncode == 0 else "no revision"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.passives")
     parser.add_argument("--out", default="build/runs/passives")
@@ -192,7 +186,7 @@ def main(argv=None):
     except RuntimeError as error:
         print(f"passives: {error}", file=sys.stderr)
         return 2
-    lines, passed = report(table, revision())
+    lines, passed = report(table, sim.revision())
     sim.publish(lines, args.report)
     return 0 if passed else 1
 

@@ -12,7 +12,6 @@ import functools
 import itertools
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -403,18 +402,12 @@ def report(found, revision):
     return lines
 
 
-def revision():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                            text=True)
-    return result.stdout.strip() if result.returncode == 0 else "no revision"
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m sunlay.blocks.ota.floorplan")
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.floorplan")
     parser.add_argument("--out", default="build/floorplan", help="folder for the regions' GDS")
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    sim.publish(report(regions(args.out), revision()), args.report)
+    sim.publish(report(regions(args.out), sim.revision()), args.report)
     return 0
 
 
