@@ -152,3 +152,9 @@ def test_pwell_groups_of_a_region_share_one_deep_nwell():
     deep.outlines[0][2](cell, 0, 0)
     assert cell.region("dnwell").merged().count() == 1
     assert row.HOLE_SPACE == rule("nwell.1")
+
+
+def test_capacitors_with_dummies_take_more_than_without():
+    circuit = floorplan.region_circuits()["capacitors"]
+    region, _ = floorplan.draw_region("capacitors", circuit)
+    assert floorplan.capacitors_with_dummies(circuit) > 2 * region.area_um2

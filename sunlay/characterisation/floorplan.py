@@ -337,6 +337,16 @@ def draw_region(name, circuit, combine=()):
     return Region(name, len(circuit.devices), gate, top.bbox(), drawn), top
 
 
+def capacitors_with_dummies(circuit):
+    """The capacitors' region drawn as plain MOS strips with their end dummies, as the
+    block was drawable before the moscap primitive; returns its area in um2."""
+    strips = [(mos.spec(mos.MosParams(d.model, d.w, d.l, d.nf)), d.net("b")) for d in circuit.devices]
+    top = Cell(new_layout(), "capacitors_with_dummies")
+    pack(top, blocks(strips))
+    x1, y1, x2, y2 = top.bbox()
+    return (x2 - x1) * (y2 - y1) / 1e6
+
+
 COMBINE = {
     "trim tree": ("share",),
     "servo amplifier": (("pair", "Ms1", "Ms2"), ("mirror", "Ms3", "Ms4")),
@@ -344,17 +354,19 @@ COMBINE = {
 
 
 def regions(out=None):
+    """Each region drawn, and the capacitors' area in the form with end dummies."""
     result = []
-    for name, circuit in region_circuits().items():
+    circuits = region_circuits()
+    for name, circuit in circuits.items():
         region, top = draw_region(name, circuit, COMBINE.get(name, ()))
         if out:
             Path(out).mkdir(parents=True, exist_ok=True)
             top.layout.write(str(Path(out) / f"{top.name}.gds"))
         result.append(region)
-    return result
+    return result, capacitors_with_dummies(circuits["capacitors"])
 
 
-def report(found, revision):
+def report(found, revision, dummies=None):
     lines = [f"Floorplan estimate of gain_boosted_ota at the current sizing (make floorplan at {revision})",
              "",
              "Each region is drawn with the layout primitives in a cell of its own, its devices in",
@@ -388,7 +400,11 @@ def report(found, revision):
               + ("met" if total <= BUDGET_UM2 else f"missed by {total - BUDGET_UM2:.1f} um2"),
               f"The specification's area row, {AREA_ROW_UM2:.0f} um2, against the sum with routing: "
               + ("met" if routed <= AREA_ROW_UM2 else f"missed by {routed - AREA_ROW_UM2:.1f} um2"),
-              "",
+              ""]
+    if dummies is not None:
+        lines += [f"The capacitors drawn as plain MOS strips with end dummies, the form before the "
+                  f"moscap primitive: {dummies:.1f} um2", ""]
+    lines += [
               "Blocks of each region: the outer box of a ring, or of the n-well around a deep",
               "n-well, and the share of that box that the strips' own boxes fill.",
               "",
@@ -407,7 +423,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/floorplan", help="folder for the regions' GDS")
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    sim.publish(report(regions(args.out), sim.revision()), args.report)
+    found, dummies = regions(args.out)
+    sim.publish(report(found, sim.revision(), dummies), args.report)
     return 0
 
 
