@@ -55,6 +55,12 @@ Primitives
    * - ``rings``
      - the ring's net
      - a closed p+ ring on the substrate or an n+ ring in its n-well, 0.34 µm wide, contacted on li1 and met1 every 0.51 µm
+   * - ``stack``
+     - d g s b
+     - units of one W and L in series on one strip under one gate, the inner diffusions shared and uncontacted, one pair of end dummies, described below
+   * - ``row``
+     - the strips' nets and the body's
+     - strips with one body net in one ring, wrapped into lines, or isolated p-wells with bodies of their own in one deep n-well, described below
 
 The schematic netlist writes each kit device as one finger with ``m`` equal to the finger count. ngspice chooses the kit's model bin from the whole width but evaluates BSIM4 finger by finger, and at W = 4 µm, L = 1 µm, nf = 4 that combination stops in a bin whose Dsub is negative. One finger with ``m`` is also the form in which Magic extracts the layout. For the same reason the drain and source areas are written as numbers, because the kit's default expressions name ``w`` and ``nf`` and ngspice reads them in the calling netlist.
 
@@ -108,6 +114,27 @@ The test instances are ``resistor_l10_x12`` (12 legs of 10 µm, taps at boundari
      - 589 µm²/pF
 
 The areas are the cells' bounding boxes, ring included, and equal the area_um2 figures of ``signoff run signoff/primitives.toml`` at the same revision, which ended in SIGNOFF PASS. Without its ring the ladder's poly, li1 and met1 span 7.63 µm by 14.16 µm, 108 µm² or 122 µm²/MΩ, and the MOS capacitors' strips about 1.3 times their gate area. The nfet capacitor's extracted value is 7.5 fF above its schematic's, which is the wiring capacitance between g and b that Magic extracts.
+
+Series stack
+------------
+
+The ``stack`` draws n units of one width and length in series as n gate fingers on one strip. Only the two end regions are contacted, the source routed down and the drain up, and the n − 1 regions between the fingers are shared diffusion of 0.29 µm, the same length as a contacted region. The gates meet in one poly row. A dummy finger at each end takes the net of the end beside it, so the whole strip has one pair of dummies, where the same units drawn each on its own strip would have 2n. The netlist has one single-finger device for each unit, named from the source side up, with the inner nodes ``d_1`` to ``d_(n−1)`` after the drain's net, which is the form in which the block's netlist writes the replica's series units. The test instances are ``stack_n_w0p5_l4_x4`` (four nfet units of 0.5 µm by 4 µm, the form of the replica's RM5n) and ``stack_p_w0p42_l0p5_x2`` (two pfet units of 0.42 µm by 0.5 µm, the form of the replica's RM3p).
+
+Rows and shared wells
+---------------------
+
+A ``row`` takes several strips whose devices share a body net and draws one ring of their type around them all, a p+ ring for nfets and an n-well with its n+ ring for pfets. The strips stand left to right with 0.4 µm between their outlines, which keeps the implants of neighbours apart (nsdm.2 and psdm.2 ask for 0.38 µm). Where a line would grow wider than the width asked for, the next strip starts a new line above, and each line stands 0.4 µm above the tallest strip of the line below. A net that is tied to the ring, such as the sources on vss, must be routed down in its strips. In the lowest line its bus is strapped to the ring's lower side on met1, and in the lines above it reaches the ring's left side on met2, under the line's strips and clear of their gate rows. ``strip.renamed`` gives a strip drawn by any MOS primitive the nets of the row, so that a ``mos``, a ``stack`` and a ``mirror`` can share one ring.
+
+Isolated p-wells with different body nets share one deep n-well. Each sits in its own p+ ring, and each ring's hole in the n-well keeps 0.3 µm around it. Neighbouring holes stand 0.84 µm apart (nwell.1, the narrowest n-well between them), the deep n-well encloses every hole by 1.1 µm (nwell.6 asks for 1.03 µm), and one n+ ring in the n-well runs around all the holes. Separate deep n-wells would each pay the 1.9 µm frame on every side and 6.3 µm between them (dnwell.3). A generator refuses a p-well that would merge with its neighbour or leave less than nwell.1 of n-well between them. The isolated single device of the next section is drawn by the same code with one hole.
+
+The test instances are ``row_n_lines`` (an nfet of 4 µm by 1 µm in four fingers and a stack of four 0.5 µm by 4 µm units on the first line, an nfet of 2 µm by 0.5 µm on the second, every source on the ring's vss), ``row_p_mos_stack`` (a pfet of 4 µm by 1 µm and a stack of two pfet units in one n-well on vdd) and ``row_n_pwells`` (two followers on body ``ba`` in one p-well and an nfet whose body is its source ``bb`` in a second, in one deep n-well on vdd).
+
+Routing
+-------
+
+``sunlay/layout/route.py`` joins points of placed cells. Straps run straight, met2 along x and met3 along y, and a route between two points is a met2 strap to the end's x, a via2 and a met3 strap to the end. A via1 carries met1 and met2 pads with 0.055 µm across and 0.085 µm along x (via.4a, via.5a, m2.4, m2.5). A via2 carries a met2 pad with 0.04 µm across and 0.085 µm along x (via2.4, via2.5) and a met3 pad with 0.065 µm all round (m3.4), so a met2 strap is 0.28 µm wide and a met3 strap 0.33 µm. An edge pin labels a port on met2 at the cell's edge, reached on met2 to the left or right edge, or over a met3 riser and a via2 to the top or bottom edge. In ``row_n_lines`` the drains of the two lines are joined by such a route, and all six ports are labelled on met2 at the ring's outer edge.
+
+The run ``signoff run signoff/primitives.toml`` at revision ``5ca2178`` passed the five new test instances in drc, lvs and pex, with the areas of its figures: 117.47 µm² for ``stack_n_w0p5_l4_x4``, 24.79 µm² for ``stack_p_w0p42_l0p5_x2``, 306.21 µm² for ``row_n_lines``, 72.24 µm² for ``row_p_mos_stack`` and 203.95 µm² for ``row_n_pwells``. Netgen matched 12, 8 and 14 devices in the three rows, the shorted dummies among them, and the ring check passes on every one.
 
 Isolated p-well
 ---------------

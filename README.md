@@ -25,10 +25,10 @@ The limits files `signoff/primitives.limits.toml` and `signoff/ota.limits.toml` 
 |---|---|
 | `sunlay/tech/sky130.py` | GDS layers, the 5 nm grid and the rule values, under the kit's rule names |
 | `sunlay/circuit.py` | the `Circuit` and its Hdl21 and plain SPICE writers |
-| `sunlay/layout/` | boxes, contact rows and labels on klayout.db |
-| `sunlay/primitives/` | the strip drawing, `mos`, `mirror`, `pair`, `cascode`, `isolated`, `resistor`, `moscap`, `mim`, the tap rings |
+| `sunlay/layout/` | boxes, contact rows and labels on klayout.db, vias, met2 and met3 straps and port labels on met2 |
+| `sunlay/primitives/` | the strip drawing, `mos`, `mirror`, `pair`, `cascode`, `isolated`, `resistor`, `moscap`, `mim`, `stack`, `row`, the tap rings |
 | `sunlay/blocks/ota/` | the OTA core's parameters and generator, the bias generator and the block `gain_boosted_ota`, the xschem schematic writer; nothing here imports the characterisation |
-| `sunlay/characterisation/` | the operating-point study, the code sweep, the servo's settling and start-up, calibration's proof and per-bit check, the mismatch runs, the passive test instances' values |
+| `sunlay/characterisation/` | the operating-point study, the code sweep, the servo's settling and start-up, calibration's proof and per-bit check, the mismatch runs, the passive test instances' values, the floorplan estimate |
 | `sunlay/analysis/` | the hand model of the OTA core and `make hand` |
 | `sunlay/checks/` | the ring-closure check |
 | `sunlay/sim.py` | our own ngspice runs and the reading of their figures |
@@ -51,6 +51,8 @@ The limits files `signoff/primitives.limits.toml` and `signoff/ota.limits.toml` 
 | `resistor` | a ladder of equal 0.35 µm xhigh_po legs at a 0.56 µm pitch, joined in series on li1, chosen taps on met1 pads, a dummy leg at each end |
 | `moscap` | an nfet or pfet MOS capacitor without end dummies, folded to a gate area and an outline aspect |
 | `mim` | a MIM capacitor of a given value and aspect on met3 and met4 only, top plate up to met4 |
+| `stack` | units of one W and L in series on one strip under one gate, the inner diffusions shared and uncontacted, one pair of end dummies |
+| `row` | strips whose devices share a body net in one well and one ring, wrapped into lines, nets tied to the ring; or isolated p-wells with bodies of their own side by side in one deep n-well |
 | `rings` | a closed p+ tap ring on the substrate, or an n+ ring in the n-well it draws, contacted on li1 and met1 every 0.51 µm |
 
 A generator that gets a parameter it cannot draw raises `ValueError` naming the rule and the value, and writes nothing. The design note "Layout primitives" describes the drawing, the netlist form and what Magic extracts from the isolated p-well.
@@ -76,8 +78,15 @@ Test instances, all in `signoff/primitives.toml` and each inside the guard ring 
 | `moscap_n_a100` | nfet MOS capacitor, 100 µm² of gate at L = 4 µm, ports g and b |
 | `moscap_p_a100` | the pfet version in its n-well |
 | `mim_1000f_r1p5` | 1 pF MIM capacitor at aspect 1.5, ports top and bottom, in a substrate ring on vss |
+| `stack_n_w0p5_l4_x4` | four nfet units of W = 0.5 µm, L = 4 µm in series |
+| `stack_p_w0p42_l0p5_x2` | two pfet units of W = 0.42 µm, L = 0.5 µm in series |
+| `row_n_lines` | an nfet, a stack of four units and a second nfet in one substrate ring on vss, in two lines, the drains of the two lines joined on met2 and met3, every port on met2 at the ring's edge |
+| `row_p_mos_stack` | a pfet and a stack of two pfet units in one n-well on vdd |
+| `row_n_pwells` | two isolated p-wells, bodies ba and bb, in one deep n-well on vdd |
 
-W is the total width over all fingers. `python -m sunlay.checks.rings build/gds/*.gds` checks that every device lies inside a closed ring of its type, and `make test` runs it. `make passives` extracts the four passive instances with `signoff extract`, simulates them at tt and holds their values to hand values (2 % for the ladder, 5 % for the capacitors); `make test` runs the same comparison. Its report is `doc/reports/passives.txt`.
+W is the total width over all fingers. `sunlay/layout/route.py` draws via1 and via2 with their pads, met2 straps along x and met3 straps along y between placed cells, and port labels on met2 at a cell's edge. `python -m sunlay.checks.rings build/gds/*.gds` checks that every device lies inside a closed ring of its type, and `make test` runs it. `make passives` extracts the four passive instances with `signoff extract`, simulates them at tt and holds their values to hand values (2 % for the ladder, 5 % for the capacitors); `make test` runs the same comparison. Its report is `doc/reports/passives.txt`.
+
+`make floorplan` draws every region of the block `gain_boosted_ota` at the current sizing with these primitives, each region in a cell of its own in `build/floorplan/`, and writes each region's bounding box, their sum and the sum with 30 % for routing to `doc/reports/area.txt`; `make test` runs it too. It only estimates, and none of its cells is the layout. The design note "Floorplan estimate" gives the method and the result.
 
 ## OTA core
 
