@@ -66,26 +66,27 @@ def stack(cell, x, y, low, high):
     return x, y
 
 
+# each strap layer's direction, half width and growth beyond a via2 centre at each end
+STRAPS = {
+    "met2": ("x", M2_WIDTH // 2, VIA2 // 2 + VIA2_ALONG),
+    "met3": ("y", M3_WIDTH // 2, VIA2 // 2 + VIA2_M3),
+}
+
+
 def strap(cell, layer, start, end):
     """A straight strap from start to end, met2 along x and met3 along y, grown at each
     end to cover the pad of a via2 there; returns its box."""
-    (x1, y1), (x2, y2) = start, end
-    if layer == "met2":
-        if y1 != y2:
-            raise ValueError(f"routing: a met2 strap runs along x, not from {start} to {end}")
-        x1, x2 = sorted((x1, x2))
-        grow = VIA2 // 2 + VIA2_ALONG
-        half = M2_WIDTH // 2
-        box = (x1 - grow, y1 - half, x2 + grow, y1 + half)
-    elif layer == "met3":
-        if x1 != x2:
-            raise ValueError(f"routing: a met3 strap runs along y, not from {start} to {end}")
-        y1, y2 = sorted((y1, y2))
-        grow = VIA2 // 2 + VIA2_M3
-        half = M3_WIDTH // 2
-        box = (x1 - half, y1 - grow, x1 + half, y2 + grow)
-    else:
+    if layer not in STRAPS:
         raise ValueError(f"routing: straps run on met2 or met3, not {layer!r}")
+    axis, half, grow = STRAPS[layer]
+    along, across = (0, 1) if axis == "x" else (1, 0)
+    if start[across] != end[across]:
+        raise ValueError(f"routing: a {layer} strap runs along {axis}, not from {start} to {end}")
+    low, high = sorted((start[along], end[along]))
+    middle = start[across]
+    box = [0, 0, 0, 0]
+    box[along], box[along + 2] = low - grow, high + grow
+    box[across], box[across + 2] = middle - half, middle + half
     for value in box:
         if value % sky130.GRID:
             raise ValueError(f"grid: strap end {start} or {end} puts an edge off the {sky130.GRID} nm grid")
