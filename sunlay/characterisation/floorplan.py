@@ -171,8 +171,8 @@ def _share(devices):
                 outer = (first.net(ends), second.net(ends))
                 if len(set(gates)) < 2 or len(set(outer + (net,))) < 3:
                     continue
-                routes = {outer[0]: "down" if common == "d" else "up", net: "over" if common == "d" else "down",
-                          outer[1]: "up" if common == "d" else "over"}
+                ways = ("down", "over", "up") if common == "d" else ("up", "down", "over")
+                routes = dict(zip((outer[0], net, outer[1]), ways))
                 length = sky130.check_length(l)
                 spec = StripSpec(kind=sky130.DEVICES[model]["type"], finger=finger,
                                  length=length, gates=gates, regions=(outer[0], net, outer[1]),
