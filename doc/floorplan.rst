@@ -10,7 +10,7 @@ The regions take their devices from the same generator functions that build the 
 
 Within a region every device becomes one strip. Series units (``RM5n_0`` to ``RM5n_3`` and the like) become one ``stack``, a MOS capacitor (drain, source and body on one net) a ``moscap`` strip folded at its own L, Ms1 and Ms2 an ABBA ``pair`` and Ms3 and Ms4 a 1:1 ``mirror``, and every other device a ``mos`` strip with its fingers. In the trim tree two equal switches that share an output stand on one strip with their drain in the middle, and two inverters share their source on vss. The strips are then grouped by device type and body net. Each group is a ``row`` in one ring, except that the nfets whose body is not vss (the followers' p-wells on vwn, n7 and Rn7) stand as isolated p-wells in one deep n-well. The ladder is a ``resistor`` of equal legs whose sum is at least the block's 1221.2 µm, at the leg length that gives the least box (34 legs of 36 µm).
 
-A row tries every number of lines, and a region packs its rows in shelves, tallest first. The outline of every row and the shelf width are chosen together for the box nearest a square within 5 % of the least area. Neighbouring rings keep 1.7 µm, which holds nwell.2a between two n-wells that reach 0.2 µm beyond their rings. A deep n-well keeps 4.5 µm from any other n-well (nwell.7), or 4.2 µm between the outer boxes. Magic's full DRC style, run outside the flow on the seven region cells that ``make floorplan`` wrote at ``9bc9b84``, reported no error in any of them. Nets are not checked, because nothing is wired.
+A row tries every number of lines, and a region packs its rows in shelves, tallest first. The outline of every row and the shelf width are chosen together for the box nearest a square within 5 % of the least area. Neighbouring rings keep 1.7 µm, which holds nwell.2a between two n-wells that reach 0.2 µm beyond their rings. A deep n-well keeps 4.5 µm from any other n-well (nwell.7), or 4.2 µm between the outer boxes. Magic's full DRC style and the kit's KLayout deck (with its feol, beol and offgrid groups, as signoff runs it), run outside the flow on the seven region cells that ``make floorplan`` wrote at ``9bc9b84``, reported no error in any of them. Nets are not checked, because nothing is wired.
 
 The estimate's boxes are those that signoff measures. A row's box is the ``area_um2`` figure of the run ``signoff run signoff/primitives.toml`` at ``5ca2178`` for ``row_p_mos_stack`` (72.24 µm²) and ``row_n_lines`` (306.21 µm²), and the ladder's box equals a hand sum of its pitch, heads, ring and implant (21.84 µm by 42.05 µm). pytest holds both.
 
