@@ -42,7 +42,7 @@ def check(specs, ties, width):
     if len(kinds) != 1:
         raise ValueError(f"row: one well holds one device type, got strips of types {sorted(kinds)}")
     if width is not None and (width <= 0 or width % sky130.GRID):
-        raise ValueError(f"row: line width {width} nm is not a positive multiple of the grid")
+        raise ValueError(f"grid: row line width {width} nm is not a positive multiple of {sky130.GRID} nm")
     for tie in ties:
         routed = [spec.routes.get(tie) for spec in specs if tie in spec.routes]
         if not routed:
