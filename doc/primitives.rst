@@ -123,7 +123,7 @@ The ``stack`` draws n units of one width and length in series as n gate fingers 
 Rows and shared wells
 ---------------------
 
-A ``row`` takes several strips whose devices share a body net and draws one ring of their type around them all, a p+ ring for nfets and an n-well with its n+ ring for pfets. The strips stand left to right with 0.4 µm between their outlines, which keeps the implants of neighbours apart (nsdm.2 and psdm.2 ask for 0.38 µm). Where a line would grow wider than the width asked for, the next strip starts a new line above, and each line stands 0.4 µm above the tallest strip of the line below. A net that is tied to the ring, such as the sources on vss, must be routed down in its strips. In the lowest line its bus is strapped to the ring's lower side on met1, and in the lines above it reaches the ring's left side on met2, under the line's strips and clear of their gate rows. ``strip.renamed`` gives a strip drawn by any MOS primitive the nets of the row, so that a ``mos``, a ``stack`` and a ``mirror`` can share one ring.
+A ``row`` takes several strips whose devices share a body net and draws one ring of their type around them all, a p+ ring for nfets and an n-well with its n+ ring for pfets. The strips stand left to right with 0.4 µm between their outlines, which keeps the implants of neighbours apart (nsdm.2 and psdm.2 ask for 0.38 µm). Where a line would grow wider than the width asked for, the next strip starts a new line above, and each line stands 0.4 µm above the tallest strip of the line below. A net that is tied to the ring, such as the sources on vss, must be routed down in its strips. In the lowest line its bus is strapped to the ring's lower side on met1, and in the lines above it reaches the ring's left side on met2, below the strips of its line and clear of their gate rows. ``strip.renamed`` gives a strip drawn by any MOS primitive the nets of the row, so that a ``mos``, a ``stack`` and a ``mirror`` can share one ring.
 
 Isolated p-wells with different body nets share one deep n-well. Each sits in its own p+ ring, and each ring's hole in the n-well keeps 0.3 µm around it. Neighbouring holes stand 0.84 µm apart (nwell.1, the narrowest n-well between them), the deep n-well encloses every hole by 1.1 µm (nwell.6 asks for 1.03 µm), and one n+ ring in the n-well runs around all the holes. Separate deep n-wells would each pay the 1.9 µm frame on every side and 6.3 µm between them (dnwell.3). A generator refuses a p-well that would merge with its neighbour or leave less than nwell.1 of n-well between them. The isolated single device of the next section is drawn by the same code with one hole.
 
