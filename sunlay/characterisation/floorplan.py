@@ -192,8 +192,8 @@ def shared_region(length):
 
 
 def row_options(specs):
-    """The strips ordered tallest first, and for each line count the row's ring box size
-    and the line width that gives it."""
+    """The strips ordered tallest first, for each line count the row's ring box size and
+    the line width that gives it, and the strips' own boxes summed in um2."""
     boxes = [bounds(spec) for spec in specs]
     order = sorted(range(len(specs)), key=lambda i: boxes[i][1] - boxes[i][3])
     specs = [specs[i] for i in order]
@@ -206,7 +206,8 @@ def row_options(specs):
         width = max(max(widths), math.ceil(total / lines / sky130.GRID) * sky130.GRID)
         _, _, box = row.placement(specs, width, boxes)
         options.setdefault((box[2] + margin, box[3] + margin), width)
-    return specs, [(w, h, width) for (w, h), width in options.items()]
+    own = sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in boxes) / 1e6
+    return specs, [(w, h, width) for (w, h), width in options.items()], own
 
 
 def squarest(candidates):
@@ -226,8 +227,7 @@ def blocks(strips, deep_net="vdd"):
         rows.setdefault((spec.kind, body), []).append(spec)
     result, wells = [], []
     for (kind, body), specs in rows.items():
-        specs, options = row_options(specs)
-        own = sum((b[2] - b[0]) * (b[3] - b[1]) for b in map(bounds, specs)) / 1e6
+        specs, options, own = row_options(specs)
         if kind == "n" and body != "vss":
             wells.append((body, specs, options, own))
             continue
@@ -285,8 +285,7 @@ def shelves(sizes, kinds, width):
 
 def pack(cell, region_blocks):
     """Draws the blocks in shelves, choosing each block's outline and the shelf width
-    together for the squarest box near the least; returns each block with its outer box,
-    and the box of them all."""
+    together for the squarest box near the least; returns each block with its outer box."""
     kinds = [block.kind for block in region_blocks]
     candidates = []
     for choice in itertools.product(*(range(len(b.outlines)) for b in region_blocks)):
@@ -310,18 +309,20 @@ def pack(cell, region_blocks):
 
 def ladder_params(circuit):
     """Equal legs, long enough together for the block's ladder, at the leg length that
-    gives the least ring box."""
+    gives the least box: the legs and a dummy at each end at their pitch, the heads, and
+    the ring with its psdm around them."""
     total = sum(d.l for d in circuit.devices)
+    pitch = round(sky130.RESISTORS[resistor.ResistorParams().model]["w"] * 1000) + rule("poly.2")
+    margin = rule("poly.9") + rings.WIDTH + rule("nsd.5a")
     best = None
     for leg in range(LEG_RANGE[0], LEG_RANGE[1] + 1):
         legs = math.ceil(total / leg)
-        params = resistor.ResistorParams(float(leg), legs, (("lo", 0), ("hi", legs)), "vss")
-        width = (legs + 2) * (350 + rule("poly.2"))
-        height = leg * 1000 + 2 * rule("xpc.extend")
-        area = (width + 2 * 1200) * (height + 2 * 1200)
-        if best is None or area < best[0]:
-            best = (area, params)
-    return best[1]
+        width = (legs + 2) * pitch - rule("poly.2") + 2 * margin
+        height = leg * 1000 - 2 * resistor.MARKER_INTO_HEAD + 2 * rule("xpc.extend") + 2 * margin
+        if best is None or width * height < best[0]:
+            best = (width * height, leg, legs)
+    _, leg, legs = best
+    return resistor.ResistorParams(float(leg), legs, (("lo", 0), ("hi", legs)), "vss")
 
 
 def draw_region(name, circuit, combine=()):
