@@ -85,6 +85,9 @@ def publish(lines, report=None):
 
 def revision():
     """The checkout's revision as git describes it, dirty where files are changed."""
-    result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                            text=True)
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"],
+                                capture_output=True, text=True)
+    except OSError:
+        return "no revision"
     return result.stdout.strip() if result.returncode == 0 else "no revision"

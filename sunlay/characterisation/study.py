@@ -8,7 +8,6 @@ lever gives the operating points, loop gain, follower poles and output noise.
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -479,12 +478,8 @@ def length_table(folder):
 
 
 def _revision():
-    try:
-        done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                              text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown revision"
-    return f"revision {done.stdout.strip()}"
+    found = sim.revision()
+    return "an unknown revision" if found == "no revision" else f"revision {found}"
 
 
 def main(argv=None):
