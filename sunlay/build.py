@@ -32,6 +32,7 @@ PASSIVES = {
     "mim_1000f_r1p5": mim.MimParams(1000.0, 1.5),
 }
 
+
 def members(circuit, parts):
     """Adds each part, as (prefix, params, nets d g s b), to the circuit and returns the
     strips of the parts with their nets renamed."""
