@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check passives floorplan calibration-check study hand sweep settle mc proof clean
+.PHONY: all venv layouts views test pytest ring-check passives floorplan calibration-check study hand sweep settle mc mismatch proof clean
 
 all: layouts views
 
@@ -50,9 +50,15 @@ settle: venv
 proof: layouts
 	$(PY) -m sunlay.characterisation.proof --report doc/reports/calibration_proof.txt
 
-# the loop bench over MC_RUNS mismatch samples at tt, with histograms
+# calibration over MC_RUNS mismatch samples at CORNER (tt unless given), with histograms
 mc: layouts
-	$(PY) -m sunlay.characterisation.mc --samples $(or $(MC_RUNS),500) --report doc/reports/mc.txt
+	$(PY) -m sunlay.characterisation.mc --samples $(or $(MC_RUNS),500) --corner $(or $(CORNER),tt) \
+		--report doc/reports/mc_$(or $(CORNER),tt).txt
+
+# the mismatch model at tt and fs: each device's share of calibration's error, and its
+# prediction of the code, the calibrated stack, the least UGB and the greatest I_Q
+mismatch: venv
+	$(PY) -m sunlay.analysis.mismatch --jobs $(or $(JOBS),2) --corners tt fs --report doc/reports/mismatch.txt
 
 # the trim's per-bit check at ff, which the stuck-bit fault must fail
 calibration-check: venv

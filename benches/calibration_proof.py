@@ -108,8 +108,16 @@ def main():
         calibrated, swept, meeting = picks(codes, limits)
     except (ValueError, SweepError) as error:
         sys.exit(f"calibration proof: {error}")
+    chosen = codes[calibrated]
     print(f"cal_code = {calibrated}")
-    print(f"cal_stack_ua = {codes[calibrated]['stack'] * 1e6:.6g}")
+    print(f"cal_stack_ua = {chosen['stack'] * 1e6:.6g}")
+    # the calibrated code's other figures, for make mc
+    print(f"cal_irep_na = {chosen['irep'] * 1e9:.6g}")
+    print(f"cal_vmid_mv = {chosen['vmid'] * 1e3:.6g}")
+    print(f"cal_iq_ua = {chosen['iq'] * 1e6:.6g}")
+    print(f"cal_gain_db = {chosen['gain']:.6g}")
+    print(f"cal_ugb_mhz = {chosen['ugb'] / 1e6:.6g}")
+    print(f"cal_pm_deg = {chosen['pm']:.6g}")
     print(f"meeting_codes = {len(meeting)}")
     if swept is None:
         print("agree = 0")

@@ -293,14 +293,36 @@ def test_mc_statistics_and_histogram():
         mc.statistics([1.0])
 
 
+MC_SAMPLE = ("cal_code = 5\ncal_vmid_mv = 903\ncal_iq_ua = 5\ncal_gain_db = 102\ncal_ugb_mhz = 3\n"
+             "cal_pm_deg = 80\ncal_stack_ua = 1.4\ncal_irep_na = 43.75\n")
+
+
 def test_mc_reader_fails_on_missing_or_garbled():
     from sunlay.characterisation import mc
-    good = "code = 5\nvmid_mv = 903\niq_ua = 5\ngain_db = 102\nugb_mhz = 3\npm_deg = 80\n"
-    assert mc.read(good)["code"] == 5
-    with pytest.raises(mc.McError, match="no value printed for pm_deg"):
-        mc.read(good.replace("pm_deg = 80\n", ""))
+    found = mc.read(MC_SAMPLE)
+    assert found["cal_code"] == 5
+    # 1.4 uA against 43.75 nA is exactly 32
+    assert found["ln_ratio"] == pytest.approx(math.log(32))
+    with pytest.raises(mc.McError, match="no value printed for cal_pm_deg"):
+        mc.read(MC_SAMPLE.replace("cal_pm_deg = 80\n", ""))
     with pytest.raises(mc.McError, match="not understood"):
-        mc.read(good.replace("ugb_mhz = 3", "ugb_mhz = 3x"))
+        mc.read(MC_SAMPLE.replace("cal_ugb_mhz = 3", "cal_ugb_mhz = 3x"))
+    with pytest.raises(mc.McError, match="not positive"):
+        mc.read(MC_SAMPLE.replace("cal_irep_na = 43.75", "cal_irep_na = 0"))
+
+
+def test_mc_summary_against_hand_values():
+    from sunlay.characterisation import mc
+    # two samples: stack 1 and 2 uA at one irep, so ln ratio differs by ln 2
+    one = mc.read(MC_SAMPLE.replace("cal_stack_ua = 1.4", "cal_stack_ua = 1"))
+    two = mc.read(MC_SAMPLE.replace("cal_stack_ua = 1.4", "cal_stack_ua = 2").replace(
+        "cal_code = 5", "cal_code = 6").replace("cal_ugb_mhz = 3", "cal_ugb_mhz = 6"))
+    for order in ([one, two], [two, one]):
+        found = mc.summary(order)
+        assert found["sigma_ratio"] == pytest.approx(math.log(2) / math.sqrt(2))
+        assert found["stack_sigma"] == pytest.approx((1 / math.sqrt(2)) / 1.5)
+        assert found["ugb_sigma"] == pytest.approx((3 / math.sqrt(2)) / 4.5)
+        assert found["code_mean"] == 5.5
 
 
 def test_proof_reader():

@@ -13,15 +13,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sunlay import sim
-from sunlay.analysis import hand, report
+from sunlay.analysis import hand, mismatch, report
 from sunlay.blocks.ota import bias, core
 from sunlay.characterisation import study, sweep
 from sunlay.circuit import Circuit
 
 
-def diode_m5p_block():
+def diode_m5p_block(params=bias.BiasParams()):
     """The block with its main core's M5p diode-connected, for the prediction only."""
-    block = bias.circuit()
+    block = bias.circuit(params=params)
     faulted = Circuit(block.name, ports=list(block.ports))
     for d in block.devices:
         nets = {t: d.net(t) for t in d.terminals}
@@ -40,9 +40,9 @@ def table(code):
     return hand.checked(rows, names=[d.name for d in circuit.devices])
 
 
-def predict(corner, folder):
-    clean = sweep.run(corner, Path(folder) / "clean")
-    faulted = sweep.run(corner, Path(folder) / "m5p_diode", circuit=diode_m5p_block())
+def predict(corner, folder, params=bias.BiasParams()):
+    clean = sweep.run(corner, Path(folder) / "clean", circuit=bias.circuit(params=params))
+    faulted = sweep.run(corner, Path(folder) / "m5p_diode", circuit=diode_m5p_block(params))
     marked = sweep.pick([c.irep for c in clean], sweep.STACK_TARGET * sweep.IREP_SHARE)
     faulted_code = sweep.pick([c.irep for c in faulted], sweep.STACK_TARGET * sweep.IREP_SHARE)
     d = table(clean[marked])
@@ -55,10 +55,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.faults")
     parser.add_argument("--out", default="build/runs/faults")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
+                        help="the replica's arrays, in place of the block's own")
+    parser.add_argument("--irep-area", type=int, default=None)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
+    try:
+        params = mismatch.bias_params(args.replica_area, args.irep_area)
+    except (mismatch.MismatchError, ValueError) as error:
+        parser.error(str(error))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {c: pool.submit(predict, c, Path(args.out) / c) for c in study.CORNERS}
+        futures = {c: pool.submit(predict, c, Path(args.out) / c, params) for c in study.CORNERS}
     lines = [f"Written by python -m sunlay.analysis.faults {' '.join(argv or sys.argv[1:])}, "
              f"at {study._revision()}.", "",
              "| corner | code clean / M5p diode | gain clean (dB) | gain M5p diode (dB) "

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from sunlay.analysis import hand
+from sunlay.analysis import hand, mismatch
 from sunlay.blocks.ota import bias, core
 from sunlay.characterisation import study, sweep
 from sunlay.blocks.ota.core import Size
@@ -33,8 +33,8 @@ def sizing(overrides):
     return replace(core.BLOCK_CORE, **changes)
 
 
-def predict(corner, params, folder):
-    block = bias.circuit(core_params=params)
+def predict(corner, params, folder, bias_params=bias.BiasParams()):
+    block = bias.circuit(core_params=params, params=bias_params)
     codes = sweep.run(corner, folder, circuit=block)
     marked = sweep.pick([c.irep for c in codes], sweep.STACK_TARGET * sweep.IREP_SHARE)
     point = codes[marked]
@@ -54,13 +54,18 @@ def main(argv=None):
     parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF")
     parser.add_argument("--out", default="build/runs/predict")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
+                        help="the replica's arrays, in place of the block's own")
+    parser.add_argument("--irep-area", type=int, default=None)
     args = parser.parse_args(argv)
     try:
         params = sizing(args.set)
-    except ValueError as error:
+        bias_params = mismatch.bias_params(args.replica_area, args.irep_area)
+    except (ValueError, mismatch.MismatchError) as error:
         parser.error(str(error))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {c: pool.submit(predict, c, params, Path(args.out) / c) for c in study.CORNERS}
+        futures = {c: pool.submit(predict, c, params, Path(args.out) / c, bias_params)
+                   for c in study.CORNERS}
     print(f"Written by python -m sunlay.analysis.predict {' '.join(argv or sys.argv[1:])}, "
           f"at {study._revision()}.\n")
     print("| corner | code | gain (dB) | UGB (MHz) | p4 (MHz) | p5 (MHz) | I_Q (uA) | V_mid (mV) "

@@ -1,5 +1,11 @@
-"""make mc: the loop bench over many mismatch samples at tt, through 'signoff sim', with
-the mean, sigma and a histogram of each figure."""
+"""make mc: calibration over many mismatch samples at one corner, through 'signoff sim' of
+the calibration bench, with the mean, sigma and a histogram of each figure.
+
+The calibration bench sets every code of each sample in turn, so it reads the main
+stack's current and irep at the code that calibration picks, beside the loop's figures
+there. The sigma of ln(I_stack / irep) over the samples is calibration's error, the
+figure that the mismatch model predicts.
+"""
 
 import argparse
 import math
@@ -10,9 +16,11 @@ from pathlib import Path
 from sunlay import sim
 from sunlay.characterisation import study
 
-FOLDER = Path("build/signoff/ota.sim.loop/spec/loop")
-FIGURES = (("vmid_mv", "V_mid (mV)"), ("gain_db", "dc gain (dB)"), ("ugb_mhz", "UGB (MHz)"),
-           ("pm_deg", "phase margin (deg)"), ("iq_ua", "I_Q (uA)"), ("code", "calibrated code"))
+FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
+FIGURES = (("cal_vmid_mv", "V_mid (mV)"), ("cal_gain_db", "dc gain (dB)"),
+           ("cal_ugb_mhz", "UGB (MHz)"), ("cal_pm_deg", "phase margin (deg)"),
+           ("cal_iq_ua", "I_Q (uA)"), ("cal_code", "calibrated code"),
+           ("cal_stack_ua", "stack current (uA)"), ("cal_irep_na", "irep (nA)"))
 BINS = 12
 
 
@@ -21,11 +29,17 @@ class McError(RuntimeError):
 
 
 def read(text):
-    """The sample's figures, as sunlay.sim reads any bench's 'name = number' lines."""
+    """The sample's figures, as sunlay.sim reads any bench's 'name = number' lines, with
+    ln(I_stack / irep) added."""
     try:
-        return sim.figures(text, [name for name, _ in FIGURES])
+        found = sim.figures(text, [name for name, _ in FIGURES])
     except RuntimeError as error:
         raise McError(str(error)) from None
+    if not found["cal_stack_ua"] > 0 or not found["cal_irep_na"] > 0:
+        raise McError(f"a stack current or irep that is not positive: {found['cal_stack_ua']} uA, "
+                      f"{found['cal_irep_na']} nA")
+    found["ln_ratio"] = math.log(found["cal_stack_ua"] * 1e-6 / (found["cal_irep_na"] * 1e-9))
+    return found
 
 
 def statistics(values):
@@ -49,27 +63,51 @@ def histogram(values, bins=BINS):
     return [(low + k * width, low + (k + 1) * width, counts[k]) for k in range(bins)]
 
 
+def summary(samples):
+    """Calibration's error and the calibrated stack: sigma of ln(I_stack / irep), and the
+    stack's and the unity-gain frequency's sigma over their mean."""
+    _, ratio = statistics([s["ln_ratio"] for s in samples])
+    stack_mean, stack_sigma = statistics([s["cal_stack_ua"] for s in samples])
+    ugb_mean, ugb_sigma = statistics([s["cal_ugb_mhz"] for s in samples])
+    code_mean, code_sigma = statistics([s["cal_code"] for s in samples])
+    return {"sigma_ratio": ratio, "stack_sigma": stack_sigma / stack_mean,
+            "ugb_sigma": ugb_sigma / ugb_mean, "code_mean": code_mean, "code_sigma": code_sigma}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.mc")
     parser.add_argument("--samples", type=int, default=500)
+    parser.add_argument("--corner", default="tt", choices=study.CORNERS)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "loop", "--schematic", "--corner", "tt",
-                           "--samples", str(args.samples)], capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic",
+                           "--corner", args.corner, "--samples", str(args.samples)],
+                          capture_output=True, text=True)
     if done.returncode != 0:
         print(f"mc: signoff sim failed: {done.stdout[-400:]}{done.stderr[-400:]}")
         return 1
     samples, failed = [], []
     for k in range(1, args.samples + 1):
-        log = FOLDER / f"tt_sample_{k}" / "run.log"
+        log = FOLDER / f"{args.corner}_sample_{k}" / "command.log"
         try:
             samples.append(read(log.read_text()))
         except (OSError, McError) as error:
             failed.append(f"sample {k}: {error}")
+    if len(samples) < 2:
+        print(f"mc: {len(samples)} samples read, too few")
+        for line in failed:
+            print(f"failed: {line}")
+        return 1
+    found = summary(samples)
     lines = [f"Written by python -m sunlay.characterisation.mc {' '.join(argv or sys.argv[1:])}, at "
              f"{study._revision()}.",
-             f"\nThe loop bench at tt over {args.samples} mismatch samples of 'signoff sim', sample k "
-             f"with seed k. {len(samples)} samples were read, {len(failed)} failed.\n",
+             f"\nThe calibration bench at {args.corner} over {args.samples} mismatch samples of "
+             "'signoff sim', sample k with seed k, every figure at the code that calibration "
+             f"picks. {len(samples)} samples were read, {len(failed)} failed.\n",
+             f"sigma of ln(I_stack / irep) = {found['sigma_ratio']:.4f}",
+             f"calibrated stack, sigma over mean = {found['stack_sigma']:.4f}",
+             f"unity-gain frequency, sigma over mean = {found['ugb_sigma']:.4f}",
+             f"calibrated code, mean {found['code_mean']:.3f}, sigma {found['code_sigma']:.3f}\n",
              "| figure | mean | sigma | least | greatest |", "|---|---|---|---|---|"]
     for name, label in FIGURES:
         values = [s[name] for s in samples]

@@ -19,6 +19,7 @@ from sunlay.analysis import hand
 from sunlay.blocks.ota import bias
 from sunlay.characterisation import study
 from sunlay.circuit import spice_plain
+from sunlay.tech import sky130
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "sweep.sp"
 CODES = 8
@@ -42,6 +43,8 @@ CORE = ("M1n", "M4n", "M5n", "M6n", "M2n", "M3n", "M7n", "M8n", "M1p", "M4p", "M
 SERVO = ("Ms1", "Ms2", "Mcvwp", "Ms3", "Ms4")
 DEVICES = CORE + SERVO
 CODE_LINE = re.compile(r"^code (\d+) (.*)$")
+# the replica's branch currents the bench reads, by the core device each copies
+REPLICA_READS = {"rstack": "M1n", "r2n": "M2n", "r7n": "M7n", "r2p": "M2p", "r5p": "M5p", "r6p": "M6p"}
 
 
 class SweepError(RuntimeError):
@@ -165,8 +168,25 @@ def checks(code):
     }
 
 
-def deck(corner, netlist, temp=27):
+def replica_read(circuit, device):
+    """The current of the replica's copy of a core device: the sum over its chains,
+    each read at its lowest unit."""
+    units = [d for d in circuit.devices
+             if d.name == "R" + device or d.name.startswith(f"R{device}_")]
+    lowest = [d for d in units if not d.net("s").startswith(f"R{device}_")]
+    if not lowest:
+        raise SweepError(f"the block has no replica of {device}")
+    return " + ".join(f"@m.xdut.x{d.name.lower()}.m{sky130.DEVICES[d.model]['spice']}[id]"
+                      for d in lowest)
+
+
+def deck(corner, netlist, temp=27, circuit=None):
     lines = BENCH.read_text().splitlines()
+    circuit = circuit or bias.circuit()
+    for k, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 2 and words[0] == "let" and words[1] in REPLICA_READS:
+            lines[k] = f"  let {words[1]} = {replica_read(circuit, REPLICA_READS[words[1]])}"
     head = [lines[0], sim.models(corner), ".param vdd=1.8", f".temp {temp}",
             f".include {Path(netlist).resolve()}"]
     return "\n".join(head + lines[1:]) + "\n"
@@ -176,9 +196,10 @@ def run(corner, folder, temp=27, circuit=None):
     folder = Path(folder) / (corner if temp == 27 else f"{corner}_{temp}C")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "gain_boosted_ota.spice"
-    netlist.write_text(spice_plain(circuit or bias.circuit()))
+    circuit = circuit or bias.circuit()
+    netlist.write_text(spice_plain(circuit))
     try:
-        return parse(sim.ngspice(deck(corner, netlist, temp), folder))
+        return parse(sim.ngspice(deck(corner, netlist, temp, circuit), folder))
     except RuntimeError as error:
         raise SweepError(f"{corner}: {error}") from None
 

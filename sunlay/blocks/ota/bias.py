@@ -37,6 +37,11 @@ class BiasParams:
     vbn: float = 0.635
     vb5n: float = 0.60
     replica: int = 8
+    # Gate area of the replica's devices and of the irep copy, as the side of a square
+    # array of the same unit: k times the chains and k times the units in series give
+    # k squared the area at the same current, and a k times smaller threshold sigma.
+    replica_area: tuple = ()  # (core device, k) pairs
+    irep_area: int = 1
     switch_n: Size = _default(0.42, 0.15)
     switch_p: Size = _default(0.42, 0.15)
     inverter_n: Size = _default(0.42, 0.15)
@@ -72,6 +77,13 @@ class BiasParams:
                                  f"under {SEGMENT_MIN_UM} um")
         if self.replica < 2:
             raise ValueError(f"replica: ratio {self.replica} must be at least 2")
+        names = [name for name, _ in self.replica_area]
+        if len(set(names)) != len(names):
+            raise ValueError(f"replica_area: a device named twice in {names}")
+        for name, k in list(self.replica_area) + [("irep copy", self.irep_area)]:
+            if not isinstance(k, int) or isinstance(k, bool) or k < 1:
+                raise ValueError(f"replica_area: {name} side {k!r} must be a whole number of "
+                                 "at least 1")
         for item in fields(self):
             size = getattr(self, item.name)
             if isinstance(size, Size):
@@ -144,51 +156,66 @@ def capacitors(c, params):
 
 
 def replica_size(name, size, ratio):
-    """The replica's counterpart of one core device, as (unit size, units, in series)."""
+    """The replica's counterpart of one core device, as (unit size, chains in parallel,
+    units in series in each chain)."""
     unit = Size(size.w / size.nf, size.l, 1)
     if size.nf % ratio == 0:
-        return unit, size.nf // ratio, False
+        return unit, size.nf // ratio, 1
     if ratio % size.nf == 0:
-        return unit, ratio // size.nf, True
+        return unit, 1, ratio // size.nf
     raise ValueError(f"replica: {name} has {size.nf} units, which {ratio} neither divides nor "
                      "is divided by")
 
 
-def replica(c, core_params, ratio):
-    """The core at 1/ratio, its input on its output (vrep), its nets prefixed R."""
+def array(c, name, model, unit, chains, series, d, g, s, b, inner=None):
+    """chains in parallel of series units each, between s and d. Parallel units alone
+    are one device of chains fingers; a single chain is name_0 upward from the source,
+    and several are name_j_0 upward, each chain with inner nodes of its own."""
+    if series == 1:
+        c.add(name, model, unit.w * chains, unit.l, chains, d, g, s, b)
+        return
+    inner = inner or name
+    for j in range(chains):
+        label = "" if chains == 1 else f"_{j}"
+        nodes = [s] + [f"{inner}{label}_{k}" for k in range(1, series)] + [d]
+        for k in range(series):
+            c.add(f"{name}{label}_{k}", model, unit.w, unit.l, 1, nodes[k + 1], g, nodes[k], b)
+
+
+def replica(c, core_params, ratio, area=()):
+    """The core at 1/ratio, its input on its output (vrep), its nets prefixed R. A device
+    named in area is drawn k times wider and k times longer in its own units."""
     nets = dict(CORE_NETS, vin="vrep", vout="vrep")
+    sides = dict(area)
+    unknown = sorted(set(sides) - {d.name for d in core.circuit(core_params).devices})
+    if unknown:
+        raise ValueError(f"replica_area: {unknown[0]} is no device of the core")
     for device in core.circuit(core_params).devices:
         def net(terminal):
             name = device.net(terminal)
             return nets.get(name, "R" + name)
         size = getattr(core_params, device.name.lower())
-        unit, count, series = replica_size(device.name, size, ratio)
-        if not series:
-            c.add("R" + device.name, device.model, unit.w * count, unit.l, count,
-                  net("d"), net("g"), net("s"), net("b"))
-            continue
-        nodes = [net("s")] + [f"R{device.name}_{k}" for k in range(1, count)] + [net("d")]
-        for k in range(count):
-            c.add(f"R{device.name}_{k}", device.model, unit.w, unit.l, 1,
-                  nodes[k + 1], net("g"), nodes[k], net("b"))
+        unit, chains, series = replica_size(device.name, size, ratio)
+        k = sides.get(device.name, 1)
+        array(c, "R" + device.name, device.model, unit, chains * k, series * k,
+              net("d"), net("g"), net("s"), net("b"))
 
 
-def irep_copy(c, core_params, ratio):
+def irep_copy(c, core_params, ratio, k=1):
     """A quarter of the replica's M1n, on its gate, to the pin irep: units of M1n, in
-    parallel or in series."""
+    parallel or in series, in a square array of side k."""
     size = core_params.m1n
-    unit, count, series = replica_size("M1n", size, ratio)
-    units = count / 4 if not series else 1 / (4 * count)
+    unit, chains, series = replica_size("M1n", size, ratio)
+    units = chains / (4 * series)
     if units >= 1 and units == int(units):
-        c.add("Mirep", "nfet_01v8", unit.w * units, unit.l, int(units), "irep", "Rgn", "vss", "vss")
-        return
-    stack = round(1 / units)
-    if abs(stack - 1 / units) > 1e-9:
+        chains, series = int(units), 1
+    elif abs(round(1 / units) - 1 / units) < 1e-9:
+        chains, series = 1, round(1 / units)
+    else:
         raise ValueError(f"irep: a quarter of the replica's M1n is {units} units, not a whole "
                          "number of units or of units in series")
-    nodes = ["vss"] + [f"irep_{k}" for k in range(1, stack)] + ["irep"]
-    for k in range(stack):
-        c.add(f"Mirep_{k}", "nfet_01v8", unit.w, unit.l, 1, nodes[k + 1], "Rgn", nodes[k], "vss")
+    array(c, "Mirep", "nfet_01v8", unit, chains * k, series * k, "irep", "Rgn", "vss", "vss",
+          inner="irep")
 
 
 def circuit(core_params=core.BLOCK_CORE, params=BiasParams(), name="gain_boosted_ota"):
@@ -201,8 +228,8 @@ def circuit(core_params=core.BLOCK_CORE, params=BiasParams(), name="gain_boosted
     for device in core.circuit(core_params).devices:
         nets = [CORE_NETS.get(device.net(t), device.net(t)) for t in "dgsb"]
         c.add(device.name, device.model, device.w, device.l, device.nf, *nets)
-    replica(c, core_params, params.replica)
-    irep_copy(c, core_params, params.replica)
+    replica(c, core_params, params.replica, params.replica_area)
+    irep_copy(c, core_params, params.replica, params.irep_area)
     ladder(c, params)
     trim(c, params)
     servo(c, params)
