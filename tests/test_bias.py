@@ -333,3 +333,69 @@ def test_proof_reader():
         proof.read(text.replace("sweep_code = 4\n", ""))
     with pytest.raises(proof.ProofError, match="not understood"):
         proof.read(text.replace("agree = 1", "agree = yes"))
+
+
+SERIES_CORE = replace(core.BLOCK_CORE, m3p=Size(3.36, 0.5, 8, 2))
+
+
+def test_core_device_in_series_is_drawn_as_its_units():
+    logical = core.circuit(SERIES_CORE).device("M3p")
+    # the long device it stands for: W over the chains, L over the units in series
+    assert (logical.w, logical.l, logical.nf) == (3.36, 1.0, 8)
+    units = [d for d in core.expanded(SERIES_CORE).devices if d.name.startswith("M3p")]
+    assert len(units) == 16 and all(d.w == pytest.approx(0.42) and d.l == 0.5 for d in units)
+    first = {d.name: d for d in units}
+    assert first["M3p_0_0"].net("s") == "vdd" and first["M3p_0_0"].net("d") == "M3p_0_1"
+    assert first["M3p_0_1"].net("s") == "M3p_0_1" and first["M3p_0_1"].net("d") == "gp"
+    # chains keep inner nodes of their own
+    assert first["M3p_1_1"].net("s") == "M3p_1_1"
+    with pytest.raises(ValueError, match="series: m3p series = 0"):
+        replace(SERIES_CORE, m3p=Size(3.36, 0.5, 8, 0)).validate()
+
+
+def test_replica_of_a_device_in_series_and_its_arrays():
+    circuit = bias.circuit(core_params=SERIES_CORE)
+    # eight chains of two at an eighth: one chain of two
+    assert [d.name for d in circuit.devices if d.name.startswith("RM3p")] == ["RM3p_0", "RM3p_1"]
+    arrays = replace(PARAMS, replica_area=(("M3p", 2), ("M7n", 3, 1)), irep_area=2)
+    circuit = bias.circuit(core_params=SERIES_CORE, params=arrays)
+    rm3p = [d for d in circuit.devices if d.name.startswith("RM3p")]
+    assert len(rm3p) == 8 and sum(d.net("d") == "Rgp" for d in rm3p) == 2
+    # three chains of one unit are one device of three fingers
+    assert circuit.device("RM7n").nf == 3
+    copy = [d for d in circuit.devices if d.name.startswith("Mirep")]
+    assert len(copy) == 8 and sum(d.net("d") == "irep" for d in copy) == 2
+
+
+@pytest.mark.parametrize("area, match", [
+    ((("M3p", 0),), "factor 0"),
+    ((("M3p", 2, 1, 1),), "is not"),
+    ((("M3p", 2), ("M3p", 3)), "named twice"),
+    ((("M3p", True),), "factor True"),
+])
+def test_replica_arrays_refused(area, match):
+    with pytest.raises(ValueError, match=match):
+        replace(PARAMS, replica_area=area).validate()
+
+
+def test_replica_array_of_no_core_device_fails():
+    with pytest.raises(ValueError, match="M9n is no device of the core"):
+        bias.circuit(params=replace(PARAMS, replica_area=(("M9n", 2),)))
+
+
+def test_sweep_reads_a_device_in_series_at_its_drain_unit():
+    block = bias.circuit(core_params=SERIES_CORE)
+    reads = sweep.units_read(block)
+    assert reads == {"M3p": ("M3p_0_1", 8)}
+    deck = sweep.deck("tt", "x.spice", circuit=block)
+    assert "m3p_0_1" in next(line for line in deck.splitlines() if line.startswith("set pfets"))
+    text = sweep_text().replace("dev 0 m3p ", "dev 0 m3p_0_1 ")
+    for k in range(1, sweep.CODES):
+        text = text.replace(f"dev {k} m3p ", f"dev {k} m3p_0_1 ")
+    text = text.replace("overlap m3p\n", "overlap m3p_0_1\n")
+    codes = sweep.parse(text, reads)
+    # extensive fields add up over the eight chains, voltages do not
+    assert codes[0].devices["M3p"]["id"] == pytest.approx(8e-6)
+    assert codes[0].devices["M3p"]["vds"] == pytest.approx(1e-6)
+    with pytest.raises(sweep.SweepError, match="no device M9p"):
+        sweep.units_read(bias.circuit(core_params=SERIES_CORE), names=("M3p", "M9p"))

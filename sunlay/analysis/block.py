@@ -77,8 +77,9 @@ def main(argv=None):
     noise = run("noise.sp", ["code", "out_uv"])
     swing = run("swing.sp", ["code", "gain_min_db", "offset_at_min_mv"])
     offset = swing["offset_at_min_mv"] / 1000
-    shifted = sweep.parse(sim.ngspice(bench_deck("sweep.sp", args.corner, netlist, offset_deck(offset)),
-                                      folder / "swing_point"))
+    text = sweep.adapt(offset_deck(offset), block)
+    shifted = sweep.parse(sim.ngspice(bench_deck("sweep.sp", args.corner, netlist, text),
+                                      folder / "swing_point"), sweep.units_read(block))
     swing_hand = hand.gain_db(core_table(shifted[marked]))
     noise_hand, shares = hand.block_noise(d, report.kinds(circuit), report.areas(circuit), measured,
                                           amp, amp_areas)

@@ -19,9 +19,9 @@ from sunlay.characterisation import study, sweep
 from sunlay.circuit import Circuit
 
 
-def diode_m5p_block(params=bias.BiasParams()):
+def diode_m5p_block(params=bias.BiasParams(), core_params=core.BLOCK_CORE):
     """The block with its main core's M5p diode-connected, for the prediction only."""
-    block = bias.circuit(params=params)
+    block = bias.circuit(core_params=core_params, params=params)
     faulted = Circuit(block.name, ports=list(block.ports))
     for d in block.devices:
         nets = {t: d.net(t) for t in d.terminals}
@@ -34,20 +34,26 @@ def diode_m5p_block(params=bias.BiasParams()):
     return faulted
 
 
-def table(code):
-    circuit = core.circuit(core.BLOCK_CORE)
+def table(code, core_params=core.BLOCK_CORE):
+    circuit = core.circuit(core_params)
     rows = {d.name: dict(code.devices[d.name], w=d.w) for d in circuit.devices}
     return hand.checked(rows, names=[d.name for d in circuit.devices])
 
 
-def predict(corner, folder, params=bias.BiasParams()):
-    clean = sweep.run(corner, Path(folder) / "clean", circuit=bias.circuit(params=params))
-    faulted = sweep.run(corner, Path(folder) / "m5p_diode", circuit=diode_m5p_block(params))
+def predict(corner, folder, params=bias.BiasParams(), core_params=core.BLOCK_CORE):
+    clean = sweep.run(corner, Path(folder) / "clean",
+                      circuit=bias.circuit(core_params=core_params, params=params))
     marked = sweep.pick([c.irep for c in clean], sweep.STACK_TARGET * sweep.IREP_SHARE)
-    faulted_code = sweep.pick([c.irep for c in faulted], sweep.STACK_TARGET * sweep.IREP_SHARE)
-    d = table(clean[marked])
+    d = table(clean[marked], core_params)
     iq = hand.iq_with_wide_m3p(d, clean[marked].iq, report.M3P_SCALE)
-    gain = hand.gain_db(report.without_booster(table(faulted[faulted_code])))
+    # the faulted sweep can find no proven point at some code, and then only its gain is lost
+    try:
+        faulted = sweep.run(corner, Path(folder) / "m5p_diode",
+                            circuit=diode_m5p_block(params, core_params))
+    except sweep.SweepError as error:
+        return marked, None, hand.gain_db(d), str(error), clean[marked].iq, iq
+    faulted_code = sweep.pick([c.irep for c in faulted], sweep.STACK_TARGET * sweep.IREP_SHARE)
+    gain = hand.gain_db(report.without_booster(table(faulted[faulted_code], core_params)))
     return marked, faulted_code, hand.gain_db(d), gain, clean[marked].iq, iq
 
 
@@ -58,22 +64,30 @@ def main(argv=None):
     parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
                         help="the replica's arrays, in place of the block's own")
     parser.add_argument("--irep-area", type=int, default=None)
+    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF[:SERIES]",
+                        help="core devices in place of the block's own")
     parser.add_argument("--report")
     args = parser.parse_args(argv)
+    from sunlay.analysis.predict import sizing
     try:
         params = mismatch.bias_params(args.replica_area, args.irep_area)
+        core_params = sizing(args.set)
     except (mismatch.MismatchError, ValueError) as error:
         parser.error(str(error))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {c: pool.submit(predict, c, Path(args.out) / c, params) for c in study.CORNERS}
+        futures = {c: pool.submit(predict, c, Path(args.out) / c, params, core_params)
+                   for c in study.CORNERS}
     lines = [f"Written by python -m sunlay.analysis.faults {' '.join(argv or sys.argv[1:])}, "
              f"at {study._revision()}.", "",
              "| corner | code clean / M5p diode | gain clean (dB) | gain M5p diode (dB) "
              "| I_Q clean (uA) | I_Q M3p x4 (uA) |", "|---|---|---|---|---|---|"]
     for corner in study.CORNERS:
         marked, faulted, gain, faulted_gain, iq, wide = futures[corner].result()
-        lines.append(f"| {corner} | {marked} / {faulted} | {gain:.1f} | {faulted_gain:.1f} "
-                     f"| {iq * 1e6:.2f} | {wide * 1e6:.2f} |")
+        shown = f"{faulted_gain:.1f}" if faulted is not None else "no proven point"
+        lines.append(f"| {corner} | {marked} / {faulted if faulted is not None else '-'} | {gain:.1f} "
+                     f"| {shown} | {iq * 1e6:.2f} | {wide * 1e6:.2f} |")
+        if faulted is None:
+            lines.append(f"\n{corner}, M5p diode: {faulted_gain}\n")
     sim.publish(lines, args.report)
     return 0
 

@@ -131,6 +131,22 @@ def _between(text, first, last):
     return lines[begin:end + 1]
 
 
+def ways_in(read, sane, label, indent):
+    """Control lines that try each way in to an operating point in turn until it lies
+    near the unstepped one, and fail after the last."""
+    lines = ["let sens_try = 0", "let sens_ok = 0", "while sens_ok < 1"]
+    for way, settings in enumerate(("0 1 1 1u 10m 1m", "0 0 0 1u 10m 2m", "0 0 0 1u 30m 3m",
+                                    "0 0 0 0.2u 3m 300u")):
+        lines += [f"  if sens_try = {way}", f"    optran {settings}", "  end"]
+    lines += ["  if sens_try > 3",
+              f"    echo \"Error: no operating point near the unstepped one {label}\"",
+              "    quit 1", "  end",
+              # a failed op leaves no plot, so vmid stays at zero and the try is refused
+              "  destroy all", "  let vmid = 0", "  op"]
+    lines += ["  " + line for line in read + sane] + ["  let sens_try = sens_try + 1", "end"]
+    return [indent + line for line in lines]
+
+
 def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
     """One session: every code with its unity-gain frequency, then the calibrated code
     with each gate source stepped by plus and minus step."""
@@ -211,30 +227,12 @@ def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
         lines += [f"    let vmid = sens_vmid[{index}]", f"    let istack = sens_stack[{index}]",
                   f"    let iirep = sens_irep[{index}]", f"    echo \"sens $dev {step_value:.6g} {row}\""]
     lines += ["  end"]
-    lines += [
-        "  if sens_done < 1",
-        f"    foreach step {step:.6g} {-step:.6g}",
-        "      alter v.xdut.vmm_$dev dc = $step",
-        "      let sens_try = 0", "      let sens_ok = 0",
-        "      while sens_ok < 1",
-        "        if sens_try = 0", "          optran 0 1 1 1u 10m 1m", "        end",
-        "        if sens_try = 1", "          optran 0 0 0 1u 10m 2m", "        end",
-        "        if sens_try = 2", "          optran 0 0 0 1u 30m 3m", "        end",
-        "        if sens_try = 3", "          optran 0 0 0 0.2u 3m 300u", "        end",
-        "        if sens_try > 3",
-        "          echo \"Error: no operating point near the unstepped one with $dev at $step\"",
-        "          quit 1", "        end",
-        # a failed op leaves no plot, so vmid stays at zero and the try is refused
-        "        destroy all", "        let vmid = 0",
-        "        op"] + ["        " + line for line in read] + ["        " + line for line in sane] + [
-        "        let sens_try = sens_try + 1",
-        "      end",
-        f"      echo \"sens $dev $step {row}\"",
-        "    end",
-        "    alter v.xdut.vmm_$dev dc = 0",
-        "  end",
-        "end",
-        "optran 0 1 1 1u 10m 1m", "op"] + read + [f"echo \"sens base - {row}\"", ".endc", ".end"]
+    lines += ["  if sens_done < 1", f"    foreach step {step:.6g} {-step:.6g}",
+              "      alter v.xdut.vmm_$dev dc = $step"]
+    lines += ways_in(read, sane, "with $dev at $step", "      ")
+    lines += [f"      echo \"sens $dev $step {row}\"", "    end",
+              "    alter v.xdut.vmm_$dev dc = 0", "  end", "end"]
+    lines += ways_in(read, sane, "at the end", "") + [f"echo \"sens base - {row}\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -536,6 +534,8 @@ def main(argv=None):
     parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
                         help="the replica's arrays, in place of the block's own")
     parser.add_argument("--irep-area", type=int, default=None)
+    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF[:SERIES]",
+                        help="core devices in place of the block's own")
     parser.add_argument("--out", default="build/runs/mismatch")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--report")
@@ -543,9 +543,11 @@ def main(argv=None):
     unknown = [c for c in args.corners if c not in study.CORNERS]
     if unknown:
         parser.error(f"unknown corner {unknown[0]}")
+    from sunlay.analysis.predict import sizing
     try:
         params = bias_params(args.replica_area, args.irep_area)
-        block = bias.circuit(params=params)
+        core_params = sizing(args.set)
+        block = bias.circuit(core_params=core_params, params=params)
     except (MismatchError, ValueError) as error:
         parser.error(str(error))
     core_names = {d.name for d in bias.core.circuit(bias.core.BLOCK_CORE).devices}
@@ -554,8 +556,8 @@ def main(argv=None):
         futures = {c: pool.submit(run, c, args.out, block, target) for c in args.corners}
     lines = [f"Written by python -m sunlay.analysis.mismatch {' '.join(argv or sys.argv[1:])}, at "
              f"{study._revision()}.",
-             f"\nReplica arrays {dict(params.replica_area) or 'none'}, irep copy side "
-             f"{params.irep_area}. Steps of {STEP * 1e3:g} mV at each gate; {DRAWS} linear draws "
+             f"\nCore devices set {' '.join(args.set) or 'as the block has them'}; replica arrays "
+             f"{list(params.replica_area) or 'none'}; irep copy side {params.irep_area}. Steps of {STEP * 1e3:g} mV at each gate; {DRAWS} linear draws "
              f"with seed {SEED} through the code table, calibration aiming irep at "
              f"{target * 1e9:.2f} nA."]
     status = 0

@@ -19,15 +19,18 @@ from sunlay.blocks.ota.core import Size
 
 
 def sizing(overrides):
-    """The block's core with each device=W:L:fingers override applied."""
+    """The block's core with each device=W:L:fingers[:series] override applied."""
     changes = {}
     for item in overrides:
         try:
             name, value = item.split("=")
-            w, l, nf = value.split(":")
-            changes[name.lower()] = Size(float(w), float(l), int(nf))
+            w, l, nf, *series = value.split(":")
+            if len(series) > 1:
+                raise ValueError
+            changes[name.lower()] = Size(float(w), float(l), int(nf), int(series[0]) if series else 1)
         except ValueError:
-            raise ValueError(f"override not understood: {item!r}, give device=W:L:fingers") from None
+            raise ValueError(f"override not understood: {item!r}, give "
+                             "device=W:L:fingers[:series]") from None
         if not isinstance(getattr(core.BLOCK_CORE, name.lower(), None), Size):
             raise ValueError(f"override names no device of the core: {name!r}")
     return replace(core.BLOCK_CORE, **changes)
@@ -51,7 +54,7 @@ def predict(corner, params, folder, bias_params=bias.BiasParams()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.predict")
-    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF")
+    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF[:SERIES]")
     parser.add_argument("--out", default="build/runs/predict")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",

@@ -98,7 +98,7 @@ def region_circuits(core_params=core.BLOCK_CORE, params=bias.BiasParams()):
     for name, add in pieces.items():
         add(regions[name])
     main = regions["main core"]
-    for device in core.circuit(core_params).devices:
+    for device in core.expanded(core_params).devices:
         main.devices.append(device)
     # the followers and their replica counterparts
     moved = [d for name in ("main core", "replica and irep copy") for d in regions[name].devices

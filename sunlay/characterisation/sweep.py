@@ -51,11 +51,34 @@ class SweepError(RuntimeError):
     """A sweep run that cannot be read."""
 
 
-def parse(text):
-    """Figures, node voltages and device tables at each code, in code order. A missing
-    code, figure, node or device field, or a line that cannot be read, fails."""
+# fields that add up over a device's chains
+EXTENSIVE = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgb", "capbd", "capbs")
+
+
+def units_read(circuit, names=DEVICES):
+    """For each device of the names that the circuit draws in series, the unit the bench
+    reads in its place, at the drain of one chain, and the number of chains."""
+    present = {d.name for d in circuit.devices}
+    found = {}
+    for name in names:
+        if name in present:
+            continue
+        units = [d for d in circuit.devices if d.name.startswith(f"{name}_")]
+        tops = [d for d in units if not d.net("d").startswith(f"{name}_")]
+        if not tops:
+            raise SweepError(f"the block has no device {name}")
+        found[name] = (min(tops, key=lambda d: d.name).name, len(tops))
+    return found
+
+
+def parse(text, reads=None):
+    """Figures, node voltages and device tables at each code, in code order. A device in
+    series is read at one unit at the drain, its extensive fields times its chains. A
+    missing code, figure, node or device field, or a line that cannot be read, fails."""
     figures, nodes, devices, overlaps, current = {}, {}, {}, {}, None
-    wanted = {name.lower(): name for name in DEVICES}
+    reads = reads or {}
+    wanted = {reads.get(name, (name, 1))[0].lower(): name for name in DEVICES}
+    chains = {name: reads.get(name, (name, 1))[1] for name in DEVICES}
     for raw in text.splitlines():
         line = raw.strip()
         try:
@@ -75,7 +98,9 @@ def parse(text):
                 _, code, device, field, value = line.split()
                 if device not in wanted or field not in study.FIELDS:
                     raise ValueError
-                devices.setdefault(int(code), {}).setdefault(wanted[device], {})[field] = float(value)
+                scale = chains[wanted[device]] if field in EXTENSIVE else 1
+                devices.setdefault(int(code), {}).setdefault(wanted[device], {})[field] = (
+                    float(value) * scale)
             elif line.startswith("overlap "):
                 _, device = line.split()
                 if device != "end" and device not in wanted:
@@ -180,13 +205,22 @@ def replica_read(circuit, device):
                       for d in lowest)
 
 
-def deck(corner, netlist, temp=27, circuit=None):
-    lines = BENCH.read_text().splitlines()
-    circuit = circuit or bias.circuit()
+def adapt(text, circuit):
+    """The sweep bench's text with its reads of the replica's branches and of any device
+    in series made for the circuit's own devices."""
+    lines = text.splitlines()
+    reads = {name.lower(): unit.lower() for name, (unit, _) in units_read(circuit).items()}
     for k, line in enumerate(lines):
         words = line.split()
         if len(words) > 2 and words[0] == "let" and words[1] in REPLICA_READS:
             lines[k] = f"  let {words[1]} = {replica_read(circuit, REPLICA_READS[words[1]])}"
+        if words[:2] in (["set", "nfets"], ["set", "pfets"]):
+            lines[k] = " ".join(reads.get(word, word) for word in words)
+    return "\n".join(lines) + "\n"
+
+
+def deck(corner, netlist, temp=27, circuit=None):
+    lines = adapt(BENCH.read_text(), circuit or bias.circuit()).splitlines()
     head = [lines[0], sim.models(corner), ".param vdd=1.8", f".temp {temp}",
             f".include {Path(netlist).resolve()}"]
     return "\n".join(head + lines[1:]) + "\n"
@@ -199,7 +233,7 @@ def run(corner, folder, temp=27, circuit=None):
     circuit = circuit or bias.circuit()
     netlist.write_text(spice_plain(circuit))
     try:
-        return parse(sim.ngspice(deck(corner, netlist, temp, circuit), folder))
+        return parse(sim.ngspice(deck(corner, netlist, temp, circuit), folder), units_read(circuit))
     except RuntimeError as error:
         raise SweepError(f"{corner}: {error}") from None
 

@@ -37,10 +37,10 @@ class BiasParams:
     vbn: float = 0.635
     vb5n: float = 0.60
     replica: int = 8
-    # Gate area of the replica's devices and of the irep copy, as the side of a square
-    # array of the same unit: k times the chains and k times the units in series give
-    # k squared the area at the same current, and a k times smaller threshold sigma.
-    replica_area: tuple = ()  # (core device, k) pairs
+    # Gate area of the replica's devices and of the irep copy, as arrays of the same
+    # unit: k times the chains and k times the units in series give k squared the area
+    # at the same W/L, and a k times smaller threshold sigma.
+    replica_area: tuple = ()  # (core device, k), or (core device, chains times, series times)
     irep_area: int = 1
     switch_n: Size = _default(0.42, 0.15)
     switch_p: Size = _default(0.42, 0.15)
@@ -77,13 +77,17 @@ class BiasParams:
                                  f"under {SEGMENT_MIN_UM} um")
         if self.replica < 2:
             raise ValueError(f"replica: ratio {self.replica} must be at least 2")
-        names = [name for name, _ in self.replica_area]
+        names = [entry[0] for entry in self.replica_area]
         if len(set(names)) != len(names):
             raise ValueError(f"replica_area: a device named twice in {names}")
-        for name, k in list(self.replica_area) + [("irep copy", self.irep_area)]:
-            if not isinstance(k, int) or isinstance(k, bool) or k < 1:
-                raise ValueError(f"replica_area: {name} side {k!r} must be a whole number of "
-                                 "at least 1")
+        for entry in list(self.replica_area) + [("irep copy", self.irep_area)]:
+            if len(entry) not in (2, 3):
+                raise ValueError(f"replica_area: {entry!r} is not (device, k) or (device, chains "
+                                 "times, series times)")
+            for k in entry[1:]:
+                if not isinstance(k, int) or isinstance(k, bool) or k < 1:
+                    raise ValueError(f"replica_area: {entry[0]} factor {k!r} must be a whole "
+                                     "number of at least 1")
         for item in fields(self):
             size = getattr(self, item.name)
             if isinstance(size, Size):
@@ -160,33 +164,18 @@ def replica_size(name, size, ratio):
     units in series in each chain)."""
     unit = Size(size.w / size.nf, size.l, 1)
     if size.nf % ratio == 0:
-        return unit, size.nf // ratio, 1
+        return unit, size.nf // ratio, size.series
     if ratio % size.nf == 0:
-        return unit, 1, ratio // size.nf
+        return unit, 1, size.series * ratio // size.nf
     raise ValueError(f"replica: {name} has {size.nf} units, which {ratio} neither divides nor "
                      "is divided by")
-
-
-def array(c, name, model, unit, chains, series, d, g, s, b, inner=None):
-    """chains in parallel of series units each, between s and d. Parallel units alone
-    are one device of chains fingers; a single chain is name_0 upward from the source,
-    and several are name_j_0 upward, each chain with inner nodes of its own."""
-    if series == 1:
-        c.add(name, model, unit.w * chains, unit.l, chains, d, g, s, b)
-        return
-    inner = inner or name
-    for j in range(chains):
-        label = "" if chains == 1 else f"_{j}"
-        nodes = [s] + [f"{inner}{label}_{k}" for k in range(1, series)] + [d]
-        for k in range(series):
-            c.add(f"{name}{label}_{k}", model, unit.w, unit.l, 1, nodes[k + 1], g, nodes[k], b)
 
 
 def replica(c, core_params, ratio, area=()):
     """The core at 1/ratio, its input on its output (vrep), its nets prefixed R. A device
     named in area is drawn k times wider and k times longer in its own units."""
     nets = dict(CORE_NETS, vin="vrep", vout="vrep")
-    sides = dict(area)
+    sides = {entry[0]: (entry[1], entry[-1]) for entry in area}
     unknown = sorted(set(sides) - {d.name for d in core.circuit(core_params).devices})
     if unknown:
         raise ValueError(f"replica_area: {unknown[0]} is no device of the core")
@@ -196,9 +185,9 @@ def replica(c, core_params, ratio, area=()):
             return nets.get(name, "R" + name)
         size = getattr(core_params, device.name.lower())
         unit, chains, series = replica_size(device.name, size, ratio)
-        k = sides.get(device.name, 1)
-        array(c, "R" + device.name, device.model, unit, chains * k, series * k,
-              net("d"), net("g"), net("s"), net("b"))
+        more_chains, more_series = sides.get(device.name, (1, 1))
+        core.array(c, "R" + device.name, device.model, unit, chains * more_chains,
+                   series * more_series, net("d"), net("g"), net("s"), net("b"))
 
 
 def irep_copy(c, core_params, ratio, k=1):
@@ -214,8 +203,8 @@ def irep_copy(c, core_params, ratio, k=1):
     else:
         raise ValueError(f"irep: a quarter of the replica's M1n is {units} units, not a whole "
                          "number of units or of units in series")
-    array(c, "Mirep", "nfet_01v8", unit, chains * k, series * k, "irep", "Rgn", "vss", "vss",
-          inner="irep")
+    core.array(c, "Mirep", "nfet_01v8", unit, chains * k, series * k, "irep", "Rgn", "vss", "vss",
+               inner="irep")
 
 
 def circuit(core_params=core.BLOCK_CORE, params=BiasParams(), name="gain_boosted_ota"):
@@ -225,7 +214,7 @@ def circuit(core_params=core.BLOCK_CORE, params=BiasParams(), name="gain_boosted
         raise ValueError("block: the core must be the body candidate with its p-well on vwn and "
                          "its PMOS loads on vcm")
     c = Circuit(name, ports=list(PORTS))
-    for device in core.circuit(core_params).devices:
+    for device in core.expanded(core_params).devices:
         nets = [CORE_NETS.get(device.net(t), device.net(t)) for t in "dgsb"]
         c.add(device.name, device.model, device.w, device.l, device.nf, *nets)
     replica(c, core_params, params.replica, params.replica_area)

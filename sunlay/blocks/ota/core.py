@@ -25,9 +25,10 @@ FOLLOWER_FINGER_MAX = 10.0
 
 @dataclass(frozen=True)
 class Size:
-    w: float  # total, um
-    l: float
-    nf: int = 1
+    w: float  # total over the chains in parallel, um
+    l: float  # of each unit, um
+    nf: int = 1  # chains in parallel
+    series: int = 1  # units in series in each chain
 
 
 def _default(w, l, nf):
@@ -72,6 +73,8 @@ class CoreParams:
                 raise ValueError(f"poly.1a: {name} L = {size.l} um is under {rule('poly.1a') / 1000} um")
             if not isinstance(size.nf, int) or size.nf < 1:
                 raise ValueError(f"fingers: {name} nf = {size.nf!r}")
+            if not isinstance(size.series, int) or size.series < 1:
+                raise ValueError(f"series: {name} series = {size.series!r}")
             if size.w / size.nf * 1000 < rule("difftap.2"):
                 raise ValueError(
                     f"difftap.2: {name} finger width {size.w / size.nf:.3f} um is under "
@@ -87,7 +90,46 @@ class CoreParams:
 FOLLOWERS = ("m2n", "m2p", "m7n")
 
 
+def array(c, name, model, unit, chains, series, d, g, s, b, inner=None):
+    """chains in parallel of series units each, between s and d. Parallel units alone
+    are one device of chains fingers; a single chain is name_0 upward from the source,
+    and several are name_j_0 upward, each chain with inner nodes of its own."""
+    if series == 1:
+        c.add(name, model, unit.w * chains, unit.l, chains, d, g, s, b)
+        return
+    inner = inner or name
+    for j in range(chains):
+        label = "" if chains == 1 else f"_{j}"
+        nodes = [s] + [f"{inner}{label}_{k}" for k in range(1, series)] + [d]
+        for k in range(series):
+            c.add(f"{name}{label}_{k}", model, unit.w, unit.l, 1, nodes[k + 1], g, nodes[k], b)
+
+
+def expanded(params, name="ota_core"):
+    """The core with every device in series drawn as its units, as the netlist has it."""
+    logical = circuit(params, name)
+    c = Circuit(logical.name, ports=list(logical.ports))
+    for device in logical.devices:
+        size = getattr(params, device.name.lower())
+        unit = Size(size.w / size.nf, size.l)
+        array(c, device.name, device.model, unit, size.nf, size.series,
+              *(device.net(t) for t in "dgsb"))
+    return c
+
+
+def drain_unit(params, device):
+    """The unit at the drain of a device's first chain, and the number of chains: where a
+    device in series is read, its unit there stands for a chain."""
+    size = getattr(params, device.lower())
+    if size.series == 1:
+        return device, 1
+    first = "" if size.nf == 1 else "_0"
+    return f"{device}{first}_{size.series - 1}", size.nf
+
+
 def circuit(params, name="ota_core"):
+    """The core with one device for each name: W over its chains and L over its units in
+    series, the long device it stands for. expanded() draws its units."""
     params.validate()
     ports = list(PORTS)
     vbp, vb6p = "vbp", "vb6p"
@@ -103,7 +145,7 @@ def circuit(params, name="ota_core"):
 
     def add(device, model, d, g, s, b):
         size = getattr(params, device.lower())
-        c.add(device, model, size.w, size.l, size.nf, d, g, s, b)
+        c.add(device, model, size.w, size.l * size.series, size.nf, d, g, s, b)
 
     n, p = "nfet_01v8", "pfet_01v8"
     # main stack

@@ -63,7 +63,7 @@ def _attributes(device):
 def sch(params):
     title = (f"Written by python -m sunlay.blocks.ota.schematic for the {params.shifter} "
              f"candidate. Edit the generator, not this file.")
-    return sch_of(core.circuit(params), title, PLACE)
+    return sch_of(core.expanded(params), title, PLACE)
 
 
 def sch_of(circuit, title, place=None):
