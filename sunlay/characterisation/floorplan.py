@@ -88,8 +88,9 @@ def region_circuits(core_params=core.BLOCK_CORE, params=bias.BiasParams()):
     followers = {name.upper()[:2] + name[2:] for name in core.FOLLOWERS}
     regions = {name: Circuit(name, ports=[]) for name in OUTSIDE}
     pieces = {
-        "replica and irep copy": lambda c: (bias.replica(c, core_params, params.replica),
-                                            bias.irep_copy(c, core_params, params.replica)),
+        "replica and irep copy": lambda c: (
+            bias.replica(c, core_params, params.replica, params.replica_area),
+            bias.irep_copy(c, core_params, params.replica, params.irep_area)),
         "trim tree": lambda c: bias.trim(c, params),
         "servo amplifier": lambda c: bias.servo(c, params),
         "capacitors": lambda c: bias.capacitors(c, params),
