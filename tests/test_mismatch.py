@@ -112,14 +112,16 @@ def test_parse_refuses_missing_garbled_and_unrecovered():
         mismatch.parse(good.replace("sens base - istack=1 ", "sens base - istack=1.01 "), ["MA", "MB"])
     with pytest.raises(mismatch.MismatchError, match="calibrated code"):
         mismatch.parse(good.replace("calibrated 5\n", ""), ["MA", "MB"])
-    # a failed try in the stepping is mended by the next way in, but not before it
+    # a failed way in is mended by the next, whose point is then printed; any other error fails
     failed = "Error: Transient op failed, timestep too small\n"
     steps_at = good.index("sens ma")
     assert mismatch.parse(good[:steps_at] + failed + good[steps_at:], ["MA", "MB"]).calibrated == 5
-    with pytest.raises(mismatch.MismatchError, match="Transient op failed"):
-        mismatch.parse(failed + good, ["MA", "MB"])
+    assert mismatch.parse(failed + good, ["MA", "MB"]).calibrated == 5
     with pytest.raises(mismatch.MismatchError, match="singular"):
         mismatch.parse(good[:steps_at] + "Error: singular matrix\n" + good[steps_at:], ["MA", "MB"])
+    with pytest.raises(mismatch.MismatchError, match="no operating point near"):
+        mismatch.parse(good + "Error: no operating point near the unstepped one at the end\n",
+                       ["MA", "MB"])
 
 
 def test_prediction_of_a_two_device_case():

@@ -38,11 +38,13 @@ DRAWS = 4000
 GROUP = 40
 SEED = 20261225
 SIM_BOUND = 0.25
-# the unstepped point before and after every step, each found afresh, agree this closely
-RETURN = 1e-3
+# the unstepped point before and after every step, each found afresh, agree this closely;
+# a transient operating point at fs comes back within about 0.1 %
+RETURN = 5e-3
 CODE_BOUND = 0.2
 FIGURES = ("istack", "irep", "vmid")
-# ngspice's words for a stepped point that failed, which the session's next way in mends
+# ngspice's words for an operating point that failed, which the session's next way in
+# mends; a code or a step whose every way fails quits the session with an error of its own
 RECOVERED = re.compile(r"^(Error: Transient op failed|Error: The operating point could not be "
                        r"simulated|op simulation\(s\) aborted|Error: RHS \"v\(vout\)\" invalid)")
 SENS_LINE = re.compile(r"^sens (\S+) (\S+) (.*)$")
@@ -262,7 +264,7 @@ def parse(text, devices):
     lower = {name.lower(): name for name in devices}
     for raw in text.splitlines():
         line = raw.strip()
-        if sim.FAILURE.match(line) and not (calibrated is not None and RECOVERED.match(line)):
+        if sim.FAILURE.match(line) and not RECOVERED.match(line):
             raise MismatchError(f"ngspice: {line}")
         if line.startswith("code "):
             match = CODE_LINE.match(line)
