@@ -7,7 +7,7 @@ from sunlay.blocks.ota import bias
 from sunlay.circuit import Circuit
 
 CODES = "\n".join(f"code {k} istack={1e-7 * 2 ** k:g} irep={1e-7 * 2 ** k / 32:g} iq={3e-6 + 1e-7 * 2 ** k:g} "
-                  f"vmid=0.9 ugb={1e6 * 2 ** k:g}" for k in range(8))
+                  f"vmid=0.9 vwp=1.1 ugb={1e6 * 2 ** k:g}" for k in range(8))
 
 
 def session_text(devices=("MA", "MB"), steps=None):

@@ -165,7 +165,8 @@ def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
     lines += setup
     lines += [".control", "set num_threads=1", "set op_wp = xdut.vwp", "let best = 0",
               # made here, in the const plot, so that they outlive each analysis's plot
-              "let istack = 0", "let iirep = 0", "let iq = 0", "let vmid = 0", "let here = 0",
+              "let istack = 0", "let iirep = 0", "let iq = 0", "let vmid = 0", "let vwp = 0",
+              "let here = 0",
               "let base_istack = 0", "let base_irep = 0", "let base_vmid = 0", "let sens_try = 0",
               "let sens_ok = 0", "let sens_done = 0", "let sens_vmid = 0", "let sens_stack = 0",
               "let sens_irep = 0",
@@ -181,6 +182,7 @@ def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
               "    let iirep = -op_irep",
               "    let iq = -op_ivdd + (abs(op_ivcm) - op_ivcm) / 2 + (abs(op_irep) - op_irep) / 2",
               "    let vmid = v(vout)",
+              "    let vwp = v(xdut.vwp)",
               "    ac dec 20 0.1 1g",
               "    let tv = -v(vout) / v(vin)",
               "    set voltage_plot = $curplot",
@@ -192,7 +194,8 @@ def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
               "    let tdb = db(t)",
               "    meas ac ugb when tdb=0 fall=1",
               "    alter vm acmag = 1", "    alter im acmag = 0",
-              "    echo \"code $&code istack=$&istack irep=$&iirep iq=$&iq vmid=$&vmid ugb=$&ugb\"",
+              "    echo \"code $&code istack=$&istack irep=$&iirep iq=$&iq vmid=$&vmid vwp=$&vwp "
+              "ugb=$&ugb\"",
               "    let here = abs(ln(iirep / irep_target))",
               "    if here < distance", "      let distance = here", "      let best = code", "    end",
               "  end",
@@ -240,7 +243,7 @@ def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
 
 @dataclass
 class Session:
-    codes: list  # one dict of istack, irep, iq, vmid, ugb for each code
+    codes: list  # one dict of istack, irep, iq, vmid, vwp, ugb for each code
     calibrated: int
     plus: dict  # device: figures with its gate source stepped up
     minus: dict
@@ -270,7 +273,7 @@ def parse(text, devices):
             match = CODE_LINE.match(line)
             if not match or int(match.group(1)) in codes:
                 raise MismatchError(f"mismatch line not understood: {line!r}")
-            codes[int(match.group(1))] = _pairs(match.group(2), FIGURES + ("iq", "ugb"))
+            codes[int(match.group(1))] = _pairs(match.group(2), FIGURES + ("iq", "vwp", "ugb"))
         elif line.startswith("calibrated "):
             try:
                 calibrated = int(line.split()[1])
@@ -521,12 +524,13 @@ def report(corner, session, rows, found, core_names, top=12):
     for d in sorted(rows, key=lambda d: -(d.ratio * d.sigma) ** 2)[:top]:
         lines.append(f"| {d.name} ({group(d.name, core_names)}) | {d.sigma * 1e3:.2f} | {d.stack:.2f} "
                      f"| {d.irep:.2f} | {(d.ratio * d.sigma) ** 2 / total:.3f} |")
-    lines += ["\n| code | stack (uA) | irep (nA) | stack over irep | I_Q (uA) | UGB (MHz) |",
-              "|---|---|---|---|---|---|"]
+    lines += ["\n| code | stack (uA) | irep (nA) | stack over irep | vwp (V) | I_Q (uA) | UGB (MHz) |",
+              "|---|---|---|---|---|---|---|"]
     for k, c in enumerate(session.codes):
         mark = " *" if k == session.calibrated else ""
         lines.append(f"| {k}{mark} | {c['istack'] * 1e6:.3f} | {c['irep'] * 1e9:.2f} "
-                     f"| {c['istack'] / c['irep']:.2f} | {c['iq'] * 1e6:.3f} | {c['ugb'] / 1e6:.3f} |")
+                     f"| {c['istack'] / c['irep']:.2f} | {c['vwp']:.3f} | {c['iq'] * 1e6:.3f} "
+                     f"| {c['ugb'] / 1e6:.3f} |")
     return lines
 
 
