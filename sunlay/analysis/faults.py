@@ -81,14 +81,15 @@ def main(argv=None):
              f"at {study._revision()}.", "",
              "| corner | code clean / M5p diode | gain clean (dB) | gain M5p diode (dB) "
              "| I_Q clean (uA) | I_Q M3p x4 (uA) |", "|---|---|---|---|---|---|"]
+    failures = []
     for corner in study.CORNERS:
         marked, faulted, gain, faulted_gain, iq, wide = futures[corner].result()
         shown = f"{faulted_gain:.1f}" if faulted is not None else "no proven point"
         lines.append(f"| {corner} | {marked} / {faulted if faulted is not None else '-'} | {gain:.1f} "
                      f"| {shown} | {iq * 1e6:.2f} | {wide * 1e6:.2f} |")
         if faulted is None:
-            lines.append(f"\n{corner}, M5p diode: {faulted_gain}\n")
-    sim.publish(lines, args.report)
+            failures.append(f"{corner}, M5p diode: {faulted_gain}")
+    sim.publish(lines + [""] * bool(failures) + failures, args.report)
     return 0
 
 
