@@ -117,6 +117,9 @@ def test_parse_refuses_missing_garbled_and_unrecovered():
     steps_at = good.index("sens ma")
     assert mismatch.parse(good[:steps_at] + failed + good[steps_at:], ["MA", "MB"]).calibrated == 5
     assert mismatch.parse(failed + good, ["MA", "MB"]).calibrated == 5
+    # the sane test after a failed point finds no vector, and the next way is tried
+    lost = 'Error: RHS "(v(xdut.vbn) gt 0.05 * v(vcm))" invalid\n'
+    assert mismatch.parse(lost + good, ["MA", "MB"]).calibrated == 5
     with pytest.raises(mismatch.MismatchError, match="singular"):
         mismatch.parse(good[:steps_at] + "Error: singular matrix\n" + good[steps_at:], ["MA", "MB"])
     with pytest.raises(mismatch.MismatchError, match="no operating point near"):
