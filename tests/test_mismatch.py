@@ -120,6 +120,9 @@ def test_parse_refuses_missing_garbled_and_unrecovered():
     # the sane test after a failed point finds no vector, and the next way is tried
     lost = 'Error: RHS "(v(xdut.vbn) gt 0.05 * v(vcm))" invalid\n'
     assert mismatch.parse(lost + good, ["MA", "MB"]).calibrated == 5
+    # a stepping sweep that fails is done again one step at a time
+    aborted = "dc simulation(s) aborted\n"
+    assert mismatch.parse(good[:steps_at] + aborted + good[steps_at:], ["MA", "MB"]).calibrated == 5
     with pytest.raises(mismatch.MismatchError, match="singular"):
         mismatch.parse(good[:steps_at] + "Error: singular matrix\n" + good[steps_at:], ["MA", "MB"])
     with pytest.raises(mismatch.MismatchError, match="no operating point near"):

@@ -46,7 +46,7 @@ FIGURES = ("istack", "irep", "vmid")
 # ngspice's words for an operating point that failed, which the session's next way in
 # mends; a code or a step whose every way fails quits the session with an error of its own
 RECOVERED = re.compile(r"^(Error: Transient op failed|Error: The operating point could not be "
-                       r"simulated|op simulation\(s\) aborted|Error: RHS \".*\" invalid)")
+                       r"simulated|(op|dc) simulation\(s\) aborted|Error: RHS \".*\" invalid)")
 SENS_LINE = re.compile(r"^sens (\S+) (\S+) (.*)$")
 CODE_LINE = re.compile(r"^code (\d) (.*)$")
 
