@@ -106,8 +106,13 @@ def test_parse_refuses_missing_garbled_and_unrecovered():
         mismatch.parse(good.replace("sens mb -0.001", "sens mc -0.001"), ["MA", "MB"])
     with pytest.raises(mismatch.MismatchError, match="not understood"):
         mismatch.parse(good.replace("irep=1.02", "irep=1.0x"), ["MA", "MB"])
-    with pytest.raises(mismatch.MismatchError, match="printed twice"):
+    with pytest.raises(mismatch.MismatchError, match="printed twice, with other values"):
         mismatch.parse(good.replace("sens mb -0.001", "sens mb 0.001"), ["MA", "MB"])
+    # the same line twice, as ngspice's output sometimes repeats its tail, is read once
+    tail = "sens base - istack=1 irep=1 vmid=0.9\n"
+    assert mismatch.parse(good + tail, ["MA", "MB"]).calibrated == 5
+    with pytest.raises(mismatch.MismatchError, match="code 3 printed twice"):
+        mismatch.parse(good + "code 3 istack=1 irep=1 iq=1 vmid=1 vwp=1 ugb=1\n", ["MA", "MB"])
     with pytest.raises(mismatch.MismatchError, match="did not come back"):
         mismatch.parse(good.replace("sens base - istack=1 ", "sens base - istack=1.01 "), ["MA", "MB"])
     with pytest.raises(mismatch.MismatchError, match="calibrated code"):

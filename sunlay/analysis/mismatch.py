@@ -271,9 +271,12 @@ def parse(text, devices):
             raise MismatchError(f"ngspice: {line}")
         if line.startswith("code "):
             match = CODE_LINE.match(line)
-            if not match or int(match.group(1)) in codes:
+            if not match:
                 raise MismatchError(f"mismatch line not understood: {line!r}")
-            codes[int(match.group(1))] = _pairs(match.group(2), FIGURES + ("iq", "vwp", "ugb"))
+            found = _pairs(match.group(2), FIGURES + ("iq", "vwp", "ugb"))
+            if codes.get(int(match.group(1)), found) != found:
+                raise MismatchError(f"mismatch: code {match.group(1)} printed twice, with other values")
+            codes[int(match.group(1))] = found
         elif line.startswith("calibrated "):
             try:
                 calibrated = int(line.split()[1])
@@ -292,9 +295,12 @@ def parse(text, devices):
                 except ValueError:
                     raise MismatchError(f"mismatch line not understood: {line!r}") from None
                 table, key = (plus if up else minus), lower.get(name, name)
-            if key in table:
-                raise MismatchError(f"mismatch: {name} {sign} printed twice")
-            table[key] = _pairs(rest, FIGURES)
+            found = _pairs(rest, FIGURES)
+            # ngspice's output can repeat its last lines; only a line repeated with other
+            # values is refused
+            if key in table and table[key] != found:
+                raise MismatchError(f"mismatch: {name} {sign} printed twice, with other values")
+            table[key] = found
     missing = [f"code {k}" for k in range(CODES) if k not in codes]
     missing += [f"{name} {sign}" for name in devices for sign, table in (("+", plus), ("-", minus))
                 if name not in table]
