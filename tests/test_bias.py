@@ -54,18 +54,25 @@ def test_mux_tree_selects_one_tap_per_code():
     assert net == "t5"
 
 
+def ratio_of(devices, prefix):
+    """W/L of an array: chains of units in series, each chain ending on a net of its own."""
+    if len(devices) == 1:
+        return devices[0].w / devices[0].l
+    chains = sum(not d.net("d").startswith(f"{prefix}_") for d in devices)
+    series = len(devices) // chains
+    return chains * devices[0].w / (series * devices[0].l)
+
+
 def test_replica_takes_an_eighth_of_each_device():
     circuit = bias.circuit()
     for device in core.circuit(core.BLOCK_CORE).devices:
-        replica = [d for d in circuit.devices
-                   if d.name == "R" + device.name or d.name.startswith(f"R{device.name}_")]
-        if len(replica) == 1:
-            assert replica[0].w == pytest.approx(device.w / 8), device.name
-        else:
-            # units in series: each unit is the core's finger
-            assert all(d.w == pytest.approx(device.w / device.nf) for d in replica)
-            assert len(replica) == 8 // device.nf
-    assert circuit.device("RM1n").net("d") == "Rcn"
+        prefix = "R" + device.name
+        replica = [d for d in circuit.devices if d.name == prefix or d.name.startswith(f"{prefix}_")]
+        size = getattr(core.BLOCK_CORE, device.name.lower())
+        # every unit is the core's own, and the whole carries an eighth of its W/L
+        assert all(d.w / d.nf == pytest.approx(size.w / size.nf) and d.l == size.l for d in replica)
+        assert ratio_of(replica, prefix) == pytest.approx(device.w / device.l / 8), device.name
+    assert circuit.device("RM1n_0_1").net("d") == "Rcn"
 
 
 def test_replica_ratio_that_fits_no_device_fails():
@@ -76,9 +83,14 @@ def test_replica_ratio_that_fits_no_device_fails():
 def test_irep_copies_a_quarter_of_the_replica_stack():
     circuit = bias.circuit()
     copy = [d for d in circuit.devices if d.name.startswith("Mirep")]
-    # the replica's M1n is two units, a quarter of it is two units in series
-    assert len(copy) == 2 and all(d.net("g") == "Rgn" for d in copy)
-    assert {copy[0].net("s"), copy[1].net("d")} == {"vss", "irep"}
+    replica = [d for d in circuit.devices if d.name.startswith("RM1n")]
+    assert all(d.net("g") == "Rgn" for d in copy)
+    assert ratio_of(copy, "irep") == pytest.approx(ratio_of(replica, "RM1n") / 4)
+    assert {d.net("d") for d in copy if not d.net("d").startswith("irep_")} == {"irep"}
+    # a side of one gives the two units in series of the first block
+    single = bias.circuit(params=replace(PARAMS, irep_area=1, replica_area=()))
+    copy = [d for d in single.devices if d.name.startswith("Mirep")]
+    assert len(copy) == 2 and {copy[0].net("s"), copy[1].net("d")} == {"vss", "irep"}
 
 
 @pytest.mark.parametrize("change, match", [
@@ -354,10 +366,11 @@ def test_core_device_in_series_is_drawn_as_its_units():
 
 
 def test_replica_of_a_device_in_series_and_its_arrays():
-    circuit = bias.circuit(core_params=SERIES_CORE)
+    plain = replace(PARAMS, replica_area=(), irep_area=1)
+    circuit = bias.circuit(core_params=SERIES_CORE, params=plain)
     # eight chains of two at an eighth: one chain of two
     assert [d.name for d in circuit.devices if d.name.startswith("RM3p")] == ["RM3p_0", "RM3p_1"]
-    arrays = replace(PARAMS, replica_area=(("M3p", 2), ("M7n", 3, 1)), irep_area=2)
+    arrays = replace(plain, replica_area=(("M3p", 2), ("M7n", 3, 1)), irep_area=2)
     circuit = bias.circuit(core_params=SERIES_CORE, params=arrays)
     rm3p = [d for d in circuit.devices if d.name.startswith("RM3p")]
     assert len(rm3p) == 8 and sum(d.net("d") == "Rgp" for d in rm3p) == 2

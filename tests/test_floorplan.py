@@ -14,9 +14,10 @@ def test_regions_hold_every_device_of_the_block_once():
     assert list(regions) == list(floorplan.OUTSIDE)
     names = [d.name for c in regions.values() for d in c.devices]
     assert sorted(names) == sorted(d.name for d in bias.circuit().devices)
-    followers = {d.name for d in regions["followers' wells"].devices}
+    followers = {d.name.split("_")[0] for d in regions["followers' wells"].devices}
     assert followers == {"M2n", "M7n", "M2p", "RM2n", "RM7n", "RM2p"}
-    assert {"Mirep_0", "Mirep_1"} <= {d.name for d in regions["replica and irep copy"].devices}
+    copy = [d.name for d in regions["replica and irep copy"].devices if d.name.startswith("Mirep")]
+    assert len(copy) == 8
 
 
 def block_changed(change):
@@ -43,8 +44,9 @@ def test_series_units_capacitors_and_named_pairs_get_their_forms():
     regions = floorplan.region_circuits()
     replica = floorplan.device_strips(regions["replica and irep copy"].devices)
     stacks = [spec for spec, _ in replica if None in spec.regions]
-    # RM4n, RM5n, RM6p, RM3n, RM8n, RM3p and the irep copy
-    assert sorted(len(spec.gates) for spec in stacks) == [2, 2, 2, 2, 2, 4, 4]
+    # RM4n, RM8n, two chains of RM1p and four of RM1n in two; RM5n, RM6p, two chains of
+    # RM3n and two of the irep copy in four; three chains of RM3p in six
+    assert sorted(len(spec.gates) for spec in stacks) == [2] * 8 + [4] * 6 + [6] * 3
     caps = floorplan.device_strips(regions["capacitors"].devices)
     assert len(caps) == 5 and not any(spec.dummies for spec, _ in caps)
     servo = floorplan.device_strips(regions["servo amplifier"].devices, floorplan.COMBINE["servo amplifier"])
@@ -147,7 +149,8 @@ def test_pwell_groups_of_a_region_share_one_deep_nwell():
     found = floorplan.blocks(specs)
     assert sorted(b.kind for b in found) == ["deep", "nwell"]
     deep = next(b for b in found if b.kind == "deep")
-    assert deep.body == "vwn+n7+Rn7" and deep.strips == 4
+    # M2n and RM2n on vwn, M7n on n7, and the three chains of RM7n on Rn7
+    assert set(deep.body.split("+")) == {"vwn", "n7", "Rn7"} and deep.strips == 6
     cell = Cell(new_layout(), "x")
     deep.outlines[0][2](cell, 0, 0)
     assert cell.region("dnwell").merged().count() == 1

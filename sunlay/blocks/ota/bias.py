@@ -40,8 +40,8 @@ class BiasParams:
     # Gate area of the replica's devices and of the irep copy, as arrays of the same
     # unit: k times the chains and k times the units in series give k squared the area
     # at the same W/L, and a k times smaller threshold sigma.
-    replica_area: tuple = ()  # (core device, k), or (core device, chains times, series times)
-    irep_area: int = 1
+    replica_area: tuple = (("M7n", 3), ("M3p", 3), ("M3n", 2), ("M1p", 2), ("M1n", 2))
+    irep_area: int = 2
     switch_n: Size = _default(0.42, 0.15)
     switch_p: Size = _default(0.42, 0.15)
     inverter_n: Size = _default(0.42, 0.15)

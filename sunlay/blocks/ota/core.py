@@ -182,6 +182,6 @@ BLOCK_CORE = CoreParams(
     shifter="body", n_body="port", p_gates="vcm",
     m1n=Size(112.0, 0.35, 16), m4n=Size(24.0, 0.5, 4), m1p=Size(32.0, 0.35, 8),
     m4p=Size(48.0, 0.5, 8), m2n=Size(48.0, 0.5, 8), m3n=Size(2.0, 1.0, 4),
-    m2p=Size(24.0, 0.18, 8), m3p=Size(1.68, 0.5, 4), m7n=Size(6.0, 0.5, 8),
+    m2p=Size(24.0, 0.18, 8), m3p=Size(3.36, 0.5, 8, 2), m7n=Size(6.0, 0.5, 8),
     m8n=Size(2.0, 6.0, 4), m5p=Size(4.0, 0.15, 8), m5n=Size(1.0, 4.0, 2),
     m6n=Size(4.0, 0.5, 8), m6p=Size(1.0, 0.5, 2))
