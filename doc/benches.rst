@@ -79,16 +79,17 @@ The run ``make proof`` at revision ``f48e892`` (``doc/reports/calibration_proof.
 Mismatch at tt
 --------------
 
-``make mc`` runs the loop bench over 500 mismatch samples at tt through ``signoff sim``, sample k with seed k. The run at revision ``69a08c1`` (``doc/reports/mc.txt``), on proven operating points, read all 500; 59 of its 502 runs needed another way in for at least one point. It matches the run at ``4792c04``, before the proof, within 0.003 in every mean and sigma of the table and 0.003 MHz in the unity-gain frequency's extremes.
+``make mc`` runs the calibration bench over 500 mismatch samples at a corner (tt unless ``CORNER`` says otherwise) through ``signoff sim``, sample k with seed k, and reads every figure at the code that calibration picks, the main stack's current and irep included. At sizing D, the revision ``dc4b08b`` (``doc/reports/mc_tt_sizing_d.txt``), it read all 500 samples. Its calibrated code has the mean and sigma of the loop bench's own run at ``69a08c1`` (4.816 and 0.432), and the loop's figures there lie within 0.04 of that run's in every mean and sigma, the calibration bench's AC having 10 points a decade against the loop bench's 20.
 
 .. csv-table::
    :header: "figure", "mean", "sigma", "least", "greatest"
 
    "V_mid (mV)", "903.1", "9.16", "878.4", "937.2"
    "dc gain (dB)", "102.2", "0.049", "102.1", "102.4"
-   "unity-gain frequency (MHz)", "2.85", "0.49", "1.40", "4.80"
-   "phase margin (deg)", "80.4", "1.39", "74.35", "84.15"
+   "unity-gain frequency (MHz)", "2.86", "0.50", "1.40", "4.81"
+   "phase margin (deg)", "80.4", "1.39", "74.31", "84.12"
    "I_Q (µA)", "4.94", "0.28", "4.22", "5.835"
    "calibrated code", "4.82", "0.43", "4", "6"
+   "stack current (µA)", "1.40", "0.26", "0.66", "2.43"
 
-The paper's 500-sample distributions of gain, unity-gain frequency, phase margin, I_Q and V_mid are in its Figures 9 to 13 (Section 4.4), which the text copy of the paper does not hold, so no figure of theirs can be set beside ours. V_mid spreads with a sigma of 9.2 mV and stays inside 840 to 960 mV in every sample. The unity-gain frequency falls to 1.40 MHz in the worst sample, under the specification's 2 MHz, which binds only at the corners. Those are the samples where the replica's irep reads high against the main stack and calibration picks a code low, as the proof shows, and ``signoff/pending`` lists it.
+The paper's 500-sample distributions of gain, unity-gain frequency, phase margin, I_Q and V_mid are in its Figures 9 to 13 (Section 4.4), which the text copy of the paper does not hold, so no figure of theirs can be set beside ours. V_mid spreads with a sigma of 9.2 mV and stays inside 840 to 960 mV in every sample. The unity-gain frequency falls to 1.40 MHz in the worst sample, under the specification's 2 MHz, which binds only at the corners. Those are the samples where the replica's irep reads high against the main stack and calibration picks a code low. The design note "Accuracy of calibration" gives the project's model of that error and the resizing of the replica that narrows it, with ``make mc`` after the resizing at tt and fs.
