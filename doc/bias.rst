@@ -28,7 +28,7 @@ Bias generator
 
 **Trim.** The eight taps lie 78 mV apart, from 0.180 to 0.726 V. A binary tree of seven 2:1 transmission-gate multiplexers, driven by trim0 to trim2 and their complements from three inverters, puts one tap on vwn, the p-well of M2n and of the replica's M2n. The tree draws no static current. A higher code raises vwn, lowers M2n's threshold and strengthens the N side. The top tap was lowered from 0.75 V to 0.726 V because M2n's source junction draws 1.13 nA at ff and 70 °C from a 0.74 V tap and 0.85 nA from 0.726 V.
 
-**Replica.** Every core device is drawn as unit fingers, and the replica takes an eighth of each: whole units where the core has eight or more, units in series with a common gate where it has fewer (M4n, M3n, M8n, M5n, M3p and M6p). The replica's input sits on its output (vrep) with an nfet MOS capacitor of 0.3 pF there, its M2p shares vwp with the core's and its M2n shares vwn.
+**Replica.** Every core device is drawn as unit fingers, and the replica takes an eighth of each: whole units where the core has eight or more, units in series with a common gate where it has fewer (M4n, M3n, M8n, M5n, M3p and M6p). Five of its devices and the irep copy are square arrays of those units, k chains of k times the units in series, so that they carry the same current with k squared times the gate area: RM7n and RM3p with k = 3, RM3n, RM1p, RM1n and the irep copy with k = 2 (``BiasParams.replica_area`` and ``irep_area``). The main core's M3p is itself 8 chains of two units. The design note "Accuracy of calibration" gives the reason and the cost. The replica's input sits on its output (vrep) with an nfet MOS capacitor of 0.3 pF there, its M2p shares vwp with the core's and its M2n shares vwn.
 
 **Servo.** A five-transistor amplifier compares vrep with vcm and drives vwp, the n-well of both M2p. vrep sits on the mirror's diode side, so vwp rises when the replica's midpoint rises, which weakens the P side and brings the midpoint back. Its tail is an nfet unit of 0.5 µm by 4 µm on vb5n, and an nfet MOS capacitor of 10 µm by 12 µm on vwp sets the servo's dominant pole.
 

@@ -275,3 +275,5 @@ Every margin holds. The least unity-gain frequency is 2.34 MHz at fs, against th
 **Where the current goes.** At tt the block draws 5.03 µA: the main stack 1.48 µA (29 %), the N follower 1.23 µA (24 %), the pre-shifter 0.38 µA (7 %), the P follower 0.69 µA (14 %), the boosters 0.51 µA (10 %), the replica 0.53 µA (11 %), the servo's tail 0.07 µA, the ladder 0.10 µA and irep 0.05 µA. At ff it draws 6.84 µA, of which the stack takes only 1.51 µA (22 %) and the N follower 2.00 µA (29 %). The N follower is sized for p5 at fs, where its fixed-gate load carries 0.42 times its tt current, so at ff it carries 1.6 times. The figures come from the sweep at ``eee96f4`` with the block's own branch currents, and they add up to I_Q at the pins.
 
 **Figure of merit.** Equation (21) of the reference paper gives 3.01 MHz × 2.5 pF / 5.03 µA = 1495 MHz·pF/mA at tt on the schematic (loop bench, ``5c58473``), against 2761 recomputed from the paper's post-layout tt row (Table 2) and 2792 as its Table 7 prints it. Only 29 % of our I_Q flows in the stack, where the paper's inverter carries most of its current, because three followers, two boosters and a replica run beside it.
+
+**Sizing A4.** For calibration's accuracy, the replica's RM7n, RM3p, RM3n, RM1p and RM1n, the irep copy and the main core's M3p became arrays of their own units, with the same W/L and k squared times the gate area (45.5 µm² more in all). The main core changes only in M3p, now 8 chains of two units in place of 4 units, which carries 0.3 % less at tt and 6.3 % less at fs. The design note "Accuracy of calibration" gives the predictions, the simulations and the cost; the figures above are sizing D's.
