@@ -412,3 +412,24 @@ def test_sweep_reads_a_device_in_series_at_its_drain_unit():
     assert codes[0].devices["M3p"]["vds"] == pytest.approx(1e-6)
     with pytest.raises(sweep.SweepError, match="no device M9p"):
         sweep.units_read(bias.circuit(core_params=SERIES_CORE), names=("M3p", "M9p"))
+
+
+def test_mc_misses_against_the_binding_rows_just_past_each_limit():
+    from sunlay.characterisation import mc
+    rows = {"ugb": (2e6, None), "iq": (None, 8e-6), "vmid": (0.84, 0.96)}
+    inside = mc.read(MC_SAMPLE.replace("cal_ugb_mhz = 3", "cal_ugb_mhz = 2.001").replace(
+        "cal_iq_ua = 5", "cal_iq_ua = 7.999"))
+    past = mc.read(MC_SAMPLE.replace("cal_ugb_mhz = 3", "cal_ugb_mhz = 1.999").replace(
+        "cal_iq_ua = 5", "cal_iq_ua = 8.001").replace("cal_vmid_mv = 903", "cal_vmid_mv = 960.1"))
+    assert mc.misses([(1, inside)], rows) == []
+    assert mc.misses([(1, inside), (2, past)], rows) == [(2, "iq", 8.001), (2, "ugb", 1.999),
+                                                           (2, "vmid", 960.1)]
+    assert mc.misses([(2, past), (1, inside)], rows)[0][0] == 2
+
+
+def test_mc_reads_the_binding_rows_of_the_limits():
+    from sunlay.characterisation import mc
+    rows = mc.binding_rows(mc.LIMITS.read_text())
+    assert rows["ugb"][0] == pytest.approx(2e6) and rows["iq"][1] == pytest.approx(8e-6)
+    with pytest.raises(ValueError):
+        mc.binding_rows("not toml [")

@@ -8,6 +8,7 @@ figure that the mismatch model predicts.
 """
 
 import argparse
+import importlib.util
 import math
 import subprocess
 import sys
@@ -17,6 +18,11 @@ from sunlay import sim
 from sunlay.characterisation import study
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "ota.limits.toml"
+# the binding loop rows, as the calibration bench reads them, in its figures' units
+ROW_FIGURES = {"gain": ("cal_gain_db", 1.0), "ugb": ("cal_ugb_mhz", 1e6), "pm": ("cal_pm_deg", 1.0),
+               "iq": ("cal_iq_ua", 1e-6), "vmid": ("cal_vmid_mv", 1e-3)}
 FIGURES = (("cal_vmid_mv", "V_mid (mV)"), ("cal_gain_db", "dc gain (dB)"),
            ("cal_ugb_mhz", "UGB (MHz)"), ("cal_pm_deg", "phase margin (deg)"),
            ("cal_iq_ua", "I_Q (uA)"), ("cal_code", "calibrated code"),
@@ -74,25 +80,55 @@ def summary(samples):
             "ugb_sigma": ugb_sigma / ugb_mean, "code_mean": code_mean, "code_sigma": code_sigma}
 
 
+def binding_rows(text):
+    """The binding loop rows of the limits, read by the calibration bench's own rule."""
+    spec = importlib.util.spec_from_file_location("calibration_proof",
+                                                  ROOT / "benches" / "calibration_proof.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.rows(text)
+
+
+def misses(samples, rows):
+    """(sample number, row name, value) for every figure outside its row's limits."""
+    found = []
+    for number, sample in samples:
+        for name, (low, high) in sorted(rows.items()):
+            figure, scale = ROW_FIGURES[name]
+            value = sample[figure] * scale
+            if (low is not None and value < low) or (high is not None and value > high):
+                found.append((number, name, sample[figure]))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.mc")
     parser.add_argument("--samples", type=int, default=500)
     parser.add_argument("--corner", default="tt", choices=study.CORNERS)
     parser.add_argument("--report")
+    parser.add_argument("--read-only", action="store_true",
+                        help="read the runs already in the folder, without running signoff")
     args = parser.parse_args(argv)
-    done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic",
-                           "--corner", args.corner, "--samples", str(args.samples)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        print(f"mc: signoff sim failed: {done.stdout[-400:]}{done.stderr[-400:]}")
+    if not args.read_only:
+        done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic",
+                               "--corner", args.corner, "--samples", str(args.samples)],
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            print(f"mc: signoff sim failed: {done.stdout[-400:]}{done.stderr[-400:]}")
+            return 1
+    try:
+        rows = binding_rows(LIMITS.read_text())
+    except (OSError, ValueError) as error:
+        print(f"mc: {error}")
         return 1
-    samples, failed = [], []
+    numbered, failed = [], []
     for k in range(1, args.samples + 1):
         log = FOLDER / f"{args.corner}_sample_{k}" / "command.log"
         try:
-            samples.append(read(log.read_text()))
+            numbered.append((k, read(log.read_text())))
         except (OSError, McError) as error:
             failed.append(f"sample {k}: {error}")
+    samples = [s for _, s in numbered]
     if len(samples) < 2:
         print(f"mc: {len(samples)} samples read, too few")
         for line in failed:
@@ -117,6 +153,9 @@ def main(argv=None):
         values = [s[name] for s in samples]
         lines += [f"\nHistogram of {label}\n", "| from | to | samples |", "|---|---|---|"]
         lines += [f"| {a:.4g} | {b:.4g} | {n} |" for a, b, n in histogram(values)]
+    missed = misses(numbered, rows)
+    lines += ["\nSamples outside a binding row of the specification, at the calibrated code\n"]
+    lines += [f"miss: sample {k} {name} {value:.4g}" for k, name, value in missed] or ["none"]
     lines += [f"failed: {f}" for f in failed]
     sim.publish(lines, args.report)
     return 1 if failed else 0
