@@ -73,6 +73,8 @@ Results
 
 The regions without the ladder come to 3827.9 µm², against about 4970 µm² outside, and all seven to 4746.3 µm². With 30 % for routing that is 6170.2 µm². The estimate therefore misses the budget of 3600 µm² by 1146.3 µm², and the specification's 5000 µm² by 1170.2 µm² once routing is counted. ``signoff/pending`` lists the miss, and the sizing for area (step 14 of the plan's order of work) is where it is closed.
 
+The arrays that sizing A4 adds for calibration's accuracy (design note "Accuracy of calibration") cost 358.6 µm² more in ``make floorplan`` at ``0b98952`` (``doc/reports/area.txt``): the main core grows to 1174.2 µm² with M3p's eight chains, the replica and irep copy to 993.7 µm² and the followers' wells, where RM7n's three chains stand, to 713.9 µm². All seven regions come to 5104.9 µm², or 6636.4 µm² with routing.
+
 Two regions differ from the outside figures by more than 20 %.
 
 * The followers' region holds M2p and the replica's M2p in their n-well on vwp as well as the three isolated p-wells. The outside figure counts the p-wells alone. Their deep n-well with its n-well frame measures 35.60 µm by 13.20 µm, 469.9 µm², within 2.1 % of the 480 µm² outside. The vwp n-well (7.01 µm by 11.92 µm) and the 4.2 µm that nwell.7 asks between it and the deep n-well make up the rest.
