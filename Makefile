@@ -50,9 +50,11 @@ settle: venv
 proof: layouts
 	$(PY) -m sunlay.characterisation.proof --report doc/reports/calibration_proof.txt
 
-# calibration over MC_RUNS mismatch samples at CORNER (tt unless given), with histograms
+# calibration over MC_RUNS mismatch samples at CORNER (tt unless given), with histograms,
+# and at tt and fs the mismatch model of make mismatch held to it
 mc: layouts
 	$(PY) -m sunlay.characterisation.mc --samples $(or $(MC_RUNS),500) --corner $(or $(CORNER),tt) \
+		$(if $(filter $(or $(CORNER),tt),tt fs),--model doc/reports/mismatch.txt) \
 		--report doc/reports/mc_$(or $(CORNER),tt).txt
 
 # the mismatch model at tt and fs: each device's share of calibration's error, and its

@@ -433,3 +433,36 @@ def test_mc_reads_the_binding_rows_of_the_limits():
     assert rows["ugb"][0] == pytest.approx(2e6) and rows["iq"][1] == pytest.approx(8e-6)
     with pytest.raises(ValueError):
         mc.binding_rows("not toml [")
+
+
+MODEL_REPORT = """Written by python -m sunlay.analysis.mismatch
+
+tt, calibrated code 5 at the nominal point
+
+| figure | model |
+|---|---|
+| sigma of ln(I_stack / irep) | 0.0987 |
+| calibrated code, mean and sigma | 4.93, 0.31 |
+| calibrated stack (uA), mean and sigma over mean | 1.355, 0.1311 |
+
+fs, calibrated code 6 at the nominal point
+
+| sigma of ln(I_stack / irep) | 0.1004 |
+| calibrated code, mean and sigma | 6.48, 0.50 |
+| calibrated stack (uA), mean and sigma over mean | 1.320, 0.1858 |
+"""
+
+
+def test_mc_reads_the_model_and_holds_it():
+    from sunlay.characterisation import mc
+    model = mc.model_figures(MODEL_REPORT, "fs")
+    assert model == {"sigma_ratio": 0.1004, "stack_sigma": 0.1858, "code_mean": 6.48}
+    with pytest.raises(mc.McError, match="no section for sf"):
+        mc.model_figures(MODEL_REPORT, "sf")
+    with pytest.raises(mc.McError, match="no code_mean at tt"):
+        mc.model_figures(MODEL_REPORT.replace("4.93, 0.31", "4.9x, 0.31"), "tt")
+    tt = mc.model_figures(MODEL_REPORT, "tt")
+    run = {"sigma_ratio": 0.095, "stack_sigma": 0.1311 / 1.24, "code_mean": 4.75}
+    assert mc.held_lines(tt, run)[1]
+    assert not mc.held_lines(tt, dict(run, stack_sigma=0.1311 / 1.26))[1]
+    assert not mc.held_lines(tt, dict(run, code_mean=4.72))[1]

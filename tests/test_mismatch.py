@@ -95,6 +95,9 @@ def test_model_held_to_the_simulation_just_inside_and_past_the_bound():
     assert not mismatch.held(0.0749, 0.1)
     with pytest.raises(mismatch.MismatchError, match="not positive"):
         mismatch.held(0.1, 0.0)
+    # the code's mean within 0.2, in either order
+    assert mismatch.held_code(4.93, 4.74) and mismatch.held_code(4.74, 4.93)
+    assert not mismatch.held_code(4.93, 4.72) and not mismatch.held_code(4.72, 4.93)
 
 
 def test_parse_refuses_missing_garbled_and_unrecovered():

@@ -5,7 +5,7 @@ Every MOS gate of gain_boosted_ota is fed through a 0 V source of its own. At on
 corner the session finds the proven operating point and the unity-gain frequency at
 every code, picks the code that calibration would pick, and then steps each gate source
 by plus and minus one step. The central differences give each device's sensitivity of
-ln(I_stack), ln(irep), V_mid and I_Q. A device's threshold sigma is the kit's own
+ln(I_stack), ln(irep) and V_mid. A device's threshold sigma is the kit's own
 coefficient over the root of its gate area, so the sum in quadrature gives the sigma of
 ln(I_stack / irep), and linear draws of every device through the code table give the
 code's spread, the calibrated stack, and the least unity-gain frequency and greatest I_Q
@@ -461,6 +461,11 @@ def held(model, simulated, bound=SIM_BOUND):
     if not simulated > 0 or not model > 0:
         raise MismatchError(f"a sigma that is not positive: model {model}, simulated {simulated}")
     return abs(model / simulated - 1) <= bound
+
+
+def held_code(model, simulated, bound=CODE_BOUND):
+    """Whether the model's mean code lies within bound of the simulated mean code."""
+    return abs(model - simulated) <= bound
 
 
 def run(corner, folder, block=None, target=sweep.STACK_TARGET * sweep.IREP_SHARE):

@@ -10,11 +10,13 @@ figure that the mismatch model predicts.
 import argparse
 import importlib.util
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 from sunlay import sim
+from sunlay.analysis import mismatch
 from sunlay.characterisation import study
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
@@ -80,6 +82,42 @@ def summary(samples):
             "ugb_sigma": ugb_sigma / ugb_mean, "code_mean": code_mean, "code_sigma": code_sigma}
 
 
+MODEL_LINES = {"sigma_ratio": r"\| sigma of ln\(I_stack / irep\) \| (\S+) \|",
+               "stack_sigma": r"\| calibrated stack \(uA\), mean and sigma over mean \| \S+, (\S+) \|",
+               "code_mean": r"\| calibrated code, mean and sigma \| (\S+), \S+ \|"}
+
+
+def model_figures(text, corner):
+    """The mismatch model's figures for the corner from its report (make mismatch)."""
+    sections = re.split(r"^(\w+), calibrated code \d at the nominal point$", text, flags=re.M)
+    found = dict(zip(sections[1::2], sections[2::2]))
+    if corner not in found:
+        raise McError(f"the model's report has no section for {corner}")
+    figures = {}
+    for name, pattern in MODEL_LINES.items():
+        match = re.search(pattern, found[corner])
+        try:
+            figures[name] = float(match.group(1))
+        except (AttributeError, ValueError):
+            raise McError(f"the model's report gives no {name} at {corner}") from None
+    return figures
+
+
+def held_lines(model, simulated):
+    """The model beside this run, and whether it holds: the calibrated stack's sigma
+    within 25 % and the code's mean within 0.2."""
+    stack_ok = mismatch.held(model["stack_sigma"], simulated["stack_sigma"])
+    code_ok = mismatch.held_code(model["code_mean"], simulated["code_mean"])
+    lines = ["| figure | model | this run | holds |", "|---|---|---|---|",
+             f"| sigma of ln(I_stack / irep) | {model['sigma_ratio']:.4f} | "
+             f"{simulated['sigma_ratio']:.4f} | |",
+             f"| calibrated stack, sigma over mean | {model['stack_sigma']:.4f} | "
+             f"{simulated['stack_sigma']:.4f} | {'yes' if stack_ok else 'MISS'} (25 %) |",
+             f"| calibrated code, mean | {model['code_mean']:.2f} | {simulated['code_mean']:.3f} | "
+             f"{'yes' if code_ok else 'MISS'} (0.2) |"]
+    return lines, stack_ok and code_ok
+
+
 def binding_rows(text):
     """The binding loop rows of the limits, read by the calibration bench's own rule."""
     spec = importlib.util.spec_from_file_location("calibration_proof",
@@ -108,6 +146,7 @@ def main(argv=None):
     parser.add_argument("--report")
     parser.add_argument("--read-only", action="store_true",
                         help="read the runs already in the folder, without running signoff")
+    parser.add_argument("--model", help="the mismatch model's report to hold to this run")
     args = parser.parse_args(argv)
     if not args.read_only:
         done = subprocess.run(["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic",
@@ -153,12 +192,21 @@ def main(argv=None):
         values = [s[name] for s in samples]
         lines += [f"\nHistogram of {label}\n", "| from | to | samples |", "|---|---|---|"]
         lines += [f"| {a:.4g} | {b:.4g} | {n} |" for a, b, n in histogram(values)]
+    held = True
+    if args.model:
+        try:
+            model = model_figures(Path(args.model).read_text(), args.corner)
+        except (OSError, McError) as error:
+            print(f"mc: {error}")
+            return 1
+        compared, held = held_lines(model, found)
+        lines += [f"\nThe mismatch model ({args.model}) against this run at {args.corner}\n"] + compared
     missed = misses(numbered, rows)
     lines += ["\nSamples outside a binding row of the specification, at the calibrated code\n"]
     lines += [f"miss: sample {k} {name} {value:.4g}" for k, name, value in missed] or ["none"]
     lines += [f"failed: {f}" for f in failed]
     sim.publish(lines, args.report)
-    return 1 if failed else 0
+    return 1 if failed or not held else 0
 
 
 if __name__ == "__main__":
