@@ -127,3 +127,45 @@ The arrays cost three things that the model and the hand model show before simul
 - The irep copy's array reads 4 % low against the stack, so calibration picks a code higher at fs in A1 to A3, the top code, where the sweep's rule wants a code spare. RM1n's array in A4 brings fs back to code 6.
 - RM1p's array lifts vwp, by 32 mV at tt alone and to above the servo's rail (vdd − 0.1 V) at fs with the other arrays, where the servo had 42 mV to spare at sizing D. The hand model's sweep flags the servo at fs in A4.
 - The main core's M3p in chains of two carries nearly its old current at tt (−0.3 %), 3 % less at ff and 6.3 % less at fs, where the plan allows 5 %. The P follower at fs runs at 1.86 µA with p4 at 93 MHz, thirty times the unit-gain frequency, so the loss costs no pole, and at sf, where p4 binds, the current rises 5 % and p4 with it. The fault ``m3p_wide`` still lifts I_Q over 8 µA at ff and fs.
+
+Held to make mc
+---------------
+
+``make mc`` runs the calibration bench over 500 mismatch samples through ``signoff sim`` and reads the main stack's current and irep at the code that calibration picks in each, so it measures calibration's error directly. At tt and fs it prints the model's figures from ``doc/reports/mismatch.txt`` beside its own, and fails unless the model's sigma of the calibrated stack lies within 25 % of the run's and its mean code within 0.2. The sigma of ln(I_stack / irep) stands beside them without a bound of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing, corner
+     - sigma of ln(I_stack / irep), model / run
+     - Calibrated stack, sigma over mean, model / run
+     - Calibrated code, mean, model / run
+     - Samples under 2 MHz, of 500
+     - Runs
+   * - D, tt
+     - 0.157 / 0.158
+     - 0.182 / 0.183
+     - 4.83 / 4.82
+     - 11 (least 1.40 MHz)
+     - model ``dc4b08b``, ``make mc`` ``dc4b08b`` (``doc/reports/mc_tt_sizing_d.txt``, its misses read again by the reader of ``326dfdb``)
+   * - A4, tt
+     - 0.099 / 0.090
+     - 0.131 / 0.127
+     - 4.93 / 4.92
+     - 6 (least 1.61 MHz)
+     - ``make mismatch`` ``489623b``, ``make mc`` ``5e29326`` (``doc/reports/mc_tt.txt``, its misses read again at ``326dfdb``)
+   * - A4, fs
+     - 0.100 / 0.091
+     - 0.186 / 0.164
+     - 6.48 / 6.41
+     - 4 (least 1.76 MHz), and sample 425 failed
+     - ``make mismatch`` ``489623b``, ``make mc`` ``326dfdb`` (``doc/reports/mc_fs.txt``, read again with the model)
+
+At sizing D the model and the run agree to 1 % in every figure. At A4 the model's sigma of ln(I_stack / irep) lies 10 % above the run's at tt and at fs, and its calibrated stack 3 % above at tt and 13 % above at fs, inside the 25 %. ``make mc`` made the check itself at fs. At tt the run was read before the check existed and its folder then held the fs run, so the tt row of the table is the comparison of the two reports by the same bounds. At fs sample 425 failed. At code 7 the point that way 1 proved read irep as zero at the end of its proving transient, a later transient operating point failed, and the bench stops on any ngspice error. Both were made in one way, by the kit's own mismatch statistics, so the agreement shows the linear sum is adequate at this spread; it is no test of the kit's coefficients.
+
+The attempt
+-----------
+
+Sizing A4 brings calibration's error at tt from 0.158 to 0.090 in 500 samples, under the 0.10 of the plan, at the first attempt. The calibrated stack's sigma falls from 18.3 % to 12.7 % of its mean, the calibrated code's sigma from 0.43 to 0.34, and V_mid's sigma from 9.2 mV to 6.6 mV. At fs the error is 0.091 in 499 samples. The unity-gain frequency still falls under 2 MHz in 6 of 500 samples at tt (least 1.61 MHz), against 11 at sizing D (least 1.40 MHz), and in 4 of 499 at fs (least 1.76 MHz), because the quantisation of a step of 1.45 times is untouched and the target is still 1.4 µA. The target and the step follow in the next step of the plan, with the sigma measured here.
+
+At sf the model gave A4 0.095 once its run ended, after the simulation had begun.
