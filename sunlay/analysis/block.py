@@ -40,8 +40,10 @@ def offset_deck(offset):
 
 
 def rows(code, names):
-    circuit = bias.circuit()
-    return {name: dict(code.devices[name], w=circuit.device(name).w) for name in names}
+    # the core's devices by their logical W, a device in series over its chains
+    logical = {d.name: d for d in core.circuit(core.BLOCK_CORE).devices}
+    logical.update({d.name: d for d in bias.circuit().devices if d.name not in logical})
+    return {name: dict(code.devices[name], w=logical[name].w) for name in names}
 
 
 def core_table(code):
