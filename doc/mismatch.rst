@@ -168,4 +168,48 @@ The attempt
 
 Sizing A4 brings calibration's error at tt from 0.158 to 0.090 in 500 samples, under the 0.10 of the plan, at the first attempt. The calibrated stack's sigma falls from 18.3 % to 12.7 % of its mean, the calibrated code's sigma from 0.43 to 0.34, and V_mid's sigma from 9.2 mV to 6.6 mV. At fs the error is 0.091 in 499 samples. The unity-gain frequency still falls under 2 MHz in 6 of 500 samples at tt (least 1.61 MHz), against 11 at sizing D (least 1.40 MHz), and in 4 of 499 at fs (least 1.76 MHz), because the quantisation of a step of 1.45 times is untouched and the target is still 1.4 µA. The target and the step follow in the next step of the plan, with the sigma measured here.
 
+The review's draw of 40 samples at each corner (``signoff sim signoff/ota.toml loop --schematic --corner tt,ss,ff,fs,sf --samples 40 --seed 20261225``), run again at ``326dfdb`` (``doc/reports/mismatch_draw.txt``), keeps 2 MHz in all 200 samples. At sizing D the same draw had 7 runs under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least UGB of 40, sizing D (MHz)
+     - Least UGB of 40, A4 (MHz)
+     - A4, model's median least of 40 (MHz)
+     - Greatest I_Q of 40, A4 (µA)
+     - A4, model (µA)
+   * - tt
+     - 1.84
+     - 2.13
+     - 2.06
+     - 5.42
+     - 5.36
+   * - ss
+     - 1.81
+     - 2.10
+     - 2.03
+     - 4.22
+     - 4.20
+   * - ff
+     - 1.95
+     - 2.21
+     - 2.04
+     - 7.11
+     - 7.06
+   * - fs
+     - 1.94
+     - 2.05
+     - 1.96
+     - 6.45
+     - 6.27
+   * - sf
+     - 1.91
+     - 2.22
+     - 2.06
+     - 6.68
+     - 6.62
+
+The model's least unity-gain frequency is the median over groups, so one draw of 40 may lie on either side of it, and here every corner lay above it by 0.07 to 0.17 MHz. Its greatest I_Q lies within 0.2 µA of the draw's at every corner.
+
 At sf the model gave A4 0.095 once its run ended, after the simulation had begun.
