@@ -70,7 +70,7 @@ Calibration's proof and the stuck bit
 
 Calibration picks the code whose irep lies nearest 43.75 nA in ratio. The proof sets every code at a corner or in a sample, reads the main core's own stack current and every binding row at each, and takes, among the codes that meet every row, the one whose stack lies nearest 1.4 µA by the same ratio rule. The two rules are the same on purpose, because the least code that meets every row sits a code below the target's code in most cases (the second review's finding 12). ``benches/calibration_proof.py`` is a command bench of ``signoff/ota.toml``, and ``make proof`` runs it at every corner and in the first eight mismatch samples of each.
 
-The run ``make proof`` at revision ``f48e892`` (``doc/reports/calibration_proof.txt``), on proven operating points, found the two picks equal in 33 of 45 runs, every nominal corner among them. In the other 12, calibration picked one code below the sweep in samples 1 and 6 of tt, ss, ff and sf and in samples 1 and 8 at fs, and one code above it in samples 4 and 7 at fs. The run at ``9733a8d``, before the proof, had 34 of 45: there fs sample 1 agreed, because no code above 6 met every row, and in fs sample 4 calibration picked code 5 from an unproven irep, where the proven points give code 7. In tt's sample 1, for example, calibration's code 4 gives the main stack 1.03 µA and the sweep's code 5 gives 1.48 µA, so the replica and its irep copy read 1.4 times high there against the core. That is mismatch between the core and a replica an eighth of its size, and ``signoff/pending`` lists the misses. The calibrated code still meets every binding row in all 200 samples of the sign-off run.
+The run ``make proof`` at revision ``f48e892`` (``doc/reports/calibration_proof.txt``), on proven operating points, found the two picks equal in 33 of 45 runs, every nominal corner among them. In the other 12, calibration picked one code below the sweep in samples 1 and 6 of tt, ss, ff and sf and in samples 1 and 8 at fs, and one code above it in samples 4 and 7 at fs. The run at ``9733a8d``, before the proof, had 34 of 45: there fs sample 1 agreed, because no code above 6 met every row, and in fs sample 4 calibration picked code 5 from an unproven irep, where the proven points give code 7. In tt's sample 1, for example, calibration's code 4 gives the main stack 1.03 µA and the sweep's code 5 gives 1.48 µA, so the replica and its irep copy read 1.4 times high there against the core. That is mismatch between the core and a replica an eighth of its size, and ``signoff/pending`` lists the misses. The calibrated code still meets every binding row in all 200 samples of the sign-off run. After the replica's arrays of sizing A4 (design note "Accuracy of calibration"), ``make proof`` at ``326dfdb`` (``doc/reports/calibration_proof.txt``) found the picks equal in 36 of 45 runs, and in each of the 9 others calibration picked one code below the sweep. Five of the nine are at fs, the nominal corner among them: the arrays leave the main stack there 7 % under 32 times irep, so code 6 gives 1.09 µA where the sweep's code 7 gives 1.56 µA, nearer 1.4 µA in ratio.
 
 **Per-bit check.** ``make calibration-check`` (``sunlay/characterisation/calibration.py``) runs the code sweep at a corner and, for each bit, takes irep's step over every pair of codes that differ in that bit alone and where the servo holds at both. A step outside the bit's window flags the bit, and a bit with no such pair cannot be judged at that corner. The steps lie 78 mV of tap apart for trim0, so about 1.45 times a step, 2.1 times for trim1 and 4.4 times for trim2. Over the corners the sweep at ``eee96f4`` gave 1.39 to 1.50, 1.95 to 2.21 and 3.90 to 4.66. The windows are 1.25 to 1.70, 1.70 to 2.60 and 3.20 to 5.50, wide enough for mismatch and far from a stuck bit's step of 1.00.
 
