@@ -12,7 +12,7 @@ The mismatch model
 2. It picks the code that calibration would pick, by the loop bench's rule.
 3. At that code it steps each gate source by −1 mV and +1 mV in one dc sweep, so that the second point is found from the first, and reads the main stack's current (M1n's drain current), irep (the irep copy's own drain currents) and V_mid. A sweep whose point lands off the unstepped one (more than 20 mV on V_mid or 20 % on a current) is done again one step at a time through the benches' four ways in. The unstepped point is found again at the end and must come back within 0.5 %.
 
-Central differences give each device's sensitivity of ln(I_stack), ln(irep) and V_mid to its threshold. The threshold sigma of each kit instance comes from the kit's own parameters: ``sw_mm_vth0`` of the device in ``models_global.spice`` (3.356 mV·µm for nfet_01v8, 5.856 mV·µm for pfet_01v8) over the root of the instance's whole gate area W·L·m, and for the nfet times the kit's geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W·L) + 0.999) of the unit finger. The kit draws one threshold shift for each instance, so a device of m fingers is one shift and units in series are one each. The kit gives these devices no mismatch of the current factor (its ``deltox`` and ``mulu0`` mismatch terms are commented out), so the model has none either.
+Central differences give each device's sensitivity of ln(I_stack), ln(irep) and V_mid to its threshold. The threshold sigma of each kit instance comes from the kit's own parameters: ``sw_mm_vth0`` of the device in ``models_global.spice`` (3.356 mV·µm for nfet_01v8, 5.856 mV·µm for pfet_01v8) over the root of the instance's whole gate area W·L·m, and for the nfet times the kit's geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W·L) + 0.999) of the unit finger. The kit draws one threshold shift for each instance, so a device of m fingers is one shift and units in series are one each. The threshold is the only parameter of these devices that the kit draws for mismatch (the oxide-thickness term that would carry a second draw is commented out in its model), so the model has no current-factor mismatch either.
 
 The sum in quadrature gives the sigma of ln(I_stack / irep), of ln(I_stack) at one code, and of V_mid, and each device's share. For the code and the calibrated stack the model draws 4000 samples of every device's shift (seed 20261225), moves irep and the stack of every code of the table linearly with them, and lets calibration pick a code in each. The unity-gain frequency and the stack move together, and I_Q follows the stack by the table's own slope (about 1.17 µA per µA). The least unity-gain frequency and the greatest I_Q "in 40 samples" are the medians, over 100 groups of 40 draws, of each group's least and greatest.
 
@@ -126,7 +126,7 @@ The arrays cost three things that the model and the hand model show before simul
 
 - The irep copy's array reads 4 % low against the stack, so calibration picks a code higher at fs in A1 to A3, the top code, where the sweep's rule wants a code spare. RM1n's array in A4 brings fs back to code 6.
 - RM1p's array lifts vwp, by 32 mV at tt alone and to above the servo's rail (vdd − 0.1 V) at fs with the other arrays, where the servo had 42 mV to spare at sizing D. The hand model's sweep flags the servo at fs in A4.
-- The main core's M3p in chains of two carries nearly its old current at tt (−0.3 %), 3 % less at ff and 6.3 % less at fs, where the plan allows 5 %. The P follower at fs runs at 1.86 µA with p4 at 93 MHz, thirty times the unit-gain frequency, so the loss costs no pole, and at sf, where p4 binds, the current rises 5 % and p4 with it. The fault ``m3p_wide`` still lifts I_Q over 8 µA at ff and fs.
+- The main core's M3p in chains of two carries nearly its old current at tt (−0.3 %), 3 % less at ff and 6.3 % less at fs, where the plan allows 5 %. The P follower at fs runs at 1.86 µA with p4 at 93 MHz, forty times the unity-gain frequency, so the loss costs no pole, and at sf, where p4 binds, the current rises 5 % and p4 with it. The fault ``m3p_wide`` still lifts I_Q over 8 µA at ff and fs.
 
 Held to make mc
 ---------------
@@ -161,7 +161,7 @@ Held to make mc
      - 4 (least 1.76 MHz), and sample 425 failed
      - ``make mismatch`` ``489623b``, ``make mc`` ``326dfdb`` (``doc/reports/mc_fs.txt``, read again with the model)
 
-At sizing D the model and the run agree to 1 % in every figure. At A4 the model's sigma of ln(I_stack / irep) lies 10 % above the run's at tt and at fs, and its calibrated stack 3 % above at tt and 13 % above at fs, inside the 25 %. ``make mc`` made the check itself at fs. At tt the run was read before the check existed and its folder then held the fs run, so the tt row of the table is the comparison of the two reports by the same bounds. At fs sample 425 failed. At code 7 the point that way 1 proved read irep as zero at the end of its proving transient, a later transient operating point failed, and the bench stops on any ngspice error. Both were made in one way, by the kit's own mismatch statistics, so the agreement shows the linear sum is adequate at this spread; it is no test of the kit's coefficients.
+At sizing D the model and the run agree to 1 % in every figure. At A4 the model's sigma of ln(I_stack / irep) lies 10 % above the run's at tt and at fs, and its calibrated stack 3 % above at tt and 13 % above at fs, inside the 25 %. Model and run draw on the same mismatch statistics of the kit, so the agreement shows that the linear sum holds at this spread, and it is no test of the kit's coefficients. ``make mc`` made the check itself at fs. At tt the run was read before the check existed and its folder then held the fs run, so the tt row of the table is the comparison of the two reports by the same bounds. At fs sample 425 failed. At code 7 the point that way 1 proved read irep as zero at the end of its proving transient, a later transient operating point failed, and the bench stops on any ngspice error.
 
 The attempt
 -----------
