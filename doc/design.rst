@@ -276,4 +276,4 @@ Every margin holds. The least unity-gain frequency is 2.34 MHz at fs, against th
 
 **Figure of merit.** Equation (21) of the reference paper gives 3.01 MHz × 2.5 pF / 5.03 µA = 1495 MHz·pF/mA at tt on the schematic (loop bench, ``5c58473``), against 2761 recomputed from the paper's post-layout tt row (Table 2) and 2792 as its Table 7 prints it. Only 29 % of our I_Q flows in the stack, where the paper's inverter carries most of its current, because three followers, two boosters and a replica run beside it.
 
-**Sizing A4.** For calibration's accuracy, the replica's RM7n, RM3p, RM3n, RM1p and RM1n, the irep copy and the main core's M3p became arrays of their own units, with the same W/L and k squared times the gate area (45.5 µm² more in all). The main core changes only in M3p, now 8 chains of two units in place of 4 units, which carries 0.3 % less at tt and 6.3 % less at fs. The design note "Accuracy of calibration" gives the predictions, the simulations and the cost; the figures above are sizing D's.
+**Sizing A4.** For calibration's accuracy, the replica's RM7n, RM3p, RM3n, RM1p and RM1n, the irep copy and the main core's M3p became arrays of their own units, with the same W/L and k squared times the gate area (45.5 µm² more in all). The main core changes only in M3p, now 8 chains of two units in place of 4 units, which carries 0.3 % less at tt and 6.3 % less at fs. At fs the arrays leave the main stack 7 % under 32 times irep, so calibration's code 6 gives 1.09 µA there, and the unity-gain frequency at fs falls to 2.22 MHz (signoff run at ``adee0bf``), under the 2.3 MHz margin; ``signoff/pending`` lists it until the next step sets the target and the taps. The design note "Accuracy of calibration" gives the predictions, the simulations and the cost; the figures above are sizing D's.
