@@ -166,7 +166,7 @@ At sizing D the model and the run agree to 1 % in every figure. At A4 the model'
 The attempt
 -----------
 
-Sizing A4 brings calibration's error at tt from 0.158 to 0.090 in 500 samples, under the 0.10 of the plan, at the first attempt. The calibrated stack's sigma falls from 18.3 % to 12.7 % of its mean, the calibrated code's sigma from 0.43 to 0.34, and V_mid's sigma from 9.2 mV to 6.6 mV. At fs the error is 0.091 in 499 samples. The unity-gain frequency still falls under 2 MHz in 6 of 500 samples at tt (least 1.61 MHz), against 11 at sizing D (least 1.40 MHz), and in 4 of 499 at fs (least 1.76 MHz), because the quantisation of a step of 1.45 times is untouched and the target is still 1.4 µA. The target and the step follow in the next step of the plan, with the sigma measured here.
+Sizing A4 brings calibration's error at tt from 0.158 to 0.090 in 500 samples, under the 0.10 of the plan, at the first attempt. The calibrated stack's sigma falls from 18.3 % to 12.7 % of its mean, the calibrated code's sigma from 0.43 to 0.34, and V_mid's sigma from 9.2 mV to 6.6 mV. At fs the error is 0.091 in 499 samples. The unity-gain frequency still falls under 2 MHz in 6 of 500 samples at tt (least 1.61 MHz), against 11 at sizing D (least 1.40 MHz), and in 4 of 499 at fs (least 1.76 MHz), because the quantisation of a step of 1.45 times is untouched and the target is still 1.4 µA. The target and the step follow in the next step of the plan, with the sigma measured here. The arrays' own shifts cost the nominal fs corner its margin: there the main stack sits 7 % under 32 times irep, calibration keeps code 6 at 1.09 µA, and the signoff run at ``adee0bf`` reads 2.22 MHz at fs, against 2.34 MHz at sizing D and the 2.3 MHz that the sizing keeps for extraction. Every binding row still holds on the schematic at the five corners and over 200 samples in that run, and ``signoff/pending`` lists the margin.
 
 The review's draw of 40 samples at each corner (``signoff sim signoff/ota.toml loop --schematic --corner tt,ss,ff,fs,sf --samples 40 --seed 20261225``), run again at ``326dfdb`` (``doc/reports/mismatch_draw.txt``), keeps 2 MHz in all 200 samples. At sizing D the same draw had 7 runs under it.
 
