@@ -120,7 +120,7 @@ Each set of arrays was predicted at the five corners before any was simulated: t
      - 11.0
      - 6.14, 4.30, 8.83, 10.45, 5.97
 
-Only the arrays of A4 bring the sigma to 0.10 at tt, and A4 is the block's sizing from ``6952eb9``. It is the one set simulated, and the one attempt. Its gate area comes from the irep copy (14.7 µm²) and RM1n (14.7 µm²), four times their units, and from RM1p (4.2), RM3p (3.4), RM7n (3.0), RM3n (3.0) and the main core's M3p (2.5). RM8n was left out: its share was 0.3 %, and its units of 0.5 µm by 6 µm would have added 18 µm².
+Only the arrays of A4 bring the sigma to 0.10 at tt, and A4 is the block's sizing from ``6952eb9``. It is the one set simulated, and the one attempt. Its gate area comes from the irep copy (14.7 µm²) and RM1n (14.7 µm²), four times their units, and from RM1p (4.2), RM3p (3.4), RM7n (3.0), RM3n (3.0) and the main core's M3p (2.5). RM8n was left out: its two units held 0.5 % of the variance at sizing D (``dc4b08b``), and its units of 0.5 µm by 6 µm would have added 18 µm².
 
 The arrays cost three things that the model and the hand model show before simulation.
 
