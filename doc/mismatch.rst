@@ -16,7 +16,7 @@ Central differences give each device's sensitivity of ln(I_stack), ln(irep) and 
 
 The sum in quadrature gives the sigma of ln(I_stack / irep), of ln(I_stack) at one code, and of V_mid, and each device's share. For the code and the calibrated stack the model draws 4000 samples of every device's shift (seed 20261225), moves irep and the stack of every code of the table linearly with them, and lets calibration pick a code in each. The unity-gain frequency and the stack move together, and I_Q follows the stack by the table's own slope (about 1.17 µA per µA). The least unity-gain frequency and the greatest I_Q "in 40 samples" are the medians, over 100 groups of 40 draws, of each group's least and greatest.
 
-The sensitivities are taken at the nominal code only, so a device's shift moves every code of the table by the same ratio. Every MOS device of the block is stepped, the trim switches and MOS capacitors too, although they carry no dc current (together 0.15 % of the variance at tt).
+The sensitivities are taken at the nominal code only, so a device's shift moves every code of the table by the same ratio. Every MOS device of the block is stepped, the trim switches and MOS capacitors too, although they carry no dc current (under 1 % of the variance together in every run here).
 
 At sizing D
 -----------
