@@ -163,3 +163,23 @@ def test_probed_block_feeds_every_gate_through_a_source():
     capacitor.add_capacitor("C1", "cap_mim_m3_1", 10.0, 10.0, "a", "b")
     with pytest.raises(mismatch.MismatchError, match="no mismatch model for a capacitor"):
         mismatch.probed(capacitor)
+
+
+def test_candidate_sizes_from_the_options():
+    import argparse
+    from sunlay.analysis import predict
+    parser = argparse.ArgumentParser()
+    predict.size_options(parser)
+    core_params, params = predict.sizes(parser.parse_args(
+        ["--set", "m3p=1.68:0.5:4", "--replica-area", "M7n:2", "--irep-area", "1"]))
+    assert core_params.m3p.series == 1 and params.replica_area == (("M7n", 2),)
+    assert params.irep_area == 1
+    # without the options, the block's own sizing
+    core_params, params = predict.sizes(parser.parse_args([]))
+    assert core_params.m3p.series == 2 and params.irep_area == 2
+    for words, match in ((["--replica-area", "M7n"], "area not understood"),
+                         (["--replica-area", "M7n:x"], "area not understood"),
+                         (["--irep-area", "0"], "factor 0"),
+                         (["--set", "m3p=1:0.5:4:2:2"], "override not understood")):
+        with pytest.raises(ValueError, match=match):
+            predict.sizes(parser.parse_args(words))

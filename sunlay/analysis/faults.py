@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sunlay import sim
-from sunlay.analysis import hand, mismatch, report
+from sunlay.analysis import hand, predict as candidate, report
 from sunlay.blocks.ota import bias, core
 from sunlay.characterisation import study, sweep
 from sunlay.circuit import Circuit
@@ -61,18 +61,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.faults")
     parser.add_argument("--out", default="build/runs/faults")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
-                        help="the replica's arrays, in place of the block's own")
-    parser.add_argument("--irep-area", type=int, default=None)
-    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF[:SERIES]",
-                        help="core devices in place of the block's own")
+    candidate.size_options(parser)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    from sunlay.analysis.predict import sizing
     try:
-        params = mismatch.bias_params(args.replica_area, args.irep_area)
-        core_params = sizing(args.set)
-    except (mismatch.MismatchError, ValueError) as error:
+        core_params, params = candidate.sizes(args)
+    except ValueError as error:
         parser.error(str(error))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {c: pool.submit(predict, c, Path(args.out) / c, params, core_params)

@@ -19,12 +19,13 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
 from sunlay import sim
+from sunlay.analysis import predict as candidate
 from sunlay.blocks.ota import bias
 from sunlay.characterisation import study, sweep
 from sunlay.circuit import Circuit, spice_plain
@@ -133,14 +134,14 @@ def _between(text, first, last):
     return lines[begin:end + 1]
 
 
-def ways_in(read, sane, label, indent):
-    """Control lines that try each way in to an operating point in turn until it lies
-    near the unstepped one, and fail after the last."""
+def ways_in(ways, read, sane, label, indent):
+    """Control lines that try each way in to an operating point in turn, with the shared
+    block's own optran settings, until it lies near the unstepped one, and fail after
+    the last."""
     lines = ["let sens_try = 0", "let sens_ok = 0", "while sens_ok < 1"]
-    for way, settings in enumerate(("0 1 1 1u 10m 1m", "0 0 0 1u 10m 2m", "0 0 0 1u 30m 3m",
-                                    "0 0 0 0.2u 3m 300u")):
-        lines += [f"  if sens_try = {way}", f"    optran {settings}", "  end"]
-    lines += ["  if sens_try > 3",
+    for way, settings in enumerate(ways):
+        lines += [f"  if sens_try = {way}", f"    {settings}", "  end"]
+    lines += [f"  if sens_try > {len(ways) - 1}",
               f"    echo \"Error: no operating point near the unstepped one {label}\"",
               "    quit 1", "  end",
               # a failed op leaves no plot, so vmid stays at zero and the try is refused
@@ -156,6 +157,9 @@ def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
     setup = _between(sweep_text, ".options", ".nodeset v(xdut.t5)")
     operating_point = _between(sweep_text, "* proven operating point begins",
                                "* proven operating point ends")
+    ways = [line.strip() for line in operating_point if line.strip().startswith("optran ")]
+    if not ways:
+        raise MismatchError("the shared operating-point block has no way in")
     lines = ["Mismatch sensitivities of gain_boosted_ota, written by sunlay.analysis.mismatch",
              sim.models(corner), ".param vdd=1.8", f".include {Path(netlist_path).resolve()}",
              "Vm vin vout dc 0 ac 1", "Im 0 vin dc 0 ac 0", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
@@ -230,14 +234,16 @@ def deck(corner, netlist_path, devices, irep_drains, target, step=STEP):
     lines += ["  if sens_done > 0"]
     for index, step_value in ((1, step), (0, -step)):
         lines += [f"    let vmid = sens_vmid[{index}]", f"    let istack = sens_stack[{index}]",
-                  f"    let iirep = sens_irep[{index}]", f"    echo \"sens $dev {step_value:.6g} {row}\""]
+                  f"    let iirep = sens_irep[{index}]",
+                  f"    echo \"sens $dev {step_value:.6g} {row}\""]
     lines += ["  end"]
     lines += ["  if sens_done < 1", f"    foreach step {step:.6g} {-step:.6g}",
               "      alter v.xdut.vmm_$dev dc = $step"]
-    lines += ways_in(read, sane, "with $dev at $step", "      ")
+    lines += ways_in(ways, read, sane, "with $dev at $step", "      ")
     lines += [f"      echo \"sens $dev $step {row}\"", "    end",
               "    alter v.xdut.vmm_$dev dc = 0", "  end", "end"]
-    lines += ways_in(read, sane, "at the end", "") + [f"echo \"sens base - {row}\"", ".endc", ".end"]
+    lines += ways_in(ways, read, sane, "at the end", "")
+    lines += [f"echo \"sens base - {row}\"", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -389,14 +395,14 @@ def iq_slope(table):
 
 
 def pick(ireps, target):
-    """Calibration's code in each draw: irep nearest the target in ratio, the lower code on
-    a tie. ireps holds one row of the codes' irep for each draw."""
-    ireps = numpy.asarray(ireps, dtype=float)
-    if ireps.ndim != 2 or not ireps.size:
+    """Calibration's code in each draw, by the sweep's own rule. ireps holds one row of
+    the codes' irep for each draw."""
+    if not len(ireps):
         raise MismatchError("no irep to pick a code from")
-    if target <= 0 or (ireps <= 0).any():
-        raise MismatchError("an irep or the target is not positive")
-    return numpy.argmin(numpy.abs(numpy.log(ireps / target)), axis=1)
+    try:
+        return numpy.array([sweep.pick(list(row), target) for row in ireps])
+    except sweep.SweepError as error:
+        raise MismatchError(str(error)) from None
 
 
 def least_in_groups(values, size=GROUP):
@@ -489,30 +495,6 @@ def run(corner, folder, block=None, target=sweep.STACK_TARGET * sweep.IREP_SHARE
     return block, session, devices(block, session)
 
 
-def areas(items):
-    """(core device, k) pairs from DEVICE:K words."""
-    found = []
-    for item in items:
-        try:
-            name, side = item.split(":")
-            found.append((name, int(side)))
-        except ValueError:
-            raise MismatchError(f"area not understood: {item!r}, give DEVICE:K") from None
-    return tuple(found)
-
-
-def bias_params(replica_area=None, irep_area=None):
-    """The block's BiasParams, with the replica's arrays and the irep copy's side given
-    as DEVICE:K words and a side, where they are given."""
-    params = bias.BiasParams()
-    if replica_area is not None:
-        params = replace(params, replica_area=areas(replica_area))
-    if irep_area is not None:
-        params = replace(params, irep_area=irep_area)
-    params.validate()
-    return params
-
-
 def report(corner, session, rows, found, core_names, top=12):
     """The corner's lines: the prediction, each group's share, the largest devices' shares
     and the code table."""
@@ -548,11 +530,7 @@ def report(corner, session, rows, found, core_names, top=12):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.mismatch")
     parser.add_argument("--corners", nargs="+", default=["tt", "fs"])
-    parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
-                        help="the replica's arrays, in place of the block's own")
-    parser.add_argument("--irep-area", type=int, default=None)
-    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF[:SERIES]",
-                        help="core devices in place of the block's own")
+    candidate.size_options(parser)
     parser.add_argument("--out", default="build/runs/mismatch")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--report")
@@ -560,12 +538,10 @@ def main(argv=None):
     unknown = [c for c in args.corners if c not in study.CORNERS]
     if unknown:
         parser.error(f"unknown corner {unknown[0]}")
-    from sunlay.analysis.predict import sizing
     try:
-        params = bias_params(args.replica_area, args.irep_area)
-        core_params = sizing(args.set)
+        core_params, params = candidate.sizes(args)
         block = bias.circuit(core_params=core_params, params=params)
-    except (MismatchError, ValueError) as error:
+    except ValueError as error:
         parser.error(str(error))
     core_names = {d.name for d in bias.core.circuit(bias.core.BLOCK_CORE).devices}
     target = sweep.STACK_TARGET * sweep.IREP_SHARE
@@ -574,7 +550,8 @@ def main(argv=None):
     lines = [f"Written by python -m sunlay.analysis.mismatch {' '.join(argv or sys.argv[1:])}, at "
              f"{study._revision()}.",
              f"\nCore devices set {' '.join(args.set) or 'as the block has them'}; replica arrays "
-             f"{list(params.replica_area) or 'none'}; irep copy side {params.irep_area}. Steps of {STEP * 1e3:g} mV at each gate; {DRAWS} linear draws "
+             f"{list(params.replica_area) or 'none'}; irep copy side {params.irep_area}. Steps "
+             f"of {STEP * 1e3:g} mV at each gate; {DRAWS} linear draws "
              f"with seed {SEED} through the code table, calibration aiming irep at "
              f"{target * 1e9:.2f} nA."]
     status = 0

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from sunlay.analysis import hand, mismatch
+from sunlay.analysis import hand
 from sunlay.blocks.ota import bias, core
 from sunlay.characterisation import study, sweep
 from sunlay.blocks.ota.core import Size
@@ -36,6 +36,38 @@ def sizing(overrides):
     return replace(core.BLOCK_CORE, **changes)
 
 
+def areas(items):
+    """(core device, k) pairs from DEVICE:K words."""
+    found = []
+    for item in items:
+        try:
+            name, side = item.split(":")
+            found.append((name, int(side)))
+        except ValueError:
+            raise ValueError(f"area not understood: {item!r}, give DEVICE:K") from None
+    return tuple(found)
+
+
+def size_options(parser):
+    """The options that give a candidate's sizes in place of the block's own."""
+    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF[:SERIES]",
+                        help="core devices in place of the block's own")
+    parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
+                        help="the replica's arrays, in place of the block's own")
+    parser.add_argument("--irep-area", type=int, default=None)
+
+
+def sizes(args):
+    """(core parameters, bias parameters) of the candidate that the options give."""
+    params = bias.BiasParams()
+    if args.replica_area is not None:
+        params = replace(params, replica_area=areas(args.replica_area))
+    if args.irep_area is not None:
+        params = replace(params, irep_area=args.irep_area)
+    params.validate()
+    return sizing(args.set), params
+
+
 def predict(corner, params, folder, bias_params=bias.BiasParams()):
     block = bias.circuit(core_params=params, params=bias_params)
     codes = sweep.run(corner, folder, circuit=block)
@@ -54,17 +86,13 @@ def predict(corner, params, folder, bias_params=bias.BiasParams()):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.predict")
-    parser.add_argument("--set", nargs="*", default=[], metavar="DEVICE=W:L:NF[:SERIES]")
+    size_options(parser)
     parser.add_argument("--out", default="build/runs/predict")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--replica-area", nargs="*", default=None, metavar="DEVICE:K",
-                        help="the replica's arrays, in place of the block's own")
-    parser.add_argument("--irep-area", type=int, default=None)
     args = parser.parse_args(argv)
     try:
-        params = sizing(args.set)
-        bias_params = mismatch.bias_params(args.replica_area, args.irep_area)
-    except (ValueError, mismatch.MismatchError) as error:
+        params, bias_params = sizes(args)
+    except ValueError as error:
         parser.error(str(error))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = {c: pool.submit(predict, c, params, Path(args.out) / c, bias_params)

@@ -117,16 +117,6 @@ def expanded(params, name="ota_core"):
     return c
 
 
-def drain_unit(params, device):
-    """The unit at the drain of a device's first chain, and the number of chains: where a
-    device in series is read, its unit there stands for a chain."""
-    size = getattr(params, device.lower())
-    if size.series == 1:
-        return device, 1
-    first = "" if size.nf == 1 else "_0"
-    return f"{device}{first}_{size.series - 1}", size.nf
-
-
 def circuit(params, name="ota_core"):
     """The core with one device for each name: W over its chains and L over its units in
     series, the long device it stands for. expanded() draws its units."""
