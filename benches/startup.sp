@@ -29,8 +29,8 @@ Shold vwp held hold 0 holder
 .options noopiter rshunt=1e15 method=gear
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(vwp)=1.1
-.nodeset v(xdut.t0)=0.18 v(xdut.t1)=0.258 v(xdut.t2)=0.336 v(xdut.t3)=0.414 v(xdut.t4)=0.492
-.nodeset v(xdut.t5)=0.57 v(xdut.t6)=0.648 v(xdut.t7)=0.726 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
+.nodeset v(xdut.t0)=0.447 v(xdut.t1)=0.502 v(xdut.t2)=0.557 v(xdut.t3)=0.612 v(xdut.t4)=0.667
+.nodeset v(xdut.t5)=0.722 v(xdut.t6)=0.777 v(xdut.t7)=0.832 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
 
 .control
 set num_threads=1

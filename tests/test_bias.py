@@ -100,7 +100,7 @@ def test_irep_copies_a_quarter_of_the_replica_stack():
     ({"taps": (0.18, 0.258, 0.25, 0.414, 0.492, 0.57, 0.648, 0.726)}, "do not rise"),
     ({"taps": (0.18, 0.258, 0.336, 0.414, 0.492, 0.57, 0.648, 0.9)}, "outside 0 to V_cm"),
     ({"vbn": 0.0}, "vbn 0.0 V lies outside"),
-    ({"vb5n": 0.57}, "two taps at one voltage"),
+    ({"vb5n": 0.612}, "two taps at one voltage"),
     ({"replica": 1}, "ratio 1"),
     ({"pair": Size(0.41, 1.0)}, "difftap.2"),
     ({"tail": Size(0.5, 0.145)}, "poly.1a"),
@@ -274,8 +274,7 @@ def test_prediction_overrides():
 
 def test_per_bit_check_edges():
     from sunlay.characterisation import calibration
-    windows = ((1.25, 1.70), (1.70, 2.60), (3.20, 5.50))
-    for bit, (low, high) in enumerate(windows):
+    for bit, (low, high) in enumerate(calibration.WINDOWS):
         for step, flagged in ((low * 1.001, False), (low * 0.999, True), (high * 0.999, False),
                               (high * 1.001, True)):
             ireps = [1.0] * 8
@@ -288,7 +287,7 @@ def test_per_bit_check_edges():
 
 def test_per_bit_check_of_a_stuck_bit_and_a_railed_corner():
     from sunlay.characterisation import calibration
-    ireps = [1.45 ** (k & 3) for k in range(8)]
+    ireps = [1.33 ** (k & 3) for k in range(8)]
     lines, ok = calibration.verdict(calibration.check(codes_with(ireps)))
     assert not ok and lines[2].startswith("trim2 stuck or wrong: step 1.00")
     lines, ok = calibration.verdict(calibration.check(codes_with(ireps, railed=range(8))))

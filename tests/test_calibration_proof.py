@@ -77,8 +77,8 @@ def lines(codes):
 
 
 def test_picks_of_calibration_and_of_the_sweep():
-    codes = [dict(GOOD, irep=43.75e-9 * 1.4 ** (k - 3), stack=1.4e-6 * 1.4 ** (k - 5))
-             for k in range(8)]
+    codes = [dict(GOOD, irep=proof.IREP_TARGET * 1.4 ** (k - 3),
+                  stack=proof.STACK_TARGET * 1.4 ** (k - 5)) for k in range(8)]
     codes[5]["gain"] = 79.0
     calibrated, swept, meeting = proof.picks(proof.parse(lines(codes)), proof.rows(LIMITS))
     assert calibrated == 3 and 5 not in meeting and swept in (4, 6)

@@ -44,9 +44,9 @@ def test_series_units_capacitors_and_named_pairs_get_their_forms():
     regions = floorplan.region_circuits()
     replica = floorplan.device_strips(regions["replica and irep copy"].devices)
     stacks = [spec for spec, _ in replica if None in spec.regions]
-    # RM4n, RM8n, two chains of RM1p and four of RM1n in two; RM5n, RM6p, two chains of
-    # RM3n and two of the irep copy in four; three chains of RM3p in six
-    assert sorted(len(spec.gates) for spec in stacks) == [2] * 8 + [4] * 6 + [6] * 3
+    # RM4n, RM8n, two chains of RM1p and four of RM1n in two; RM5n, two chains of RM3n
+    # and two of the irep copy in four; three chains of RM3p in six; RM6p in eight
+    assert sorted(len(spec.gates) for spec in stacks) == [2] * 8 + [4] * 5 + [6] * 3 + [8]
     caps = floorplan.device_strips(regions["capacitors"].devices)
     assert len(caps) == 5 and not any(spec.dummies for spec, _ in caps)
     servo = floorplan.device_strips(regions["servo amplifier"].devices, floorplan.COMBINE["servo amplifier"])

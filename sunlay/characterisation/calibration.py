@@ -13,7 +13,7 @@ from pathlib import Path
 from sunlay.characterisation import study, sweep
 
 # least and greatest step of irep for each bit (trim0, trim1, trim2)
-WINDOWS = ((1.25, 1.70), (1.70, 2.60), (3.20, 5.50))
+WINDOWS = ((1.15, 1.55), (1.50, 2.15), (2.60, 3.90))
 
 
 def check(codes, windows=WINDOWS):

@@ -12,6 +12,9 @@ from pathlib import Path
 
 from sunlay import sim
 from sunlay.characterisation import study
+from sunlay.characterisation.sweep import IREP_SHARE, STACK_TARGET
+
+IREP_TARGET = STACK_TARGET * IREP_SHARE
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
 FIGURES = ("cal_code", "cal_stack_ua", "meeting_codes", "sweep_code", "sweep_stack_ua", "agree")
@@ -67,8 +70,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     lines = [f"Written by python -m sunlay.characterisation.proof {' '.join(argv or sys.argv[1:])}, "
              f"at {study._revision()}.",
-             "\nCalibration's code (irep nearest 43.75 nA in ratio) and the sweep's code (among the "
-             "codes that meet every binding row, the main stack nearest 1.4 uA in ratio)\n",
+             f"\nCalibration's code (irep nearest {IREP_TARGET * 1e9:.2f} nA in ratio) and the "
+             "sweep's code (among the codes that meet every binding row, the main stack nearest "
+             f"{STACK_TARGET * 1e6:.3f} uA in ratio)\n",
              "| corner | run | calibration's code | its stack (uA) | codes meeting every row "
              "| sweep's code | its stack (uA) | agree |", "|" + "---|" * 8]
     misses, total = [], 0

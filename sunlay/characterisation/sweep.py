@@ -17,16 +17,15 @@ from pathlib import Path
 from sunlay import sim
 from sunlay.analysis import hand
 from sunlay.blocks.ota import bias
-from sunlay.characterisation import study
+from sunlay.characterisation import study, target
 from sunlay.circuit import spice_plain
 from sunlay.tech import sky130
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "sweep.sp"
 CODES = 8
-# the stack current that calibration aims for, and irep's share of it: a quarter of the
-# replica, which is an eighth of the core
-STACK_TARGET = 1.4e-6
-IREP_SHARE = 1 / 32
+# the stack current that calibration aims for, and irep's share of it
+STACK_TARGET = target.STACK_TARGET * 1e-6
+IREP_SHARE = target.IREP_SHARE
 VMID = 0.9
 VMID_WINDOW = 0.030
 IQ_MAX = 7.2e-6
@@ -45,6 +44,8 @@ DEVICES = CORE + SERVO
 CODE_LINE = re.compile(r"^code (\d+) (.*)$")
 # the replica's branch currents the bench reads, by the core device each copies
 REPLICA_READS = {"rstack": "M1n", "r2n": "M2n", "r7n": "M7n", "r2p": "M2p", "r5p": "M5p", "r6p": "M6p"}
+# and the main core's, which may be drawn in series too
+MAIN_READS = {"istack": "M1n", "i2n": "M2n", "i7n": "M7n", "i2p": "M2p", "i5p": "M5p", "i6p": "M6p"}
 
 
 class SweepError(RuntimeError):
@@ -193,16 +194,51 @@ def checks(code):
     }
 
 
-def replica_read(circuit, device):
-    """The current of the replica's copy of a core device: the sum over its chains,
-    each read at its lowest unit."""
-    units = [d for d in circuit.devices
-             if d.name == "R" + device or d.name.startswith(f"R{device}_")]
-    lowest = [d for d in units if not d.net("s").startswith(f"R{device}_")]
+def reach(codes):
+    """The target's reach check at one corner: the reasons it fails, none if it holds."""
+    try:
+        return target.reach([c.irep for c in codes], STACK_TARGET * IREP_SHARE, target.SIGMA)
+    except target.TargetError as error:
+        return [str(error)]
+
+
+def near_steps(codes, marked):
+    """irep's steps from the code below the marked one and to the code above it."""
+    ireps = [c.irep for c in codes]
+    return [ireps[k + 1] / ireps[k] for k in (marked - 1, marked) if 0 <= k < len(ireps) - 1]
+
+
+def iq_line(codes, marked):
+    """I_Q as outside + slope x stack, from the marked code and the one above it (or below
+    it at the top code): (outside in A, slope)."""
+    k = marked if marked < len(codes) - 1 else marked - 1
+    low, high = codes[k], codes[k + 1]
+    slope = (high.iq - low.iq) / (high.istack - low.istack)
+    return low.iq - slope * low.istack, slope
+
+
+def replica_read(circuit, device, prefix="R"):
+    """The current of the replica's copy of a core device (or with no prefix, of the core
+    device itself): the sum over its chains, each read at its lowest unit."""
+    name = prefix + device
+    units = [d for d in circuit.devices if d.name == name or d.name.startswith(f"{name}_")]
+    lowest = [d for d in units if not d.net("s").startswith(f"{name}_")]
     if not lowest:
-        raise SweepError(f"the block has no replica of {device}")
+        raise SweepError(f"the block has no {'replica of ' if prefix else ''}{device}")
     return " + ".join(f"@m.xdut.x{d.name.lower()}.m{sky130.DEVICES[d.model]['spice']}[id]"
                       for d in lowest)
+
+
+def well_read(circuit):
+    """The current into the p-well of M2n and its replica, forward positive: the bulk
+    currents of every unit of both."""
+    units = [d for d in circuit.devices if d.name in ("M2n", "RM2n")
+             or d.name.startswith(("M2n_", "RM2n_"))]
+    if not any(d.name.startswith("M2n") for d in units) or not any(
+            d.name.startswith("RM2n") for d in units):
+        raise SweepError("the block has no M2n or no replica of it")
+    return " + ".join(f"@m.xdut.x{d.name.lower()}.m{sky130.DEVICES[d.model]['spice']}[{field}]"
+                      for d in units for field in ("ibs", "ibd"))
 
 
 def adapt(text, circuit):
@@ -214,6 +250,10 @@ def adapt(text, circuit):
         words = line.split()
         if len(words) > 2 and words[0] == "let" and words[1] in REPLICA_READS:
             lines[k] = f"  let {words[1]} = {replica_read(circuit, REPLICA_READS[words[1]])}"
+        if len(words) > 2 and words[0] == "let" and words[1] == "iwell":
+            lines[k] = f"  let iwell = {well_read(circuit)}"
+        if len(words) > 2 and words[0] == "let" and words[1] in MAIN_READS:
+            lines[k] = f"  let {words[1]} = {replica_read(circuit, MAIN_READS[words[1]], '')}"
         if words[:2] in (["set", "nfets"], ["set", "pfets"]):
             lines[k] = " ".join(reads.get(word, word) for word in words)
     return "\n".join(lines) + "\n"
@@ -306,6 +346,9 @@ def main(argv=None):
     step_lines = ["| corner | trim0 | trim1 | trim2 |", "|---|---|---|---|"]
     iq_lines = ["| corner | code | I_Q from the pins (uA) | sum of the branches by hand (uA) |",
                 "|---|---|---|---|"]
+    reach_lines = ["| corner | code | irep over its aim | steps below and above | well at code 7 (pA) "
+                   "| reach |", "|---|---|---|---|---|---|"]
+    nearby, ff_line = {}, None
     for job in jobs:
         corner, temp = job
         label = corner if temp == 27 else f"{corner} at {temp} C"
@@ -321,8 +364,16 @@ def main(argv=None):
             continue
         c = codes[marked]
         own = checks(c)
-        if not 1 <= marked <= CODES - 2:
-            own["code"] = False
+        problems = reach(codes)
+        if problems:
+            own["reach"] = False
+            status = 1
+        reach_lines.append(f"| {corner} | {marked} | {c.irep / (STACK_TARGET * IREP_SHARE):.3f} "
+                           f"| {', '.join(f'{x:.3f}' for x in near_steps(codes, marked))} "
+                           f"| {codes[-1].iwell * 1e12:.1f} | {'; '.join(problems) or 'holds'} |")
+        nearby[corner] = near_steps(codes, marked)
+        if corner == "ff":
+            ff_line = iq_line(codes, marked) + (c.istack * IREP_SHARE / c.irep,)
         study_checks, headroom, _, poles = core_checks(c, circuit_core)
         failed = [name for name, ok in {**own, **study_checks}.items() if not ok]
         summary.append(
@@ -339,7 +390,22 @@ def main(argv=None):
              "\nStep of irep for each bit, over every pair of codes that differ in that bit "
              "alone, where the servo holds at both\n", "\n".join(step_lines),
              "\nI_Q from the pins against a hand sum of the branch currents at the marked code\n",
-             "\n".join(iq_lines)]
+             "\n".join(iq_lines),
+             f"\nThe target's reach: the marked code keeps a code beyond it on each side, and a "
+             f"replica {target.SPREAD} sigma ({target.SIGMA}) high or low still finds a code\n",
+             "\n".join(reach_lines)]
+    if nearby:
+        name, largest_step = target.greatest((c, max(v)) for c, v in nearby.items() if v)
+        text.append(f"\nLargest step beside a marked code: {largest_step:.3f} at {name}")
+    if ff_line:
+        outside, slope, share = ff_line
+        room = target.cap(outside * 1e6, slope)
+        pick_top = target.largest(STACK_TARGET * 1e6, target.STEP, target.SIGMA) * share
+        text.append(f"I_Q at ff: {outside * 1e6:.3f} uA outside the stack and {slope:.3f} per uA "
+                    f"of it, which leaves {room:.3f} uA of stack under {target.IQ_LIMIT:g} uA; "
+                    f"the largest stack that calibration can pick there is {pick_top:.3f} uA "
+                    f"({share:.3f} of the stack irep stands for), so the budget "
+                    f"{'holds' if pick_top <= room else 'is MISSED'}")
     sim.publish(text, args.report)
     return status
 

@@ -33,7 +33,9 @@ def _default(w, l, nf=1):
 class BiasParams:
     vcm: float = 0.9  # V_cm the fractions are set for
     ladder_ua: float = 0.1
-    taps: tuple = (0.18, 0.258, 0.336, 0.414, 0.492, 0.57, 0.648, 0.726)
+    # 55 mV apart, about 1.33 times in stack current a code, with fs one code below the
+    # top (design note "Target and trim")
+    taps: tuple = (0.447, 0.502, 0.557, 0.612, 0.667, 0.722, 0.777, 0.832)
     vbn: float = 0.635
     vb5n: float = 0.60
     replica: int = 8
@@ -49,7 +51,7 @@ class BiasParams:
     # servo amplifier
     pair: Size = _default(4.0, 1.0)
     mirror: Size = _default(1.0, 2.0)
-    tail: Size = _default(0.5, 4.0)
+    tail: Size = _default(0.5, 8.0)
     # MOS capacitors on vwp, vbn, vb5n, vwn and the replica's output
     cap_vwp: Size = _default(10.0, 12.0)
     cap_vbn: Size = _default(10.0, 12.0)
@@ -210,7 +212,8 @@ def irep_copy(c, core_params, ratio, k=1):
 def circuit(core_params=core.BLOCK_CORE, params=BiasParams(), name="gain_boosted_ota"):
     params.validate()
     core_params.validate()
-    if core_params.p_gates != "vcm" or core_params.shifter != "body" or core_params.n_body != "port":
+    if (core_params.p_gates not in ("vcm", "split") or core_params.shifter != "body"
+            or core_params.n_body != "port"):
         raise ValueError("block: the core must be the body candidate with its p-well on vwn and "
                          "its PMOS loads on vcm")
     c = Circuit(name, ports=list(PORTS))

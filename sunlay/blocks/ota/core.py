@@ -17,8 +17,10 @@ PORTS = ["vin", "vout", "vbn", "vbp", "vb5n", "vb6p", "vdd", "vss"]
 WELL_PORT = {"body": "vwp"}
 # N-follower p-well tie, its source or the trim's port
 N_BODIES = ("source", "port")
-# PMOS load gates, each on a port of its own (the study) or both on vcm (the block)
-P_GATES = ("ports", "vcm")
+# PMOS load gates: each on a port of its own (the study), both on vcm, or M3p's on vcm
+# and the N booster's load M6p on vb5n, where its V_SG of about 1.2 V puts it near strong
+# inversion and its current moves about 2 times over the corners instead of 9 (the block)
+P_GATES = ("ports", "vcm", "split")
 # widest follower finger the wells fit, um
 FOLLOWER_FINGER_MAX = 10.0
 
@@ -123,10 +125,12 @@ def circuit(params, name="ota_core"):
     params.validate()
     ports = list(PORTS)
     vbp, vb6p = "vbp", "vb6p"
-    if params.p_gates == "vcm":
+    if params.p_gates in ("vcm", "split"):
         ports = [port for port in ports if port not in ("vbp", "vb6p")]
         ports.insert(ports.index("vb5n"), "vcm")
         vbp = vb6p = "vcm"
+        if params.p_gates == "split":
+            vb6p = "vb5n"
     if params.shifter in WELL_PORT:
         ports.insert(-2, WELL_PORT[params.shifter])
     if params.n_body == "port":
@@ -166,12 +170,15 @@ def circuit(params, name="ota_core"):
 
 
 # The block's core. Every device is drawn as unit fingers, so that the replica can take an
-# eighth of it, and the PMOS loads' gates sit on vcm, at L = 0.5 um, where a fixed V_SG
-# of 0.9 V gives them a useful current.
+# eighth of it. M3p's gate sits on vcm, at L = 0.5 um, where a fixed V_SG of 0.9 V gives
+# it a useful current. M6p's sits on vb5n, one long unit near strong inversion, so that
+# the N booster's current moves about 2 times over the corners and not 9 (sizing B1,
+# design note "Target and trim"). M1n and M2n are narrower than at sizing A4 and M2n
+# shorter, for less capacitance on gn, and the pre-shifter carries two thirds as much.
 BLOCK_CORE = CoreParams(
-    shifter="body", n_body="port", p_gates="vcm",
-    m1n=Size(112.0, 0.35, 16), m4n=Size(24.0, 0.5, 4), m1p=Size(32.0, 0.35, 8),
-    m4p=Size(48.0, 0.5, 8), m2n=Size(48.0, 0.5, 8), m3n=Size(2.0, 1.0, 4),
-    m2p=Size(24.0, 0.18, 8), m3p=Size(3.36, 0.5, 8, 2), m7n=Size(6.0, 0.5, 8),
-    m8n=Size(2.0, 6.0, 4), m5p=Size(4.0, 0.15, 8), m5n=Size(1.0, 4.0, 2),
-    m6n=Size(4.0, 0.5, 8), m6p=Size(1.0, 0.5, 2))
+    shifter="body", n_body="port", p_gates="split",
+    m1n=Size(96.0, 0.35, 16), m4n=Size(24.0, 0.5, 4), m1p=Size(32.0, 0.35, 8),
+    m4p=Size(48.0, 0.5, 8), m2n=Size(40.0, 0.35, 8), m3n=Size(2.0, 1.0, 4),
+    m2p=Size(24.0, 0.18, 8), m3p=Size(3.36, 0.5, 8, 2), m7n=Size(4.0, 0.5, 8),
+    m8n=Size(2.0, 9.0, 4), m5p=Size(4.0, 0.15, 8), m5n=Size(1.0, 4.0, 2),
+    m6n=Size(4.0, 0.5, 8), m6p=Size(0.42, 8.0, 1))

@@ -1,0 +1,187 @@
+"""Calibration's target from the unity-gain row, and the reach of the trim's codes.
+
+The target is set at the worst corner, (2.3 MHz / k_slow) x sqrt(step) x exp(2.8 sigma):
+the nearest code in ratio leaves up to the square root of one step, and the least of 200
+mismatch samples lies about 2.8 sigma of ln(I_stack / irep) low. The same rule gives the
+largest stack that calibration can pick, which the I_Q budget at ff must pay for. The
+code sweep's reach check refuses taps that leave a corner's code at an end.
+"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+# the unity-gain frequency that the sizing keeps before extraction, MHz
+UGB_KEPT = 2.3
+# sigmas from the mean to the least of 200 samples
+SPREAD = 2.8
+# the specification's limit on I_Q, uA
+IQ_LIMIT = 8.0
+
+
+# The block's terms, each from the run named in the design note "Target and trim". irep
+# copies a quarter of the replica, an eighth of the core, but the main stack carries
+# STACK_PER_IREP times irep at tt, not 32. K_SLOW is the least unity-gain frequency over
+# the corners per uA of the stack that irep stands for (STACK_PER_IREP irep), STEP the
+# largest step of irep beside a corner's calibrated code, SIGMA the mismatch model's
+# greatest sigma of ln(I_stack / irep).
+STACK_PER_IREP = 29.8
+K_SLOW = 1.978
+STEP = 1.375
+SIGMA = 0.1004
+IREP_SHARE = 1 / STACK_PER_IREP
+
+
+class TargetError(ValueError):
+    """Terms or currents that give no target or no reach."""
+
+
+def _positive(**terms):
+    for name, value in terms.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise TargetError(f"{name} must be a positive number, not {value!r}")
+
+
+def _sigma(sigma):
+    if not isinstance(sigma, (int, float)) or not math.isfinite(sigma) or sigma < 0:
+        raise TargetError(f"sigma must be a number of at least 0, not {sigma!r}")
+
+
+def target(k_slow, step, sigma, ugb=UGB_KEPT, spread=SPREAD):
+    """Stack target (uA) from k_slow (MHz per uA), the trim's step and sigma."""
+    _positive(k_slow=k_slow, step=step, ugb=ugb, spread=spread)
+    _sigma(sigma)
+    if step <= 1:
+        raise TargetError(f"step {step} must be over 1")
+    return ugb / k_slow * math.sqrt(step) * math.exp(spread * sigma)
+
+
+def largest(stack_target, step, sigma, spread=SPREAD):
+    """The largest stack (uA) that calibration can pick: a code half a step over the
+    target in ratio, in a sample whose replica reads spread sigma low."""
+    _positive(stack_target=stack_target, step=step)
+    _sigma(sigma)
+    if step <= 1:
+        raise TargetError(f"step {step} must be over 1")
+    return stack_target * math.sqrt(step) * math.exp(spread * sigma)
+
+
+def cap(outside, slope, limit=IQ_LIMIT):
+    """The largest stack (uA) that I_Q = outside + slope x stack leaves under the limit."""
+    _positive(slope=slope, limit=limit)
+    if outside >= limit:
+        raise TargetError(f"the current outside the stack, {outside} uA, is already over {limit} uA")
+    return (limit - outside) / slope
+
+
+def least(values):
+    """The least of (name, value) pairs, as (name, value)."""
+    values = list(values)
+    if not values:
+        raise TargetError("no values to take the least of")
+    for name, value in values:
+        _positive(**{str(name): value})
+    return min(values, key=lambda pair: pair[1])
+
+
+def greatest(values):
+    """The greatest of (name, value) pairs, as (name, value)."""
+    values = list(values)
+    if not values:
+        raise TargetError("no values to take the greatest of")
+    for name, value in values:
+        _positive(**{str(name): value})
+    return max(values, key=lambda pair: pair[1])
+
+
+def nearest(currents, aim):
+    """Index of the current nearest the aim in ratio; on a tie, the lower index."""
+    return min(range(len(currents)), key=lambda k: (abs(math.log(currents[k] / aim)), k))
+
+
+def reach(currents, aim, sigma, spread=SPREAD):
+    """What keeps one corner's codes from serving calibration, as a list of reasons.
+
+    currents are irep at each code in order, aim the irep that calibration aims for. The
+    nominal code must keep a code beyond it on each side, and a sample whose replica reads
+    exp(spread sigma) high or low must still find the target within half a step of an end
+    code, so that calibration is not held at an end."""
+    if len(currents) < 3:
+        raise TargetError(f"{len(currents)} codes, the reach check needs at least 3")
+    _positive(aim=aim)
+    _sigma(sigma)
+    for k, value in enumerate(currents):
+        _positive(**{f"irep at code {k}": value})
+    if any(b <= a for a, b in zip(currents, currents[1:])):
+        raise TargetError(f"irep does not rise with the code: {currents}")
+    top = len(currents) - 1
+    reasons = []
+    code = nearest(currents, aim)
+    if not 1 <= code <= top - 1:
+        reasons.append(f"the nominal code {code} is an end code")
+    low_edge = currents[0] / math.sqrt(currents[1] / currents[0])
+    high_edge = currents[top] * math.sqrt(currents[top] / currents[top - 1])
+    factor = math.exp(spread * sigma)
+    if aim / factor < low_edge:
+        reasons.append(f"a replica {factor:.3f} times high needs a code under code 0 "
+                       f"(aim {aim * 1e9:.2f} nA over {factor:.3f} against "
+                       f"{low_edge * 1e9:.2f} nA)")
+    if aim * factor > high_edge:
+        reasons.append(f"a replica {factor:.3f} times low needs a code over code {top} "
+                       f"(aim {aim * 1e9:.2f} nA times {factor:.3f} against "
+                       f"{high_edge * 1e9:.2f} nA)")
+    return reasons
+
+
+def steps(currents, railed=None):
+    """Ratios of irep between neighbouring codes, leaving out pairs where either code
+    has the servo railed."""
+    railed = railed or [False] * len(currents)
+    return [b / a for a, b, r, s in zip(currents, currents[1:], railed, railed[1:])
+            if not r and not s]
+
+
+# the block's stack target, uA
+STACK_TARGET = round(target(K_SLOW, STEP, SIGMA), 3)
+
+
+SIGMA_LINE = re.compile(r"^\| sigma of ln\(I_stack / irep\) \| ([0-9.]+) \|$")
+
+
+def sigma_from(text):
+    """The largest sigma of ln(I_stack / irep) in a mismatch model report."""
+    found = [float(m.group(1)) for line in text.splitlines() if (m := SIGMA_LINE.match(line.strip()))]
+    if not found:
+        raise TargetError("the mismatch report gives no sigma of ln(I_stack / irep)")
+    return max(found)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.target")
+    parser.add_argument("--k-slow", type=float, required=True,
+                        help="MHz per uA of the stack that irep stands for")
+    parser.add_argument("--step", type=float, required=True)
+    parser.add_argument("--mismatch", default="doc/reports/mismatch.txt")
+    parser.add_argument("--outside-ff", type=float, help="I_Q at ff outside the stack, uA")
+    parser.add_argument("--slope-ff", type=float, help="I_Q at ff per uA of stack")
+    args = parser.parse_args(argv)
+    try:
+        sigma = sigma_from(Path(args.mismatch).read_text())
+        aim = target(args.k_slow, args.step, sigma)
+        top = largest(aim, args.step, sigma)
+    except (OSError, TargetError) as error:
+        print(f"target: {error}")
+        return 2
+    print(f"k_slow {args.k_slow:.3f} MHz/uA, step {args.step:.3f}, sigma {sigma:.4f} "
+          f"({args.mismatch})")
+    print(f"target {aim:.3f} uA, irep {aim * IREP_SHARE * 1e3:.2f} nA; largest pick {top:.3f} uA")
+    if args.outside_ff is not None and args.slope_ff is not None:
+        room = cap(args.outside_ff, args.slope_ff)
+        print(f"I_Q at ff leaves {room:.3f} uA of stack: {'holds' if top <= room else 'MISS'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
