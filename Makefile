@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check passives floorplan calibration-check study hand sweep settle mc mismatch proof clean
+.PHONY: all venv layouts views test pytest ring-check passives floorplan calibration-check study hand sweep settle mc mismatch proof draw clean
 
 all: layouts views
 
@@ -56,6 +56,12 @@ mc: layouts
 	$(PY) -m sunlay.characterisation.mc --samples $(or $(MC_RUNS),500) --corner $(or $(CORNER),tt) \
 		$(if $(filter $(or $(CORNER),tt),tt fs),--model doc/reports/mismatch.txt) \
 		--report doc/reports/mc_$(or $(CORNER),tt).txt
+
+# the loop bench in 40 mismatch samples at each corner against the margins kept before
+# layout, with signoff's own seed or SEED
+draw: layouts
+	$(PY) -m sunlay.characterisation.draw $(if $(SEED),--seed $(SEED)) \
+		--report doc/reports/draw_$(or $(SEED),default).txt
 
 # the mismatch model at tt and fs: each device's share of calibration's error, and its
 # prediction of the code, the calibrated stack, the least UGB and the greatest I_Q

@@ -465,3 +465,18 @@ def test_mc_reads_the_model_and_holds_it():
     assert mc.held_lines(tt, run)[1]
     assert not mc.held_lines(tt, dict(run, stack_sigma=0.1311 / 1.26))[1]
     assert not mc.held_lines(tt, dict(run, code_mean=4.72))[1]
+
+
+@pytest.mark.parametrize("numbered", [[(1, {"cal_stack_ua": 2.1}), (2, {"cal_stack_ua": 2.6})],
+                                      [(2, {"cal_stack_ua": 2.6}), (1, {"cal_stack_ua": 2.1})]])
+def test_mc_largest_stack_in_either_order(numbered):
+    from sunlay.characterisation import mc
+    assert mc.largest_stack(numbered) == (2, 2.6)
+
+
+def test_mc_largest_stack_of_nothing_or_a_bad_current_fails():
+    from sunlay.characterisation import mc
+    with pytest.raises(mc.McError):
+        mc.largest_stack([])
+    with pytest.raises(mc.McError):
+        mc.largest_stack([(1, {"cal_stack_ua": -1.0})])

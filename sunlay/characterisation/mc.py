@@ -17,7 +17,7 @@ from pathlib import Path
 
 from sunlay import sim
 from sunlay.analysis import mismatch
-from sunlay.characterisation import study
+from sunlay.characterisation import study, target
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
 ROOT = Path(__file__).resolve().parents[2]
@@ -127,6 +127,15 @@ def binding_rows(text):
     return bench.rows(text)
 
 
+def largest_stack(numbered):
+    """(sample number, stack current) of the sample with the largest calibrated stack; on
+    a tie, the lower number."""
+    try:
+        return target.greatest((k, s["cal_stack_ua"]) for k, s in numbered)
+    except target.TargetError as error:
+        raise McError(str(error)) from None
+
+
 def misses(samples, rows):
     """(sample number, row name, value) for every figure outside its row's limits."""
     found = []
@@ -201,6 +210,11 @@ def main(argv=None):
             return 1
         compared, held = held_lines(model, found)
         lines += [f"\nThe mismatch model ({args.model}) against this run at {args.corner}\n"] + compared
+    sample, stack = largest_stack(numbered)
+    rule = target.largest(target.STACK_TARGET, target.STEP, target.SIGMA)
+    lines += [f"\nLargest calibrated stack {stack:.3f} uA, in sample {sample}; the target's rule "
+              f"puts the largest that calibration can pick at {rule:.3f} uA of the stack that irep "
+              "stands for"]
     missed = misses(numbered, rows)
     lines += ["\nSamples outside a binding row of the specification, at the calibrated code\n"]
     lines += [f"miss: sample {k} {name} {value:.4g}" for k, name, value in missed] or ["none"]
