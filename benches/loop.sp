@@ -1,6 +1,6 @@
 Loop gain, I_Q and V_mid of gain_boosted_ota at the code that calibration picks
-* Calibration sets every code in turn and keeps the one whose irep lies nearest 60.60 nA
-* (the 1.806 uA target over the 29.8 times irep that the stack carries) in ratio. At that
+* Calibration sets every code in turn and keeps the one whose irep lies nearest 61.81 nA
+* (the 1.848 uA target over the 29.9 times irep that the stack carries) in ratio. At that
 * code the loop is broken at vin and read by Middlebrook's double injection, a voltage and
 * then a current,
 * T = (Tv Ti - 1) / (Tv + Ti + 2), and the operating point gives V_mid and I_Q, which
@@ -17,7 +17,7 @@ Vt2 trim2 0 0
 Xdut vin vout vcm trim0 trim1 trim2 irep vdd vss gain_boosted_ota
 Cload vout 0 2.5p
 .csparam supply={vdd}
-.csparam irep_target=60.60n
+.csparam irep_target=61.81n
 
 * The xhigh_po model's resistance falls at hundreds of volts, so Newton's first step from
 * zero can land on a solution with the ladder far out of range. Starting from gmin

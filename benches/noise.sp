@@ -12,7 +12,7 @@ Vt2 trim2 0 0
 Xdut vin vout vcm trim0 trim1 trim2 irep vdd vss gain_boosted_ota
 Cload vout 0 2.5p
 .csparam supply={vdd}
-.csparam irep_target=60.60n
+.csparam irep_target=61.81n
 
 * The xhigh_po model's resistance falls at hundreds of volts, so Newton's first step from
 * zero can land on a solution with the ladder far out of range. Starting from gmin

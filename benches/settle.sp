@@ -17,7 +17,7 @@ Vt2 trim2 0 0
 Xdut vout vout vcm trim0 trim1 trim2 irep vdd vss gain_boosted_ota
 Cload vout 0 2.5p
 .csparam supply={vdd}
-.csparam irep_target=60.60n
+.csparam irep_target=61.81n
 .csparam fixed_code={code}
 
 * See benches/sweep.sp for why the operating point starts this way. Gear's method

@@ -27,10 +27,10 @@ IQ_LIMIT = 8.0
 # the corners per uA of the stack that irep stands for (STACK_PER_IREP irep), STEP the
 # largest step of irep beside a corner's calibrated code, SIGMA the mismatch model's
 # greatest sigma of ln(I_stack / irep).
-STACK_PER_IREP = 29.8
-K_SLOW = 1.978
-STEP = 1.375
-SIGMA = 0.1004
+STACK_PER_IREP = 29.9
+K_SLOW = 1.965
+STEP = 1.374
+SIGMA = 0.1064
 IREP_SHARE = 1 / STACK_PER_IREP
 
 
