@@ -4,7 +4,7 @@ PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all venv layouts views test pytest ring-check passives floorplan calibration-check study hand sweep settle mc mismatch proof draw clean
+.PHONY: all venv layouts views test pytest ring-check passives floorplan calibration-check study hand sweep settle mc mismatch proof draw temperature clean
 
 all: layouts views
 
@@ -62,6 +62,10 @@ mc: layouts
 draw: layouts
 	$(PY) -m sunlay.characterisation.draw $(if $(SEED),--seed $(SEED)) \
 		--report doc/reports/draw_$(or $(SEED),default).txt
+
+# the span of temperature where every binding row holds, recalibrated, at tt, ff and fs
+temperature: venv
+	$(PY) -m sunlay.characterisation.temperature --jobs $(or $(JOBS),2) --report doc/reports/temperature.txt
 
 # the mismatch model at tt and fs: each device's share of calibration's error, and its
 # prediction of the code, the calibrated stack, the least UGB and the greatest I_Q

@@ -19,10 +19,13 @@ Cload vout 0 2.5p
 * stepping with the ladder's taps and the cores' main nodes set near their values avoids
 * it, and keeps Newton away from a second solution with the output near ground. A
 * shunt of 1e15 ohm on every node (0.5 fA at the wells) keeps gmin stepping from the
-* model's overflow in about one mismatch sample of twenty.
+* model's overflow in about one mismatch sample of twenty. The boosters' nodes are set
+* too, since without them gmin stepping missed about one sample in forty at sizing B1
+* and the transient way in that followed hit the same overflow.
 .options noopiter rshunt=1e15
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(xdut.vwp)=1.1
+.nodeset v(xdut.cp)=1.4 v(xdut.cn)=0.5 v(xdut.g4p)=0.55 v(xdut.g4n)=1.1 v(xdut.rcp)=1.4 v(xdut.rcn)=0.5 v(xdut.rg4p)=0.55 v(xdut.rg4n)=1.1
 .nodeset v(xdut.t0)=0.447 v(xdut.t1)=0.502 v(xdut.t2)=0.557 v(xdut.t3)=0.612 v(xdut.t4)=0.667
 .nodeset v(xdut.t5)=0.722 v(xdut.t6)=0.777 v(xdut.t7)=0.832 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6
 

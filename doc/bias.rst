@@ -24,13 +24,13 @@ Bias generator
 
 **Ladder.** A ladder of the kit's xhigh_po resistor, 0.35 µm wide, runs from vcm to vss and carries about 0.1 µA. Its taps give vbn (0.635 V, the gates of the follower loads M3n and M8n), vb5n (0.60 V, the booster load M5n and the servo's tail) and the eight trim taps, each a fixed fraction of V_cm. Each segment's length is its share of 9 MΩ at 7370 Ω/µm, 1221 µm in all. A ladder of MOS diodes was tried first and dropped. A diode at 80 mV carries about 0.1 nA even in the kit's low-threshold nfet, so eleven of them could not feed a p-well that draws tens of picoamperes, and body effect made their steps run from 26 to 150 mV. The kit's xhigh_po model has a resistance that falls at hundreds of volts, so an operating point found by plain Newton from zero can land on a solution with the ladder's taps hundreds of volts out. Every bench of the block therefore starts with ``.options noopiter`` and a ``.nodeset`` of the taps near their values.
 
-**PMOS loads.** The gates of M3p and M6p sit on vcm, a fixed V_SG of 0.9 V, which is a fraction of one of vdd − V_cm. Both are 0.5 µm long, where that V_SG gives a useful current in fingers of 0.42 µm. No second ladder is needed between vdd and vcm.
+**PMOS loads.** The gate of M3p sits on vcm, a fixed V_SG of 0.9 V, which is a fraction of one of vdd − V_cm. It is 0.5 µm long, where that V_SG gives a useful current in fingers of 0.42 µm. No second ladder is needed between vdd and vcm. From sizing B1 the N booster's load M6p sits on vb5n instead, one unit of 0.42 µm by 8 µm with a V_SG of 1.2 V, near strong inversion, so that its current moves about two times over the corners where on vcm it moved nine times (design note "Target and trim").
 
-**Trim.** The eight taps lie 78 mV apart, from 0.180 to 0.726 V. A binary tree of seven 2:1 transmission-gate multiplexers, driven by trim0 to trim2 and their complements from three inverters, puts one tap on vwn, the p-well of M2n and of the replica's M2n. The tree draws no static current. A higher code raises vwn, lowers M2n's threshold and strengthens the N side. The top tap was lowered from 0.75 V to 0.726 V because M2n's source junction draws 1.13 nA at ff and 70 °C from a 0.74 V tap and 0.85 nA from 0.726 V.
+**Trim.** From sizing B1 the eight taps lie 55 mV apart, from 0.447 to 0.832 V (design note "Target and trim"); before it they lay 78 mV apart, from 0.180 to 0.726 V. A binary tree of seven 2:1 transmission-gate multiplexers, driven by trim0 to trim2 and their complements from three inverters, puts one tap on vwn, the p-well of M2n and of the replica's M2n. The tree draws no static current. A higher code raises vwn, lowers M2n's threshold and strengthens the N side. The top tap was once lowered from 0.75 V to 0.726 V because M2n's source junction draws 1.13 nA at ff and 70 °C from a 0.74 V tap and 0.85 nA from 0.726 V. The top code is used only at fs near 27 °C now, and the note "Target and trim" states the well's current there.
 
 **Replica.** Every core device is drawn as unit fingers, and the replica takes an eighth of each: whole units where the core has eight or more, units in series with a common gate where it has fewer (M4n, M3n, M8n, M5n, M3p and M6p). Five of its devices and the irep copy are square arrays of those units, k chains of k times the units in series, so that they carry the same current with k squared times the gate area: RM7n and RM3p with k = 3, RM3n, RM1p, RM1n and the irep copy with k = 2 (``BiasParams.replica_area`` and ``irep_area``). The main core's M3p is itself 8 chains of two units. The design note "Accuracy of calibration" gives the reason and the cost. The replica's input sits on its output (vrep) with an nfet MOS capacitor of 0.3 pF there, its M2p shares vwp with the core's and its M2n shares vwn.
 
-**Servo.** A five-transistor amplifier compares vrep with vcm and drives vwp, the n-well of both M2p. vrep sits on the mirror's diode side, so vwp rises when the replica's midpoint rises, which weakens the P side and brings the midpoint back. Its tail is an nfet unit of 0.5 µm by 4 µm on vb5n, and an nfet MOS capacitor of 10 µm by 12 µm on vwp sets the servo's dominant pole.
+**Servo.** A five-transistor amplifier compares vrep with vcm and drives vwp, the n-well of both M2p. vrep sits on the mirror's diode side, so vwp rises when the replica's midpoint rises, which weakens the P side and brings the midpoint back. Its tail is an nfet unit of 0.5 µm by 8 µm on vb5n (4 µm before sizing B1), and an nfet MOS capacitor of 10 µm by 12 µm on vwp sets the servo's dominant pole.
 
 **irep.** Two units of the replica's M1n in series, on the replica's M1n gate, copy a quarter of the replica's stack current to irep. irep is therefore a 32nd of the main stack current where the replica follows the core.
 
@@ -39,7 +39,7 @@ Bias generator
 Code sweep
 ----------
 
-``make sweep`` runs ``benches/sweep.sp`` at the five corners and at ff and 70 °C, one ngspice session a corner, with the block in unity feedback, 2.5 pF on vout, vcm at 0.9 V and irep held at 0.9 V. At each code it prints V_mid, the replica's midpoint, vwp, vwn, irep, the main stack current, I_Q as the current entering at vdd, vcm and irep (each counted only where it enters), every follower's current in the core and in the replica, and the current into M2n's p-well. The code whose irep lies nearest 43.75 nA in ratio is marked, as calibration will pick it. That target is a 32nd of a stack of 1.4 µA, so that the target over the square root of one step of 1.4 still leaves about 1.18 µA.
+``make sweep`` runs ``benches/sweep.sp`` at the five corners and at ff and 70 °C, one ngspice session a corner, with the block in unity feedback, 2.5 pF on vout, vcm at 0.9 V and irep held at 0.9 V. At each code it prints V_mid, the replica's midpoint, vwp, vwn, irep, the main stack current, I_Q as the current entering at vdd, vcm and irep (each counted only where it enters), every follower's current in the core and in the replica, and the current into M2n's p-well. The code whose irep lies nearest the target in ratio is marked, as calibration will pick it. Up to sizing A4 that target was 43.75 nA, a 32nd of a stack of 1.4 µA. From sizing B1 it is set from the unity-gain row, and the sweep also checks that each corner's code keeps a code beyond it on each side with room for the spread of mismatch (design note "Target and trim").
 
 The run ``make sweep`` at revision ``eee96f4`` (``doc/reports/bias_sweep.txt``), with the core at its sizing D (design note "OTA core", section Sizing of the block), gave the following at the marked codes. The poles and the unity-gain frequency are the hand model's (design note "Hand analysis") at the marked code.
 

@@ -28,22 +28,25 @@ class DrawError(RuntimeError):
 
 
 def read_samples(folder, corners, samples):
-    """{corner: [(seed, ugb_mhz, iq_ua)]} from the run folders. Every corner must have
-    exactly the samples asked for, each with both figures."""
+    """{corner: [(seed, ugb_mhz, iq_ua)]} from the run folders, and the runs that gave no
+    figures, as (run, reason). Every corner must have exactly the samples asked for."""
     found = {corner: [] for corner in corners}
+    failed, counts = [], {corner: 0 for corner in corners}
     for run in sorted(Path(folder).iterdir()) if Path(folder).is_dir() else []:
         match = RUN.match(run.name)
         if not match or match.group(1) not in found:
             continue
+        counts[match.group(1)] += 1
         try:
             figures = sim.figures((run / "run.log").read_text(), ("ugb_mhz", "iq_ua"))
         except (OSError, RuntimeError) as error:
-            raise DrawError(f"{run.name}: {error}") from None
+            failed.append((run.name, str(error)))
+            continue
         found[match.group(1)].append((int(match.group(2)), figures["ugb_mhz"], figures["iq_ua"]))
-    for corner, rows in found.items():
-        if len(rows) != samples:
-            raise DrawError(f"{corner}: {len(rows)} samples read, {samples} asked for")
-    return found
+    for corner, count in counts.items():
+        if count != samples:
+            raise DrawError(f"{corner}: {count} samples run, {samples} asked for")
+    return found, failed
 
 
 def extremes(rows):
@@ -84,22 +87,23 @@ def main(argv=None):
     if args.seed is not None:
         command += ["--seed", str(args.seed)]
     if not args.read_only:
-        done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode != 0:
-            print(f"draw: signoff sim failed: {done.stdout[-400:]}{done.stderr[-400:]}")
-            return 1
+        # a sample without figures makes signoff fail; it is read and listed below
+        subprocess.run(command, capture_output=True, text=True)
     try:
-        found = read_samples(FOLDER, args.corners, args.samples)
-        lines, ok = verdict(found)
+        found, failed = read_samples(FOLDER, args.corners, args.samples)
+        lines, ok = verdict({c: rows for c, rows in found.items()})
     except DrawError as error:
         print(f"draw: {error}")
         return 1
+    ok = ok and not failed
     text = [f"Written by python -m sunlay.characterisation.draw {' '.join(argv or sys.argv[1:])}, "
             f"at {study._revision()}.",
             f"\n{' '.join(command)}: the least unity-gain frequency and the greatest I_Q in "
             f"{args.samples} samples at each corner, against the margins of at least "
             f"{UGB_LEAST} MHz and at most {IQ_GREATEST} uA that the block keeps before layout.\n"]
-    text += lines + ["", "every corner keeps both margins" if ok else "a margin is MISSED"]
+    text += lines + [f"\nno figures from {run}: {reason[:300]}" for run, reason in failed]
+    text += ["", "every corner keeps both margins" if ok else
+             "a margin is MISSED, or a sample gave no figures"]
     sim.publish(text, args.report)
     return 0 if ok else 1
 
