@@ -21,8 +21,10 @@ Cload vout 0 2.5p
 * shunt of 1e15 ohm on every node (0.5 fA at the wells) keeps gmin stepping from the
 * model's overflow in about one mismatch sample of twenty. The boosters' nodes are set
 * too, since without them gmin stepping missed about one sample in forty at sizing B1
-* and the transient way in that followed hit the same overflow.
-.options noopiter rshunt=1e15
+* and the transient way in that followed hit the same overflow. Gear integration keeps
+* the transient ways in from a singular matrix at gn and g4n on the ramp from zero, which
+* with the trapezoidal rule ended in that overflow in two samples of 200 at sizing B1.
+.options noopiter rshunt=1e15 method=gear
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.cp)=1.4 v(xdut.cn)=0.5 v(xdut.g4p)=0.55 v(xdut.g4n)=1.1 v(xdut.rcp)=1.4 v(xdut.rcn)=0.5 v(xdut.rg4p)=0.55 v(xdut.rg4n)=1.1
