@@ -285,7 +285,8 @@ def _ua(value):
 def code_table(codes, marked):
     lines = ["| code | V_mid (mV) | replica (mV) | vwp (V) | railed | vwn (V) | irep (nA) "
              "| stack (uA) | I_Q (uA) | vdd, vcm, irep in (uA) | M2n, M7n, M2p (uA) "
-             "| replica M2n, M7n, M2p (uA) | p-well (pA) |", "|" + "---|" * 13]
+             "| replica M2n, M7n, M2p (uA) | boosters M5p, M6p (uA) | p-well (pA) |",
+             "|" + "---|" * 14]
     for c in codes:
         mark = " *" if c.code == marked else ""
         lines.append(
@@ -293,7 +294,7 @@ def code_table(codes, marked):
             f"| {c.railed() or 'no'} | {c.vwn:.3f} | {c.irep * 1e9:.2f} | {_ua(c.istack)} "
             f"| {_ua(c.iq)} | {_ua(c.ivdd)}, {_ua(c.ivcm)}, {_ua(c.irep)} "
             f"| {_ua(c.i2n)}, {_ua(c.i7n)}, {_ua(c.i2p)} | {_ua(c.r2n)}, {_ua(c.r7n)}, {_ua(c.r2p)} "
-            f"| {c.iwell * 1e12:.1f} |")
+            f"| {_ua(c.i5p)}, {_ua(c.i6p)} | {c.iwell * 1e12:.1f} |")
     return "\n".join(lines)
 
 
