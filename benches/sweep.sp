@@ -17,13 +17,16 @@ Cload vout 0 2.5p
 * zero can land on a solution with the ladder far out of range. Starting from gmin
 * stepping with the ladder's taps and the cores' main nodes set near their values avoids
 * it, and keeps Newton away from a second solution with the output near ground. A
-* shunt of 1e15 ohm on every node (0.5 fA at the wells) keeps gmin stepping from the
-* model's overflow in about one mismatch sample of twenty. The boosters' nodes are set
-* too, since without them gmin stepping missed about one sample in forty at sizing B1
-* and the transient way in that followed hit the same overflow. Gear integration keeps
-* the transient ways in from a singular matrix at gn and g4n on the ramp from zero, which
-* with the trapezoidal rule ended in that overflow in two samples of 200 at sizing B1.
-.options noopiter rshunt=1e15 method=gear
+* shunt on every node keeps gmin stepping from the model's overflow. At 1e15 ohm it did
+* so in all but about one mismatch sample of twenty at sizing D, and at sizing B1 one
+* sample of 200 still fell to transients that never settled; at 1e12 ohm (0.5 pA at the
+* wells, 0.2 % of the output's resistance) gmin stepping finds that sample too. The
+* boosters' nodes are set too, since without them gmin stepping missed about one sample
+* in forty at sizing B1 and the transient way in that followed hit the same overflow.
+* Gear integration keeps the transient ways in from a singular matrix at gn and g4n on
+* the ramp from zero, which with the trapezoidal rule ended in that overflow in two
+* samples of 200 at sizing B1.
+.options noopiter rshunt=1e12 method=gear
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.cp)=1.4 v(xdut.cn)=0.5 v(xdut.g4p)=0.55 v(xdut.g4n)=1.1 v(xdut.rcp)=1.4 v(xdut.rcn)=0.5 v(xdut.rg4p)=0.55 v(xdut.rg4n)=1.1
