@@ -156,3 +156,35 @@ def test_every_deck_aims_at_the_target_and_sets_the_taps():
 def test_the_block_target_follows_its_terms():
     assert target.STACK_TARGET == pytest.approx(target.target(target.K_SLOW, target.STEP,
                                                               target.SIGMA), abs=0.0005)
+
+
+# the terms read from the calibration bench
+
+def codes_of(ireps, stack_per_irep=30.0, ugb_per_stack=2.0):
+    return [{"irep": i, "stack": i * stack_per_irep, "ugb": i * stack_per_irep * ugb_per_stack * 1e12,
+             "iq": 4e-6 + 1.17 * i * stack_per_irep} for i in ireps]
+
+
+def test_corner_terms_at_a_middle_and_an_end_code():
+    codes = codes_of([40e-9 * 1.3 ** k for k in range(8)])
+    middle = target.corner_terms(codes, 4)
+    assert middle["k_stack"] == pytest.approx(2.0) and middle["ratio"] == pytest.approx(30.0)
+    assert middle["k_irep"] == pytest.approx(2.0 * 30.0 / target.STACK_PER_IREP)
+    assert middle["steps"] == pytest.approx([1.3, 1.3])
+    assert target.corner_terms(codes, 0)["steps"] == pytest.approx([1.3])
+
+
+@pytest.mark.parametrize("code, ireps", [(8, [1e-9] * 8), (-1, [1e-9] * 8), (2, [1e-9, 2e-9, 0.0])])
+def test_corner_terms_refuse_a_bad_code_or_current(code, ireps):
+    with pytest.raises(target.TargetError):
+        target.corner_terms(codes_of(ireps), code)
+
+
+@pytest.mark.parametrize("order", [("tt", "fs"), ("fs", "tt")])
+def test_measured_terms_take_the_least_k_and_the_greatest_step_in_either_order(order):
+    terms = {"tt": {"k_irep": 2.00, "steps": [1.33, 1.34]},
+             "fs": {"k_irep": 1.96, "steps": [1.33, 1.37]}}
+    found = target.measured({c: terms[c] for c in order}, 0.1)
+    assert (found["k_corner"], found["k_slow"]) == ("fs", 1.96)
+    assert (found["step_corner"], found["step"]) == ("fs", 1.37)
+    assert found["target"] == pytest.approx(target.target(1.96, 1.37, 0.1))

@@ -8,8 +8,10 @@ code sweep's reach check refuses taps that leave a corner's code at an end.
 """
 
 import argparse
+import importlib.util
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -158,29 +160,109 @@ def sigma_from(text):
     return max(found)
 
 
+FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
+CORNERS = ("tt", "ss", "ff", "fs", "sf")
+# the block's target must follow from the runs of its terms within this share
+AGREEMENT = 0.01
+
+
+def _bench():
+    root = Path(__file__).resolve().parents[2]
+    spec = importlib.util.spec_from_file_location("calibration_proof",
+                                                  root / "benches" / "calibration_proof.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def corner_terms(codes, code):
+    """One corner's figures at the calibrated code: unity-gain frequency per uA of stack
+    and per uA of the stack that irep stands for, stack over irep, and irep's steps
+    beside the code."""
+    if not 0 <= code < len(codes):
+        raise TargetError(f"calibrated code {code} is not one of the {len(codes)} codes")
+    chosen = codes[code]
+    _positive(ugb=chosen["ugb"], stack=chosen["stack"], irep=chosen["irep"])
+    ireps = [c["irep"] for c in codes]
+    beside = [ireps[k + 1] / ireps[k] for k in (code - 1, code) if 0 <= k < len(ireps) - 1]
+    return {"k_stack": chosen["ugb"] / 1e6 / (chosen["stack"] * 1e6),
+            "k_irep": chosen["ugb"] / 1e6 / (STACK_PER_IREP * chosen["irep"] * 1e6),
+            "ratio": chosen["stack"] / chosen["irep"], "steps": beside}
+
+
+def measured(terms, sigma):
+    """The terms that the runs give: least k over the corners, greatest step beside a
+    calibrated code, and the target they make."""
+    k_corner, k_slow = least((c, t["k_irep"]) for c, t in terms.items())
+    step_corner, step = greatest((c, max(t["steps"])) for c, t in terms.items() if t["steps"])
+    return {"k_slow": k_slow, "k_corner": k_corner, "step": step, "step_corner": step_corner,
+            "target": target(k_slow, step, sigma)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.target")
-    parser.add_argument("--k-slow", type=float, required=True,
-                        help="MHz per uA of the stack that irep stands for")
-    parser.add_argument("--step", type=float, required=True)
     parser.add_argument("--mismatch", default="doc/reports/mismatch.txt")
-    parser.add_argument("--outside-ff", type=float, help="I_Q at ff outside the stack, uA")
-    parser.add_argument("--slope-ff", type=float, help="I_Q at ff per uA of stack")
+    parser.add_argument("--read-only", action="store_true",
+                        help="read the runs already in the folder, without running signoff")
+    parser.add_argument("--report")
     args = parser.parse_args(argv)
+    from sunlay import sim
+    from sunlay.characterisation import study
+    command = ["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic", "--corner",
+               ",".join(CORNERS)]
+    if not args.read_only:
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            print(f"target: signoff sim failed: {done.stdout[-400:]}{done.stderr[-400:]}")
+            return 1
+    bench = _bench()
+    terms, rows = {}, {}
     try:
         sigma = sigma_from(Path(args.mismatch).read_text())
-        aim = target(args.k_slow, args.step, sigma)
-        top = largest(aim, args.step, sigma)
-    except (OSError, TargetError) as error:
+        for corner in CORNERS:
+            code = int(sim.figures((FOLDER / corner / "command.log").read_text(), ["cal_code"])["cal_code"])
+            codes = bench.parse((FOLDER / corner / "proof.log").read_text())
+            terms[corner] = corner_terms(codes, code)
+            rows[corner] = (code, codes)
+        found = measured(terms, sigma)
+        ff_code, ff_codes = rows["ff"]
+        k = ff_code if ff_code < len(ff_codes) - 1 else ff_code - 1
+        slope = ((ff_codes[k + 1]["iq"] - ff_codes[k]["iq"])
+                 / (ff_codes[k + 1]["stack"] - ff_codes[k]["stack"]))
+        outside = (ff_codes[k]["iq"] - slope * ff_codes[k]["stack"]) * 1e6
+        room = cap(outside, slope)
+    except (OSError, RuntimeError, ValueError) as error:
         print(f"target: {error}")
-        return 2
-    print(f"k_slow {args.k_slow:.3f} MHz/uA, step {args.step:.3f}, sigma {sigma:.4f} "
-          f"({args.mismatch})")
-    print(f"target {aim:.3f} uA, irep {aim * IREP_SHARE * 1e3:.2f} nA; largest pick {top:.3f} uA")
-    if args.outside_ff is not None and args.slope_ff is not None:
-        room = cap(args.outside_ff, args.slope_ff)
-        print(f"I_Q at ff leaves {room:.3f} uA of stack: {'holds' if top <= room else 'MISS'}")
-    return 0
+        return 1
+    top = largest(STACK_TARGET, STEP, SIGMA) * terms["ff"]["ratio"] * IREP_SHARE
+    share = found["target"] / STACK_TARGET - 1
+    lines = [f"Written by python -m sunlay.characterisation.target {' '.join(argv or sys.argv[1:])}, "
+             f"at {study._revision()}.",
+             f"\n{' '.join(command)}, the calibration bench at each corner's calibrated code, with "
+             f"irep aiming at {STACK_TARGET * IREP_SHARE * 1e3:.2f} nA.\n",
+             "| corner | code | stack (uA) | irep (nA) | stack over irep | UGB (MHz) | MHz per uA of "
+             f"stack | MHz per uA of {STACK_PER_IREP:g} irep | steps beside the code |",
+             "|" + "---|" * 9]
+    for corner in CORNERS:
+        code, codes = rows[corner]
+        t, c = terms[corner], codes[code]
+        lines.append(f"| {corner} | {code} | {c['stack'] * 1e6:.3f} | {c['irep'] * 1e9:.2f} | "
+                     f"{t['ratio']:.2f} | {c['ugb'] / 1e6:.3f} | {t['k_stack']:.3f} | "
+                     f"{t['k_irep']:.3f} | {', '.join(f'{x:.3f}' for x in t['steps'])} |")
+    lines += ["", "| term | the block's | these runs' |", "|---|---|---|",
+              f"| stack over irep at tt | {STACK_PER_IREP:g} | {terms['tt']['ratio']:.2f} |",
+              f"| k_slow (MHz/uA) | {K_SLOW:g} | {found['k_slow']:.3f} at {found['k_corner']} |",
+              f"| step | {STEP:g} | {found['step']:.3f} at {found['step_corner']} |",
+              f"| sigma | {SIGMA:g} | {sigma:.4f} ({args.mismatch}) |",
+              f"| target (uA) | {STACK_TARGET:.3f} | {found['target']:.3f} |",
+              "",
+              f"The target from these runs' terms lies {share * 100:+.2f} % from the block's "
+              f"({'within' if abs(share) <= AGREEMENT else 'OUTSIDE'} {AGREEMENT * 100:g} %).",
+              f"I_Q at ff: {outside:.3f} uA outside the stack and {slope:.3f} per uA of it leave "
+              f"{room:.3f} uA of stack under {IQ_LIMIT:g} uA; the largest stack that calibration "
+              f"can pick there is {top:.3f} uA, so the budget {'holds' if top <= room else 'is MISSED'}."]
+    sim.publish(lines, args.report)
+    return 0 if abs(share) <= AGREEMENT and top <= room else 1
 
 
 if __name__ == "__main__":
