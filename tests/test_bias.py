@@ -480,3 +480,13 @@ def test_mc_largest_stack_of_nothing_or_a_bad_current_fails():
         mc.largest_stack([])
     with pytest.raises(mc.McError):
         mc.largest_stack([(1, {"cal_stack_ua": -1.0})])
+
+
+@pytest.mark.parametrize("p4, p5, n7, failed", [
+    (3.001, 3.001, 5.001, []), (2.999, 3.001, 5.001, ["p4"]), (3.001, 2.999, 5.001, ["p5"]),
+    (3.001, 3.001, 4.999, ["n7"])])
+def test_pole_budgets_just_either_side(p4, p5, n7, failed):
+    from sunlay.characterisation import study
+    ratio = study.POLE_RATIO
+    found = sweep.pole_checks(p4 / 3 * ratio * 1e6, p5 / 3 * ratio * 1e6, n7 * 1e6, 1e6)
+    assert [name for name, ok in found.items() if not ok] == failed

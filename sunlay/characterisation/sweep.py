@@ -30,6 +30,8 @@ VMID = 0.9
 VMID_WINDOW = 0.030
 IQ_MAX = 7.2e-6
 REPLICA_WINDOW = 0.010
+# the pre-shifter's pole on M2p's gate, in unity-gain frequencies
+N7_RATIO = 5
 WELL_MAX = 1e-9
 # the servo's range: vwp within 0.1 V of vdd, or more than 0.3 V under M2p's source
 RAIL_TOP = 0.1
@@ -178,9 +180,14 @@ def core_checks(code, circuit):
         "weak": not strong,
         "headroom": headroom[0] >= study.HEADROOM,
         "m4p_gate": code.nodes["g4p"] >= study.M4P_GATE_MIN,
-        "p4": hand.p4(d) >= study.POLE_RATIO * ugb,
-        "p5": hand.p5(d) >= study.POLE_RATIO * ugb,
-    }, headroom, strong, (hand.p4(d), hand.p5(d), ugb)
+        **pole_checks(hand.p4(d), hand.p5(d), hand.p4_n7(d), ugb),
+    }, headroom, strong, (hand.p4(d), hand.p5(d), ugb, hand.p4_n7(d))
+
+
+def pole_checks(p4, p5, n7, ugb):
+    """The followers' poles against their budgets in unity-gain frequencies."""
+    return {"p4": p4 >= study.POLE_RATIO * ugb, "p5": p5 >= study.POLE_RATIO * ugb,
+            "n7": n7 >= N7_RATIO * ugb}
 
 
 def checks(code):
@@ -342,7 +349,7 @@ def main(argv=None):
             f"{STACK_TARGET * IREP_SHARE * 1e9:.2f} nA. A star marks the code whose irep lies "
             "nearest that in ratio.\n"]
     summary = ["| corner | code | V_mid (mV) | replica (mV) | I_Q (uA) | vwp (V) | vwp - M2p source (V) "
-               "| p-well (pA) | stack (uA) | p4, p5, UGB (MHz) | worst headroom (mV) | failed |",
+               "| p-well (pA) | stack (uA) | p4, p5, n7, UGB (MHz) | worst headroom (mV) | failed |",
                "|" + "---|" * 12]
     step_lines = ["| corner | trim0 | trim1 | trim2 |", "|---|---|---|---|"]
     iq_lines = ["| corner | code | I_Q from the pins (uA) | sum of the branches by hand (uA) |",
@@ -380,7 +387,7 @@ def main(argv=None):
         summary.append(
             f"| {corner} | {marked} | {c.vmid * 1e3:.1f} | {c.vrep * 1e3:.1f} | {_ua(c.iq)} "
             f"| {c.vwp:.3f} | {c.vwp - c.gp:.3f} | {c.iwell * 1e12:.1f} | {_ua(c.istack)} "
-            f"| {poles[0] / 1e6:.1f}, {poles[1] / 1e6:.1f}, {poles[2] / 1e6:.2f} "
+            f"| {poles[0] / 1e6:.1f}, {poles[1] / 1e6:.1f}, {poles[3] / 1e6:.1f}, {poles[2] / 1e6:.2f} "
             f"| {headroom[0] * 1e3:.0f} ({headroom[1]}) | {', '.join(failed) or 'none'} |")
         cells = ["railed at every pair" if found is None else
                  f"{found[0]:.2f} to {found[1]:.2f} ({found[2]} pairs)" for found in steps(codes).values()]

@@ -1,0 +1,96 @@
+Target and trim
+===============
+
+Calibration picks the trim code whose irep lies nearest a target in ratio. Up to sizing A4 that target was 43.75 nA, a 32nd of a 1.4 µA stack, and the trim's taps lay 78 mV apart from 0.180 to 0.726 V. With calibration's error brought to a sigma of about 0.10 (design note "Accuracy of calibration"), this step sets the target from the unity-gain row, chooses the trim's step with its range, and resizes the block so that the I_Q that the target costs at ff stays under the specification's 8 µA in every sample that calibration can pick. The block after this step is sizing B1.
+
+The target
+----------
+
+The target is set at the worst corner ("Sunlay architecture", section Accuracy of the calibrated stack):
+
+    I_target = (2.3 MHz / k_slow) × √step × exp(2.8 σ)
+
+The 2.3 MHz is the unity-gain frequency that the sizing keeps before extraction, √step is the most that the nearest code in ratio leaves below the target, and 2.8 σ of ln(I_stack / irep) covers the least of 200 mismatch samples. ``sunlay/characterisation/target.py`` holds the formula, and its tests hold it to the plan's own table worked by hand (for example 1.83 µA at σ = 0.10, a step of 1.45 and k_slow = 2.0 MHz/µA).
+
+Calibration reads irep, not the main stack. irep copies a quarter of the replica, which is an eighth of the core, but the main stack carries 29.9 times irep at tt (not 32), and 29.3 to 30.5 times over the corners. The target is therefore written in the stack that irep stands for, 29.9 irep, and k_slow is the least unity-gain frequency per µA of that. The corners' own ratios then sit inside k_slow as fixed offsets, and calibration aims irep at I_target / 29.9.
+
+.. list-table:: Terms of the target
+   :header-rows: 1
+
+   * - Term
+     - Value
+     - Run
+   * - stack over irep at tt
+     - 29.9
+     - calibration bench at five corners, ``signoff sim signoff/ota.toml calibration`` at ``06efd63``
+   * - k_slow
+     - 1.965 MHz/µA, at fs (per µA of the main stack 1.937 at sf to 2.008 at ff)
+     - the same run
+   * - step
+     - 1.374, at fs between codes 6 and 7 (1.300 to 1.374 beside the five corners' codes)
+     - ``make sweep`` at ``5dc70ae``
+   * - σ
+     - 0.1064, at fs (0.1042 at tt)
+     - ``make mismatch`` at ``447b1a8``
+   * - I_target
+     - 1.848 µA, irep 61.81 nA
+     - the formula
+
+``python -m sunlay.characterisation.target`` runs the calibration bench at the five corners and reads every term again. At ``4228b6b``, with irep already aiming at 61.81 nA (``doc/reports/target.txt``), it gives k_slow 1.964 MHz/µA and the same step and σ, a target 0.04 % from the block's. The runs that set the terms were made at 60.60 nA, one iteration earlier, and every corner kept its code.
+
+The trim's step and taps
+------------------------
+
+A 3-bit code cannot have both a fine step and a wide range. The five corners at 27 °C need the target at vwn from 0.44 V (sf) to 0.76 V (fs) at sizing B1, and each corner's code must keep one code beyond it on each side with room for 2.8 σ, about one step. A step of 1.25 leaves that room short at the two ends (plan's table: 4.8 against 4.8 before the room), and every tenth of a step more raises the target and the largest stack that calibration can pick at ff by √step. The taps now lie 55 mV apart, from 0.447 to 0.832 V, which gives steps of 1.30 to 1.37 in irep beside the corners' codes. The taps moved up one code, so that fs sits at code 6, one below the top.
+
+``make sweep`` checks the reach at each corner (``sweep.reach``): the nominal code must not be an end code, and a replica 2.8 σ high or low must still find the target within half a step of an end code. Its tests refuse a nominal code at either end and a target just past either edge, and pass one just inside.
+
+.. list-table:: Reach of the trim, ``make sweep`` at ``bfe359d`` (``doc/reports/bias_sweep.txt``)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - irep over its aim
+     - Steps below and above
+     - p-well at code 7 (pA)
+   * - tt
+     - 4
+     - 0.979
+     - 1.335, 1.344
+     - 378
+   * - ss
+     - 5
+     - 0.897
+     - 1.353, 1.363
+     - 351
+   * - ff
+     - 3
+     - 1.108
+     - 1.318, 1.326
+     - 396
+   * - fs
+     - 6
+     - 0.911
+     - 1.330, 1.374
+     - 339
+   * - sf
+     - 1
+     - 0.941
+     - 1.300, 1.305
+     - 517
+
+The top code is used at fs near 27 °C, by samples whose replica reads low. There M2n's source junction and the replica's draw 339 pA from the 0.832 V tap, under the 1 nA that the plan allows. At ff and 70 °C the top tap would draw 6.4 nA, but calibration takes code 0 there. At fs at the top code the hand model puts p5 at 10.3 MHz against a unity-gain frequency of 4.45 MHz, 2.3 times, under the three times of the budget; at the nominal code 6 it is 10.5 against 3.29 MHz, 3.2 times. The per-bit check's windows follow the new step (trim0 1.15 to 1.55, trim1 1.50 to 2.15, trim2 2.60 to 3.90), and the stuck trim2 still steps 1.00.
+
+I_Q at ff in every sample
+-------------------------
+
+The largest stack that calibration can pick, I_target × √step × exp(2.8 σ), is 2.87 µA at ff. At sizing A4 the current outside the stack at ff was 5.05 µA, plus 1.17 times the stack (``python -m sunlay.characterisation.sweep`` at ``1c307bc``, ``doc/reports/bias_sweep_a4.txt``), which leaves 2.51 µA of stack under 8 µA, so the rule failed by 0.36 µA. Sizing B1 buys the current back by sizing, and the follower loads keep their fixed gates:
+
+* The N booster's load M6p had its gate on vcm, a V_SG of 0.9 V in weak inversion, and carried 0.113 µA at sf but 0.531 µA at ff and 0.998 µA at fs. Its gate now sits on vb5n, a V_SG of about 1.2 V, as one unit of 0.42 µm by 8 µm, and it carries 0.113 µA at sf, 0.183 µA at ff and 0.218 µA at fs. The booster needs its current at its slowest corner only, which stays.
+* The pre-shifter's load M8n is 9 µm long instead of 6 µm and M7n 4 µm wide instead of 6 µm, which takes the pre-shifter from 0.565 to 0.39 µA at ff and keeps n7's pole over the five unity-gain frequencies of its budget at every corner (the code sweep now checks it).
+* M1n is 96 µm wide instead of 112 µm and M2n 40 µm by 0.35 µm instead of 48 by 0.5 µm, which takes the capacitance on gn down and p5 at fs from 8.6 to 10.5 MHz at the N follower's unchanged current. Both move gn, and the taps moved 30 mV with them.
+* The servo amplifier's tail is 8 µm long instead of 4 µm (0.06 µA less at ff).
+
+Loads that follow the calibrated current were not needed. ``make sweep`` at ``bfe359d`` puts the current outside the stack at ff at 4.44 µA plus 1.17 times the stack, which leaves 3.05 µA; the largest pick, 2.87 µA, fits. The hand model predicted sizing B1 at every corner before its loop bench ran (``python -m sunlay.analysis.predict`` at ``06efd63``, ``doc/reports/sizing_predictions.txt``), p4 at sf 10.9 MHz and p5 at fs 10.5 MHz included, and the faulted I_Q with M3p four times wider at 8.55 µA at ff and 9.86 µA at fs (``python -m sunlay.analysis.faults`` at ``06efd63``, ``doc/reports/fault_predictions.txt``).
+
+Two other candidates were tried with the code sweep and dropped. M1p at 9.2 µm by 0.25 µm, where the kit's pfet carries about 3.5 times the current per µm of width, doubled p4 at sf to 23.1 MHz, but its corner spread sent fs to V_mid at 938 mV with the servo railed at its code (``python -m sunlay.analysis.predict --set M1p=9.2:0.25:8`` at ``4228b6b``). A replica at a sixteenth, which would halve its 0.6 µA at ff, was explored with the code sweep on a candidate that was not kept. It draws most of its devices as two units in series where the core has one, and short units in series do not scale, so the main stack over irep moved with the corner by many times the 2 % it moves at an eighth.
