@@ -30,7 +30,7 @@ Bias generator
 
 **Replica.** Every core device is drawn as unit fingers, and the replica takes an eighth of each: whole units where the core has eight or more, units in series with a common gate where it has fewer (M4n, M3n, M8n, M5n, M3p and M6p). Five of its devices and the irep copy are square arrays of those units, k chains of k times the units in series, so that they carry the same current with k squared times the gate area: RM7n and RM3p with k = 3, RM3n, RM1p, RM1n and the irep copy with k = 2 (``BiasParams.replica_area`` and ``irep_area``). The main core's M3p is itself 8 chains of two units. The design note "Accuracy of calibration" gives the reason and the cost. The replica's input sits on its output (vrep) with an nfet MOS capacitor of 0.3 pF there, its M2p shares vwp with the core's and its M2n shares vwn.
 
-**Servo.** A five-transistor amplifier compares vrep with vcm and drives vwp, the n-well of both M2p. vrep sits on the mirror's diode side, so vwp rises when the replica's midpoint rises, which weakens the P side and brings the midpoint back. Its tail is an nfet unit of 0.5 µm by 8 µm on vb5n (4 µm before sizing B1), and an nfet MOS capacitor of 10 µm by 12 µm on vwp sets the servo's dominant pole.
+**Servo.** A five-transistor amplifier compares vrep with vcm and drives vwp, the n-well of both M2p. vrep sits on the mirror's diode side, so vwp rises when the replica's midpoint rises, which weakens the P side and brings the midpoint back. Its tail is an nfet unit of 0.5 µm by 4 µm on vb5n, and an nfet MOS capacitor of 10 µm by 12 µm on vwp sets the servo's dominant pole.
 
 **irep.** Two units of the replica's M1n in series, on the replica's M1n gate, copy a quarter of the replica's stack current to irep. irep is therefore a 32nd of the main stack current where the replica follows the core.
 

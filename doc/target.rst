@@ -89,7 +89,6 @@ The largest stack that calibration can pick, I_target × √step × exp(2.8 σ),
 * The N booster's load M6p had its gate on vcm, a V_SG of 0.9 V in weak inversion, and carried 0.113 µA at sf but 0.531 µA at ff and 0.998 µA at fs. Its gate now sits on vb5n, a V_SG of about 1.2 V, as one unit of 0.42 µm by 8 µm, and it carries 0.113 µA at sf, 0.183 µA at ff and 0.218 µA at fs. The booster needs its current at its slowest corner only, which stays.
 * The pre-shifter's load M8n is 9 µm long instead of 6 µm and M7n 4 µm wide instead of 6 µm, which takes the pre-shifter from 0.565 to 0.39 µA at ff and keeps n7's pole over the five unity-gain frequencies of its budget at every corner (the code sweep now checks it).
 * M1n is 96 µm wide instead of 112 µm and M2n 40 µm by 0.35 µm instead of 48 by 0.5 µm, which takes the capacitance on gn down and p5 at fs from 8.6 to 10.5 MHz at the N follower's unchanged current. Both move gn, and the taps moved 30 mV with them.
-* The servo amplifier's tail is 8 µm long instead of 4 µm (0.06 µA less at ff).
 
 Loads that follow the calibrated current were not needed. ``make sweep`` at ``bfe359d`` puts the current outside the stack at ff at 4.44 µA plus 1.17 times the stack, which leaves 3.05 µA; the largest pick, 2.87 µA, fits. The hand model predicted sizing B1 at every corner before its loop bench ran (``python -m sunlay.analysis.predict`` at ``06efd63``, ``doc/reports/sizing_predictions.txt``), p4 at sf 10.9 MHz and p5 at fs 10.5 MHz included, and the faulted I_Q with M3p four times wider at 8.55 µA at ff and 9.86 µA at fs (``python -m sunlay.analysis.faults`` at ``06efd63``, ``doc/reports/fault_predictions.txt``).
 

@@ -51,7 +51,7 @@ class BiasParams:
     # servo amplifier
     pair: Size = _default(4.0, 1.0)
     mirror: Size = _default(1.0, 2.0)
-    tail: Size = _default(0.5, 8.0)
+    tail: Size = _default(0.5, 4.0)
     # MOS capacitors on vwp, vbn, vb5n, vwn and the replica's output
     cap_vwp: Size = _default(10.0, 12.0)
     cap_vbn: Size = _default(10.0, 12.0)
