@@ -355,7 +355,7 @@ def main(argv=None):
     iq_lines = ["| corner | code | I_Q from the pins (uA) | sum of the branches by hand (uA) |",
                 "|---|---|---|---|"]
     reach_lines = ["| corner | code | irep over its aim | steps below and above | well at code 7 (pA) "
-                   "| reach |", "|---|---|---|---|---|---|"]
+                   "| p4, p5 over UGB at code 7 | reach |", "|---|---|---|---|---|---|---|"]
     nearby, ff_line = {}, None
     for job in jobs:
         corner, temp = job
@@ -376,9 +376,12 @@ def main(argv=None):
         if problems:
             own["reach"] = False
             status = 1
+        top_poles = core_checks(codes[-1], circuit_core)[3]
         reach_lines.append(f"| {corner} | {marked} | {c.irep / (STACK_TARGET * IREP_SHARE):.3f} "
                            f"| {', '.join(f'{x:.3f}' for x in near_steps(codes, marked))} "
-                           f"| {codes[-1].iwell * 1e12:.1f} | {'; '.join(problems) or 'holds'} |")
+                           f"| {codes[-1].iwell * 1e12:.1f} "
+                           f"| {top_poles[0] / top_poles[2]:.2f}, {top_poles[1] / top_poles[2]:.2f} "
+                           f"| {'; '.join(problems) or 'holds'} |")
         nearby[corner] = near_steps(codes, marked)
         if corner == "ff":
             ff_line = iq_line(codes, marked) + (c.istack * IREP_SHARE / c.irep,)
