@@ -490,3 +490,14 @@ def test_pole_budgets_just_either_side(p4, p5, n7, failed):
     ratio = study.POLE_RATIO
     found = sweep.pole_checks(p4 / 3 * ratio * 1e6, p5 / 3 * ratio * 1e6, n7 * 1e6, 1e6)
     assert [name for name, ok in found.items() if not ok] == failed
+
+
+def test_split_load_gates_put_m6p_on_vb5n_and_m3p_on_vcm():
+    from dataclasses import replace
+    from sunlay.blocks.ota import core
+    split = {d.name: d for d in core.circuit(core.BLOCK_CORE).devices}
+    assert split["M6p"].net("g") == "vb5n" and split["M3p"].net("g") == "vcm"
+    both = {d.name: d for d in core.circuit(replace(core.BLOCK_CORE, p_gates="vcm")).devices}
+    assert both["M6p"].net("g") == "vcm" and both["M3p"].net("g") == "vcm"
+    with pytest.raises(ValueError, match="p_gates"):
+        core.circuit(replace(core.BLOCK_CORE, p_gates="nokit"))
