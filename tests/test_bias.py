@@ -500,4 +500,4 @@ def test_split_load_gates_put_m6p_on_vb5n_and_m3p_on_vcm():
     both = {d.name: d for d in core.circuit(replace(core.BLOCK_CORE, p_gates="vcm")).devices}
     assert both["M6p"].net("g") == "vcm" and both["M3p"].net("g") == "vcm"
     with pytest.raises(ValueError, match="p_gates"):
-        core.circuit(replace(core.BLOCK_CORE, p_gates="nokit"))
+        core.circuit(replace(core.BLOCK_CORE, p_gates="floating"))
