@@ -27,15 +27,14 @@ Cload vout 0 2.5p
 * so in all but about one mismatch sample of twenty at sizing D, and at sizing B1 one
 * sample of 200 still fell to transients that never settled; at 1e12 ohm (0.5 pA at the
 * wells, 0.2 % of the output's resistance) gmin stepping finds that sample too. The
-* boosters' nodes and vwn are set too, since without them gmin stepping missed about one
-* sample in forty at sizing B1 and the transient way in that followed hit the same
-* overflow, or failed on a timestep too small.
+* boosters' nodes are set too, since without them gmin stepping missed about one sample
+* in forty at sizing B1 and the transient way in that followed hit the same overflow.
 * Gear integration keeps the transient ways in from a singular matrix at gn and g4n on
 * the ramp from zero, which with the trapezoidal rule ended in that overflow in two
 * samples of 200 at sizing B1.
 .options noopiter rshunt=1e12 method=gear
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
-.nodeset v(xdut.vwp)=1.1 v(xdut.vwn)=0.65
+.nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.cp)=1.4 v(xdut.cn)=0.5 v(xdut.g4p)=0.55 v(xdut.g4n)=1.1 v(xdut.rcp)=1.4 v(xdut.rcn)=0.5 v(xdut.rg4p)=0.55 v(xdut.rg4n)=1.1
 .nodeset v(xdut.t0)=0.447 v(xdut.t1)=0.502 v(xdut.t2)=0.557 v(xdut.t3)=0.612 v(xdut.t4)=0.667
 .nodeset v(xdut.t5)=0.722 v(xdut.t6)=0.777 v(xdut.t7)=0.832 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6

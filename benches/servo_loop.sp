@@ -21,7 +21,7 @@ Im 0 vin dc 0 ac 0
 * see benches/sweep.sp for why the operating point starts this way
 .options noopiter rshunt=1e12 method=gear
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
-.nodeset v(vwp)=1.1 v(xdut.vwn)=0.65
+.nodeset v(vwp)=1.1
 .nodeset v(xdut.cp)=1.4 v(xdut.cn)=0.5 v(xdut.g4p)=0.55 v(xdut.g4n)=1.1 v(xdut.rcp)=1.4 v(xdut.rcn)=0.5 v(xdut.rg4p)=0.55 v(xdut.rg4n)=1.1
 .nodeset v(xdut.t0)=0.447 v(xdut.t1)=0.502 v(xdut.t2)=0.557 v(xdut.t3)=0.612 v(xdut.t4)=0.667
 .nodeset v(xdut.t5)=0.722 v(xdut.t6)=0.777 v(xdut.t7)=0.832 v(xdut.vbn)=0.635 v(xdut.vb5n)=0.6

@@ -18,7 +18,7 @@ Benches of the block
    * - ``benches/settle.sp``
      - Calibration, then vcm stepped by 10 mV and back. ``benches/settle_post.py`` prints the settling times of V_mid and irep, the overshoot and the ratio of the last two ringing peaks.
 
-The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. From sizing B1 it adds two more on the loop bench over 40 samples at each corner, ``unity_gain_bandwidth_mismatch`` (at least 2 MHz) and ``quiescent_current_mismatch`` (at most 8 µA), because a user reads "at least 2 MHz" as a yield and the target that buys it spends I_Q at ff. Every operating point that a bench reads is proven a dc solution first, by one block of text that all the benches share (from ``proven operating point begins`` to ``proven operating point ends``). It stands in calibration's code loop at every code, after the code is chosen, at every step of the swing, and in the sweep, servo, start-up and calibration-proof benches before their readings. It tries up to four ways in. Way 0 is dynamic gmin stepping from nodesets on the ladder's taps and the cores' main nodes, then source stepping, then a 10 ms transient; ways 1 to 3 are transients alone (10 ms with the sources ramped over 2 ms, 30 ms over 3 ms, and 3 ms over 300 µs in 0.2 µs steps). A point is sane when the ladder's tap vbn lies between its rails and the replica's output within 0.1 V of vcm; without the nodesets the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty. A sane point is proven when a 2 ms transient from it moves none of vout, the replica's output, vbn, vwn and vwp by more than 0.1 mV from the transient's start or from the point, and neither irep nor the supply current changes by more than 1 % over the transient's second half. A point that fails either test is refused and the next way is tried; after the fourth the bench prints an error and fails the run. ngspice reports the source currents of a transient operating point off by a few percent (at fs, sample 612250020 of the review's draw (seed 20261225) at code 6, a 3 ms transient read 10.3 µA from vdd where the solution draws 5.46 µA, with every watched voltage within 35 µV), so the benches read irep, I_Q and the calibration's irep from the proving transient's end. The analyses after the block (AC, noise, the settle and start-up transients) find their own operating point by the way that was proven, and are not proven again. The benches of the core study, of the hand model's devices and of the mirror have neither ladder nor replica, and take only a converged Newton point: ``optran 1 1 1 0 0 0`` turns ngspice's transient fallback off, so that a point which direct Newton, gmin stepping and source stepping all miss stops the run with an error. At fs, in sample 612250030 of the review's draw with the trim at code 7, source stepping alone fails; the 10 µs fallback then gives vout at 943.8 mV, against 917.8 mV at the solution, and with the fallback off the same deck stops with an error. The shunt ``rshunt`` was 1e15 Ω on every node (0.5 fA at the wells) up to sizing A4. At sizing B1 three changes came after failed samples in the 40-sample draws: nodesets on the boosters' nodes (cp, cn, g4p, g4n and the replica's) and on vwn, Gear integration in the transient ways in, which with the trapezoidal rule met a singular matrix at gn and g4n on the ramp from zero, and a shunt of 1e12 Ω (0.5 pA at the wells, 0.2 % of the output's resistance), with which gmin stepping finds the one sample (ss, seed 20261225, sample 612250013, code 6) whose transient ways never settled within 0.1 mV. The nodeset on vwn came last, for a sample at ss (signoff's own seed, sample 4) whose proving transient failed on a timestep too small. Test cases on a stand-in (``tests/test_benches.py``) refuse a node that every transient leaves moving and fail the run, prove a slower node by a later way, and hold the 0.1 mV and 1 % bounds just under and just past, and a test holds every bench to the shared block or to the fallback turned off. The settle bench steps vcm only at 400 µs, because the transient finds its own operating point, which at fs lay off the one found before it and settled within tens of microseconds.
+The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. From sizing B1 it adds two more on the loop bench over 40 samples at each corner, ``unity_gain_bandwidth_mismatch`` (at least 2 MHz) and ``quiescent_current_mismatch`` (at most 8 µA), because a user reads "at least 2 MHz" as a yield and the target that buys it spends I_Q at ff. Every operating point that a bench reads is proven a dc solution first, by one block of text that all the benches share (from ``proven operating point begins`` to ``proven operating point ends``). It stands in calibration's code loop at every code, after the code is chosen, at every step of the swing, and in the sweep, servo, start-up and calibration-proof benches before their readings. It tries up to four ways in. Way 0 is dynamic gmin stepping from nodesets on the ladder's taps and the cores' main nodes, then source stepping, then a 10 ms transient; ways 1 to 3 are transients alone (10 ms with the sources ramped over 2 ms, 30 ms over 3 ms, and 3 ms over 300 µs in 0.2 µs steps). A point is sane when the ladder's tap vbn lies between its rails and the replica's output within 0.1 V of vcm; without the nodesets the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty. A sane point is proven when a 2 ms transient from it moves none of vout, the replica's output, vbn, vwn and vwp by more than 0.1 mV from the transient's start or from the point, and neither irep nor the supply current changes by more than 1 % over the transient's second half. A point that fails either test is refused and the next way is tried; after the fourth the bench prints an error and fails the run. ngspice reports the source currents of a transient operating point off by a few percent (at fs, sample 612250020 of the review's draw (seed 20261225) at code 6, a 3 ms transient read 10.3 µA from vdd where the solution draws 5.46 µA, with every watched voltage within 35 µV), so the benches read irep, I_Q and the calibration's irep from the proving transient's end. The analyses after the block (AC, noise, the settle and start-up transients) find their own operating point by the way that was proven, and are not proven again. The benches of the core study, of the hand model's devices and of the mirror have neither ladder nor replica, and take only a converged Newton point: ``optran 1 1 1 0 0 0`` turns ngspice's transient fallback off, so that a point which direct Newton, gmin stepping and source stepping all miss stops the run with an error. At fs, in sample 612250030 of the review's draw with the trim at code 7, source stepping alone fails; the 10 µs fallback then gives vout at 943.8 mV, against 917.8 mV at the solution, and with the fallback off the same deck stops with an error. The shunt ``rshunt`` was 1e15 Ω on every node (0.5 fA at the wells) up to sizing A4. At sizing B1 three changes came after failed samples in the 40-sample draws: nodesets on the boosters' nodes (cp, cn, g4p, g4n and the replica's), Gear integration in the transient ways in, which with the trapezoidal rule met a singular matrix at gn and g4n on the ramp from zero, and a shunt of 1e12 Ω (0.5 pA at the wells, 0.2 % of the output's resistance), with which gmin stepping finds the one sample (ss, seed 20261225, sample 612250013, code 6) whose transient ways never settled within 0.1 mV. A nodeset on vwn was tried last, for a sample at ss (signoff's own seed, sample 4) whose proving transient failed on a timestep too small. It mended that sample but three others of the same draw then failed (``make draw`` at ``14ef4a5``), so it was taken out again; about one sample in a hundred still finds no proven point (``signoff/pending``). Test cases on a stand-in (``tests/test_benches.py``) refuse a node that every transient leaves moving and fail the run, prove a slower node by a later way, and hold the 0.1 mV and 1 % bounds just under and just past, and a test holds every bench to the shared block or to the fallback turned off. The settle bench steps vcm only at 400 µs, because the transient finds its own operating point, which at fs lay off the one found before it and settled within tens of microseconds.
 
 Results on the schematic
 ------------------------
