@@ -93,3 +93,44 @@ The largest stack that calibration can pick, I_target × √step × exp(2.8 σ),
 Loads that follow the calibrated current were not needed. ``make sweep`` at ``bfe359d`` puts the current outside the stack at ff at 4.44 µA plus 1.17 times the stack, which leaves 3.05 µA; the largest pick, 2.87 µA, fits. The hand model predicted sizing B1 at every corner before its loop bench ran (``python -m sunlay.analysis.predict`` at ``06efd63``, ``doc/reports/sizing_predictions.txt``), p4 at sf 10.9 MHz and p5 at fs 10.5 MHz included, and the faulted I_Q with M3p four times wider at 8.55 µA at ff and 9.86 µA at fs (``python -m sunlay.analysis.faults`` at ``06efd63``, ``doc/reports/fault_predictions.txt``).
 
 Two other candidates were tried with the code sweep and dropped. M1p at 9.2 µm by 0.25 µm, where the kit's pfet carries about 3.5 times the current per µm of width, doubled p4 at sf to 23.1 MHz, but its corner spread sent fs to V_mid at 938 mV with the servo railed at its code (``python -m sunlay.analysis.predict --set M1p=9.2:0.25:8`` at ``4228b6b``). A replica at a sixteenth, which would halve its 0.6 µA at ff, was explored with the code sweep on a candidate that was not kept. It draws most of its devices as two units in series where the core has one, and short units in series do not scale, so the main stack over irep moved with the corner by many times the 2 % it moves at an eighth.
+
+Cost in area
+------------
+
+``make floorplan`` at ``f0d4f2b`` puts the regions at 6767.5 µm², against 5104.9 µm² at sizing A4 and the 3600 µm² that the plan allows before routing. The replica grows from 993.7 to 2394.9 µm² and the main core from 1174.2 to 1499.3 µm². The gate area adds little (the replica's M6p is eight units of 0.42 µm by 8 µm in series, 27 µm² of gate), but the estimate draws each body's strips in one row, so the long series strips of M6p and M8n and of their replica copies set the rows' length. The next step of the plan, the sizing for area, has to fold those strips or find the booster's current another way. One such way is a replica whose N booster load is not an exact eighth of M6p: the replica's booster only sets its own cascode node, and a booster current off by a factor of two moves that node by about 25 mV.
+
+The servo
+---------
+
+``make settle`` at ``7ca3c59`` (``doc/reports/servo.txt``) settles V_mid and irep within 108.5 µs at every corner (fs), against the 200 µs of the project's rows, with the servo's own margin at least 93.7° and no ringing. A servo tail of 8 µm was tried with sizing B1 first; it saved 0.06 µA at ff but slowed fs to 166.5 µs for V_mid and 183.9 µs for irep (``make settle`` at ``bfe359d``), too close to the row, and the tail went back to 4 µm. Start-up from zero, with vwp free or held at either rail, reaches the operating point at every corner.
+
+Temperature
+-----------
+
+The binding rows hold at 27 °C, and calibration runs at the temperature of use. ``make temperature`` runs the loop bench at 14 temperatures from −40 to 85 °C at tt, ff and fs, calibrating at each, and finds the unbroken span around 27 °C where every binding row holds.
+
+.. list-table:: Span where every binding row holds, recalibrated, ``make temperature`` at ``7ca3c59`` (``doc/reports/temperature.txt``)
+   :header-rows: 1
+
+   * - Corner
+     - From
+     - To
+     - Below the span
+     - Above the span
+   * - tt
+     - 0 °C
+     - 60 °C
+     - UGB 1.33 MHz at −20 °C, at the top code
+     - I_Q 8.94 µA at 70 °C, at code 0
+   * - ff
+     - −20 °C
+     - 45 °C
+     - UGB 0.75 MHz at −40 °C
+     - I_Q 8.59 µA at 50 °C, at code 0
+   * - fs
+     - 10 °C
+     - 55 °C
+     - UGB 1.55 MHz at 0 °C, at the top code
+     - I_Q 8.28 µA at 60 °C, at code 0
+
+Both ends of every span are the trim's ends. Cold, the top code no longer reaches the target (at fs already at 0 °C, since fs sits one code below the top at 27 °C), and hot, code 0 still carries too much: the fixed-gate follower loads and the stack all grow with temperature, and the trim acts on the stack only. The span at ff reaches 45 °C, against the plan's estimate of about 40 °C for sizing D, because the N booster no longer grows with ff. At fs above 40 °C the servo rails at vdd at the low codes and V_mid rises to 946 mV at 55 °C, still inside the window. The rows at 27 °C in this run agree with the calibration bench's (tt 3.63 MHz, ``doc/reports/target.txt``) and the settle bench's main loop (3.63 MHz), which are separate simulations of the same point. The crossing run of the plan's last steps and the datasheet state the span; ``signoff/pending`` lists each crossing where a row fails.
