@@ -36,7 +36,7 @@ Calibration reads irep, not the main stack. irep copies a quarter of the replica
      - 1.848 µA, irep 61.81 nA
      - the formula
 
-``python -m sunlay.characterisation.target`` runs the calibration bench at the five corners and reads every term again. At ``4228b6b``, with irep already aiming at 61.81 nA (``doc/reports/target.txt``), it gives k_slow 1.964 MHz/µA and the same step and σ, a target 0.04 % from the block's. The runs that set the terms were made at 60.60 nA, one iteration earlier, and every corner kept its code.
+``python -m sunlay.characterisation.target`` runs the calibration bench at the five corners and reads every term again. At ``3332388``, with irep already aiming at 61.81 nA (``doc/reports/target.txt``), it gives k_slow 1.964 MHz/µA and the same step, and with σ from the mismatch model at ``7ca3c59`` (0.1063 at fs, 0.1054 at tt, ``doc/reports/mismatch.txt``) a target within 0.1 % of the block's. The runs that set the terms were made at 60.60 nA, one iteration earlier, and every corner kept its code.
 
 The trim's step and taps
 ------------------------
