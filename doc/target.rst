@@ -134,3 +134,8 @@ The binding rows hold at 27 °C, and calibration runs at the temperature of use.
      - I_Q 8.28 µA at 60 °C, at code 0
 
 Both ends of every span are the trim's ends. Cold, the top code no longer reaches the target (at fs already at 0 °C, since fs sits one code below the top at 27 °C), and hot, code 0 still carries too much: the fixed-gate follower loads and the stack all grow with temperature, and the trim acts on the stack only. The span at ff reaches 45 °C, against the plan's estimate of about 40 °C for sizing D, because the N booster no longer grows with ff. At fs above 40 °C the servo rails at vdd at the low codes and V_mid rises to 946 mV at 55 °C, still inside the window. The rows at 27 °C in this run agree with the calibration bench's (tt 3.63 MHz, ``doc/reports/target.txt``) and the settle bench's main loop (3.63 MHz), which are separate simulations of the same point. The crossing run of the plan's last steps and the datasheet state the span; ``signoff/pending`` lists each crossing where a row fails.
+
+Calibration's proof
+-------------------
+
+``make proof`` at ``7ca3c59`` (``doc/reports/calibration_proof.txt``) agrees at every corner's nominal run, where at sizing A4 fs did not, and in 31 of 45 runs in all, against 36 of 45 at A4. The 14 misses are one code each, eight with calibration a code below the sweep's rule and six a code above. That is what calibration's error of σ = 0.106 does with a finer step: a sample's replica moves irep by about a third of a step of 1.33, against a quarter of a step of 1.45, so more samples cross a boundary between two codes, and the main stack's own pick (the sweep's rule) and irep's pick part. The proof compares two rules that are the same only without mismatch, so its misses measure calibration's error; ``signoff/pending`` lists them.
