@@ -45,7 +45,7 @@ A 3-bit code cannot have both a fine step and a wide range. The five corners at 
 
 ``make sweep`` checks the reach at each corner (``sweep.reach``): the nominal code must not be an end code, and a replica 2.8 σ high or low must still find the target within half a step of an end code. Its tests refuse a nominal code at either end and a target just past either edge, and pass one just inside.
 
-.. list-table:: Reach of the trim, ``make sweep`` at ``bfe359d`` (``doc/reports/bias_sweep.txt``)
+.. list-table:: Reach of the trim, ``make sweep`` at ``b05542c`` (``doc/reports/bias_sweep.txt``)
    :header-rows: 1
 
    * - Corner
@@ -53,33 +53,39 @@ A 3-bit code cannot have both a fine step and a wide range. The five corners at 
      - irep over its aim
      - Steps below and above
      - p-well at code 7 (pA)
+     - p5 over UGB at code 7
    * - tt
      - 4
-     - 0.979
+     - 0.984
      - 1.335, 1.344
-     - 378
+     - 376
+     - 2.74
    * - ss
      - 5
-     - 0.897
-     - 1.353, 1.363
-     - 351
+     - 0.902
+     - 1.353, 1.362
+     - 349
+     - 2.42
    * - ff
      - 3
-     - 1.108
+     - 1.114
      - 1.318, 1.326
-     - 396
+     - 393
+     - 2.96
    * - fs
      - 6
-     - 0.911
+     - 0.916
      - 1.330, 1.374
-     - 339
+     - 336
+     - 2.31
    * - sf
      - 1
-     - 0.941
+     - 0.947
      - 1.300, 1.305
-     - 517
+     - 488
+     - 3.34
 
-The top code is used at fs near 27 °C, by samples whose replica reads low. There M2n's source junction and the replica's draw 339 pA from the 0.832 V tap, under the 1 nA that the plan allows. At ff and 70 °C the top tap would draw 6.4 nA, but calibration takes code 0 there. At fs at the top code the hand model puts p5 at 10.3 MHz against a unity-gain frequency of 4.45 MHz, 2.3 times, under the three times of the budget; at the nominal code 6 it is 10.5 against 3.29 MHz, 3.2 times. The per-bit check's windows follow the new step (trim0 1.15 to 1.55, trim1 1.50 to 2.15, trim2 2.60 to 3.90), and the stuck trim2 still steps 1.00.
+The top code is used at fs near 27 °C, by samples whose replica reads low. There M2n's source junction and the replica's draw 336 pA from the 0.832 V tap, under the 1 nA that the plan allows. At ff and 70 °C the top tap would draw 6.3 nA, but calibration takes code 0 there. At fs at the top code the hand model puts p5 at 2.31 unity-gain frequencies, under the three of the budget; at the nominal code 6 it is 10.5 MHz against 3.30 MHz, 3.2 times. The phase margin of the main loop at fs is 74.5° at code 6 and 70.1° at code 7 (``make settle`` at ``7ca3c59``), so the binding row keeps its margin there, but the pole budget is a listed miss. The per-bit check's windows follow the new step (trim0 1.15 to 1.55, trim1 1.50 to 2.15, trim2 2.60 to 3.90), and the stuck trim2 still steps 1.00.
 
 I_Q at ff in every sample
 -------------------------
@@ -90,7 +96,7 @@ The largest stack that calibration can pick, I_target × √step × exp(2.8 σ),
 * The pre-shifter's load M8n is 9 µm long instead of 6 µm and M7n 4 µm wide instead of 6 µm, which takes the pre-shifter from 0.565 to 0.39 µA at ff and keeps n7's pole over the five unity-gain frequencies of its budget at every corner (the code sweep now checks it).
 * M1n is 96 µm wide instead of 112 µm and M2n 40 µm by 0.35 µm instead of 48 by 0.5 µm, which takes the capacitance on gn down and p5 at fs from 8.6 to 10.5 MHz at the N follower's unchanged current. Both move gn, and the taps moved 30 mV with them.
 
-Loads that follow the calibrated current were not needed. ``make sweep`` at ``bfe359d`` puts the current outside the stack at ff at 4.44 µA plus 1.17 times the stack, which leaves 3.05 µA; the largest pick, 2.87 µA, fits. The hand model predicted sizing B1 at every corner before its loop bench ran (``python -m sunlay.analysis.predict`` at ``06efd63``, ``doc/reports/sizing_predictions.txt``), p4 at sf 10.9 MHz and p5 at fs 10.5 MHz included, and the faulted I_Q with M3p four times wider at 8.55 µA at ff and 9.86 µA at fs (``python -m sunlay.analysis.faults`` at ``06efd63``, ``doc/reports/fault_predictions.txt``).
+Loads that follow the calibrated current were not needed. ``make sweep`` at ``b05542c`` puts the current outside the stack at ff at 4.48 µA plus 1.17 times the stack, which leaves 3.01 µA; the largest pick, 2.87 µA, fits. The hand model predicted sizing B1 at every corner before its loop bench ran (``python -m sunlay.analysis.predict`` at ``06efd63``, ``doc/reports/sizing_predictions.txt``), p4 at sf 10.9 MHz and p5 at fs 10.5 MHz included, and the faulted I_Q with M3p four times wider at 8.55 µA at ff and 9.86 µA at fs (``python -m sunlay.analysis.faults`` at ``06efd63``, ``doc/reports/fault_predictions.txt``).
 
 Two other candidates were tried with the code sweep and dropped. M1p at 9.2 µm by 0.25 µm, where the kit's pfet carries about 3.5 times the current per µm of width, doubled p4 at sf to 23.1 MHz, but its corner spread sent fs to V_mid at 938 mV with the servo railed at its code (``python -m sunlay.analysis.predict --set M1p=9.2:0.25:8`` at ``4228b6b``). A replica at a sixteenth, which would halve its 0.6 µA at ff, was explored with the code sweep on a candidate that was not kept. It draws most of its devices as two units in series where the core has one, and short units in series do not scale, so the main stack over irep moved with the corner by many times the 2 % it moves at an eighth.
 
