@@ -145,3 +145,44 @@ Calibration's proof
 -------------------
 
 ``make proof`` at ``7ca3c59`` (``doc/reports/calibration_proof.txt``) agrees at every corner's nominal run, where at sizing A4 fs did not, and in 31 of 45 runs in all, against 36 of 45 at A4. The 14 misses are one code each, eight with calibration a code below the sweep's rule and six a code above. That is what calibration's error of σ = 0.106 does with a finer step: a sample's replica moves irep by about a third of a step of 1.33, against a quarter of a step of 1.45, so more samples cross a boundary between two codes, and the main stack's own pick (the sweep's rule) and irep's pick part. The proof compares two rules that are the same only without mismatch, so its misses measure calibration's error; ``signoff/pending`` lists them.
+
+The project's rows and the margins
+----------------------------------
+
+``signoff/ota.toml`` gains two rows of the project's own on the loop bench, over 40 samples at each of the five corners: ``unity_gain_bandwidth_mismatch`` (at least 2 MHz) and ``quiescent_current_mismatch`` (at most 8 µA). Both hold after extraction only once the layout exists, so ``signoff/pending`` lists them with their figures on the schematic. Before layout the block keeps a margin on each: a least unity-gain frequency of 2.1 MHz and a greatest I_Q of 7.6 µA in the 40 samples of every corner. ``make draw`` runs the loop bench's samples through ``signoff sim`` with signoff's own seed or with ``SEED``, reads every sample's figures back and holds each corner to both margins. Its tests take the least and the greatest of unequal samples in either order, put a sample just either side of each margin, and fail a missing sample, a missing figure or a run with an ngspice error.
+
+.. list-table:: Least unity-gain frequency and greatest I_Q in 40 samples, ``make draw`` and ``make draw SEED=20261225`` at ``4942529``
+   :header-rows: 1
+
+   * - Corner
+     - Least UGB, own seed (MHz)
+     - Greatest I_Q, own seed (µA)
+     - Least UGB, seed 20261225 (MHz)
+     - Greatest I_Q, seed 20261225 (µA)
+   * - tt
+     - 2.815
+     - 5.626
+     - 2.806
+     - 5.637
+   * - ss
+     - 2.898
+     - 4.514
+     - 2.838
+     - 4.791
+   * - ff
+     - 2.773
+     - 7.277
+     - 2.877
+     - 7.265
+   * - fs
+     - 2.864
+     - 5.807
+     - 2.701
+     - 6.059
+   * - sf
+     - 3.048
+     - 7.013
+     - 2.994
+     - 6.973
+
+Every corner keeps both margins in both draws, with the least unity-gain frequency at 2.70 MHz (fs) and the greatest I_Q at 7.28 µA (ff). At sizing A4 the same seed gave 2.05 MHz at fs and 7.11 µA at ff (design note "Accuracy of calibration"). Three of the 400 runs gave no figures, because no way in found a proven operating point: ss sample 4 of signoff's own seed, and fs sample 612250029 and sf sample 612250008 of seed 20261225, each on a transient that failed with a timestep too small. ``make draw`` counts them as misses, never as passes, and ``signoff/pending`` lists them. Nodesets on the boosters' nodes, Gear integration and a shunt of 1e12 Ω took the rate from about one run in forty to one in a hundred and thirty (design note "Benches of the block").
