@@ -185,4 +185,4 @@ The project's rows and the margins
      - 2.994
      - 6.973
 
-Every corner keeps both margins in both draws, with the least unity-gain frequency at 2.70 MHz (fs) and the greatest I_Q at 7.28 µA (ff). At sizing A4 the same seed gave 2.05 MHz at fs and 7.11 µA at ff (design note "Accuracy of calibration"). Three of the 400 runs gave no figures, because no way in found a proven operating point: ss sample 4 of signoff's own seed, and fs sample 612250029 and sf sample 612250008 of seed 20261225, each on a transient that failed with a timestep too small. ``make draw`` counts them as misses, never as passes, and ``signoff/pending`` lists them. Nodesets on the boosters' nodes, Gear integration and a shunt of 1e12 Ω took the rate from about one run in forty to one in a hundred and thirty (design note "Benches of the block").
+Every corner keeps both margins in both draws, with the least unity-gain frequency at 2.70 MHz (fs) and the greatest I_Q at 7.28 µA (ff). At sizing A4 the same seed gave 2.05 MHz at fs and 7.11 µA at ff (design note "Accuracy of calibration"). Three of the 400 runs gave no figures, because no way in found a proven operating point: ss sample 4 of signoff's own seed, and fs sample 612250029 and sf sample 612250008 of seed 20261225, each on a transient that failed with a timestep too small. ``make draw`` counts them as misses, never as passes, and ``signoff/pending`` lists them. Nodesets on the boosters' nodes, Gear integration and a shunt of 1e12 Ω each mended the samples they were tried on, but over whole draws the rate stayed near one run in a hundred, between none and three runs of 200 in each draw since sizing B1 (design note "Benches of the block").
