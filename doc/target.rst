@@ -186,3 +186,19 @@ The project's rows and the margins
      - 6.973
 
 Every corner keeps both margins in both draws, with the least unity-gain frequency at 2.70 MHz (fs) and the greatest I_Q at 7.28 µA (ff). At sizing A4 the same seed gave 2.05 MHz at fs and 7.11 µA at ff (design note "Accuracy of calibration"). Three of the 400 runs gave no figures, because no way in found a proven operating point: ss sample 4 of signoff's own seed, and fs sample 612250029 and sf sample 612250008 of seed 20261225, each on a transient that failed with a timestep too small. ``make draw`` counts them as misses, never as passes, and ``signoff/pending`` lists them. Nodesets on the boosters' nodes, Gear integration and a shunt of 1e12 Ω each mended the samples they were tried on, but over whole draws the rate stayed near one run in a hundred, between none and three runs of 200 in each draw since sizing B1 (design note "Benches of the block").
+
+The binding rows at the five corners
+------------------------------------
+
+``signoff run signoff/ota.toml`` at ``1cd13e8`` holds every binding row on the schematic at the five corners with the margins that the sizing keeps for extraction: the unity-gain frequency at least 3.32 MHz (fs, against 2.3), the phase margin at least 74.5° (fs, against 65), I_Q at most 6.86 µA (ff, against 7.2), V_mid from 898.4 to 901.7 mV and the dc gain at least 100.5 dB. The servo settles within 108.5 µs. The two mismatch rows of the specification and the project's two are not measured in that run, because one sample of its 200 (ss, sample 4) gives no figures; over the other 199 the unity-gain frequency is at least 2.77 MHz, I_Q at most 7.28 µA, the gain at least 100.5 dB and V_mid from 879.1 to 912.5 mV.
+
+What stays open
+---------------
+
+* p5 at fs at the top code is 2.31 unity-gain frequencies, under the three of the budget, though the phase margin there is still 70°.
+* The spans of temperature end at the trim's ends: cold, the top code cannot reach the target, and hot, code 0 still carries too much I_Q.
+* About one run in a hundred finds no proven operating point, so the mismatch rows are not measured in every sample.
+* ``make proof`` parts from calibration's pick in 14 of 45 runs, which at this step is calibration's error crossing code boundaries.
+* The floorplan estimate grew to 6767.5 µm², and the sizing for area comes next.
+
+Each stands in ``signoff/pending`` with its figure.
