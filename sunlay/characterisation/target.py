@@ -78,24 +78,23 @@ def cap(outside, slope, limit=IQ_LIMIT):
     return (limit - outside) / slope
 
 
-def least(values):
-    """The least of (name, value) pairs, as (name, value)."""
+def _checked(values, what):
     values = list(values)
     if not values:
-        raise TargetError("no values to take the least of")
+        raise TargetError(f"no values to take the {what} of")
     for name, value in values:
         _positive(**{str(name): value})
-    return min(values, key=lambda pair: pair[1])
+    return values
+
+
+def least(values):
+    """The least of (name, value) pairs, as (name, value)."""
+    return min(_checked(values, "least"), key=lambda pair: pair[1])
 
 
 def greatest(values):
     """The greatest of (name, value) pairs, as (name, value)."""
-    values = list(values)
-    if not values:
-        raise TargetError("no values to take the greatest of")
-    for name, value in values:
-        _positive(**{str(name): value})
-    return max(values, key=lambda pair: pair[1])
+    return max(_checked(values, "greatest"), key=lambda pair: pair[1])
 
 
 def nearest(currents, aim):
