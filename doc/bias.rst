@@ -32,7 +32,7 @@ Bias generator
 
 **Servo.** A five-transistor amplifier compares vrep with vcm and drives vwp, the n-well of both M2p. vrep sits on the mirror's diode side, so vwp rises when the replica's midpoint rises, which weakens the P side and brings the midpoint back. Its tail is an nfet unit of 0.5 µm by 4 µm on vb5n, and an nfet MOS capacitor of 10 µm by 12 µm on vwp sets the servo's dominant pole.
 
-**irep.** Two units of the replica's M1n in series, on the replica's M1n gate, copy a quarter of the replica's stack current to irep. irep is therefore a 32nd of the main stack current where the replica follows the core.
+**irep.** Two units of the replica's M1n in series, on the replica's M1n gate, copy a quarter of the replica's stack current to irep. By the units irep would be a 32nd of the main stack current; in simulation the main stack carries 29.3 to 30.5 times irep over the corners at sizing B1, because the replica's arrays and the copy's own units do not scale exactly (design note "Target and trim").
 
 **Capacitors.** pfet MOS capacitors on vbn, vb5n and vwn, with their channel on vdd, stay inverted for every tap voltage. They filter the ladder's noise on the load gates and on the well.
 
