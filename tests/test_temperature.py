@@ -39,3 +39,8 @@ def test_rows_just_either_side_of_their_limits(change, broken):
 
 def test_the_binding_rows_come_from_the_specification():
     assert temperature.binding_rows() == ROWS
+
+
+def test_an_unknown_corner_is_refused():
+    with pytest.raises(SystemExit):
+        temperature.main(["--corners", "nokit"])

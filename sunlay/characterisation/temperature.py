@@ -82,15 +82,12 @@ def run(corner, temp, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.temperature")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=study.CORNERS)
     parser.add_argument("--temps", nargs="+", type=float, default=list(TEMPS))
     parser.add_argument("--out", default="build/runs/temperature")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    unknown = [c for c in args.corners if c not in study.CORNERS]
-    if unknown:
-        parser.error(f"unknown corner {unknown[0]}")
     temps = [int(t) if t == int(t) else t for t in args.temps]
     try:
         rows = binding_rows()
