@@ -31,6 +31,11 @@ Cload vout 0 2.5p
 * the ramp from zero, which with the trapezoidal rule ended in that overflow in two
 * samples of 200 at sizing B1.
 .options noopiter rshunt=1e12 method=gear
+* The marker of the proof of the operating point (see its block below): in a dc solve
+* vmark holds mark at 1 V, and through a transient way in Cmark keeps it near 0.
+Vmark mark0 0 1
+Rmark mark0 mark 1meg
+Cmark mark 0 1k
 .nodeset v(vin)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(xdut.vwp)=1.1
 .nodeset v(xdut.cp)=1.4 v(xdut.cn)=0.5 v(xdut.g4p)=0.55 v(xdut.g4n)=1.1 v(xdut.rcp)=1.4 v(xdut.rcn)=0.5 v(xdut.rg4p)=0.55 v(xdut.rg4n)=1.1
@@ -53,84 +58,132 @@ while cal_code < 8
   alter vt1 dc = $&cal_b1
   alter vt2 dc = $&cal_b2
   * proven operating point begins: the kit's xhigh_po model has solutions hundreds of volts
-  * out, and ngspice's last resort, a transient, can stop with nodes still moving, so each
-  * way in is tried in turn until its point is sane and proven. Sane: the ladder's tap vbn
-  * lies between its rails and the replica within 0.1 V of vcm. Proven: a 2 ms transient
-  * from the point moves no watched node by more than 0.1 mV from its start or from the
-  * point, and over its second half neither irep nor the supply current changes by more
-  * than 1 %, so the point lies within 0.1 mV of a dc solution. A transient operating point
-  * reports the source currents off by a few percent, so the block keeps the currents of
-  * the transient's end in op_irep, op_ivdd and op_ivcm, and benches read currents there.
-  * Way 0 is gmin stepping from the nodesets, then source stepping, then a 10 ms
-  * transient; ways 1 to 3 are transients alone. The analyses after the block find their
-  * own operating point by the way that was proven, and are not proven again. The net
-  * op_wp names vwp in this bench.
+  * out, and ngspice's last resort, a transient, stops when its time runs out whether or not
+  * the circuit has settled, so each way in is tried in turn until its point is sane and
+  * proven. Sane: the ladder's tap vbn lies above 0.05 vcm and below vcm, and the replica
+  * within 0.1 V of vcm. Proven: a dc solution lies within 0.1 mV of the point at every
+  * watched node (vout, vrep, vbn, vwn and vwp). The marker node mark tells a dc solve
+  * (Newton's method, gmin or source stepping), which puts it at 1 V, from a transient,
+  * which leaves it near 0 (its time constant is 1e9 s). A point with the marker at 1 V is
+  * such a solution itself. Any other is held to a dc sweep of vmark over three steps: the
+  * first is Newton's method from the nodesets, or the way in again where that fails, and
+  * each later step Newton's method started from the step before, or the way in again where
+  * that fails. The sweep's last step counts only with the marker at 1 V and within 0.1 mV
+  * of the point. Every check starts as failed and only a line that ran clears it, so an
+  * analysis that fails, stops early or misses a watched node refuses the point. The block
+  * keeps the currents of the proving dc solution in op_irep, op_ivdd and op_ivcm, and
+  * benches read currents there. Way 0 is gmin stepping from the nodesets, then source
+  * stepping, then an 11 ms transient; ways 1 to 3 are transients alone. ngspice leaves the
+  * sources after a transient way in at 0.5 (1 - cos(pi t / ramp)) of their values, t being
+  * the transient's length, so that a later dc solve, gmin stepping included, solves the
+  * circuit with every source at zero where t / ramp is even; each way's length is an odd
+  * number of its ramps. The analyses after the block find their own operating point by
+  * the way that was proven, and are not proven again. The net op_wp names vwp in this
+  * bench.
   setplot const
   let op_way = 0
   let op_done = 0
   let op_sane = 0
+  let op_s1 = 0
+  let op_s2 = 0
   let op_vout = 0
   let op_vrep = 0
   let op_vbn = 0
   let op_vwn = 0
   let op_vwp = 0
+  let op_mark = 0
+  let op_full = 0
+  let op_dc = 0
+  let op_n1 = 0
+  let op_n2 = 0
+  let op_n3 = 0
+  let op_n4 = 0
+  let op_n5 = 0
+  let op_proven = 0
   let op_irep = 0
   let op_ivdd = 0
   let op_ivcm = 0
-  let op_end = 0
-  let op_half = 0
-  let op_moved = 0
   while op_done < 1
     if op_way = 0
-      optran 0 1 1 1u 10m 1m
+      optran 0 1 1 1u 11m 1m
     end
     if op_way = 1
       optran 0 0 0 1u 10m 2m
     end
     if op_way = 2
-      optran 0 0 0 1u 30m 3m
+      optran 0 0 0 1u 33m 3m
     end
     if op_way = 3
-      optran 0 0 0 0.2u 3m 300u
+      optran 0 0 0 0.2u 3.3m 300u
     end
     if op_way > 3
       echo "Error: no way in gives a proven operating point"
       quit 1
     end
+    setplot const
     op
     set op_plot = $curplot
-    let op_sane = (v(xdut.vbn) gt 0.05 * v(vcm)) * (v(xdut.vbn) lt v(vcm))
-    let op_sane = op_sane * (abs(v(xdut.vrep) - v(vcm)) lt 0.1)
+    let op_s1 = 0
+    let op_s1 = (v(xdut.vbn) gt 0.05 * v(vcm)) * (v(xdut.vbn) lt v(vcm))
+    let op_s2 = 0
+    let op_s2 = abs(v(xdut.vrep) - v(vcm)) lt 0.1
+    let op_sane = op_s1 * op_s2
     if op_sane > 0
+      let op_vout = 1e9
       let op_vout = v(vout)
+      let op_vrep = 1e9
       let op_vrep = v(xdut.vrep)
+      let op_vbn = 1e9
       let op_vbn = v(xdut.vbn)
+      let op_vwn = 1e9
       let op_vwn = v(xdut.vwn)
+      let op_vwp = 1e9
       let op_vwp = v($op_wp)
-      tran 20u 2m
-      let op_end = length(time) - 1
-      let op_half = floor(length(time) * (1 - mean(time ge 1e-3)) + 0.5)
-      let op_moved = abs(v(vout)[op_end] - v(vout)[0]) gt 1e-4
-      let op_moved = op_moved + (abs(v(xdut.vrep)[op_end] - v(xdut.vrep)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vbn)[op_end] - v(xdut.vbn)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vwn)[op_end] - v(xdut.vwn)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v($op_wp)[op_end] - v($op_wp)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v(vout)[op_end] - op_vout) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vrep)[op_end] - op_vrep) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vbn)[op_end] - op_vbn) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vwn)[op_end] - op_vwn) gt 1e-4)
-      let op_moved = op_moved + (abs(v($op_wp)[op_end] - op_vwp) gt 1e-4)
-      let op_moved = op_moved + (abs(i(virep)[op_end] / i(virep)[op_half] - 1) gt 1e-2)
-      let op_moved = op_moved + (abs(i(vdd)[op_end] / i(vdd)[op_half] - 1) gt 1e-2)
-      let op_irep = i(virep)[op_end]
-      let op_ivdd = i(vdd)[op_end]
-      let op_ivcm = i(vcm)[op_end]
+      let op_mark = 0
+      let op_mark = v(mark) gt 0.5
+      let op_full = 0
+      let op_dc = 0
+      let op_n1 = 0
+      let op_n2 = 0
+      let op_n3 = 0
+      let op_n4 = 0
+      let op_n5 = 0
+      let op_irep = 0
+      let op_ivdd = 0
+      let op_ivcm = 0
+      if op_mark > 0
+        * a dc solve found the point itself
+        let op_full = 1
+        let op_dc = 1
+        let op_n1 = abs(v(vout) - op_vout) le 1e-4
+        let op_n2 = abs(v(xdut.vrep) - op_vrep) le 1e-4
+        let op_n3 = abs(v(xdut.vbn) - op_vbn) le 1e-4
+        let op_n4 = abs(v(xdut.vwn) - op_vwn) le 1e-4
+        let op_n5 = abs(v($op_wp) - op_vwp) le 1e-4
+        let op_irep = i(virep)
+        let op_ivdd = i(vdd)
+        let op_ivcm = i(vcm)
+      else
+        setplot const
+        dc vmark 1 1.002 0.001
+        let op_full = length(v(mark)) eq 3
+        let op_dc = v(mark)[2] gt 0.5
+        let op_n1 = abs(v(vout)[2] - op_vout) le 1e-4
+        let op_n2 = abs(v(xdut.vrep)[2] - op_vrep) le 1e-4
+        let op_n3 = abs(v(xdut.vbn)[2] - op_vbn) le 1e-4
+        let op_n4 = abs(v(xdut.vwn)[2] - op_vwn) le 1e-4
+        let op_n5 = abs(v($op_wp)[2] - op_vwp) le 1e-4
+        let op_irep = i(virep)[2]
+        let op_ivdd = i(vdd)[2]
+        let op_ivcm = i(vcm)[2]
+      end
+      let op_proven = op_full * op_dc * op_n1 * op_n2 * op_n3 * op_n4 * op_n5
       setplot $op_plot
-      if op_moved < 1
+      if op_proven > 0
         let op_done = 1
         echo "operating point proven by way $&op_way"
       else
-        echo "operating point of way $&op_way still moving, refused"
+        echo "operating point of way $&op_way is no dc solution, refused"
       end
     else
       echo "operating point of way $&op_way not sane, refused"
@@ -162,84 +215,132 @@ let offset_at_min = 0
 while offset > -0.35 - 0.025
   alter vm dc = $&offset
   * proven operating point begins: the kit's xhigh_po model has solutions hundreds of volts
-  * out, and ngspice's last resort, a transient, can stop with nodes still moving, so each
-  * way in is tried in turn until its point is sane and proven. Sane: the ladder's tap vbn
-  * lies between its rails and the replica within 0.1 V of vcm. Proven: a 2 ms transient
-  * from the point moves no watched node by more than 0.1 mV from its start or from the
-  * point, and over its second half neither irep nor the supply current changes by more
-  * than 1 %, so the point lies within 0.1 mV of a dc solution. A transient operating point
-  * reports the source currents off by a few percent, so the block keeps the currents of
-  * the transient's end in op_irep, op_ivdd and op_ivcm, and benches read currents there.
-  * Way 0 is gmin stepping from the nodesets, then source stepping, then a 10 ms
-  * transient; ways 1 to 3 are transients alone. The analyses after the block find their
-  * own operating point by the way that was proven, and are not proven again. The net
-  * op_wp names vwp in this bench.
+  * out, and ngspice's last resort, a transient, stops when its time runs out whether or not
+  * the circuit has settled, so each way in is tried in turn until its point is sane and
+  * proven. Sane: the ladder's tap vbn lies above 0.05 vcm and below vcm, and the replica
+  * within 0.1 V of vcm. Proven: a dc solution lies within 0.1 mV of the point at every
+  * watched node (vout, vrep, vbn, vwn and vwp). The marker node mark tells a dc solve
+  * (Newton's method, gmin or source stepping), which puts it at 1 V, from a transient,
+  * which leaves it near 0 (its time constant is 1e9 s). A point with the marker at 1 V is
+  * such a solution itself. Any other is held to a dc sweep of vmark over three steps: the
+  * first is Newton's method from the nodesets, or the way in again where that fails, and
+  * each later step Newton's method started from the step before, or the way in again where
+  * that fails. The sweep's last step counts only with the marker at 1 V and within 0.1 mV
+  * of the point. Every check starts as failed and only a line that ran clears it, so an
+  * analysis that fails, stops early or misses a watched node refuses the point. The block
+  * keeps the currents of the proving dc solution in op_irep, op_ivdd and op_ivcm, and
+  * benches read currents there. Way 0 is gmin stepping from the nodesets, then source
+  * stepping, then an 11 ms transient; ways 1 to 3 are transients alone. ngspice leaves the
+  * sources after a transient way in at 0.5 (1 - cos(pi t / ramp)) of their values, t being
+  * the transient's length, so that a later dc solve, gmin stepping included, solves the
+  * circuit with every source at zero where t / ramp is even; each way's length is an odd
+  * number of its ramps. The analyses after the block find their own operating point by
+  * the way that was proven, and are not proven again. The net op_wp names vwp in this
+  * bench.
   setplot const
   let op_way = 0
   let op_done = 0
   let op_sane = 0
+  let op_s1 = 0
+  let op_s2 = 0
   let op_vout = 0
   let op_vrep = 0
   let op_vbn = 0
   let op_vwn = 0
   let op_vwp = 0
+  let op_mark = 0
+  let op_full = 0
+  let op_dc = 0
+  let op_n1 = 0
+  let op_n2 = 0
+  let op_n3 = 0
+  let op_n4 = 0
+  let op_n5 = 0
+  let op_proven = 0
   let op_irep = 0
   let op_ivdd = 0
   let op_ivcm = 0
-  let op_end = 0
-  let op_half = 0
-  let op_moved = 0
   while op_done < 1
     if op_way = 0
-      optran 0 1 1 1u 10m 1m
+      optran 0 1 1 1u 11m 1m
     end
     if op_way = 1
       optran 0 0 0 1u 10m 2m
     end
     if op_way = 2
-      optran 0 0 0 1u 30m 3m
+      optran 0 0 0 1u 33m 3m
     end
     if op_way = 3
-      optran 0 0 0 0.2u 3m 300u
+      optran 0 0 0 0.2u 3.3m 300u
     end
     if op_way > 3
       echo "Error: no way in gives a proven operating point"
       quit 1
     end
+    setplot const
     op
     set op_plot = $curplot
-    let op_sane = (v(xdut.vbn) gt 0.05 * v(vcm)) * (v(xdut.vbn) lt v(vcm))
-    let op_sane = op_sane * (abs(v(xdut.vrep) - v(vcm)) lt 0.1)
+    let op_s1 = 0
+    let op_s1 = (v(xdut.vbn) gt 0.05 * v(vcm)) * (v(xdut.vbn) lt v(vcm))
+    let op_s2 = 0
+    let op_s2 = abs(v(xdut.vrep) - v(vcm)) lt 0.1
+    let op_sane = op_s1 * op_s2
     if op_sane > 0
+      let op_vout = 1e9
       let op_vout = v(vout)
+      let op_vrep = 1e9
       let op_vrep = v(xdut.vrep)
+      let op_vbn = 1e9
       let op_vbn = v(xdut.vbn)
+      let op_vwn = 1e9
       let op_vwn = v(xdut.vwn)
+      let op_vwp = 1e9
       let op_vwp = v($op_wp)
-      tran 20u 2m
-      let op_end = length(time) - 1
-      let op_half = floor(length(time) * (1 - mean(time ge 1e-3)) + 0.5)
-      let op_moved = abs(v(vout)[op_end] - v(vout)[0]) gt 1e-4
-      let op_moved = op_moved + (abs(v(xdut.vrep)[op_end] - v(xdut.vrep)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vbn)[op_end] - v(xdut.vbn)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vwn)[op_end] - v(xdut.vwn)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v($op_wp)[op_end] - v($op_wp)[0]) gt 1e-4)
-      let op_moved = op_moved + (abs(v(vout)[op_end] - op_vout) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vrep)[op_end] - op_vrep) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vbn)[op_end] - op_vbn) gt 1e-4)
-      let op_moved = op_moved + (abs(v(xdut.vwn)[op_end] - op_vwn) gt 1e-4)
-      let op_moved = op_moved + (abs(v($op_wp)[op_end] - op_vwp) gt 1e-4)
-      let op_moved = op_moved + (abs(i(virep)[op_end] / i(virep)[op_half] - 1) gt 1e-2)
-      let op_moved = op_moved + (abs(i(vdd)[op_end] / i(vdd)[op_half] - 1) gt 1e-2)
-      let op_irep = i(virep)[op_end]
-      let op_ivdd = i(vdd)[op_end]
-      let op_ivcm = i(vcm)[op_end]
+      let op_mark = 0
+      let op_mark = v(mark) gt 0.5
+      let op_full = 0
+      let op_dc = 0
+      let op_n1 = 0
+      let op_n2 = 0
+      let op_n3 = 0
+      let op_n4 = 0
+      let op_n5 = 0
+      let op_irep = 0
+      let op_ivdd = 0
+      let op_ivcm = 0
+      if op_mark > 0
+        * a dc solve found the point itself
+        let op_full = 1
+        let op_dc = 1
+        let op_n1 = abs(v(vout) - op_vout) le 1e-4
+        let op_n2 = abs(v(xdut.vrep) - op_vrep) le 1e-4
+        let op_n3 = abs(v(xdut.vbn) - op_vbn) le 1e-4
+        let op_n4 = abs(v(xdut.vwn) - op_vwn) le 1e-4
+        let op_n5 = abs(v($op_wp) - op_vwp) le 1e-4
+        let op_irep = i(virep)
+        let op_ivdd = i(vdd)
+        let op_ivcm = i(vcm)
+      else
+        setplot const
+        dc vmark 1 1.002 0.001
+        let op_full = length(v(mark)) eq 3
+        let op_dc = v(mark)[2] gt 0.5
+        let op_n1 = abs(v(vout)[2] - op_vout) le 1e-4
+        let op_n2 = abs(v(xdut.vrep)[2] - op_vrep) le 1e-4
+        let op_n3 = abs(v(xdut.vbn)[2] - op_vbn) le 1e-4
+        let op_n4 = abs(v(xdut.vwn)[2] - op_vwn) le 1e-4
+        let op_n5 = abs(v($op_wp)[2] - op_vwp) le 1e-4
+        let op_irep = i(virep)[2]
+        let op_ivdd = i(vdd)[2]
+        let op_ivcm = i(vcm)[2]
+      end
+      let op_proven = op_full * op_dc * op_n1 * op_n2 * op_n3 * op_n4 * op_n5
       setplot $op_plot
-      if op_moved < 1
+      if op_proven > 0
         let op_done = 1
         echo "operating point proven by way $&op_way"
       else
-        echo "operating point of way $&op_way still moving, refused"
+        echo "operating point of way $&op_way is no dc solution, refused"
       end
     else
       echo "operating point of way $&op_way not sane, refused"

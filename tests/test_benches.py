@@ -46,18 +46,42 @@ def test_every_bench_names_its_vwp_before_the_proof():
 FAKE = """calibration of a stand-in whose irep grows 1.4 times a code
 * The stand-in has the block's pins and the nets that the benches read: a divider puts
 * vbn at 0.7056 of vcm and vrep on vcm, vwn and vwp hang from vdd, the supply draws
-* about 1 uA, and irep draws base 1.4^code.
+* about 1 uA, and irep draws base 1.4^code. Each watched node carries an offset, added by
+* a voltage-controlled source from a slow node: the offset's source (off_vout and so on)
+* sets its dc value, and a transient way in, ten thousand times shorter than its 100 s
+* time constant, leaves it near 0. The marker lines are the benches' own.
+.param off_vout=0 off_vrep=0 off_vbn=0 off_vwn=0 off_vwp=0
 .subckt gain_boosted_ota vin vout vcm trim0 trim1 trim2 irep vdd vss
-Rladder vcm vbn 2.944k
-Rtail vbn vss 7.056k
-Rrep vcm vrep 1k
+Rladder vcm vbnf 2.944k
+Rtail vbnf vss 7.056k
+Ebn vbn vbnf svbn 0 1
+Rrep vcm vrepf 1k
+Erep vrep vrepf svrep 0 1
 Birep irep vss I = {base} * exp(log(1.4) * (v(trim0) + 2 * v(trim1) + 4 * v(trim2)) / 1.8)
-Rout vout vss 1g
-Rwn vdd vwn 1meg
-Rwn2 vwn vss 1meg
-Rwp vdd vwp 1meg
-Cwp vwp vss 1p
+Rout voutf vss 1g
+Eout vout voutf svout 0 1
+Rwn vdd vwnf 1meg
+Rwn2 vwnf vss 1meg
+Ewn vwn vwnf svwn 0 1
+Rwp vdd vwpf 1meg
+Cwp vwpf vss 1p
+Ewp vwp vwpf svwp 0 1
 Rsupply vdd vss 1.8meg
+Vovout ovout 0 {off_vout}
+Rsvout ovout svout 1meg
+Csvout svout 0 100u
+Vovrep ovrep 0 {off_vrep}
+Rsvrep ovrep svrep 1meg
+Csvrep svrep 0 100u
+Vovbn ovbn 0 {off_vbn}
+Rsvbn ovbn svbn 1meg
+Csvbn svbn 0 100u
+Vovwn ovwn 0 {off_vwn}
+Rsvwn ovwn svwn 1meg
+Csvwn svwn 0 100u
+Vovwp ovwp 0 {off_vwp}
+Rsvwp ovwp svwp 1meg
+Csvwp svwp 0 100u
 .ends
 Vdd vdd 0 1.8
 Vss vss 0 0
@@ -70,6 +94,8 @@ Xdut vin vout vcm trim0 trim1 trim2 irep vdd vss gain_boosted_ota
 Vm vin vout 0
 .csparam supply=1.8
 .csparam irep_target=43.75n
+.options noopiter rshunt=1e12
+{marker}
 .control
 set op_wp = xdut.vwp
 {calibration}
@@ -78,12 +104,21 @@ set op_wp = xdut.vwp
 """
 
 
+def marker_lines():
+    """The marker of the proof as loop.sp holds it, from its comment to its capacitor."""
+    text = (BENCHES / "loop.sp").read_text()
+    found = re.search(r"^\* The marker of the proof.*?^Cmark .*?\n", text, re.M | re.S)
+    assert found, "loop.sp holds no marker for the proof of the operating point"
+    return found.group(0)
+
+
 def calibrate(tmp_path, base, changes=()):
     """Runs calibration on the stand-in with some lines of the deck replaced."""
     calibration = block("loop.sp", "calibration begins", "calibration ends")[0]
-    text = FAKE.replace("{base}", f"{base:.6e}").replace("{calibration}", calibration)
+    text = (FAKE.replace("{base}", f"{base:.6e}").replace("{marker}", marker_lines())
+            .replace("{calibration}", calibration))
     for old, new in changes:
-        assert old in text
+        assert old in text, old
         text = text.replace(old, new)
     deck = tmp_path / "deck.sp"
     deck.write_text(text)
@@ -92,6 +127,11 @@ def calibrate(tmp_path, base, changes=()):
     output = done.stdout + done.stderr
     found = re.search(r"^code = (\S+)", output, re.M)
     return (float(found.group(1)) if found else None), output, done.returncode
+
+
+def test_every_bench_holds_the_marker_of_the_proof():
+    for name in SANE:
+        assert marker_lines() in (BENCHES / name).read_text(), name
 
 
 @pytest.mark.parametrize("code", [0, 3, 7])
@@ -110,7 +150,7 @@ def test_calibration_either_side_of_a_tie(tmp_path):
 
 def test_an_operating_point_that_never_comes_sane_fails(tmp_path):
     # the replica's output tied to vss, far from vcm
-    code, output, status = calibrate(tmp_path, 10e-9, [("Rrep vcm vrep 1k", "Rrep vss vrep 1k")])
+    code, output, status = calibrate(tmp_path, 10e-9, [("Rrep vcm vrepf 1k", "Rrep vss vrepf 1k")])
     assert status != 0 and code is None
     assert re.findall(r"^operating point of way (\d) not sane", output, re.M) == ["0", "1", "2", "3"]
     assert "no way in gives a proven operating point" in output
@@ -118,67 +158,146 @@ def test_an_operating_point_that_never_comes_sane_fails(tmp_path):
 
 # the proof of the operating point, on the stand-in
 
+REFUSED = "is no dc solution"
+
+
 def prove(tmp_path, changes=()):
     """Calibrates the stand-in with some lines of the deck replaced; the output, ngspice's
     exit status and the ways that were proven or refused, in order."""
     code, output, status = calibrate(tmp_path, 43.75e-9, changes)
-    ways = re.findall(r"^operating point (?:proven by way (\d)|of way (\d) (still moving|not sane))",
-                      output, re.M)
+    ways = re.findall(r"^operating point (?:proven by way (\d)|of way (\d) "
+                      rf"({REFUSED}|not sane))", output, re.M)
     return output, status, ways
 
 
+def offsets(**values):
+    """The stand-in's offsets at their dc values, in volts."""
+    line = ".param off_vout=0 off_vrep=0 off_vbn=0 off_vwn=0 off_vwp=0"
+    new = line
+    for name, value in values.items():
+        new = new.replace(f"off_{name}=0", f"off_{name}={value:.9g}")
+    return (line, new)
+
+
 def test_the_stand_in_is_proven_by_way_0_at_every_code(tmp_path):
+    # gmin stepping finds each point, so it is a dc solution as it stands
     output, status, ways = prove(tmp_path)
     assert status == 0 and ways == [("0", "", "")] * 8
 
 
 # every way a transient alone, as where gmin and source stepping fail
-TRANSIENTS_ONLY = [("optran 0 1 1 1u 10m 1m", "optran 0 0 0 1u 10m 1m")]
+TRANSIENTS_ONLY = [("optran 0 1 1 1u 11m 1m", "optran 0 0 0 1u 11m 1m")]
 
 
-def test_a_node_that_the_transient_leaves_moving_is_refused_and_fails(tmp_path):
-    # vwp charges through 1 s: every transient way in stops with it still moving
-    output, status, ways = prove(tmp_path, [("Cwp vwp vss 1p", "Cwp vwp vss 1u")] + TRANSIENTS_ONLY)
-    assert ways == [("", "0", "still moving"), ("", "1", "still moving"),
-                    ("", "2", "still moving"), ("", "3", "still moving")]
+def test_a_transient_point_is_proven_by_the_newton_solve_from_it(tmp_path):
+    output, status, ways = prove(tmp_path, TRANSIENTS_ONLY)
+    assert status == 0 and ways == [("0", "", "")] * 8
+
+
+def test_a_slow_node_far_from_its_dc_solution_is_refused_and_fails(tmp_path):
+    # vwp charges through 100 s: every transient way in leaves it near 0.2 mV while its dc
+    # solution is 1.8 V, though it moves less than 0.1 mV in 2 ms
+    output, status, ways = prove(tmp_path, [("Cwp vwpf vss 1p", "Cwp vwpf vss 100u")]
+                                 + TRANSIENTS_ONLY)
+    assert ways == [("", str(way), REFUSED) for way in range(4)]
     assert status != 0 and "no way in gives a proven operating point" in output
     assert "code = " not in output
 
 
+def test_the_same_slow_node_found_by_gmin_stepping_is_proven(tmp_path):
+    output, status, ways = prove(tmp_path, [("Cwp vwpf vss 1p", "Cwp vwpf vss 100u")])
+    assert status == 0 and ways == [("0", "", "")] * 8
+
+
 def test_a_node_slower_than_the_first_ways_is_proven_by_a_later_way(tmp_path):
-    # vwp charges through 3 ms: 10 ms of transient leave it moving more than 0.1 mV in the
-    # next 2 ms, 30 ms less
-    output, status, ways = prove(tmp_path, [("Cwp vwp vss 1p", "Cwp vwp vss 3n")] + TRANSIENTS_ONLY)
-    assert ways[:3] == [("", "0", "still moving"), ("", "1", "still moving"), ("2", "", "")]
+    # vwp charges through 2 ms: 10 ms of transient leave it 16 mV or more short of its dc
+    # solution, 30 ms a few microvolts
+    output, status, ways = prove(tmp_path, [("Cwp vwpf vss 1p", "Cwp vwpf vss 2n")]
+                                 + TRANSIENTS_ONLY)
+    assert ways[:3] == [("", "0", REFUSED), ("", "1", REFUSED), ("2", "", "")]
     assert status == 0
 
 
-@pytest.mark.parametrize("slope, proven", [(0.049, True), (0.051, False)])
-def test_a_node_drifting_just_under_and_just_past_0p1_mv_in_2_ms(tmp_path, slope, proven):
-    # vwp driven by a ramp: the operating point sees its start, the 2 ms transient the ramp
-    drift = f"Vwp vwp vss dc 1 PWL(0 1 1 {1 + slope})"
-    output, status, ways = prove(tmp_path, [("Rwp vdd vwp 1meg", drift), ("Cwp vwp vss 1p", "")])
-    assert (ways[0] == ("0", "", "")) == proven
-    if not proven:
-        assert ways[0] == ("", "0", "still moving")
+@pytest.mark.parametrize("node", ["vout", "vrep", "vbn", "vwn", "vwp"])
+@pytest.mark.parametrize("offset, proven", [(0.099e-3, True), (0.101e-3, False),
+                                            (-0.099e-3, True), (-0.101e-3, False)])
+def test_a_watched_node_just_inside_and_just_past_0p1_mv_of_its_dc_solution(tmp_path, node,
+                                                                         offset, proven):
+    output, status, ways = prove(tmp_path, [offsets(**{node: offset})] + TRANSIENTS_ONLY)
+    if proven:
+        assert status == 0 and ways == [("0", "", "")] * 8
+    else:
+        assert ways == [("", str(way), REFUSED) for way in range(4)] and status != 0
 
 
-@pytest.mark.parametrize("rate, proven", [(8.6, True), (11.6, False)])
-def test_a_supply_current_drifting_just_under_and_just_past_1_percent(tmp_path, rate, proven):
-    # the supply's only current grows by rate per second: from 1 ms to 2 ms of the
-    # transient, that is 0.85 % or 1.15 %
-    drift = f"Bsupply vdd vss I = 1u * (1 + {rate} * time)"
-    output, status, ways = prove(tmp_path, [("Rsupply vdd vss 1.8meg", drift),
-                                            ("Rwn vdd vwn 1meg", "Rwn vcm vwn 1meg")])
-    assert (ways[0] == ("0", "", "")) == proven
-    if not proven:
-        assert ways[0] == ("", "0", "still moving")
+@pytest.mark.parametrize("name, offset, sane", [
+    # vbn at 0.635 V above 0.05 vcm (45 mV) and below vcm (0.9 V); vrep within 0.1 V of vcm
+    ("vbn", 0.0451 - 0.63504, True), ("vbn", 0.0449 - 0.63504, False),
+    ("vbn", 0.8999 - 0.63504, True), ("vbn", 0.9001 - 0.63504, False),
+    ("vrep", 0.0999, True), ("vrep", 0.1001, False),
+    ("vrep", -0.0999, True), ("vrep", -0.1001, False)])
+def test_a_point_just_inside_and_just_past_each_bound_of_sanity(tmp_path, name, offset, sane):
+    # gmin stepping sees the offset whole; the transient ways that follow a refusal see
+    # none of it, and their dc solutions lie far from their points
+    output, status, ways = prove(tmp_path, [offsets(**{name: offset})])
+    if sane:
+        assert status == 0 and ways == [("0", "", "")] * 8
+    else:
+        assert ways[0] == ("", "0", "not sane") and status != 0
+
+
+@pytest.mark.parametrize("level, proven", [(0.51, True), (0.49, False)])
+def test_a_marker_just_over_and_just_under_half_a_volt(tmp_path, level, proven):
+    # a resistor to ground holds the marker's dc value at level
+    load = f"Rmarkload mark 0 {1e6 * level / (1 - level):.6g}\n.control"
+    output, status, ways = prove(tmp_path, [(".control", load)])
+    if proven:
+        assert status == 0 and ways == [("0", "", "")] * 8
+    else:
+        assert ways == [("", str(way), REFUSED) for way in range(4)] and status != 0
+
+
+def proving_line(text):
+    """The analysis of the calibration block that proves its point: the old block's
+    transient or this block's dc sweep."""
+    found = re.findall(r"^[ \t]*(tran 20u 2m|dc vmark 1 1\.002 0\.001)$", text, re.M)
+    assert len(found) == 1, found
+    return found[0]
+
+
+def cut_short(line):
+    """The proving analysis ending at half its length."""
+    if line.startswith("tran"):
+        return "tran 20u 1m"
+    return "dc vmark 1 1.001 0.001"
+
+
+def test_a_proving_analysis_that_fails_refuses_the_point(tmp_path):
+    line = proving_line(block("loop.sp", "calibration begins", "calibration ends")[0])
+    output, status, ways = prove(tmp_path, [(line, "dc vnosuch 1 2 1")] + TRANSIENTS_ONLY)
+    assert not [way for way in ways if way[0]], "a point was proven without its analysis"
+    assert status != 0 and "code = " not in output
+
+
+def test_a_proving_analysis_that_stops_part_way_refuses_the_point(tmp_path):
+    line = proving_line(block("loop.sp", "calibration begins", "calibration ends")[0])
+    output, status, ways = prove(tmp_path, [(line, cut_short(line))] + TRANSIENTS_ONLY)
+    assert not [way for way in ways if way[0]], "a point was proven from a part of its analysis"
+    assert status != 0 and "code = " not in output
+
+
+@pytest.mark.parametrize("ways_in", [[], TRANSIENTS_ONLY], ids=["gmin", "transient"])
+def test_a_missing_watched_node_refuses_the_point(tmp_path, ways_in):
+    # the block itself refuses; ngspice's error lines on the missing node are not needed
+    output, status, ways = prove(tmp_path, [("Ewn vwn vwnf svwn 0 1", "Ewn vwx vwnf svwn 0 1")]
+                                 + ways_in)
+    assert ways == [("", str(way), REFUSED) for way in range(4)]
+    assert status != 0 and "code = " not in output
 
 
 def test_a_missing_node_fails_the_run(tmp_path):
     from sunlay import sim
-    output, status, ways = prove(tmp_path, [("Rwn vdd vwn 1meg", "Rwn vdd vwx 1meg"),
-                                            ("Rwn2 vwn vss 1meg", "Rwn2 vwx vss 1meg")])
+    output, status, ways = prove(tmp_path, [("Ewn vwn vwnf svwn 0 1", "Ewn vwx vwnf svwn 0 1")])
     with pytest.raises(RuntimeError):
         sim.figures(output, ["code"])
 
