@@ -27,11 +27,6 @@ Shold vwp held hold 0 holder
 * See benches/sweep.sp for why the operating point starts this way. Gear's method
 * keeps the trapezoidal rule's sample-to-sample ringing out of fast codes.
 .options noopiter rshunt=1e12 method=gear
-* The marker of the proof of the operating point (see its block below): in a dc solve
-* vmark holds mark at 1 V, and through a transient way in Cmark keeps it near 0.
-Vmark mark0 0 1
-Rmark mark0 mark 1meg
-Cmark mark 0 1k
 .nodeset v(vout)=0.9 v(xdut.vrep)=0.9 v(xdut.gn)=0.45 v(xdut.rgn)=0.45 v(xdut.gp)=1.0 v(xdut.rgp)=1.0 v(xdut.n7)=0.35 v(xdut.rn7)=0.35
 .nodeset v(vwp)=1.1
 .nodeset v(xdut.cp)=1.4 v(xdut.cn)=0.5 v(xdut.g4p)=0.55 v(xdut.g4n)=1.1 v(xdut.rcp)=1.4 v(xdut.rcn)=0.5 v(xdut.rg4p)=0.55 v(xdut.rg4n)=1.1
@@ -45,25 +40,22 @@ set op_wp = vwp
 * out, and ngspice's last resort, a transient, stops when its time runs out whether or not
 * the circuit has settled, so each way in is tried in turn until its point is sane and
 * proven. Sane: the ladder's tap vbn lies above 0.05 vcm and below vcm, and the replica
-* within 0.1 V of vcm. Proven: a dc solution lies within 0.1 mV of the point at every
-* watched node (vout, vrep, vbn, vwn and vwp). The marker node mark tells a dc solve
-* (Newton's method, gmin or source stepping), which puts it at 1 V, from a transient,
-* which leaves it near 0 (its time constant is 1e9 s). A point with the marker at 1 V is
-* such a solution itself. Any other is held to a dc sweep of vmark over three steps: the
-* first is Newton's method from the nodesets, or the way in again where that fails, and
-* each later step Newton's method started from the step before, or the way in again where
-* that fails. The sweep's last step counts only with the marker at 1 V and within 0.1 mV
-* of the point. Every check starts as failed and only a line that ran clears it, so an
-* analysis that fails, stops early or misses a watched node refuses the point. The block
-* keeps the currents of the proving dc solution in op_irep, op_ivdd and op_ivcm, and
-* benches read currents there. Way 0 is gmin stepping from the nodesets, then source
-* stepping, then an 11 ms transient; ways 1 to 3 are transients alone. ngspice leaves the
-* sources after a transient way in at 0.5 (1 - cos(pi t / ramp)) of their values, t being
-* the transient's length, so that a later dc solve, gmin stepping included, solves the
-* circuit with every source at zero where t / ramp is even; each way's length is an odd
-* number of its ramps. The analyses after the block find their own operating point by
-* the way that was proven, and are not proven again. The net op_wp names vwp in this
-* bench.
+* within 0.1 V of vcm. Proven: a transient from the point out to 1000 s, whose steps
+* grow to 20 s and each of which is a Newton solve from the step before, runs to its end
+* and ends within 0.1 mV of the point at every watched node (vout, vrep, vbn, vwn and
+* vwp). In 1000 s every node whose time constant is 100 s or less comes within e^-10 of
+* the way to its dc solution, so the point lies within 0.1 mV of a dc solution at the
+* watched nodes wherever no node of the circuit is slower than that. Every check starts
+* as failed and only a line that ran clears it, so a transient that fails, stops early or
+* misses a watched node refuses the point. The block keeps the currents of the
+* transient's end, a dc solution, in op_irep, op_ivdd and op_ivcm, and benches read
+* currents there. Way 0 is gmin stepping from the nodesets, then source stepping, then an
+* 11 ms transient; ways 1 to 3 are transients alone. ngspice leaves its sources after a
+* transient way in at 0.5 (1 - cos(pi t / ramp)) of their values, t being the way's
+* length, so that the next dc solve, gmin stepping included, finds the circuit with every
+* source at zero where t / ramp is even; each way's length is an odd number of its
+* ramps. The analyses after the block find their own operating point by the way that was
+* proven, and are not proven again. The net op_wp names vwp in this bench.
 setplot const
 let op_way = 0
 let op_done = 0
@@ -75,9 +67,8 @@ let op_vrep = 0
 let op_vbn = 0
 let op_vwn = 0
 let op_vwp = 0
-let op_mark = 0
+let op_end = 0
 let op_full = 0
-let op_dc = 0
 let op_n1 = 0
 let op_n2 = 0
 let op_n3 = 0
@@ -123,45 +114,29 @@ while op_done < 1
     let op_vwn = v(xdut.vwn)
     let op_vwp = 1e9
     let op_vwp = v($op_wp)
-    let op_mark = 0
-    let op_mark = v(mark) gt 0.5
+    setplot const
+    tran 20 1000 0 20
+    let op_end = 0
+    let op_end = length(time) - 1
     let op_full = 0
-    let op_dc = 0
+    let op_full = time[op_end] ge 1000 * (1 - 1e-9)
     let op_n1 = 0
+    let op_n1 = abs(v(vout)[op_end] - op_vout) le 1e-4
     let op_n2 = 0
+    let op_n2 = abs(v(xdut.vrep)[op_end] - op_vrep) le 1e-4
     let op_n3 = 0
+    let op_n3 = abs(v(xdut.vbn)[op_end] - op_vbn) le 1e-4
     let op_n4 = 0
+    let op_n4 = abs(v(xdut.vwn)[op_end] - op_vwn) le 1e-4
     let op_n5 = 0
+    let op_n5 = abs(v($op_wp)[op_end] - op_vwp) le 1e-4
     let op_irep = 0
+    let op_irep = i(virep)[op_end]
     let op_ivdd = 0
+    let op_ivdd = i(vdd)[op_end]
     let op_ivcm = 0
-    if op_mark > 0
-      * a dc solve found the point itself
-      let op_full = 1
-      let op_dc = 1
-      let op_n1 = abs(v(vout) - op_vout) le 1e-4
-      let op_n2 = abs(v(xdut.vrep) - op_vrep) le 1e-4
-      let op_n3 = abs(v(xdut.vbn) - op_vbn) le 1e-4
-      let op_n4 = abs(v(xdut.vwn) - op_vwn) le 1e-4
-      let op_n5 = abs(v($op_wp) - op_vwp) le 1e-4
-      let op_irep = i(virep)
-      let op_ivdd = i(vdd)
-      let op_ivcm = i(vcm)
-    else
-      setplot const
-      dc vmark 1 1.002 0.001
-      let op_full = length(v(mark)) eq 3
-      let op_dc = v(mark)[2] gt 0.5
-      let op_n1 = abs(v(vout)[2] - op_vout) le 1e-4
-      let op_n2 = abs(v(xdut.vrep)[2] - op_vrep) le 1e-4
-      let op_n3 = abs(v(xdut.vbn)[2] - op_vbn) le 1e-4
-      let op_n4 = abs(v(xdut.vwn)[2] - op_vwn) le 1e-4
-      let op_n5 = abs(v($op_wp)[2] - op_vwp) le 1e-4
-      let op_irep = i(virep)[2]
-      let op_ivdd = i(vdd)[2]
-      let op_ivcm = i(vcm)[2]
-    end
-    let op_proven = op_full * op_dc * op_n1 * op_n2 * op_n3 * op_n4 * op_n5
+    let op_ivcm = i(vcm)[op_end]
+    let op_proven = op_full * op_n1 * op_n2 * op_n3 * op_n4 * op_n5
     setplot $op_plot
     if op_proven > 0
       let op_done = 1

@@ -1,5 +1,6 @@
 """Our own ngspice runs, each in a run folder of its own, and the figures they print."""
 
+import math
 import os
 import re
 import subprocess
@@ -29,7 +30,7 @@ def deck(bench, netlists, corner="tt", vdd=1.8):
 
 def figures(text, wanted):
     """Figures printed as 'name = number'. An ngspice error, a missing figure, a value that
-    is no number, or one name printed twice with different values fails."""
+    is no finite number, or one name printed twice with different values fails."""
     found = {}
     for line in text.splitlines():
         if FAILURE.match(line.strip()):
@@ -42,6 +43,8 @@ def figures(text, wanted):
             number = float(value)
         except ValueError:
             raise RuntimeError(f"ngspice: figure line not understood: {line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise RuntimeError(f"ngspice: {name} is not a finite number: {value}")
         if name in found and found[name] != number:
             raise RuntimeError(f"ngspice: {name} printed twice, as {found[name]:g} and {number:g}")
         found[name] = number

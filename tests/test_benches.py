@@ -48,8 +48,8 @@ FAKE = """calibration of a stand-in whose irep grows 1.4 times a code
 * vbn at 0.7056 of vcm and vrep on vcm, vwn and vwp hang from vdd, the supply draws
 * about 1 uA, and irep draws base 1.4^code. Each watched node carries an offset, added by
 * a voltage-controlled source from a slow node: the offset's source (off_vout and so on)
-* sets its dc value, and a transient way in, ten thousand times shorter than its 100 s
-* time constant, leaves it near 0. The marker lines are the benches' own.
+* sets its dc value, and a transient way in, three hundred times shorter than its 10 s
+* time constant, leaves it under 0.4 % of it.
 .param off_vout=0 off_vrep=0 off_vbn=0 off_vwn=0 off_vwp=0
 .subckt gain_boosted_ota vin vout vcm trim0 trim1 trim2 irep vdd vss
 Rladder vcm vbnf 2.944k
@@ -95,7 +95,6 @@ Vm vin vout 0
 .csparam supply=1.8
 .csparam irep_target=43.75n
 .options noopiter rshunt=1e12
-{marker}
 .control
 set op_wp = xdut.vwp
 {calibration}
@@ -104,18 +103,11 @@ set op_wp = xdut.vwp
 """
 
 
-def marker_lines():
-    """The marker of the proof as loop.sp holds it, from its comment to its capacitor."""
-    text = (BENCHES / "loop.sp").read_text()
-    found = re.search(r"^\* The marker of the proof.*?^Cmark .*?\n", text, re.M | re.S)
-    assert found, "loop.sp holds no marker for the proof of the operating point"
-    return found.group(0)
-
 
 def calibrate(tmp_path, base, changes=()):
     """Runs calibration on the stand-in with some lines of the deck replaced."""
     calibration = block("loop.sp", "calibration begins", "calibration ends")[0]
-    text = (FAKE.replace("{base}", f"{base:.6e}").replace("{marker}", marker_lines())
+    text = (FAKE.replace("{base}", f"{base:.6e}")
             .replace("{calibration}", calibration))
     for old, new in changes:
         assert old in text, old
@@ -128,10 +120,6 @@ def calibrate(tmp_path, base, changes=()):
     found = re.search(r"^code = (\S+)", output, re.M)
     return (float(found.group(1)) if found else None), output, done.returncode
 
-
-def test_every_bench_holds_the_marker_of_the_proof():
-    for name in SANE:
-        assert marker_lines() in (BENCHES / name).read_text(), name
 
 
 @pytest.mark.parametrize("code", [0, 3, 7])
@@ -180,7 +168,6 @@ def offsets(**values):
 
 
 def test_the_stand_in_is_proven_by_way_0_at_every_code(tmp_path):
-    # gmin stepping finds each point, so it is a dc solution as it stands
     output, status, ways = prove(tmp_path)
     assert status == 0 and ways == [("0", "", "")] * 8
 
@@ -189,7 +176,7 @@ def test_the_stand_in_is_proven_by_way_0_at_every_code(tmp_path):
 TRANSIENTS_ONLY = [("optran 0 1 1 1u 11m 1m", "optran 0 0 0 1u 11m 1m")]
 
 
-def test_a_transient_point_is_proven_by_the_newton_solve_from_it(tmp_path):
+def test_a_point_found_by_a_transient_alone_is_proven(tmp_path):
     output, status, ways = prove(tmp_path, TRANSIENTS_ONLY)
     assert status == 0 and ways == [("0", "", "")] * 8
 
@@ -246,30 +233,20 @@ def test_a_point_just_inside_and_just_past_each_bound_of_sanity(tmp_path, name, 
         assert ways[0] == ("", "0", "not sane") and status != 0
 
 
-@pytest.mark.parametrize("level, proven", [(0.51, True), (0.49, False)])
-def test_a_marker_just_over_and_just_under_half_a_volt(tmp_path, level, proven):
-    # a resistor to ground holds the marker's dc value at level
-    load = f"Rmarkload mark 0 {1e6 * level / (1 - level):.6g}\n.control"
-    output, status, ways = prove(tmp_path, [(".control", load)])
-    if proven:
-        assert status == 0 and ways == [("0", "", "")] * 8
-    else:
-        assert ways == [("", str(way), REFUSED) for way in range(4)] and status != 0
-
 
 def proving_line(text):
-    """The analysis of the calibration block that proves its point: the old block's
-    transient or this block's dc sweep."""
-    found = re.findall(r"^[ \t]*(tran 20u 2m|dc vmark 1 1\.002 0\.001)$", text, re.M)
+    """The analysis of the calibration block that proves its point: the 2 ms transient
+    of the block as it stood at d88fa98, or the 1000 s transient of this one."""
+    found = re.findall(r"^[ \t]*(tran 20u 2m|tran 20 1000 0 20)$", text, re.M)
     assert len(found) == 1, found
     return found[0]
 
 
 def cut_short(line):
-    """The proving analysis ending at half its length."""
-    if line.startswith("tran"):
-        return "tran 20u 1m"
-    return "dc vmark 1 1.001 0.001"
+    """The proving analysis ending a thousandth short of its length."""
+    if line == "tran 20u 2m":
+        return "tran 20u 1.998m"
+    return "tran 20 999 0 20"
 
 
 def test_a_proving_analysis_that_fails_refuses_the_point(tmp_path):
@@ -332,3 +309,50 @@ def test_every_bench_proves_its_operating_point_or_turns_the_fallback_off(path):
     else:
         fallback_off = re.search(r"^optran 1 1 1 0 0 0$", text, re.M)
         assert fallback_off and fallback_off.start() < first.start(), path
+
+
+SOURCES_AFTER = """sources after a transient way in
+V1 a 0 1.8
+R1 a b 1meg
+C1 b 0 1p
+.options noopiter rshunt=1e12
+.control
+{way}
+op
+optran 0 1 1 0 0 0
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def ways_of_the_block():
+    text = block("loop.sp", "proven operating point begins", "proven operating point ends")[0]
+    return re.findall(r"^\s*(optran \S+ \S+ \S+ \S+ \S+ \S+)$", text, re.M)
+
+
+def test_the_block_has_its_four_ways_in():
+    assert len(ways_of_the_block()) == 4
+
+
+@pytest.mark.parametrize("way", range(4))
+def test_a_gmin_step_after_each_way_in_solves_with_the_sources_whole(tmp_path, way):
+    # ngspice leaves the sources at 0.5 (1 - cos(pi t / ramp)) after a ramped transient way
+    # in, which is zero where t / ramp is even; gmin stepping then solves v(b) as 0
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SOURCES_AFTER.replace("{way}", ways_of_the_block()[way]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True)
+    found = re.search(r"^v\(b\) = (\S+)", done.stdout, re.M)
+    assert found and float(found.group(1)) == pytest.approx(1.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("final, ramp, whole", [("11m", "1m", True), ("10m", "1m", False)])
+def test_the_sources_after_a_way_of_odd_and_of_even_ratio(tmp_path, final, ramp, whole):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(SOURCES_AFTER.replace("{way}", f"optran 0 0 0 1u {final} {ramp}"))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True)
+    value = float(re.search(r"^v\(b\) = (\S+)", done.stdout, re.M).group(1))
+    assert (value == pytest.approx(1.8, rel=1e-4)) == whole

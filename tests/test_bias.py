@@ -193,7 +193,7 @@ def test_pick_tie_goes_to_the_lower_code():
 
 
 def test_pick_refuses_a_current_that_is_not_positive():
-    with pytest.raises(sweep.SweepError, match="not positive"):
+    with pytest.raises(sweep.SweepError, match="not a positive finite number"):
         sweep.pick([1e-9, -1e-9], 1e-9)
     with pytest.raises(sweep.SweepError, match="no code"):
         sweep.pick([], 1e-9)
@@ -320,6 +320,8 @@ def test_mc_reader_fails_on_missing_or_garbled():
         mc.read(MC_SAMPLE.replace("cal_ugb_mhz = 3", "cal_ugb_mhz = 3x"))
     with pytest.raises(mc.McError, match="not positive"):
         mc.read(MC_SAMPLE.replace("cal_irep_na = 43.75", "cal_irep_na = 0"))
+    with pytest.raises(mc.McError, match="cal_irep_na is not a finite number"):
+        mc.read(MC_SAMPLE.replace("cal_irep_na = 43.75", "cal_irep_na = nan"))
 
 
 def test_mc_summary_against_hand_values():
@@ -501,3 +503,19 @@ def test_split_load_gates_put_m6p_on_vb5n_and_m3p_on_vcm():
     assert both["M6p"].net("g") == "vcm" and both["M3p"].net("g") == "vcm"
     with pytest.raises(ValueError, match="p_gates"):
         core.circuit(replace(core.BLOCK_CORE, p_gates="floating"))
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), 0.0])
+@pytest.mark.parametrize("at", [0, 1])
+def test_pick_refuses_a_current_that_is_no_positive_finite_number_at_any_code(bad, at):
+    # a NaN at code 0 used to win min() and be picked; at code 1 it passed unseen
+    currents = [40e-9, 60e-9]
+    currents[at] = bad
+    with pytest.raises(sweep.SweepError, match=f"code {at}'s current"):
+        sweep.pick(currents, 50e-9)
+
+
+@pytest.mark.parametrize("target", [float("nan"), float("inf"), -1e-9])
+def test_pick_refuses_a_target_that_is_no_positive_finite_number(target):
+    with pytest.raises(sweep.SweepError, match="the target"):
+        sweep.pick([40e-9, 60e-9], target)

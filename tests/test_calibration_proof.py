@@ -1,6 +1,7 @@
 """The calibration proof's reader, its limits from the specification's file, and its picks."""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -67,7 +68,7 @@ def test_a_current_that_is_not_positive_fails_the_pick():
     # orders and tie tests/test_bias.py holds; a zero irep cannot be placed in ratio
     codes = [dict(GOOD) for _ in range(8)]
     codes[3]["irep"] = 0.0
-    with pytest.raises(proof.SweepError, match="not positive"):
+    with pytest.raises(proof.SweepError, match="not a positive finite number"):
         proof.picks(codes, proof.rows(LIMITS))
 
 
@@ -91,3 +92,35 @@ def test_a_code_missing_or_a_garbled_line_fails():
         proof.parse("\n".join(text.splitlines()[:7]))
     with pytest.raises(ValueError, match="not understood"):
         proof.parse(text.replace("pm=75.0", "phase=75.0", 1))
+
+
+@pytest.mark.parametrize("field", proof.FIELDS)
+@pytest.mark.parametrize("code", [0, 5])
+@pytest.mark.parametrize("bad", ["nan", "inf"])
+def test_a_value_that_is_no_finite_number_fails_naming_code_and_field(field, code, bad):
+    # irep = nan at code 0 turned calibration's pick from code 3 to code 0, and NaN in a
+    # row's figure counted as a missed row rather than an error
+    codes = [dict(GOOD, irep=proof.IREP_TARGET * 1.4 ** (k - 3)) for k in range(8)]
+    text = lines(codes).splitlines()
+    text[code] = re.sub(rf"\b{field}=\S+", f"{field}={bad}", text[code])
+    with pytest.raises(ValueError, match=f"code {code}: {field} is not a finite number"):
+        proof.parse("\n".join(text))
+
+
+def test_a_value_that_is_no_number_fails_naming_code_and_field():
+    text = lines([dict(GOOD) for _ in range(8)]).replace("gain=95.0", "gain=9x5", 1)
+    with pytest.raises(ValueError, match="code 0: gain is not a number"):
+        proof.parse(text)
+
+
+def test_a_binding_row_written_with_stretch_false_is_held():
+    tight = '\n[[spec]]\nname = "t"\nfigure = "loop.gain_db"\nmin = 90\nstretch = false\n'
+    assert proof.rows(LIMITS + tight)["gain"] == (90.0, None)
+    loose = tight.replace("stretch = false", "stretch = true")
+    assert proof.rows(LIMITS + loose)["gain"] == (80.0, None)
+
+
+def test_a_stretch_that_is_not_true_or_false_fails():
+    odd = '\n[[spec]]\nname = "t"\nfigure = "loop.gain_db"\nmin = 90\nstretch = "yes"\n'
+    with pytest.raises(ValueError, match="not true or false"):
+        proof.rows(LIMITS + odd)

@@ -109,3 +109,9 @@ def test_models_name_the_corner(monkeypatch, tmp_path):
     library.write_text("* models\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert sim.models("sf") == f".lib {library} sf"
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_a_figure_that_is_no_finite_number_fails(value):
+    with pytest.raises(RuntimeError, match="gain_db is not a finite number"):
+        sim.figures(f"gain_db = {value}\n", ["gain_db"])

@@ -162,8 +162,12 @@ def pick(currents, target):
     """Index of the current nearest the target in ratio; on a tie, the lower index."""
     if not currents:
         raise SweepError("no code to pick from")
-    if target <= 0 or any(value <= 0 for value in currents):
-        raise SweepError(f"a current or the target is not positive: {currents}, {target}")
+    # a NaN passes any comparison's negation and wins min(), so each value is held to be
+    # a finite number greater than zero
+    bad = [k for k, value in enumerate(currents) if not (math.isfinite(value) and value > 0)]
+    if bad or not (math.isfinite(target) and target > 0):
+        where = f"code {bad[0]}'s current {currents[bad[0]]}" if bad else f"the target {target}"
+        raise SweepError(f"a current or the target is not a positive finite number: {where}")
     return min(range(len(currents)), key=lambda k: (abs(math.log(currents[k] / target)), k))
 
 
