@@ -172,8 +172,17 @@ def test_the_stand_in_is_proven_by_way_0_at_every_code(tmp_path):
     assert status == 0 and ways == [("0", "", "")] * 8
 
 
-# every way a transient alone, as where gmin and source stepping fail
-TRANSIENTS_ONLY = [("optran 0 1 1 1u 11m 1m", "optran 0 0 0 1u 11m 1m")]
+def transients_only():
+    """Way 0 of the calibration block as a transient alone, as where gmin and source
+    stepping fail."""
+    text = block("loop.sp", "calibration begins", "calibration ends")[0]
+    way = re.search(r"^\s*(optran 0 1 1 (\S+ \S+ \S+))$", text, re.M)
+    assert way, "the calibration block has no way 0"
+    return [(way.group(1), f"optran 0 0 0 {way.group(2)}")]
+
+
+# every way a transient alone
+TRANSIENTS_ONLY = transients_only()
 
 
 def test_a_point_found_by_a_transient_alone_is_proven(tmp_path):
