@@ -54,7 +54,7 @@ while cal_code < 8
   * the circuit has settled, so each way in is tried in turn until its point is sane and
   * proven. Sane: the ladder's tap vbn lies above 0.05 vcm and below vcm, and the replica
   * within 0.1 V of vcm. Proven: a transient from the point out to 1000 s, whose steps
-  * grow to 20 s and each of which is a Newton solve from the step before, runs to its end
+  * grow to 2 s and each of which is a Newton solve from the step before, runs to its end
   * and ends within 0.1 mV of the point at every watched node (vout, vrep, vbn, vwn and
   * vwp). In 1000 s every node whose time constant is 100 s or less comes within e^-10 of
   * the way to its dc solution, so the point lies within 0.1 mV of a dc solution at the
@@ -128,7 +128,7 @@ while cal_code < 8
       let op_vwp = 1e9
       let op_vwp = v($op_wp)
       setplot const
-      tran 20 1000 0 20
+      tran 2 1000 0 2
       let op_end = 0
       let op_end = length(time) - 1
       let op_full = 0
@@ -184,7 +184,7 @@ echo "code = $&cal_best"
 * the circuit has settled, so each way in is tried in turn until its point is sane and
 * proven. Sane: the ladder's tap vbn lies above 0.05 vcm and below vcm, and the replica
 * within 0.1 V of vcm. Proven: a transient from the point out to 1000 s, whose steps
-* grow to 20 s and each of which is a Newton solve from the step before, runs to its end
+* grow to 2 s and each of which is a Newton solve from the step before, runs to its end
 * and ends within 0.1 mV of the point at every watched node (vout, vrep, vbn, vwn and
 * vwp). In 1000 s every node whose time constant is 100 s or less comes within e^-10 of
 * the way to its dc solution, so the point lies within 0.1 mV of a dc solution at the
@@ -258,7 +258,7 @@ while op_done < 1
     let op_vwp = 1e9
     let op_vwp = v($op_wp)
     setplot const
-    tran 20 1000 0 20
+    tran 2 1000 0 2
     let op_end = 0
     let op_end = length(time) - 1
     let op_full = 0

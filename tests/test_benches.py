@@ -246,7 +246,7 @@ def test_a_point_just_inside_and_just_past_each_bound_of_sanity(tmp_path, name, 
 def proving_line(text):
     """The analysis of the calibration block that proves its point: the 2 ms transient
     of the block as it stood at d88fa98, or the 1000 s transient of this one."""
-    found = re.findall(r"^[ \t]*(tran 20u 2m|tran 20 1000 0 20)$", text, re.M)
+    found = re.findall(r"^[ \t]*(tran 20u 2m|tran 2 1000 0 2)$", text, re.M)
     assert len(found) == 1, found
     return found[0]
 
@@ -255,7 +255,7 @@ def cut_short(line):
     """The proving analysis ending a thousandth short of its length."""
     if line == "tran 20u 2m":
         return "tran 20u 1.998m"
-    return "tran 20 999 0 20"
+    return "tran 2 999 0 2"
 
 
 def test_a_proving_analysis_that_fails_refuses_the_point(tmp_path):
