@@ -58,15 +58,17 @@ while cal_code < 8
   * out, and ngspice's last resort, a transient, stops when its time runs out whether or not
   * the circuit has settled, so each way in is tried in turn until its point is sane and
   * proven. Sane: the ladder's tap vbn lies above 0.05 vcm and below vcm, and the replica
-  * within 0.1 V of vcm. Proven: a transient from the point out to 1000 s, whose steps
-  * grow to 2 s and each of which is a Newton solve from the step before, runs to its end
-  * and ends within 0.1 mV of the point at every watched node (vout, vrep, vbn, vwn and
-  * vwp). In 1000 s every node whose time constant is 100 s or less comes within e^-10 of
-  * the way to its dc solution, so the point lies within 0.1 mV of a dc solution at the
-  * watched nodes wherever no node of the circuit is slower than that. Every check starts
-  * as failed and only a line that ran clears it, so a transient that fails, stops early or
-  * misses a watched node refuses the point. The block keeps the currents of the
-  * transient's end, a dc solution, in op_irep, op_ivdd and op_ivcm, and benches read
+  * within 0.1 V of vcm. Proven: a transient from the point out to 10 s, whose steps grow
+  * to 20 ms and each of which is a Newton solve from the step before, runs to its end and
+  * ends within 0.1 mV of the point at every watched node (vout, vrep, vbn, vwn and vwp).
+  * In 10 s every node whose time constant is 1 s or less comes within e^-10 of the way to
+  * its dc solution, so the point lies within 0.1 mV of a dc solution at the watched nodes
+  * wherever no node of the circuit is slower than that. The steps stay at 20 ms or less
+  * because with steps of up to 2 s the way in that the transient runs first stopped on a
+  * timestep too small where that way had found the point (ss, signoff's sample 26). Every
+  * check starts as failed and only a line that ran clears it, so a transient that fails,
+  * stops early or misses a watched node refuses the point. The block keeps the currents of
+  * the transient's end, a dc solution, in op_irep, op_ivdd and op_ivcm, and benches read
   * currents there. Way 0 is gmin stepping from the nodesets, then source stepping, then an
   * 11 ms transient; ways 1 to 3 are transients alone. ngspice leaves its sources after a
   * transient way in at 0.5 (1 - cos(pi t / ramp)) of their values, t being the way's
@@ -133,11 +135,11 @@ while cal_code < 8
       let op_vwp = 1e9
       let op_vwp = v($op_wp)
       setplot const
-      tran 2 1000 0 2
+      tran 20m 10 0 20m
       let op_end = 0
       let op_end = length(time) - 1
       let op_full = 0
-      let op_full = time[op_end] ge 1000 * (1 - 1e-9)
+      let op_full = time[op_end] ge 10 * (1 - 1e-9)
       let op_n1 = 0
       let op_n1 = abs(v(vout)[op_end] - op_vout) le 1e-4
       let op_n2 = 0
@@ -188,15 +190,17 @@ echo "code = $&cal_best"
 * out, and ngspice's last resort, a transient, stops when its time runs out whether or not
 * the circuit has settled, so each way in is tried in turn until its point is sane and
 * proven. Sane: the ladder's tap vbn lies above 0.05 vcm and below vcm, and the replica
-* within 0.1 V of vcm. Proven: a transient from the point out to 1000 s, whose steps
-* grow to 2 s and each of which is a Newton solve from the step before, runs to its end
-* and ends within 0.1 mV of the point at every watched node (vout, vrep, vbn, vwn and
-* vwp). In 1000 s every node whose time constant is 100 s or less comes within e^-10 of
-* the way to its dc solution, so the point lies within 0.1 mV of a dc solution at the
-* watched nodes wherever no node of the circuit is slower than that. Every check starts
-* as failed and only a line that ran clears it, so a transient that fails, stops early or
-* misses a watched node refuses the point. The block keeps the currents of the
-* transient's end, a dc solution, in op_irep, op_ivdd and op_ivcm, and benches read
+* within 0.1 V of vcm. Proven: a transient from the point out to 10 s, whose steps grow
+* to 20 ms and each of which is a Newton solve from the step before, runs to its end and
+* ends within 0.1 mV of the point at every watched node (vout, vrep, vbn, vwn and vwp).
+* In 10 s every node whose time constant is 1 s or less comes within e^-10 of the way to
+* its dc solution, so the point lies within 0.1 mV of a dc solution at the watched nodes
+* wherever no node of the circuit is slower than that. The steps stay at 20 ms or less
+* because with steps of up to 2 s the way in that the transient runs first stopped on a
+* timestep too small where that way had found the point (ss, signoff's sample 26). Every
+* check starts as failed and only a line that ran clears it, so a transient that fails,
+* stops early or misses a watched node refuses the point. The block keeps the currents of
+* the transient's end, a dc solution, in op_irep, op_ivdd and op_ivcm, and benches read
 * currents there. Way 0 is gmin stepping from the nodesets, then source stepping, then an
 * 11 ms transient; ways 1 to 3 are transients alone. ngspice leaves its sources after a
 * transient way in at 0.5 (1 - cos(pi t / ramp)) of their values, t being the way's
@@ -263,11 +267,11 @@ while op_done < 1
     let op_vwp = 1e9
     let op_vwp = v($op_wp)
     setplot const
-    tran 2 1000 0 2
+    tran 20m 10 0 20m
     let op_end = 0
     let op_end = length(time) - 1
     let op_full = 0
-    let op_full = time[op_end] ge 1000 * (1 - 1e-9)
+    let op_full = time[op_end] ge 10 * (1 - 1e-9)
     let op_n1 = 0
     let op_n1 = abs(v(vout)[op_end] - op_vout) le 1e-4
     let op_n2 = 0

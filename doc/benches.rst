@@ -20,7 +20,7 @@ Benches of the block
 
 The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. From sizing B1 it adds two more on the loop bench over 40 samples at each corner, ``unity_gain_bandwidth_mismatch`` (at least 2 MHz) and ``quiescent_current_mismatch`` (at most 8 µA), because a user reads "at least 2 MHz" as a yield and the target that buys it spends I_Q at ff. Every operating point that a bench reads is proven first, by one block of text that all the benches share (from ``proven operating point begins`` to ``proven operating point ends``). It stands in calibration's code loop at every code, after the code is chosen, at every step of the swing, and in the sweep, servo, start-up and calibration-proof benches before their readings. It tries up to four ways in. Way 0 is dynamic gmin stepping from nodesets on the ladder's taps and the cores' main nodes, then source stepping, then an 11 ms transient; ways 1 to 3 are transients alone (10 ms with the sources ramped over 2 ms, 33 ms over 3 ms, and 3.3 ms over 300 µs in 0.2 µs steps). A point is sane when the ladder's tap vbn lies above 0.05 vcm and below vcm and the replica's output within 0.1 V of vcm; without the nodesets the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty.
 
-A sane point is proven when a transient from it out to 1000 s, with steps of up to 2 s, runs to its end and ends within 0.1 mV of the point at vout, the replica's output, vbn, vwn and vwp. Each step of that transient is a Newton solve started from the step before, and in 1000 s a node whose time constant is 100 s or less comes within e^-10 of the way to its dc solution, so the end is a dc solution for every node whose time constant is under 100 s; the slowest node that the benches show is vwp, which the servo settles within 110 µs at every corner (signoff run at ``1cd13e8``). Every check in the block starts as failed, and only a line that ran clears it, so a transient that fails, stops short of 1000 s or misses a watched node refuses the point. The block keeps the currents at the transient's end, which is a dc solution, and the benches read irep, I_Q and calibration's irep there. A point that fails either test is refused and the next way is tried; after the fourth the bench prints an error and fails the run.
+A sane point is proven when a transient from it out to 10 s, with steps of up to 20 ms, runs to its end and ends within 0.1 mV of the point at vout, the replica's output, vbn, vwn and vwp. Each step of that transient is a Newton solve started from the step before, and in 10 s a node whose time constant is 1 s or less comes within e^-10 of the way to its dc solution, so the end is a dc solution for every node whose time constant is under 1 s; the slowest node that the benches show is vwp, which the servo settles within 110 µs at every corner (signoff run at ``1cd13e8``). The steps stay at 20 ms or less: with steps of up to 2 s the way in that the transient runs first stopped on a timestep too small in ss sample 26 of signoff's seed, where the same way had found the point, and with steps of up to 20 s, way 3 run inside the transient never ended. Every check in the block starts as failed, and only a line that ran clears it, so a transient that fails, stops short of 1000 s or misses a watched node refuses the point. The block keeps the currents at the transient's end, which is a dc solution, and the benches read irep, I_Q and calibration's irep there. A point that fails either test is refused and the next way is tried; after the fourth the bench prints an error and fails the run.
 
 Up to revision ``802567f`` the proof was a 2 ms transient from the point that moved no watched node by more than 0.1 mV and changed neither irep nor the supply current by more than 1 % over its second half. That bounds the distance from a solution only for a fast node: on the stand-in of ``tests/test_benches.py`` a vwp with 100 µF on 1 MΩ (a time constant of 100 s) was proven by a transient way with vwp at 0.18 mV, where its dc solution is 1.8 V. And a proving transient that failed on its own operating point left the count of moving nodes at zero, so the bench printed "proven": this happened in tt sample 612290010 of the draw with seed 20261229 at ``d88fa98``, and only the error lines in the log voided that run. Two other proofs were tried first and dropped. A dc sweep continued from the point would be a Newton solve from it, but signoff runs ngspice in HSPICE compatibility (``ngbehavior=hsa``), where a dc sweep solves every step afresh, and there the sweep gave back the transient way's own point at every step (sf, code 3). The same sweep with an event-driven instance in each bench, which sends the first step through the way in, fell back to the transient way at its later steps too on the stand-in.
 
@@ -28,7 +28,7 @@ ngspice leaves the source factor after a transient way in at 0.5 (1 − cos(π t
 
 ngspice reports the source currents of a transient operating point off by a few percent (at fs, sample 612250020 of the review's draw (seed 20261225) at code 6, a 3 ms transient read 10.3 µA from vdd where the solution draws 5.46 µA, with every watched voltage within 35 µV), which is why the benches read currents at the proving transient's end. The analyses after the block (AC, noise, the settle and start-up transients) find their own operating point by the way that was proven, and are not proven again. The benches of the core study, of the hand model's devices and of the mirror have neither ladder nor replica, and take only a converged Newton point: ``optran 1 1 1 0 0 0`` turns ngspice's transient fallback off, so that a point which direct Newton, gmin stepping and source stepping all miss stops the run with an error. At fs, in sample 612250030 of the review's draw with the trim at code 7, source stepping alone fails; the 10 µs fallback then gives vout at 943.8 mV, against 917.8 mV at the solution, and with the fallback off the same deck stops with an error. The shunt ``rshunt`` was 1e15 Ω on every node (0.5 fA at the wells) up to sizing A4. At sizing B1 three changes came after failed samples in the 40-sample draws: nodesets on the boosters' nodes (cp, cn, g4p, g4n and the replica's), Gear integration in the transient ways in, which with the trapezoidal rule met a singular matrix at gn and g4n on the ramp from zero, and a shunt of 1e12 Ω (0.5 pA at the wells, 0.2 % of the output's resistance), with which gmin stepping finds the one sample (ss, seed 20261225, sample 612250013, code 6) whose transient ways never settled within 0.1 mV. A nodeset on vwn was tried last, for a sample at ss (signoff's own seed, sample 4) whose proving transient failed on a timestep too small. It mended that sample but three others of the same draw then failed (``make draw`` at ``14ef4a5``), so it was taken out again.
 
-Test cases on a stand-in (``tests/test_benches.py``), whose watched nodes each carry an offset that the transient ways leave near zero and a dc solve sees whole, test every bound of the block on both sides: each of the five watched nodes with its dc solution 0.099 mV and 0.101 mV from the point, above and below; vbn at 45.1 and 44.9 mV against the 45 mV of 0.05 vcm, and at 0.8999 and 0.9001 V against vcm; the replica's output 0.0999 and 0.1001 V above and below vcm; and the transient's length, which the block's own 1000 s passes and 999 s fails. They prove a point found by gmin stepping and one found by a transient alone, refuse the 100 µF node above at every way and fail the run, prove a node of 2 ms by the 33 ms way after the two shorter ways are refused, and refuse a point whose proving transient fails, stops short, or misses a watched node, whether gmin stepping or a transient found the point. A further case holds a gmin-stepping solve after each of the four ways at the full supply, and one shows the zero after a way of even ratio. A test holds every bench to the shared block or to the fallback turned off. The settle bench steps vcm only at 400 µs, because the transient finds its own operating point, which at fs lay off the one found before it and settled within tens of microseconds.
+Test cases on a stand-in (``tests/test_benches.py``), whose watched nodes each carry an offset that stands at every time or one that comes in after 1 s, later than any way in, test every bound of the block on both sides: each of the five watched nodes with its dc solution 0.099 mV and 0.101 mV from the point, above and below; vbn at 45.1 and 44.9 mV against the 45 mV of 0.05 vcm, and at 0.8999 and 0.9001 V against vcm; the replica's output 0.0999 and 0.1001 V above and below vcm; and the transient's length, which the block's own 10 s passes and 9.99 s fails. They prove a point found by gmin stepping and one found by a transient alone, refuse the 100 µF node above at every way and fail the run, prove a node of 2 ms by the 33 ms way after the two shorter ways are refused, and refuse a point whose proving transient fails, stops short, or misses a watched node, whether gmin stepping or a transient found the point. A further case holds a gmin-stepping solve after each of the four ways at the full supply, and one shows the zero after a way of even ratio. A test holds every bench to the shared block or to the fallback turned off. The settle bench steps vcm only at 400 µs, because the transient finds its own operating point, which at fs lay off the one found before it and settled within tens of microseconds.
 
 Results on the schematic
 ------------------------

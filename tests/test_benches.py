@@ -46,42 +46,28 @@ def test_every_bench_names_its_vwp_before_the_proof():
 FAKE = """calibration of a stand-in whose irep grows 1.4 times a code
 * The stand-in has the block's pins and the nets that the benches read: a divider puts
 * vbn at 0.7056 of vcm and vrep on vcm, vwn and vwp hang from vdd, the supply draws
-* about 1 uA, and irep draws base 1.4^code. Each watched node carries an offset, added by
-* a voltage-controlled source from a slow node: the offset's source (off_vout and so on)
-* sets its dc value, and a transient way in, three hundred times shorter than its 10 s
-* time constant, leaves it under 0.4 % of it.
-.param off_vout=0 off_vrep=0 off_vbn=0 off_vwn=0 off_vwp=0
+* about 1 uA, and irep draws base 1.4^code. Each watched node carries two offsets, added
+* by a behavioural source: shift_vout and so on, there at every time, and late_vout and
+* so on, which come in after 1 s, later than any way in, so that the transient way's
+* point lies that far from where the circuit ends up.
+.param shift_vout=0 shift_vrep=0 shift_vbn=0 shift_vwn=0 shift_vwp=0
+.param late_vout=0 late_vrep=0 late_vbn=0 late_vwn=0 late_vwp=0
 .subckt gain_boosted_ota vin vout vcm trim0 trim1 trim2 irep vdd vss
 Rladder vcm vbnf 2.944k
 Rtail vbnf vss 7.056k
-Ebn vbn vbnf svbn 0 1
+Bbn vbn vbnf V = {shift_vbn} + {late_vbn} * u(time - 1)
 Rrep vcm vrepf 1k
-Erep vrep vrepf svrep 0 1
+Brep vrep vrepf V = {shift_vrep} + {late_vrep} * u(time - 1)
 Birep irep vss I = {base} * exp(log(1.4) * (v(trim0) + 2 * v(trim1) + 4 * v(trim2)) / 1.8)
 Rout voutf vss 1g
-Eout vout voutf svout 0 1
+Bout vout voutf V = {shift_vout} + {late_vout} * u(time - 1)
 Rwn vdd vwnf 1meg
 Rwn2 vwnf vss 1meg
-Ewn vwn vwnf svwn 0 1
+Bwn vwn vwnf V = {shift_vwn} + {late_vwn} * u(time - 1)
 Rwp vdd vwpf 1meg
 Cwp vwpf vss 1p
-Ewp vwp vwpf svwp 0 1
+Bwp vwp vwpf V = {shift_vwp} + {late_vwp} * u(time - 1)
 Rsupply vdd vss 1.8meg
-Vovout ovout 0 {off_vout}
-Rsvout ovout svout 1meg
-Csvout svout 0 100u
-Vovrep ovrep 0 {off_vrep}
-Rsvrep ovrep svrep 1meg
-Csvrep svrep 0 100u
-Vovbn ovbn 0 {off_vbn}
-Rsvbn ovbn svbn 1meg
-Csvbn svbn 0 100u
-Vovwn ovwn 0 {off_vwn}
-Rsvwn ovwn svwn 1meg
-Csvwn svwn 0 100u
-Vovwp ovwp 0 {off_vwp}
-Rsvwp ovwp svwp 1meg
-Csvwp svwp 0 100u
 .ends
 Vdd vdd 0 1.8
 Vss vss 0 0
@@ -158,12 +144,12 @@ def prove(tmp_path, changes=()):
     return output, status, ways
 
 
-def offsets(**values):
-    """The stand-in's offsets at their dc values, in volts."""
-    line = ".param off_vout=0 off_vrep=0 off_vbn=0 off_vwn=0 off_vwp=0"
+def offsets(kind, **values):
+    """The stand-in's offsets of one kind (shift or late), in volts."""
+    line = f".param {kind}_vout=0 {kind}_vrep=0 {kind}_vbn=0 {kind}_vwn=0 {kind}_vwp=0"
     new = line
     for name, value in values.items():
-        new = new.replace(f"off_{name}=0", f"off_{name}={value:.9g}")
+        new = new.replace(f"{kind}_{name}=0", f"{kind}_{name}={value:.9g}")
     return (line, new)
 
 
@@ -219,7 +205,7 @@ def test_a_node_slower_than_the_first_ways_is_proven_by_a_later_way(tmp_path):
                                             (-0.099e-3, True), (-0.101e-3, False)])
 def test_a_watched_node_just_inside_and_just_past_0p1_mv_of_its_dc_solution(tmp_path, node,
                                                                          offset, proven):
-    output, status, ways = prove(tmp_path, [offsets(**{node: offset})] + TRANSIENTS_ONLY)
+    output, status, ways = prove(tmp_path, [offsets("late", **{node: offset})])
     if proven:
         assert status == 0 and ways == [("0", "", "")] * 8
     else:
@@ -233,20 +219,18 @@ def test_a_watched_node_just_inside_and_just_past_0p1_mv_of_its_dc_solution(tmp_
     ("vrep", 0.0999, True), ("vrep", 0.1001, False),
     ("vrep", -0.0999, True), ("vrep", -0.1001, False)])
 def test_a_point_just_inside_and_just_past_each_bound_of_sanity(tmp_path, name, offset, sane):
-    # gmin stepping sees the offset whole; the transient ways that follow a refusal see
-    # none of it, and their dc solutions lie far from their points
-    output, status, ways = prove(tmp_path, [offsets(**{name: offset})])
+    # the offset stands at every time, so every way in finds the same point
+    output, status, ways = prove(tmp_path, [offsets("shift", **{name: offset})])
     if sane:
         assert status == 0 and ways == [("0", "", "")] * 8
     else:
-        assert ways[0] == ("", "0", "not sane") and status != 0
-
+        assert ways == [("", str(way), "not sane") for way in range(4)] and status != 0
 
 
 def proving_line(text):
     """The analysis of the calibration block that proves its point: the 2 ms transient
-    of the block as it stood at d88fa98, or the 1000 s transient of this one."""
-    found = re.findall(r"^[ \t]*(tran 20u 2m|tran 2 1000 0 2)$", text, re.M)
+    of the block as it stood at d88fa98, or the 10 s transient of this one."""
+    found = re.findall(r"^[ \t]*(tran 20u 2m|tran 20m 10 0 20m)$", text, re.M)
     assert len(found) == 1, found
     return found[0]
 
@@ -255,7 +239,7 @@ def cut_short(line):
     """The proving analysis ending a thousandth short of its length."""
     if line == "tran 20u 2m":
         return "tran 20u 1.998m"
-    return "tran 2 999 0 2"
+    return "tran 20m 9.99 0 20m"
 
 
 def test_a_proving_analysis_that_fails_refuses_the_point(tmp_path):
@@ -275,7 +259,7 @@ def test_a_proving_analysis_that_stops_part_way_refuses_the_point(tmp_path):
 @pytest.mark.parametrize("ways_in", [[], TRANSIENTS_ONLY], ids=["gmin", "transient"])
 def test_a_missing_watched_node_refuses_the_point(tmp_path, ways_in):
     # the block itself refuses; ngspice's error lines on the missing node are not needed
-    output, status, ways = prove(tmp_path, [("Ewn vwn vwnf svwn 0 1", "Ewn vwx vwnf svwn 0 1")]
+    output, status, ways = prove(tmp_path, [("Bwn vwn vwnf V = {shift_vwn} + {late_vwn} * u(time - 1)", "Bwn vwx vwnf V = {shift_vwn} + {late_vwn} * u(time - 1)")]
                                  + ways_in)
     assert ways == [("", str(way), REFUSED) for way in range(4)]
     assert status != 0 and "code = " not in output
@@ -283,7 +267,7 @@ def test_a_missing_watched_node_refuses_the_point(tmp_path, ways_in):
 
 def test_a_missing_node_fails_the_run(tmp_path):
     from sunlay import sim
-    output, status, ways = prove(tmp_path, [("Ewn vwn vwnf svwn 0 1", "Ewn vwx vwnf svwn 0 1")])
+    output, status, ways = prove(tmp_path, [("Bwn vwn vwnf V = {shift_vwn} + {late_vwn} * u(time - 1)", "Bwn vwx vwnf V = {shift_vwn} + {late_vwn} * u(time - 1)")])
     with pytest.raises(RuntimeError):
         sim.figures(output, ["code"])
 
