@@ -20,9 +20,9 @@ Benches of the block
 
 The calibration is one block of text, the same in all four benches. The dc_gain_hot row runs the loop bench at 70 °C. The project adds three rows of its own on the servo (settling of V_mid and of irep within 200 µs, ringing ratio under 0.5), because no operating point, AC or noise run can see the servo ring. From sizing B1 it adds two more on the loop bench over 40 samples at each corner, ``unity_gain_bandwidth_mismatch`` (at least 2 MHz) and ``quiescent_current_mismatch`` (at most 8 µA), because a user reads "at least 2 MHz" as a yield and the target that buys it spends I_Q at ff. Every operating point that a bench reads is proven first, by one block of text that all the benches share (from ``proven operating point begins`` to ``proven operating point ends``). It stands in calibration's code loop at every code, after the code is chosen, at every step of the swing, and in the sweep, servo, start-up and calibration-proof benches before their readings. It tries up to four ways in. Way 0 is dynamic gmin stepping from nodesets on the ladder's taps and the cores' main nodes, then source stepping, then an 11 ms transient; ways 1 to 3 are transients alone (10 ms with the sources ramped over 2 ms, 33 ms over 3 ms, and 3.3 ms over 300 µs in 0.2 µs steps). A point is sane when the ladder's tap vbn lies above 0.05 vcm and below vcm and the replica's output within 0.1 V of vcm; without the nodesets the kit's xhigh_po model sent gmin stepping to solutions hundreds of volts out, or to a second solution with the output near ground, in about one run of twenty.
 
-A sane point is proven when a transient from it out to 10 s, with steps of up to 20 ms, runs to its end and ends within 0.1 mV of the point at vout, the replica's output, vbn, vwn and vwp. Each step of that transient is a Newton solve started from the step before, and in 10 s a node whose time constant is 1 s or less comes within e^-10 of the way to its dc solution, so the end is a dc solution for every node whose time constant is under 1 s; the slowest node that the benches show is vwp, which the servo settles within 110 µs at every corner (signoff run at ``1cd13e8``). The steps stay at 20 ms or less: with steps of up to 2 s the way in that the transient runs first stopped on a timestep too small in ss sample 26 of signoff's seed, where the same way had found the point, and with steps of up to 20 s, way 3 run inside the transient never ended. Every check in the block starts as failed, and only a line that ran clears it, so a transient that fails, stops short of 1000 s or misses a watched node refuses the point. The block keeps the currents at the transient's end, which is a dc solution, and the benches read irep, I_Q and calibration's irep there. A point that fails either test is refused and the next way is tried; after the fourth the bench prints an error and fails the run.
+A sane point is proven when a transient from it out to 10 s, with steps of up to 20 ms, runs to its end and ends within 0.1 mV of the point at vout, the replica's output, vbn, vwn and vwp. Each step of that transient is a Newton solve started from the step before, and in 10 s a node whose time constant is 1 s or less comes within e^-10 of the way to its dc solution, so the end is a dc solution for every node whose time constant is under 1 s; the slowest node that the benches show is vwp, which the servo settles within 110 µs at every corner (signoff run at ``1cd13e8``). The steps stay at 20 ms or less because with steps of up to 2 s the way in that the transient runs first stopped on a timestep too small in ss sample 26 of signoff's seed, where the same way had found the point, and with steps of up to 20 s way 3 never ended inside the transient (ff sample 2). Every check in the block starts as failed, and only a line that ran clears it, so a transient that fails, stops short of 10 s or misses a watched node refuses the point. The block keeps the currents at the transient's end, which is a dc solution, and the benches read irep, I_Q and calibration's irep there. A point that fails either test is refused and the next way is tried; after the fourth the bench prints an error and fails the run.
 
-Up to revision ``802567f`` the proof was a 2 ms transient from the point that moved no watched node by more than 0.1 mV and changed neither irep nor the supply current by more than 1 % over its second half. That bounds the distance from a solution only for a fast node: on the stand-in of ``tests/test_benches.py`` a vwp with 100 µF on 1 MΩ (a time constant of 100 s) was proven by a transient way with vwp at 0.18 mV, where its dc solution is 1.8 V. And a proving transient that failed on its own operating point left the count of moving nodes at zero, so the bench printed "proven": this happened in tt sample 612290010 of the draw with seed 20261229 at ``d88fa98``, and only the error lines in the log voided that run. Two other proofs were tried first and dropped. A dc sweep continued from the point would be a Newton solve from it, but signoff runs ngspice in HSPICE compatibility (``ngbehavior=hsa``), where a dc sweep solves every step afresh, and there the sweep gave back the transient way's own point at every step (sf, code 3). The same sweep with an event-driven instance in each bench, which sends the first step through the way in, fell back to the transient way at its later steps too on the stand-in.
+Up to revision ``802567f`` the proof was a 2 ms transient from the point that moved no watched node by more than 0.1 mV and changed neither irep nor the supply current by more than 1 % over its second half. That bounds the distance from a solution only for a fast node. On the stand-in of ``tests/test_benches.py`` a vwp with 100 µF on 1 MΩ (a time constant of 100 s) was proven by a transient way with vwp at 0.18 mV, where its dc solution is 1.8 V. And a proving transient that failed on its own operating point left the count of moving nodes at zero, so the bench printed "proven". This happened in tt sample 612290010 of the draw with seed 20261229 at ``d88fa98``, and only the error lines in the log voided that run. Two other proofs were tried first and dropped. A dc sweep continued from the point would be a Newton solve from it, but signoff runs ngspice in HSPICE compatibility (``ngbehavior=hsa``), where a dc sweep solves every step afresh, and there the sweep gave back the transient way's own point at every step (sf, code 3). The same sweep with an event-driven instance in each bench, which sends the first step through the way in, fell back to the transient way at its later steps too on the stand-in.
 
 ngspice leaves the source factor after a transient way in at 0.5 (1 − cos(π t / ramp)), t being the way's length, and the next dc solve uses it. Where t / ramp is even that factor is zero, and gmin stepping then solves the circuit with every source at zero, which the sanity test refuses. The former ways 0 (10 ms over 1 ms), 2 (30 ms over 3 ms) and 3 (3 ms over 300 µs) all had an even ratio, so that after any point that one of them proved, the next code's way 0 was refused as not sane and way 1 (10 ms over 2 ms, an odd ratio) found it. Each way's length is now an odd number of its ramps (11, 5, 11 and 11).
 
