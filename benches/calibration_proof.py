@@ -7,9 +7,10 @@ its target in ratio. The sweep's rule picks, among the codes that meet every bin
 the one whose main stack current lies nearest the stack's target in ratio. Both picks
 are printed with their currents, and 'agree' is 1 where they are one code. The binding
 rows come from the specification's limits file, signoff/ota.limits.toml: every row on a
-loop figure with no samples, no stretch and no other condition.
+loop figure with no samples, no other condition and stretch not set true.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -41,7 +42,12 @@ def rows(text):
     found = {}
     for spec in specs:
         figure = spec.get("figure", "")
-        if not figure.startswith("loop.") or set(spec) & {"samples", "stretch", "at", "corners"}:
+        if not figure.startswith("loop."):
+            continue
+        stretch = spec.get("stretch", False)
+        if not isinstance(stretch, bool):
+            raise ValueError(f"the row on {figure} has stretch = {stretch!r}, not true or false")
+        if stretch or set(spec) & {"samples", "at", "corners"}:
             continue
         if figure not in FIGURES:
             raise ValueError(f"the proof has no figure for the row on {figure}")
@@ -74,7 +80,16 @@ def parse(text):
         pairs = dict(item.split("=") for item in match.group(2).split())
         if set(pairs) != set(FIELDS):
             raise ValueError(f"proof line not understood: {line.strip()!r}")
-        found[int(match.group(1))] = {key: float(value) for key, value in pairs.items()}
+        code = int(match.group(1))
+        found[code] = {}
+        for key, value in pairs.items():
+            try:
+                number = float(value)
+            except ValueError:
+                raise ValueError(f"code {code}: {key} is not a number: {value!r}") from None
+            if not math.isfinite(number):
+                raise ValueError(f"code {code}: {key} is not a finite number: {value}")
+            found[code][key] = number
     missing = [code for code in range(8) if code not in found]
     if missing:
         raise ValueError(f"the proof printed nothing for code {missing[0]}")

@@ -82,7 +82,7 @@ def test_pick_takes_the_nearest_in_ratio_and_the_lower_on_a_tie():
     # 1 and 4 lie equally far from 2 in ratio
     assert list(mismatch.pick([[1.0, 4.0]], 2.0)) == [0]
     assert list(mismatch.pick([[4.0, 1.0]], 2.0)) == [0]
-    with pytest.raises(mismatch.MismatchError, match="not positive"):
+    with pytest.raises(mismatch.MismatchError, match="not a positive finite number"):
         mismatch.pick([[1.0, 0.0]], 2.0)
     with pytest.raises(mismatch.MismatchError, match="no irep"):
         mismatch.pick([], 2.0)
