@@ -192,6 +192,8 @@ The project's rows and the margins
 
 Every corner keeps both margins in both draws, with the least unity-gain frequency at 2.70 MHz (fs) and the greatest I_Q at 7.28 µA (ff). At sizing A4 the same seed gave 2.05 MHz at fs and 7.11 µA at ff (design note "Accuracy of calibration"). Three of the 400 runs gave no figures, because no way in found a proven operating point: ss sample 4 of signoff's own seed, and fs sample 612250029 and sf sample 612250008 of seed 20261225, each on a transient that failed with a timestep too small. ``make draw`` counts them as misses, never as passes, and ``signoff/pending`` lists them. Nodesets on the boosters' nodes, Gear integration and a shunt of 1e12 Ω each mended the samples they were tried on, but over whole draws the rate stayed near one run in a hundred, between none and three runs of 200 in each draw since sizing B1 (design note "Benches of the block").
 
+A third draw with seed 20261229 (``make draw SEED=20261229`` at ``78e1454``, ``doc/reports/draw_20261229.txt``), with the proof of the operating point that runs a transient of 10 s from each point, keeps both margins at every corner: the least unity-gain frequency is 2.82 MHz (ss, sample 612290014) and the greatest I_Q 7.52 µA (ff, sample 612290019). One run of its 200 gives no figures, sf sample 612290040, where the transient of a refused way in fails on its own operating point and ngspice's error lines void the run though way 3 proves the point. At ``d88fa98`` (sizing A4) the same seed left four samples under 2 MHz: 612290024 at tt (1.994 MHz, code 4) and at ss (1.956 MHz, code 5), 612290021 at ss (1.965 MHz, code 6) and 612290013 at ff (1.979 MHz, code 3), with 2.011 and 2.018 MHz the least at fs and sf and I_Q at most 7.175 µA (ff, sample 612290027). Sample 612290010 at tt, whose proving transient failed there while the bench printed the point proven, now takes code 4 and gives V_mid 897.971 mV, I_Q 5.068 µA, a gain of 102.665 dB, 3.809 MHz and 77.87°, with no error line in its run.
+
 The binding rows at the five corners
 ------------------------------------
 
