@@ -10,7 +10,6 @@ rows come from the specification's limits file, signoff/ota.limits.toml: every r
 loop figure with no samples, no other condition and stretch not set true.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -20,6 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from sunlay import sim  # noqa: E402
 from sunlay.characterisation.sweep import IREP_SHARE, STACK_TARGET, SweepError, pick  # noqa: E402
 
 IREP_TARGET = STACK_TARGET * IREP_SHARE
@@ -84,12 +84,9 @@ def parse(text):
         found[code] = {}
         for key, value in pairs.items():
             try:
-                number = float(value)
-            except ValueError:
-                raise ValueError(f"code {code}: {key} is not a number: {value!r}") from None
-            if not math.isfinite(number):
-                raise ValueError(f"code {code}: {key} is not a finite number: {value}")
-            found[code][key] = number
+                found[code][key] = sim.finite(value, key)
+            except ValueError as error:
+                raise ValueError(f"code {code}: {error}") from None
     missing = [code for code in range(8) if code not in found]
     if missing:
         raise ValueError(f"the proof printed nothing for code {missing[0]}")

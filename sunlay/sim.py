@@ -28,6 +28,18 @@ def deck(bench, netlists, corner="tt", vdd=1.8):
     return "\n".join(head + lines[1:]) + "\n"
 
 
+def finite(value, name):
+    """value as a float, or ValueError naming name where it is no number or not finite (a
+    NaN passes every comparison's negation)."""
+    try:
+        number = float(value)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not a finite number: {value}")
+    return number
+
+
 def figures(text, wanted):
     """Figures printed as 'name = number'. An ngspice error, a missing figure, a value that
     is no finite number, or one name printed twice with different values fails."""
@@ -40,11 +52,10 @@ def figures(text, wanted):
             continue
         name, value = match.groups()
         try:
-            number = float(value)
-        except ValueError:
-            raise RuntimeError(f"ngspice: figure line not understood: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise RuntimeError(f"ngspice: {name} is not a finite number: {value}")
+            number = finite(value, name)
+        except ValueError as error:
+            raise RuntimeError(f"ngspice: figure line not understood: {line.strip()!r} "
+                               f"({error})") from None
         if name in found and found[name] != number:
             raise RuntimeError(f"ngspice: {name} printed twice, as {found[name]:g} and {number:g}")
         found[name] = number
