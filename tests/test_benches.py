@@ -89,12 +89,10 @@ set op_wp = xdut.vwp
 """
 
 
-
 def calibrate(tmp_path, base, changes=()):
     """Runs calibration on the stand-in with some lines of the deck replaced."""
     calibration = block("loop.sp", "calibration begins", "calibration ends")[0]
-    text = (FAKE.replace("{base}", f"{base:.6e}")
-            .replace("{calibration}", calibration))
+    text = FAKE.replace("{base}", f"{base:.6e}").replace("{calibration}", calibration)
     for old, new in changes:
         assert old in text, old
         text = text.replace(old, new)
@@ -105,7 +103,6 @@ def calibrate(tmp_path, base, changes=()):
     output = done.stdout + done.stderr
     found = re.search(r"^code = (\S+)", output, re.M)
     return (float(found.group(1)) if found else None), output, done.returncode
-
 
 
 @pytest.mark.parametrize("code", [0, 3, 7])
