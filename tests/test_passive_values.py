@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from sunlay import build
+from sunlay.analysis import gatecap
 from sunlay.characterisation import passives
 from sunlay.primitives import mim, moscap
 from sunlay.primitives.resistor import ResistorParams
@@ -41,8 +42,17 @@ def test_mim_hand_value():
 @pytest.mark.parametrize("model", ["nfet_01v8", "pfet_01v8"])
 def test_moscap_hand_value_is_near_the_oxide(model):
     params = moscap.MoscapParams(model, 100.0)
-    oxide = 100e-12 * 3.9 * 8.854e-12 / (passives.TOX_NM[model] * 1e-9)
+    card = gatecap.card(model, 9.525, 3.5)
+    oxide = 100e-12 * 3.9 * 8.854e-12 / card["toxe"]
     assert 0.9 < passives.hand_moscap(params) / oxide < 1.0
+
+
+def test_moscap_hand_value_adds_the_wiring():
+    params = moscap.MoscapParams("nfet_01v8", 1.68, 2.4, 4.0)
+    channel, _ = gatecap.intrinsic("nfet_01v8", 0.42, 4.0, 1)
+    wires, _ = gatecap.wiring(moscap.draw(params, "x")[1])
+    assert 1e-15 < wires < 3e-15
+    assert math.isclose(passives.hand_moscap(params), channel + wires)
 
 
 def table_row(name, error, ok):

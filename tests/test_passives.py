@@ -111,7 +111,10 @@ def test_resistor_taps_are_on_the_chain(tmp_path):
     (MoscapParams("nfet_01v8", 0.0), "positive"),
     (MoscapParams("nfet_01v8", 100.0, aspect=0), "positive"),
     (MoscapParams("nfet_01v8", 100.0, l=0.145), r"poly\.1a"),
-    (MoscapParams("nfet_01v8", 0.42 * 4 * 0.98, l=4.0), r"difftap\.2"),
+    (MoscapParams("nfet_01v8", 100.0, l=0.495), "under 0.5 um"),
+    (MoscapParams("pfet_01v8", 1.6799), "under 1.68 um2"),
+    # one 5 nm grid step under the least finger at L = 8 um
+    (MoscapParams("nfet_01v8", 0.415 * 8, l=8.0), r"difftap\.2.*0\.415 um"),
     (MoscapParams("nokit_fet", 100.0), "nokit_fet"),
     (MoscapParams("nfet_01v8", 100.0, kit="nokit"), "nokit"),
 ])
@@ -119,33 +122,81 @@ def test_moscap_refuses(params, match, tmp_path):
     refused(moscap.draw, params, match, tmp_path)
 
 
-def test_moscap_least_area_is_drawn():
-    finger, nf = moscap.fold(MoscapParams("nfet_01v8", 0.42 * 4, l=4.0))
-    assert (finger, nf) == (420, 1)
+@pytest.mark.parametrize("model", ["nfet_01v8", "pfet_01v8"])
+def test_moscap_least_area_and_length_are_drawn(model):
+    assert moscap.fold(MoscapParams(model, 0.42 * 4, 2.4, l=4.0)) == (420, 1, 4000)
+    assert moscap.fold(MoscapParams(model, 0.42 * 8, 3.7, l=8.0)) == (420, 1, 8000)
+    assert moscap.fold(MoscapParams(model, 1.68, 0.58, l=0.5)) == (3360, 1, 500)
 
 
 @pytest.mark.parametrize("area, aspect", [(100.0, 1.0), (37.0, 0.5), (250.0, 3.0)])
 def test_moscap_area_within_one_percent(area, aspect):
-    params = MoscapParams("pfet_01v8", area, aspect, 2.0)
-    finger, nf = moscap.fold(params)
-    assert abs(nf * finger * 2.0 / 1000 - area) <= 0.01 * area
+    params = MoscapParams("pfet_01v8", area, aspect)
+    finger, nf, length = moscap.fold(params)
+    assert abs(nf * finger * length / 1e6 - area) <= 0.01 * area
     device = moscap.circuit(params, "x").devices[0]
-    assert math.isclose(device.w * device.l, nf * finger * 2.0 / 1000)
+    assert math.isclose(device.w * device.l, nf * finger * length / 1e6)
+
+
+def drawn_aspect(params):
+    _, top = moscap.draw(params, "x")
+    x1, y1, x2, y2 = top.bbox()
+    return (x2 - x1) / (y2 - y1)
+
+
+@pytest.mark.parametrize("area", [1.68, 5.0, 20.0, 100.0, 500.0])
+@pytest.mark.parametrize("aspect", [0.5, 1.0, 2.0, 3.0])
+def test_moscap_draws_within_the_aspect_tolerance(area, aspect):
+    drawn = drawn_aspect(MoscapParams("nfet_01v8", area, aspect))
+    assert 1 / moscap.ASPECT_TOLERANCE <= drawn / aspect <= moscap.ASPECT_TOLERANCE
+
+
+def test_moscap_aspect_out_of_reach_names_the_nearest(tmp_path):
+    params = MoscapParams("nfet_01v8", 5.0, 0.1)
+    nearest = moscap.nearest(params)[3]
+    with pytest.raises(ValueError, match=rf"nearest that draws is {nearest:.3f} \(L = 0\.5 um\)"):
+        moscap.fold(params)
+    refused(moscap.draw, params, "no outline within 1.25x", tmp_path)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_moscap_aspect_just_past_the_tolerance(sense):
+    """One finger at L = 4 um is the only fold of 1.68 um2 there; asking 0.1 % past
+    the tolerance either way is refused, 0.1 % inside is drawn."""
+    drawn = moscap.nearest(MoscapParams("nfet_01v8", 1.68, 2.4, 4.0))[3]
+    inside = drawn * (moscap.ASPECT_TOLERANCE * 0.999) ** sense
+    past = drawn * (moscap.ASPECT_TOLERANCE * 1.001) ** sense
+    assert moscap.fold(MoscapParams("nfet_01v8", 1.68, inside, 4.0)) == (420, 1, 4000)
+    with pytest.raises(ValueError, match=f"nearest that draws is {drawn:.3f}"):
+        moscap.fold(MoscapParams("nfet_01v8", 1.68, past, 4.0))
+
+
+def test_moscap_drawn_aspect_is_the_reported_one():
+    params = MoscapParams("pfet_01v8", 40.0, 2.0)
+    assert math.isclose(drawn_aspect(params), moscap.nearest(params)[3], rel_tol=1e-9)
 
 
 @pytest.mark.parametrize("wide, narrow", [(4.0, 0.25), (0.25, 4.0)])
 def test_moscap_follows_the_aspect(wide, narrow):
     def outline(aspect):
-        _, top = moscap.draw(MoscapParams("nfet_01v8", 200.0, aspect, 1.0), "x")
-        x1, y1, x2, y2 = top.bbox()
-        return (x2 - x1) / (y2 - y1)
+        return drawn_aspect(MoscapParams("nfet_01v8", 200.0, aspect))
 
     assert (outline(wide) > outline(narrow)) == (wide > narrow)
 
 
+@pytest.mark.parametrize("near, far", [(3.5, 4.5), (4.5, 3.5)])
+def test_free_length_prefers_the_one_nearest_4um(near, far, monkeypatch):
+    """Where two lengths at the same distance from 4 um both draw, the shorter wins, and
+    a length that draws beats any farther one in either order of the search."""
+    lengths = MoscapParams("nfet_01v8", 100.0, 1.0).validate()
+    assert lengths[:3] == [4000, 3500, 4500]
+    monkeypatch.setattr(MoscapParams, "validate", lambda self: [near * 1000, far * 1000])
+    assert moscap.fold(MoscapParams("nfet_01v8", 100.0, 1.0))[2] == near * 1000
+
+
 def test_moscap_has_no_dummies_and_one_body_net():
     params = MoscapParams("nfet_01v8", 60.0, 1.0, 2.0)
-    _, nf = moscap.fold(params)
+    _, nf, _ = moscap.fold(params)
     circuit, top = moscap.draw(params, "x")
     gates = region(top, "poly") & region(top, "diff")
     assert gates.count() == nf
@@ -220,8 +271,12 @@ def test_bad_capacitors_are_refused(model, w, l, match):
         Circuit("c", ports=["a", "b"]).add_capacitor("C1", model, w, l, "a", "b")
 
 
-@pytest.mark.parametrize("kind, finger, length, nf", [
-    ("n", 420, 150, 1), ("n", 12500, 4000, 2), ("p", 3750, 2000, 7), ("p", 900, 500, 30)])
-def test_moscap_outline_is_the_drawn_one(kind, finger, length, nf):
-    x1, y1, x2, y2 = guarded.bounds(moscap.strip_spec(kind, finger, length, nf))
+@pytest.mark.parametrize("model, finger, length, nf", [
+    ("nfet_01v8", 420, 500, 1), ("nfet_01v8", 12500, 4000, 2), ("pfet_01v8", 3750, 2000, 7),
+    ("pfet_01v8", 900, 500, 30)])
+def test_moscap_outline_is_the_drawn_one(model, finger, length, nf):
+    kind = sky130.DEVICES[model]["type"]
+    spec = moscap.strip_spec(kind, finger, length, nf)
+    top = guarded.guard(Circuit("x", ports=["g", "b"]), spec, "b", tie="b")
+    x1, y1, x2, y2 = top.bbox()
     assert moscap.outline(kind, finger, length, nf) == (x2 - x1, y2 - y1)

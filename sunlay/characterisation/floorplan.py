@@ -147,8 +147,8 @@ def device_strips(devices, combine=()):
     for device in left:
         if device.net("d") == device.net("s") == device.net("b"):
             params = moscap.MoscapParams(device.model, device.w * device.l, 1.0, device.l)
-            finger, nf = moscap.fold(params)
-            spec = moscap.strip_spec(params.kind, finger, params.validate(), nf)
+            finger, nf, length, _ = moscap.nearest(params)
+            spec = moscap.strip_spec(params.kind, finger, length, nf)
         else:
             spec = mos.spec(mos.MosParams(device.model, device.w, device.l, device.nf))
         result.append((spec, device.net("b")))

@@ -16,6 +16,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from sunlay import build, sim
+from sunlay.analysis import gatecap
 from sunlay.primitives import mim, moscap
 from sunlay.tech import sky130
 
@@ -30,15 +31,12 @@ W_ELECTRICAL = 0.2712
 L_LESS = 0.0592
 HEAD = 111.95
 
-# Gate oxide from the kit's model cards, and the gate overlap capacitance of the bin
-# that holds the MOS capacitors' fingers (W 12.5 um, L 4 um).
-TOX_NM = {"nfet_01v8": 4.148, "pfet_01v8": 4.23}
-OVERLAP_F_PER_M = {"nfet_01v8": 2.449e-10, "pfet_01v8": 5.249e-11}
-EPS0 = 8.854e-12
-EPS_OX, EPS_SI = 3.9, 11.7
-# In strong inversion the channel charge sits about 1 nm into the silicon, which adds
-# 1 nm * 3.9 / 11.7 to the oxide in series.
-CENTROID_NM = 1.0
+# the MOS capacitor benches hold the gate 1.8 V into inversion
+MOSCAP_VGS = 1.8
+
+# instances whose hand value was committed before any run of theirs; the others' hand
+# values were formed with their extracted figures in view
+FIXED_BEFORE_RUN = ("moscap_n_a20_r0p5", "moscap_p_a40_r2")
 
 TOLERANCE = {"resistor": 0.02, "moscap": 0.05, "mim": 0.05}
 UNIT = {"resistor": ("kohm", 1e3), "moscap": ("fF", 1e-15), "mim": ("fF", 1e-15)}
@@ -63,13 +61,12 @@ def hand_resistor(params):
 
 
 def hand_moscap(params):
-    """Gate capacitance in F in strong inversion: the oxide with the channel's charge
-    centroid in series over the gate area, and the overlap at both edges of each finger."""
-    finger, nf = moscap.fold(params)
-    width, length = finger * 1e-9, params.l * 1e-6
-    thickness = (TOX_NM[params.model] + CENTROID_NM * EPS_OX / EPS_SI) * 1e-9
-    area = nf * width * length * EPS_OX * EPS0 / thickness
-    return area + 2 * nf * width * OVERLAP_F_PER_M[params.model]
+    """Gate capacitance in F at the benches' bias: the channel and overlaps from the bin's
+    BSIM4 parameters, and the gate's wiring from the drawn cell (sunlay.analysis.gatecap)."""
+    finger, nf, length = moscap.fold(params)
+    channel, _ = gatecap.intrinsic(params.model, finger / 1000, length / 1000, nf, MOSCAP_VGS)
+    wires, _ = gatecap.wiring(moscap.draw(params, "hand")[1])
+    return channel + wires
 
 
 def hand_mim(params):
@@ -153,14 +150,16 @@ def rows(names, out, jobs):
 
 def report(table, revision):
     lines = [f"Passive test instances at tt, 27 C, extracted by signoff extract ({revision})", "",
-             "| Instance | Unit | Hand | Schematic | Extracted | Extracted to hand | Allowed "
-             "| Area in its ring (um2) | Area per value |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| Instance | Unit | Hand | Hand fixed before run | Schematic | Extracted "
+             "| Extracted to hand | Allowed | Area in its ring (um2) | Area per value |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name, sort, expected, schematic, extracted, error, ok, drawn in table:
         unit, scale = UNIT[sort]
         per, per_scale = DENSITY[sort]
-        lines.append(f"| {name} | {unit} | {expected / scale:.1f} | {schematic / scale:.1f} | "
-                     f"{extracted / scale:.1f} | {error:+.2%} | {TOLERANCE[sort]:.0%} "
+        fixed = "yes" if name in FIXED_BEFORE_RUN else "no"
+        lines.append(f"| {name} | {unit} | {expected / scale:.1f} | {fixed} | "
+                     f"{schematic / scale:.1f} | {extracted / scale:.1f} | {error:+.2%} | "
+                     f"{TOLERANCE[sort]:.0%} "
                      f"{'met' if ok else 'MISSED'} | {drawn:.1f} | "
                      f"{drawn / (extracted / per_scale):.0f} {per} |")
     missed = [row[0] for row in table if not row[6]]
