@@ -209,13 +209,27 @@ def test_moscap_has_no_dummies_and_one_body_net():
 @pytest.mark.parametrize("params, match", [
     (MimParams(0.0), "positive"),
     (MimParams(100.0, aspect=-1), "positive"),
-    (MimParams(2.0 * 0.99 * 1.145, aspect=1.0), r"capm\.1"),
+    # a 0.995 um plate, one 5 nm grid step under the least
+    (MimParams(2.0 * 1.145 * 1.145, aspect=1.0), r"capm\.1: .* of 0\.995 um"),
     (MimParams(2.0 * 30.155 * 30.155, aspect=1.0), "30.0 um"),
     (MimParams(100.0, model="nokit_cap"), "nokit_cap"),
     (MimParams(100.0, kit="nokit"), "nokit"),
 ])
 def test_mim_refuses(params, match, tmp_path):
     refused(mim.draw, params, match, tmp_path)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_mim_value_off_by_just_over_one_percent_is_refused(sense, monkeypatch):
+    """No plate in the kit's range snaps by 1 % (the least plate's 5 nm step moves its
+    value by 0.87 %), so a stand-in plate is 10 um square, 206.045 fF, for values 1.01 %
+    past it on either side and 0.99 % inside."""
+    monkeypatch.setattr(mim, "plate", lambda params: (10000, 10000))
+    realised = mim.value("cap_mim_m3_1", 10.0, 10.0)
+    assert math.isclose(realised, 206.045)
+    MimParams(realised / (1 + sense * 0.0099)).validate()
+    with pytest.raises(ValueError, match="grid: .* is drawn as 206.0 fF"):
+        MimParams(realised / (1 + sense * 0.0101)).validate()
 
 
 def test_mim_least_and_largest_plates_are_drawn():

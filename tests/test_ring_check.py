@@ -252,3 +252,90 @@ def test_plain_poly_alone_is_no_device(tmp_path):
     top.rect("poly", 0, 0, 350, 5000)
     with pytest.raises(check.CheckError, match="no device"):
         check.check(write(top, tmp_path))
+
+
+# each device kind in a ring of the wrong kind
+
+def swap_ring_implant(top, to):
+    """Moves the ring's implant (the implant over tap) to the other kind."""
+    source = "psdm" if to == "nsdm" else "nsdm"
+    taps = kdb.Region(top.cell.shapes(layer(top, "tap")))
+    implant = kdb.Region(top.cell.shapes(layer(top, source)))
+    ring = implant.interacting(taps)
+    top.cell.shapes(layer(top, source)).clear()
+    top.cell.shapes(layer(top, source)).insert(implant - ring)
+    top.cell.shapes(layer(top, to)).insert(ring)
+
+
+def failed(lines, start, says):
+    return any(line.startswith(start) and says in line for line in lines)
+
+
+def test_mim_in_an_n_ring_on_bare_substrate_fails(tmp_path):
+    top = passive("mim_1000f_r1p5")
+    swap_ring_implant(top, "nsdm")
+    assert kdb.Region(top.cell.shapes(layer(top, "nwell"))).is_empty()
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert failed(lines, "FAIL MIM capacitor", "not inside a closed p+ ring")
+    assert failed(lines, "FAIL n+ ring", "not wholly inside an n-well")
+
+
+def test_resistor_in_an_n_ring_on_bare_substrate_fails(tmp_path):
+    top = passive("resistor_l10_x12")
+    swap_ring_implant(top, "nsdm")
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert failed(lines, "FAIL poly resistor", "not inside a closed p+ ring")
+
+
+def test_nfet_in_an_n_ring_on_bare_substrate_fails(tmp_path):
+    _, top = guarded_mos(NFET, "n_in_n")
+    swap_ring_implant(top, "nsdm")
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert failed(lines, "FAIL nmos diffusion", "not inside a closed p+ ring")
+
+
+def test_pfet_in_a_p_ring_fails(tmp_path):
+    _, top = guarded_mos(PFET, "p_in_p")
+    swap_ring_implant(top, "psdm")
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert failed(lines, "FAIL p+ ring", "stands on an n-well")
+    assert failed(lines, "FAIL n-well", "holds no closed n+ ring")
+
+
+def cover_with_nwell(top):
+    x1, y1, x2, y2 = top.bbox()
+    top.rect("nwell", x1 - 1000, y1 - 1000, x2 + 1000, y2 + 1000)
+
+
+@pytest.mark.parametrize("name, says", [
+    ("mim_1000f_r1p5", "FAIL MIM capacitor"), ("resistor_l10_x12", "FAIL poly resistor")])
+def test_passive_over_an_nwell_in_a_p_ring_fails(tmp_path, name, says):
+    top = passive(name)
+    cover_with_nwell(top)
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert failed(lines, says, "not inside a closed n+ ring")
+
+
+@pytest.mark.parametrize("name, says", [
+    ("mim_1000f_r1p5", "ok   MIM capacitor"), ("resistor_l10_x12", "ok   poly resistor")])
+def test_passive_over_an_nwell_in_an_n_ring_passes(tmp_path, name, says):
+    top = passive(name)
+    swap_ring_implant(top, "nsdm")
+    cover_with_nwell(top)
+    lines, passed = check.check(write(top, tmp_path))
+    assert passed, lines
+    assert any(line.startswith(says) and "n+ ring" in line for line in lines)
+
+
+def test_mim_partly_over_an_nwell_fails(tmp_path):
+    top = passive("mim_1000f_r1p5")
+    x1, y1, x2, y2 = top.bbox("capm")
+    top.rect("nwell", x1 - 20000, y1 - 20000, (x1 + x2) // 2, y2 + 20000)
+    lines, passed = check.check(write(top, tmp_path))
+    assert not passed
+    assert failed(lines, "FAIL MIM capacitor", "partly over an n-well")

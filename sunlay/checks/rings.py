@@ -1,11 +1,14 @@
 """Guard-ring closure on a built GDS, judged from the devices it holds.
 
-Every NMOS diffusion outside an n-well must lie in the hole of a closed p+ tap loop, and
-every n-well must hold a closed n+ tap loop with all its p diffusion in the loop's hole.
-A poly resistor body lies in the hole of a p+ loop, or of an n+ loop where it sits in an
-n-well, and a MIM capacitor's capm in the hole of a loop of either kind. A loop counts
-only where it is one piece of tap with contacts along every side. The check reads
-nothing but the GDS, and a GDS without any of these devices is an error.
+A ring is a closed loop of tap, one piece with contacts along every side, of the kind
+that ties what it stands on: a p+ loop clear of every n-well ties the substrate, and an
+n+ loop wholly inside an n-well ties that well. A loop of either kind that stands
+elsewhere ties nothing and fails. Each device needs the ring of its kind around it:
+NMOS diffusion outside an n-well a p+ ring, and every n-well an n+ ring with all its p
+diffusion in the ring's hole. A poly resistor body or a MIM capacitor's capm needs a
+p+ ring where it lies off any n-well and an n+ ring where it lies in one, and one that
+lies partly over an n-well fails. The check reads nothing but the GDS, and a GDS
+without any of these devices is an error.
 """
 
 import argparse
@@ -110,15 +113,21 @@ def check(path):
 
     ptaps = tap & psdm
     ntaps = tap & nsdm
-    p_loops = loops(ptaps, licon & ptaps)
-    n_loops = loops(ntaps, licon & ntaps)
-    for kind, found in (("p+", p_loops), ("n+", n_loops)):
-        for polygon, _, problem in found:
+    p_loops, n_loops = [], []
+    for kind, taps, kept in (("p+", ptaps, p_loops), ("n+", ntaps, n_loops)):
+        for polygon, hole, problem in loops(taps, licon & taps):
+            where = place(polygon.bbox(), dbu)
+            shape = kdb.Region(polygon)
+            if problem is None and kind == "p+" and not (shape & nwell).is_empty():
+                problem = "it stands on an n-well, so it ties no substrate and is no ring"
+            if problem is None and kind == "n+" and not (shape - nwell).is_empty():
+                problem = "it is not wholly inside an n-well, so it ties no well and is no ring"
             if problem:
                 passed = False
-                lines.append(f"FAIL {kind} ring at {place(polygon.bbox(), dbu)}: {problem}")
+                lines.append(f"FAIL {kind} ring at {where}: {problem}")
             else:
-                lines.append(f"ok   {kind} ring at {place(polygon.bbox(), dbu)}: closed and contacted")
+                kept.append((polygon, hole, problem))
+                lines.append(f"ok   {kind} ring at {where}: closed and contacted")
 
     def guarded(shape, found):
         for polygon, hole, problem in found:
@@ -143,15 +152,23 @@ def check(path):
         lines.append(f"ok   {what} at {where}: inside the {kind} ring at {place(ring.bbox(), dbu)}")
         return True
 
+    def by_well(what, shape):
+        """A resistor or capacitor: an n+ ring in an n-well, a p+ ring off one."""
+        alone = kdb.Region(shape)
+        if (alone - nwell).is_empty():
+            return judge(what, shape, n_loops, "n+", ntaps)
+        if (alone & nwell).is_empty():
+            return judge(what, shape, p_loops, "p+", ptaps)
+        lines.append(f"FAIL {what} at {place(shape.bbox(), dbu)}: lies partly over an n-well, "
+                     f"so no one ring kind ties what is under it")
+        return False
+
     for shape in ((diff & nsdm) - nwell).each():
         passed &= judge("nmos diffusion", shape, p_loops, "p+", ptaps)
     for shape in resistors.each():
-        if (kdb.Region(shape) - nwell).is_empty():
-            passed &= judge("poly resistor", shape, n_loops, "n+", ntaps)
-        else:
-            passed &= judge("poly resistor", shape, p_loops, "p+", ptaps)
+        passed &= by_well("poly resistor", shape)
     for shape in plates.each():
-        passed &= judge("MIM capacitor", shape, p_loops + n_loops, "tap", tap)
+        passed &= by_well("MIM capacitor", shape)
 
     for well in nwell.each():
         inside = [entry for entry in n_loops
