@@ -71,19 +71,29 @@ Passive primitives
 
 The ladder ``resistor`` stands its legs side by side, each a vertical poly stripe 0.35 µm wide with a contacted head at each end. The stripes sit 0.21 µm apart (poly.2), a pitch of 0.56 µm. A head is 2.16 µm long and holds one licon slot of 0.19 µm by 2.0 µm (licon.1b, licon.1c) under li1 as wide as the poly. The resistor marker (66/13) runs from contact edge to contact edge, which is the ``l`` of the kit's model and the length that Magic extracts, so a leg's body between the heads is ``l`` less 0.16 µm. One urpm, npc and psdm shape covers all legs and heads, grown by 0.2 µm, 0.095 µm and 0.11 µm as Magic writes them. Leg k runs up for even k and down for odd k, so the li1 bridges between heads alternate between the top and the bottom. Each chosen boundary gets an mcon and a met1 pad, and its net is a port. The netlist has one ``sky130_fd_pr__res_xhigh_po_0p35`` for each leg, with the same heads as the layout. The dummy legs are full resistors whose heads are tied on li1 to the substrate ring, so LVS drops them as shorted devices. The ring keeps 0.48 µm from the poly (poly.9), and one psdm over the ring and the ladder closes the gap that psdm.2 would otherwise flag.
 
-The MOS capacitor ``moscap`` uses the strip drawing with its end dummies left out. All regions are on the body net, routed down to a met1 bus right under the strip and from there to the ring, and the gate row ends in its met1 pad as in every strip. For a gate area, an outline aspect and a finger length the generator tries every finger count, rounds the finger width to the grid, keeps the counts whose drawn area lies within 1 % of the one asked for, and takes the one whose strip outline comes nearest the aspect. An nfet capacitor sits in a p+ ring and a pfet capacitor in an n-well with its n+ ring, the ring tied to b in both.
+The MOS capacitor ``moscap`` uses the strip drawing with its end dummies left out. All regions are on the body net, routed down to a met1 bus right under the strip and from there to the ring, and the gate row ends in its met1 pad as in every strip. An nfet capacitor sits in a p+ ring and a pfet capacitor in an n-well with its n+ ring, the ring tied to b in both. For a gate area and an outline aspect (the whole cell's width over its height, ring and n-well included) the generator tries every finger count, rounds the finger width to the grid, keeps the counts whose drawn area lies within 1 % of the one asked for, and takes the one whose cell comes nearest the aspect. With L given it folds at that L only. Without it, it tries L from 4 µm outwards in 0.5 µm steps between 0.5 µm and 20 µm and keeps the first L that draws. A fold must draw within a factor of 1.25 of the asked aspect, or the generator raises ``ValueError`` naming the nearest aspect that draws and its L.
 
-The MIM capacitor ``mim`` solves the kit's value, 2 fF/µm² over (w + 0.15 µm) by (l + 0.15 µm), for the capm's width and height at the asked aspect, between 1 µm (capm.1) and the 30 µm that the kit's own generator allows. Two via3 columns along the capm's right edge, 0.14 µm inside it (capm.4), carry the top plate to a met4 strip. The rest of met4 above the capacitor stays free for routing. It also keeps Magic from counting met4 over met3 across the whole plate. Magic does not see the capm between the two metals and would count 0.084 fF/µm² there (its extraction table in the kit's Magic technology file), about 4 % more on this capacitor. The met3 bottom plate encloses the capm by 0.14 µm (capm.3) and runs 0.6 µm further out on the left, where a via2 can land 0.1 µm clear of the capm. Nothing is drawn under met3, so the capacitor can be placed over other cells where met3 and met4 are free. In the netlist the top plate is the first terminal.
+The generator refuses a gate area under 1.68 µm² and an L under 0.5 µm, because the hand value below no longer holds within 5 % there. In scratch runs at ``572c44e-dirty`` it missed the extracted value by 16.5 % for 0.063 µm² at L = 0.15 µm, where the gate's wiring is most of the capacitance, and by 7.6 % for 5 µm² of pfet at L = 0.15 µm, where the short-channel terms that the hand value leaves out matter. At 0.42 µm² with L = 1 µm it came within 4.5 %, too near the limit to open areas under 1.68 µm².
 
-The test instances are ``resistor_l10_x12`` (12 legs of 10 µm, taps at boundaries 0, 4, 7 and 12), ``moscap_n_a100`` and ``moscap_p_a100`` (100 µm² of gate at L = 4 µm and aspect 1, folded to two fingers of 12.5 µm), and ``mim_1000f_r1p5`` (1 pF at aspect 1.5, a 27.2 µm by 18.13 µm capm). signoff compares neither resistor bodies nor capacitor values, so ``make passives`` extracts each instance with ``signoff extract``, simulates the schematic and the extracted netlist at tt with the benches in ``benches/passives/``, and holds the extracted value to a hand value: within 2 % for the ladder and 5 % for the capacitors. The hand value of the ladder is the sum of its legs, each 2000 Ω per square over the body's electrical width of 0.2712 µm and a length of ``l`` less 0.0592 µm, plus 112 Ω for each head, all from the kit's model. The MOS capacitor's is the gate area over the oxide (4.148 nm for the nfet and 4.23 nm for the pfet) in series with 0.33 nm more, worth the inversion charge's centroid about 1 nm into the silicon, plus the model's overlap capacitance at both edges of each finger. The capacitance is measured at 100 kHz with 1.8 V from gate to channel. The MIM's hand value is the kit's value of the drawn capm. ``make test`` runs the same comparison and fails on a miss.
+The MIM capacitor ``mim`` solves the kit's value, 2 fF/µm² over (w + 0.15 µm) by (l + 0.15 µm), for the capm's width and height at the asked aspect, between 1 µm (capm.1) and the 30 µm that the kit's own generator allows. Two via3 columns along the capm's right edge, 0.14 µm inside it (capm.4), carry the top plate to a met4 strip. The rest of met4 above the capacitor stays free for routing. It also keeps Magic from counting met4 over met3 across the whole plate. Magic does not see the capm between the two metals and would count 0.084 fF/µm² there (its extraction table in the kit's Magic technology file), 41 fF more over the test instance's capm by hand, 4.1 % of its value. The met3 bottom plate encloses the capm by 0.14 µm (capm.3) and runs 0.6 µm further out on the left, where a via2 can land 0.1 µm clear of the capm. Nothing is drawn under met3, so the capacitor can be placed over other cells where met3 and met4 are free. In the netlist the top plate is the first terminal.
 
-``make passives`` at revision ``2c85c23`` wrote ``doc/reports/passives.txt``:
+The test instances are ``resistor_l10_x12`` (12 legs of 10 µm, taps at boundaries 0, 4, 7 and 12), ten MOS capacitors and ``mim_1000f_r1p5`` (1 pF at aspect 1.5, a 27.2 µm by 18.13 µm capm). The MOS capacitors are ``moscap_n_a100`` and ``moscap_p_a100`` (100 µm² at aspect 1, which folds to three fingers of 9.525 µm at L = 3.5 µm), ``moscap_n_a1p68`` and ``moscap_p_a1p68`` (the least area, one 0.42 µm finger at L = 4 µm), ``moscap_n_a1p68_l0p5`` and ``moscap_p_a1p68_l0p5`` (the least area at the least L, one 3.36 µm finger), ``moscap_n_a5`` and ``moscap_p_a5`` (5 µm² at aspect 1, one 2 µm finger at L = 2.5 µm), ``moscap_n_a20_r0p5`` (20 µm² at aspect 0.5) and ``moscap_p_a40_r2`` (40 µm² at aspect 2). The hand values of the last two were committed at ``5885e2e``, before any run of theirs. Every other hand value was formed with its extracted figure in view.
+
+signoff compares neither resistor bodies nor capacitor values, so ``make passives`` extracts each instance with ``signoff extract``, simulates the schematic and the extracted netlist at tt with the benches in ``benches/passives/``, and holds the extracted value to a hand value: within 2 % for the ladder and 5 % for the capacitors. The hand value of the ladder is the sum of its legs, each 2000 Ω per square over the body's electrical width of 0.2712 µm and a length of ``l`` less 0.0592 µm, plus 112 Ω for each head, all from the kit's model. The MIM's hand value is the kit's value of the drawn capm. ``make test`` runs the same comparison and fails on a miss.
+
+The MOS capacitor's hand value (``sunlay/analysis/gatecap.py``) holds for the benches' 1.8 V from gate to channel at 100 kHz, and has two parts:
+
+* The channel's, from the kit's BSIM4 cards (capMod 2) with the parameters of the bin that holds the finger, read at tt from the kit's model file. The inversion charge sits a distance Tcen into the silicon, 1.9 nm / (1 + ((Vgsteff + 4 K1 √φ) / 2 TOXP)^0.7), which puts ε_si / Tcen in series with the oxide. For the nfet at 1.8 V that is 0.51 nm, and the oxide's capacitance falls to 0.96 of its value. The surface potential still rises by ΔΦ in strong inversion (about 3 % of the gate swing), and Tcen shrinks as the gate rises. The overlaps (cgso and cf) add at both edges of each finger. The equations are those of the BSIM4 manual, chapter "Capacitance model", section on the charge-thickness model. Against ngspice's own gate capacitance of the same fingers at 1.8 V the channel's part lies within 1 % (``tests/test_gatecap.py``).
+* The gate's wiring, counted on the drawn cell with the coefficients of Magic's extraction in the kit's technology file: the poly over field by area and outline, the gate's li1 and met1 where no gate conductor lies under them, their side coupling to the body's li1 and met1 beside them, and the fringe between the gate's poly and the body's li1 straps within 0.6 µm. It comes to about 2.1 fF at the least area, where Magic extracts 1.66 fF to 1.78 fF between g and b.
+
+``make passives`` at revision ``ab93be2`` wrote ``doc/reports/passives.txt``:
 
 .. list-table::
    :header-rows: 1
 
    * - Instance
      - Hand
+     - Schematic
      - Extracted
      - Difference
      - Area in its ring
@@ -91,29 +101,89 @@ The test instances are ``resistor_l10_x12`` (12 legs of 10 µm, taps at boundari
    * - ``resistor_l10_x12``
      - 882.4 kΩ
      - 882.5 kΩ
+     - 882.5 kΩ
      - +0.01 %
      - 152.8 µm²
      - 173 µm²/MΩ
    * - ``moscap_n_a100``
-     - 782.8 fF
-     - 800.2 fF
-     - +2.22 %
-     - 166.6 µm²
+     - 804.3 fF
+     - 794.0 fF
+     - 802.9 fF
+     - −0.17 %
+     - 166.9 µm²
      - 208 µm²/pF
    * - ``moscap_p_a100``
-     - 759.3 fF
-     - 762.2 fF
-     - +0.38 %
-     - 170.6 µm²
-     - 224 µm²/pF
+     - 767.0 fF
+     - 755.5 fF
+     - 764.7 fF
+     - −0.31 %
+     - 170.8 µm²
+     - 223 µm²/pF
+   * - ``moscap_n_a1p68``
+     - 15.4 fF
+     - 13.3 fF
+     - 15.1 fF
+     - −2.20 %
+     - 19.7 µm²
+     - 1303 µm²/pF
+   * - ``moscap_p_a1p68``
+     - 14.9 fF
+     - 12.8 fF
+     - 14.6 fF
+     - −2.09 %
+     - 21.2 µm²
+     - 1448 µm²/pF
+   * - ``moscap_n_a1p68_l0p5``
+     - 15.4 fF
+     - 14.3 fF
+     - 15.0 fF
+     - −2.66 %
+     - 19.5 µm²
+     - 1301 µm²/pF
+   * - ``moscap_p_a1p68_l0p5``
+     - 14.4 fF
+     - 13.3 fF
+     - 14.0 fF
+     - −2.36 %
+     - 20.9 µm²
+     - 1489 µm²/pF
+   * - ``moscap_n_a5``
+     - 41.6 fF
+     - 39.9 fF
+     - 41.4 fF
+     - −0.47 %
+     - 23.8 µm²
+     - 576 µm²/pF
+   * - ``moscap_p_a5``
+     - 39.8 fF
+     - 38.1 fF
+     - 39.6 fF
+     - −0.47 %
+     - 25.3 µm²
+     - 640 µm²/pF
+   * - ``moscap_n_a20_r0p5``
+     - 162.4 fF
+     - 159.5 fF
+     - 162.0 fF
+     - −0.24 %
+     - 56.0 µm²
+     - 346 µm²/pF
+   * - ``moscap_p_a40_r2``
+     - 310.0 fF
+     - 302.6 fF
+     - 309.0 fF
+     - −0.33 %
+     - 90.3 µm²
+     - 292 µm²/pF
    * - ``mim_1000f_r1p5``
+     - 999.9 fF
      - 999.9 fF
      - 1002.5 fF
      - +0.26 %
      - 590.4 µm²
      - 589 µm²/pF
 
-The areas are the cells' bounding boxes, ring included, and equal the area_um2 figures of ``signoff run signoff/primitives.toml`` at the same revision, which ended in SIGNOFF PASS. Without its ring the ladder's poly, li1 and met1 span 7.63 µm by 14.16 µm, 108 µm² or 122 µm²/MΩ, and the MOS capacitors' strips about 1.3 times their gate area. The nfet capacitor's extracted value is 7.5 fF above its schematic's, which is the wiring capacitance between g and b that Magic extracts.
+The areas are the cells' bounding boxes, ring included, and equal the area_um2 figures of ``signoff run signoff/primitives.toml`` at ``1d2083a``, which holds the same layouts and ended in SIGNOFF PASS. Measured on the GDS built at ``ab93be2``, the ladder's poly without its ring (twelve legs and two dummies) spans 7.63 µm by 14.16 µm, 108 µm² or 122 µm²/MΩ. Every MOS capacitor's extracted value lies above its schematic's by the wiring capacitance between g and b that Magic extracts, 8.9 fF at 100 µm² and 1.8 fF at the least area. The least area costs more than 1300 µm²/pF, six times what 100 µm² does, because the ring and the gate's wiring do not shrink with the gate.
 
 Series stack
 ------------
@@ -146,7 +216,7 @@ For the test instance (nfet W = 4 µm, L = 1 µm, 4 fingers, deep n-well 12.9 µ
 Ring closure
 ------------
 
-``python -m sunlay.checks.rings FILE.gds ...`` reads the built GDS and nothing else. Every NMOS diffusion outside an n-well must lie in the hole of a closed p+ tap loop, and every n-well must hold a closed n+ tap loop with all its p diffusion in the hole. A poly resistor body (poly under the 66/13 marker) must lie in the hole of a p+ loop, or of an n+ loop where it sits in an n-well, and a MIM capacitor's capm in the hole of a loop of either kind. A loop counts only where no stretch of any of its four sides runs longer than 2 µm without a licon. The check prints one line for each ring, NMOS diffusion and n-well, and exits with 1 on a fault and 2 on a file it cannot read or a layout without exactly one top cell. ``make test`` runs it on every cell in ``build/gds``.
+``python -m sunlay.checks.rings FILE.gds ...`` reads the built GDS and nothing else. A ring is a closed loop of tap with no stretch of any of its four sides longer than 2 µm without a licon, of the kind that ties what it stands on: a p+ loop clear of every n-well, or an n+ loop wholly inside one. A loop of either kind that stands elsewhere ties nothing and fails. Every NMOS diffusion outside an n-well must lie in the hole of a p+ ring, and every n-well must hold an n+ ring with all its p diffusion in the hole. A poly resistor body (poly under the 66/13 marker) or a MIM capacitor's capm needs a p+ ring where it lies off any n-well and an n+ ring where it lies in one, and one that lies partly over an n-well fails. The check prints one line for each loop, NMOS diffusion, resistor body, capm and n-well. It exits with 1 on a fault, and with 2 on a file it cannot read, a layout without exactly one top cell, or a layout with none of these devices. ``make test`` runs it on every cell in ``build/gds``.
 
 Faults
 ------

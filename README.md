@@ -84,7 +84,7 @@ Test instances, all in `signoff/primitives.toml` and each inside the guard ring 
 | `row_p_mos_stack` | a pfet and a stack of two pfet units in one n-well on vdd |
 | `row_n_pwells` | two isolated p-wells, bodies ba and bb, in one deep n-well on vdd |
 
-W is the total width over all fingers. `sunlay/layout/route.py` draws via1 and via2 with their pads, met2 straps along x and met3 straps along y between placed cells, and port labels on met2 at a cell's edge. `python -m sunlay.checks.rings build/gds/*.gds` checks that every device lies inside a closed ring of its type, and `make test` runs it. `make passives` extracts the four passive instances with `signoff extract`, simulates them at tt and holds their values to hand values (2 % for the ladder, 5 % for the capacitors); `make test` runs the same comparison. Its report is `doc/reports/passives.txt`.
+W is the total width over all fingers. `sunlay/layout/route.py` draws via1 and via2 with their pads, met2 straps along x and met3 straps along y between placed cells, and port labels on met2 at a cell's edge. `python -m sunlay.checks.rings build/gds/*.gds` checks that every device lies inside a closed ring of its kind, a p+ ring off the n-wells and an n+ ring inside one, and `make test` runs it. `make passives` extracts the twelve passive instances with `signoff extract`, simulates them at tt and holds their values to hand values (2 % for the ladder, 5 % for the capacitors); `make test` runs the same comparison. Its report is `doc/reports/passives.txt`.
 
 `make floorplan` draws every region of the block `gain_boosted_ota` at the current sizing with these primitives, each region in a cell of its own in `build/floorplan/`, and writes each region's bounding box, their sum and the sum with 30 % for routing to `doc/reports/area.txt`; `make test` runs it too. It only estimates, and none of its cells is the layout. The design note "Floorplan estimate" gives the method and the result.
 
