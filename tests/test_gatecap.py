@@ -40,8 +40,9 @@ def test_tt_names_are_the_kits_nominal_values():
     assert gatecap.TT == {"sw_func_tox_lv_ratio": 1.0, "sw_polycd": 0.0, "sw_activecd": 0.0}
 
 
-# The bins that ngspice 'showmod' named for these fingers at tt (run in /tmp/gc at
-# 572c44e): at L = 4 um, on two bins' shared bound, it took the one defined later.
+# The bins that ngspice's showmod named for these fingers at tt in a run of
+# tests/cases/moscap_bins.sp at 572c44e: at L = 4 um, on two bins' shared bound, it took
+# the one defined later.
 @pytest.mark.parametrize("model, w, l, number, vth0", [
     ("nfet_01v8", 0.42, 4.0, 43, 0.614532), ("nfet_01v8", 12.5, 4.0, 3, 0.518548),
     ("nfet_01v8", 1.25, 4.0, 27, 0.533942), ("pfet_01v8", 0.42, 4.0, 43, -0.764848),
@@ -69,7 +70,7 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
 # the channel's part
 
 # ngspice's own cgg (channel only, no overlap) of the same fingers at 1.8 V, from the
-# 'show' of the run above, fF
+# show of the same run, fF
 @pytest.mark.parametrize("model, finger, nf, cgg", [
     ("nfet_01v8", 0.42, 1, 13.1129), ("nfet_01v8", 12.5, 2, 780.376)])
 def test_channel_is_near_ngspices_cgg(model, finger, nf, cgg):

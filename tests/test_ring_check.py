@@ -281,20 +281,15 @@ def test_mim_in_an_n_ring_on_bare_substrate_fails(tmp_path):
     assert failed(lines, "FAIL n+ ring", "not wholly inside an n-well")
 
 
-def test_resistor_in_an_n_ring_on_bare_substrate_fails(tmp_path):
-    top = passive("resistor_l10_x12")
+@pytest.mark.parametrize("draw, says", [
+    (lambda: passive("resistor_l10_x12"), "FAIL poly resistor"),
+    (lambda: guarded_mos(NFET, "n_in_n")[1], "FAIL nmos diffusion")])
+def test_device_in_an_n_ring_on_bare_substrate_fails(tmp_path, draw, says):
+    top = draw()
     swap_ring_implant(top, "nsdm")
     lines, passed = check.check(write(top, tmp_path))
     assert not passed
-    assert failed(lines, "FAIL poly resistor", "not inside a closed p+ ring")
-
-
-def test_nfet_in_an_n_ring_on_bare_substrate_fails(tmp_path):
-    _, top = guarded_mos(NFET, "n_in_n")
-    swap_ring_implant(top, "nsdm")
-    lines, passed = check.check(write(top, tmp_path))
-    assert not passed
-    assert failed(lines, "FAIL nmos diffusion", "not inside a closed p+ ring")
+    assert failed(lines, says, "not inside a closed p+ ring")
 
 
 def test_pfet_in_a_p_ring_fails(tmp_path):
