@@ -174,3 +174,14 @@ def test_shared_bound_takes_the_later_bin(tmp_path, order, number):
     root = fake_kit(tmp_path, order)
     with pytest.raises(gatecap.CardError, match=f"bin {number} of nfet_01v8 has no toxe"):
         gatecap.card("nfet_01v8", 2.0, 4.0, root=root)
+
+
+def test_a_card_that_sets_vfb_is_refused(monkeypatch):
+    real = gatecap.card
+
+    def with_vfb(*args, **kwargs):
+        return dict(real(*args, **kwargs), vfb=-0.9)
+
+    monkeypatch.setattr(gatecap, "card", with_vfb)
+    with pytest.raises(gatecap.CardError, match="sets vfb"):
+        gatecap.intrinsic("nfet_01v8", 12.5, 4.0, 2)

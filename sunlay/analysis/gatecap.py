@@ -178,6 +178,7 @@ def card(model, w, l, root=None):
                 "voffcv", "phin"):
         result[key] = value(key)
     result["toxp"] = value("toxp") if "toxp" in raw else result["toxe"]
+    result["vfb"] = value("vfb") if "vfb" in raw else None
     for name, default in (("dlc", "lint"), ("dwc", "wint")):
         if result[name] is None:
             result[name] = result[default]
@@ -215,7 +216,11 @@ def intrinsic(model, finger, l, nf, vgs=1.8, root=None):
     if vgsteff <= 0.2:
         raise CardError(f"{model} at {vgs} V is not in strong inversion (Vgsteff {vgsteff:.3f} V)")
 
-    # charge centroid (BSIM4 capMod 2): field term in MV/cm with toxp in 1e-8 m
+    # charge centroid (BSIM4 capMod 2): field term in MV/cm with toxp in 1e-8 m, and
+    # 4 (vth0 - vfb - phi) = 4 k1 sqrt(phi) where the card leaves vfb to follow vth0
+    if p["vfb"] is not None:
+        raise CardError(f"bin {p['bin']} of {model} sets vfb, which this hand value does not "
+                        f"take in")
     vtfbphi2 = max(4 * p["k1"] * math.sqrt(phi), 0.0)
     tox2 = 2.0e8 * p["toxp"]
     t0 = (vgsteff + vtfbphi2) / tox2
