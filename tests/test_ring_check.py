@@ -227,14 +227,22 @@ def test_passive_in_its_ring_passes(tmp_path, name, says):
     assert any(line.startswith(says) for line in lines)
 
 
+def cover_with_nwell(top):
+    x1, y1, x2, y2 = top.bbox()
+    top.rect("nwell", x1 - 1000, y1 - 1000, x2 + 1000, y2 + 1000)
+
+
+@pytest.mark.parametrize("alter, reason", [
+    (drop_ring, "not inside a closed p+ ring"), (cover_with_nwell, "not inside a closed n+ ring")])
 @pytest.mark.parametrize("name, says", [
     ("resistor_l10_x12", "FAIL poly resistor"), ("mim_1000f_r1p5", "FAIL MIM capacitor")])
-def test_passive_without_its_ring_fails(tmp_path, name, says):
+def test_passive_without_its_ring_fails(tmp_path, name, says, alter, reason):
+    """No ring at all, or an n-well under the passive and its p+ ring."""
     top = passive(name)
-    drop_ring(top)
+    alter(top)
     lines, passed = check.check(write(top, tmp_path))
     assert not passed
-    assert any(line.startswith(says) for line in lines)
+    assert any(line.startswith(says) and reason in line for line in lines)
 
 
 def test_resistor_in_an_nwell_needs_an_n_ring(tmp_path):
@@ -299,21 +307,6 @@ def test_pfet_in_a_p_ring_fails(tmp_path):
     assert not passed
     assert failed(lines, "FAIL p+ ring", "stands on an n-well")
     assert failed(lines, "FAIL n-well", "holds no closed n+ ring")
-
-
-def cover_with_nwell(top):
-    x1, y1, x2, y2 = top.bbox()
-    top.rect("nwell", x1 - 1000, y1 - 1000, x2 + 1000, y2 + 1000)
-
-
-@pytest.mark.parametrize("name, says", [
-    ("mim_1000f_r1p5", "FAIL MIM capacitor"), ("resistor_l10_x12", "FAIL poly resistor")])
-def test_passive_over_an_nwell_in_a_p_ring_fails(tmp_path, name, says):
-    top = passive(name)
-    cover_with_nwell(top)
-    lines, passed = check.check(write(top, tmp_path))
-    assert not passed
-    assert failed(lines, says, "not inside a closed n+ ring")
 
 
 @pytest.mark.parametrize("name, says", [
