@@ -11,9 +11,9 @@ potential still rises by DeltaPhi in strong inversion, so
 
 plus the overlap (cgso + cf) at both edges of each finger. The equations are those of
 the BSIM4 manual (chapter "Capacitance model", section on the charge-thickness model).
-Left out: the short-channel and narrow-width roll-off of the threshold (both vanish for
-the kit's long-channel bins), and the subthreshold smoothing of Vgsteff (under 1e-4
-at the benches' 1.8 V).
+Left out: the short-channel and narrow-width roll-off of the threshold, which is why
+the MOS capacitor refuses L under 0.5 um, and the subthreshold smoothing of Vgsteff
+(under 1e-4 at the benches' 1.8 V).
 
 The wiring's part is counted on the drawn cell with the coefficients of Magic's
 extraction in the kit's tech file: the gate's poly over field by area and outline, its
@@ -32,6 +32,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from sunlay.checks import rings
 from sunlay.tech import sky130
 
 MODELS = Path("sky130A/libs.tech/combined/continuous/models_fet.spice")
@@ -253,28 +254,27 @@ def intrinsic(model, finger, l, nf, vgs=1.8, root=None):
         "overlap": overlap}
 
 
-def _region(top, name):
-    number, datatype = sky130.LAYERS[name]
-    index = top.layout.find_layer(number, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(top.cell.begin_shapes_rec(index)).merged()
+def _facing(first, second, reach):
+    """(length, distance) in um of each stretch where an edge of first faces one of
+    second within reach nm."""
+    for pair in first.separation_check(second, reach, kdb.Metrics.Projection).each():
+        yield min(pair.first.length(), pair.second.length()) / 1000, pair.distance() / 1000
 
 
 def _side(gate, body, value, offset, reach):
-    total = 0.0
-    for pair in gate.separation_check(body, reach, kdb.Metrics.Projection).each():
-        length = min(pair.first.length(), pair.second.length()) / 1000
-        total += value * length / (pair.distance() / 1000 + offset)
-    return total
+    return sum(value * length / (distance + offset)
+               for length, distance in _facing(gate, body, reach))
 
 
 def wiring(top):
     """Capacitance in F of the gate's poly, li1 and met1 to everything else, from the
     drawn cell (a sunlay Cell), and its terms in aF. The gate net is the poly, the li1 on
     its contacts and the met1 on that li1's mcons."""
-    poly, diff, li, m1 = (_region(top, name) for name in ("poly", "diff", "li1", "met1"))
-    licon, mcon = _region(top, "licon1"), _region(top, "mcon")
+    def layer(name):
+        return rings.region(top.layout, top.cell, name)
+
+    poly, diff, li, m1 = (layer(name) for name in ("poly", "diff", "li1", "met1"))
+    licon, mcon = layer("licon1"), layer("mcon")
     if poly.is_empty():
         raise CardError("the cell has no poly, so it has no gate")
     gate_li = li.interacting(licon & poly)
@@ -299,8 +299,6 @@ def wiring(top):
                              * M1_PERIMETER)
     terms["li1 side"] = _side(gate_li, body_li, LI_SIDE, LI_SIDE_OFFSET, REACH)
     terms["met1 side"] = _side(gate_m1, body_m1, M1_SIDE, M1_SIDE_OFFSET, REACH)
-    beside = 0.0
-    for pair in body_li.separation_check(poly, FRINGE_REACH, kdb.Metrics.Projection).each():
-        beside += min(pair.first.length(), pair.second.length()) / 1000
+    beside = sum(length for length, _ in _facing(body_li, poly, FRINGE_REACH))
     terms["poly to body li1"] = beside * (LI_FRINGE_TO_POLY + POLY_FRINGE_TO_LI)
     return sum(terms.values()) * 1e-18, terms

@@ -154,8 +154,9 @@ def fold(params):
     return finger, nf, length
 
 
-def circuit(params, name, device="M1"):
-    finger, nf, length = fold(params)
+def circuit(params, name, device="M1", folded=None):
+    """The capacitor's netlist, at the fold given or at its own fold."""
+    finger, nf, length = folded or fold(params)
     result = Circuit(name, ports=["g", "b"])
     result.add(device, params.model, finger * nf / 1000, length / 1000, nf, "b", "g", "b", "b")
     return result
@@ -164,6 +165,6 @@ def circuit(params, name, device="M1"):
 def draw(params, name, ring=None):
     """The capacitor in the ring of its type, the ring tied to source, drain and body."""
     finger, nf, length = fold(params)
-    result = circuit(params, name)
+    result = circuit(params, name, folded=(finger, nf, length))
     spec = strip_spec(params.kind, finger, length, nf)
     return result, guarded.guard(result, spec, "b", tie="b", ring=ring)
