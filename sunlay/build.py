@@ -48,8 +48,7 @@ def members(circuit, parts):
     for prefix, params, nets in parts:
         module = stack if isinstance(params, StackParams) else mos
         for device in module.circuit(params, "part", nets, prefix).devices:
-            circuit.add(device.name, device.model, device.w, device.l, device.nf,
-                        *(device.net(t) for t in "dgsb"))
+            circuit.add_copy(device)
         specs.append(renamed(module.spec(params), dict(zip("dgs", nets))))
     return specs
 

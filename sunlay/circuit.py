@@ -23,6 +23,9 @@ class Device:
     l: float  # um
     nf: int
     nets: dict
+    # the terminals, of "d" and "s", whose diffusion is an uncontacted region shared with
+    # the next unit of a series chain, so that each side of it has half the region
+    shared: tuple = ()
 
     @property
     def kind(self):
@@ -48,10 +51,34 @@ class Circuit:
     devices: list = field(default_factory=list)
     internal: list = field(default_factory=list)
 
-    def add(self, name, model, w, l, nf, d, g, s, b):
+    def add(self, name, model, w, l, nf, d, g, s, b, shared=()):
+        """A MOS device; shared names the terminals whose diffusion is the uncontacted
+        region between two units in series on one strip (single-finger units only)."""
         if model not in sky130.DEVICES:
             raise ValueError(f"device: unknown model {model!r}")
-        return self._append(Device(name, model, w, l, nf, {"d": d, "g": g, "s": s, "b": b}))
+        shared = tuple(shared)
+        if any(t not in ("d", "s") for t in shared) or len(set(shared)) != len(shared):
+            raise ValueError(f"device {name}: shared = {shared!r}, only 'd' and 's' can be shared")
+        if shared and nf != 1:
+            raise ValueError(f"device {name}: only a single-finger unit shares a region, "
+                             f"not nf = {nf}")
+        return self._append(Device(name, model, w, l, nf, {"d": d, "g": g, "s": s, "b": b},
+                                   shared))
+
+    def add_copy(self, device, **nets):
+        """A copy of a device of another circuit, its shared regions kept, with the nets
+        given here in place of its own."""
+        unknown = set(nets) - set(device.terminals)
+        if unknown:
+            raise KeyError(f"{device.name} has no terminal {sorted(unknown)}")
+        terminal = {t: nets.get(t, device.nets[t]) for t in device.terminals}
+        if device.kind == "resistor":
+            return self.add_resistor(device.name, device.model, device.l, *terminal.values())
+        if device.kind == "capacitor":
+            return self.add_capacitor(device.name, device.model, device.w, device.l,
+                                      *terminal.values())
+        return self.add(device.name, device.model, device.w, device.l, device.nf,
+                        *terminal.values(), shared=device.shared)
 
     def add_resistor(self, name, model, l, r0, r1, sub):
         sky130.check_resistor(model)
@@ -105,7 +132,10 @@ def instance_params(device):
     """
     nf = device.nf
     finger = device.w / nf
-    drains, sources = (nf + 1) // 2, (nf + 2) // 2
+    # regions a finger: a region shared with the next unit in series counts half, as Magic
+    # splits it between the two, area and perimeter alike
+    drains = 0.5 if "d" in device.shared else (nf + 1) // 2
+    sources = 0.5 if "s" in device.shared else (nf + 2) // 2
     values = [
         ("w", finger), ("l", device.l), ("nf", 1),
         ("ad", drains * finger * REGION_UM / nf),

@@ -1,7 +1,7 @@
 import pytest
 
 from sunlay import build
-from sunlay.circuit import Circuit, cards, spice_hdl21, spice_plain
+from sunlay.circuit import Circuit, cards, instance_params, spice_hdl21, spice_plain
 
 
 def stack():
@@ -63,3 +63,24 @@ def test_devices_written_finger_by_finger():
     # drains of S D S D S: two regions of 1 um x 0.29 um, shared among four fingers
     assert float(params["ad"]) == pytest.approx(2 * 1.0 * 0.29 / 4)
     assert float(params["as"]) == pytest.approx(3 * 1.0 * 0.29 / 4)
+
+
+@pytest.mark.parametrize("shared, nf, match", [
+    (("g",), 1, "only 'd' and 's'"), (("d", "d"), 1, "only 'd' and 's'"),
+    (("s",), 2, "single-finger"),
+])
+def test_shared_regions_refused_where_nothing_is_shared(shared, nf, match):
+    with pytest.raises(ValueError, match=match):
+        Circuit("x", ["d"]).add("M1", "nfet_01v8", 1.0, 1.0, nf, "d", "g", "s", "b", shared=shared)
+
+
+def test_a_copy_keeps_its_shared_regions_and_takes_new_nets():
+    source = Circuit("x", ["d"])
+    unit = source.add("M1", "nfet_01v8", 1.0, 1.0, 1, "d", "g", "s", "b", shared=("s",))
+    copy = Circuit("y", ["d"]).add_copy(unit, g="other")
+    assert copy.shared == ("s",) and copy.nets == {"d": "d", "g": "other", "s": "s", "b": "b"}
+    params = dict(instance_params(copy))
+    assert (params["As"], params["ad"]) == (pytest.approx(0.145), pytest.approx(0.29))
+    assert (params["ps"], params["pd"]) == (pytest.approx(1.29), pytest.approx(2.58))
+    with pytest.raises(KeyError, match="no terminal"):
+        Circuit("z", ["d"]).add_copy(unit, x="y")

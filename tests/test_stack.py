@@ -1,3 +1,5 @@
+import subprocess
+
 import klayout.db as kdb
 import pytest
 
@@ -74,3 +76,51 @@ def test_renamed_strip_keeps_its_routes():
 def test_renamed_strip_refuses_two_routes_for_one_net():
     with pytest.raises(ValueError, match="routing: nets renamed to 'x'"):
         renamed(stack.spec(StackParams("nfet_01v8", 0.5, 1.0, 2)), {"d": "x", "s": "x"})
+
+
+def junctions(text):
+    """{(net, "area" | "perimeter"): sorted values} of each device's drain and source in an
+    extracted or a schematic netlist, dummies (every terminal on one net) left out."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = {}
+    for card in joined:
+        words = card.split()
+        if not words or not words[0].lower().startswith("x") or "fet" not in card:
+            continue
+        d, g, s = words[1:4]
+        if d == g == s:
+            continue
+        values = {key.lower(): value.strip("'")
+                  for key, value in (word.split("=") for word in words[6:])}
+        for net, area, perimeter in ((d, "ad", "pd"), (s, "as", "ps")):
+            found.setdefault((net, "area"), []).append(float(values[area]))
+            found.setdefault((net, "perimeter"), []).append(float(values[perimeter]))
+    return {key: sorted(values) for key, values in found.items()}
+
+
+def test_inner_regions_as_magic_extracts_them(tmp_path):
+    """A stack the project has not drawn elsewhere, nfet 4.5 um by 4 um in 8 units: the
+    schematic gives each side of an uncontacted inner region the area and perimeter that
+    Magic extracts there (half the region, 0.145 um times W), not the whole region."""
+    name = "stack_n_w4p5_l4_x8"
+    build.write(*stack.draw(StackParams("nfet_01v8", 4.5, 4.0, 8), name), tmp_path)
+    config = tmp_path / "extract.toml"
+    config.write_text(f'kind = "analog"\nkit = "sky130"\n[library]\ncells = ["{name}"]\n'
+                      f'layout = "{tmp_path}/gds/{{cell}}.gds"\n'
+                      f'schematic = "{tmp_path}/spice/{{cell}}.spice"\n')
+    result = subprocess.run(["signoff", "extract", str(config), name, "--out",
+                             str(tmp_path / "runs"), "--to", str(tmp_path / "extracted")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    extracted = junctions((tmp_path / "extracted" / f"{name}.spice").read_text())
+    schematic = junctions((tmp_path / "spice" / f"{name}.spice").read_text())
+    inner = [f"d_{k}" for k in range(1, 8)]
+    for net in inner:
+        for key in ((net, "area"), (net, "perimeter")):
+            assert schematic[key] == pytest.approx(extracted[key], rel=1e-3), key
+        assert schematic[(net, "area")] == pytest.approx([0.145 * 4.5] * 2)

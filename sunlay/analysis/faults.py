@@ -24,13 +24,7 @@ def diode_m5p_block(params=bias.BiasParams(), core_params=core.BLOCK_CORE):
     block = bias.circuit(core_params=core_params, params=params)
     faulted = Circuit(block.name, ports=list(block.ports))
     for d in block.devices:
-        nets = {t: d.net(t) for t in d.terminals}
-        if d.kind == "resistor":
-            faulted.add_resistor(d.name, d.model, d.l, nets["r0"], nets["r1"], nets["sub"])
-            continue
-        if d.name == "M5p":
-            nets["g"] = nets["d"]
-        faulted.add(d.name, d.model, d.w, d.l, d.nf, nets["d"], nets["g"], nets["s"], nets["b"])
+        faulted.add_copy(d, **({"g": d.net("d")} if d.name == "M5p" else {}))
     return faulted
 
 

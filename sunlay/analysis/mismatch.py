@@ -107,15 +107,14 @@ def probed(block):
     probed_block = Circuit(block.name, ports=list(block.ports))
     sources = []
     for d in block.devices:
-        nets = {t: d.net(t) for t in d.terminals}
         if d.kind == "resistor":
-            probed_block.add_resistor(d.name, d.model, d.l, nets["r0"], nets["r1"], nets["sub"])
+            probed_block.add_copy(d)
             continue
         if d.kind != "mos":
             raise MismatchError(f"{d.name}: no mismatch model for a {d.kind}")
         gate = f"mm_{d.name}"
-        sources.append(f"{gate_source(d.name)} {gate} {nets['g']} dc 0")
-        probed_block.add(d.name, d.model, d.w, d.l, d.nf, nets["d"], gate, nets["s"], nets["b"])
+        sources.append(f"{gate_source(d.name)} {gate} {d.net('g')} dc 0")
+        probed_block.add_copy(d, g=gate)
     return probed_block, sources
 
 

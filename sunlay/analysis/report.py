@@ -117,7 +117,7 @@ def diode_m5p(circuit):
     faulted = Circuit(circuit.name, ports=list(circuit.ports))
     for d in circuit.devices:
         gate = d.net("d") if d.name == "M5p" else d.net("g")
-        faulted.add(d.name, d.model, d.w, d.l, d.nf, d.net("d"), gate, d.net("s"), d.net("b"))
+        faulted.add_copy(d, g=gate)
     return faulted
 
 

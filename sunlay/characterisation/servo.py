@@ -61,13 +61,7 @@ def probe_circuit():
     block = bias.circuit()
     probe = Circuit("gain_boosted_ota_probe", ports=list(block.ports) + ["vwpa", "vwp"])
     for d in block.devices:
-        nets = {t: d.net(t) for t in d.terminals}
-        if d.name in ("Ms2", "Ms4"):
-            nets["d"] = "vwpa"
-        if d.kind == "resistor":
-            probe.add_resistor(d.name, d.model, d.l, nets["r0"], nets["r1"], nets["sub"])
-        else:
-            probe.add(d.name, d.model, d.w, d.l, d.nf, nets["d"], nets["g"], nets["s"], nets["b"])
+        probe.add_copy(d, **({"d": "vwpa"} if d.name in ("Ms2", "Ms4") else {}))
     return probe
 
 

@@ -36,6 +36,11 @@ def inner_nets(params, d="d"):
     return [f"{d}_{k}" for k in range(1, params.units)]
 
 
+def inner_sides(k, units):
+    """The terminals of unit k of units in series that face an uncontacted inner region."""
+    return (("s",) if k > 0 else ()) + (("d",) if k < units - 1 else ())
+
+
 def circuit(params, name, nets=PORTS, device="M"):
     """One single-finger device per unit, named device0 from the source side up."""
     params.validate()
@@ -43,7 +48,8 @@ def circuit(params, name, nets=PORTS, device="M"):
     result = Circuit(name, ports=list(dict.fromkeys(nets)))
     nodes = [s] + inner_nets(params, d) + [d]
     for k in range(params.units):
-        result.add(f"{device}{k}", params.model, params.w, params.l, 1, nodes[k + 1], g, nodes[k], b)
+        result.add(f"{device}{k}", params.model, params.w, params.l, 1, nodes[k + 1], g, nodes[k], b,
+                   shared=inner_sides(k, params.units))
     return result
 
 

@@ -218,8 +218,7 @@ def circuit(core_params=core.BLOCK_CORE, params=BiasParams(), name="gain_boosted
                          "its PMOS loads on vcm")
     c = Circuit(name, ports=list(PORTS))
     for device in core.expanded(core_params).devices:
-        nets = [CORE_NETS.get(device.net(t), device.net(t)) for t in "dgsb"]
-        c.add(device.name, device.model, device.w, device.l, device.nf, *nets)
+        c.add_copy(device, **{t: CORE_NETS.get(device.net(t), device.net(t)) for t in "dgsb"})
     replica(c, core_params, params.replica, params.replica_area)
     irep_copy(c, core_params, params.replica, params.irep_area)
     ladder(c, params)

@@ -8,6 +8,7 @@ sit on vcm, and the bias generator drives the other ports.
 from dataclasses import dataclass, field, fields
 
 from sunlay.circuit import Circuit
+from sunlay.primitives import stack
 from sunlay.tech import sky130
 from sunlay.tech.sky130 import rule
 
@@ -104,7 +105,8 @@ def array(c, name, model, unit, chains, series, d, g, s, b, inner=None):
         label = "" if chains == 1 else f"_{j}"
         nodes = [s] + [f"{inner}{label}_{k}" for k in range(1, series)] + [d]
         for k in range(series):
-            c.add(f"{name}{label}_{k}", model, unit.w, unit.l, 1, nodes[k + 1], g, nodes[k], b)
+            c.add(f"{name}{label}_{k}", model, unit.w, unit.l, 1, nodes[k + 1], g, nodes[k], b,
+                  shared=stack.inner_sides(k, series))
 
 
 def expanded(params, name="ota_core"):
