@@ -17,70 +17,78 @@ The estimate's boxes are those that signoff measures. A row's box is the ``area_
 Results
 -------
 
-``make floorplan`` at revision ``9bc9b84`` (``doc/reports/area.txt``) gave the following. The outside figures are those drawn outside the project for sizing D, which the plan gives in its section Area.
+``make floorplan`` at revision ``f0d4f2b`` (sizing B1, ``doc/reports/area.txt``) gave the following. The outside figures are those drawn outside the project for sizing D, which the plan gives in its section Area.
 
 .. list-table::
    :header-rows: 1
 
    * - Region
      - Devices
+     - Gate area (µm²)
      - Drawn (µm)
      - Area (µm²)
      - Outside (µm²)
      - Drawn to outside
    * - main core
-     - 11
-     - 62.71 × 16.78
-     - 1052.3
+     - 26
+     - 114.1
+     - 109.59 × 13.68
+     - 1499.3
      - 920
-     - 1.14
+     - 1.63
    * - replica and irep copy
-     - 23
-     - 50.12 × 16.78
-     - 840.9
+     - 65
+     - 100.2
+     - 126.72 × 18.90
+     - 2394.9
      - 860
-     - 0.98
+     - 2.78
    * - followers' wells
-     - 6
-     - 47.02 × 13.40
-     - 630.0
+     - 14
+     - 24.9
+     - 46.65 × 13.94
+     - 650.2
      - 480
-     - 1.31
+     - 1.35
    * - trim tree
      - 34
+     - 2.1
      - 23.25 × 11.78
      - 273.9
      - 340
      - 0.81
    * - servo amplifier
      - 5
+     - 14.0
      - 16.45 × 15.79
      - 259.7
      - 225
      - 1.15
    * - capacitors
      - 5
+     - 426.0
      - 15.01 × 51.38
      - 771.0
      - 2150
      - 0.36
    * - ladder
      - 11 segments
+     -
      - 21.84 × 42.05
      - 918.4
      - 950 to 1160
      - 0.79 to 0.97
 
-The regions without the ladder come to 3827.9 µm², against about 4970 µm² outside, and all seven to 4746.3 µm². With 30 % for routing that is 6170.2 µm². The estimate therefore misses the budget of 3600 µm² by 1146.3 µm², and the specification's 5000 µm² by 1170.2 µm² once routing is counted. ``signoff/pending`` lists the miss, and the sizing for area (step 14 of the plan's order of work) is where it is closed.
+The regions without the ladder come to 5849.1 µm², against about 4975 µm² outside, and all seven to 6767.5 µm². With 30 % for routing that is 8797.7 µm². The estimate therefore misses the budget of 3600 µm² by 3167.5 µm², and the specification's 5000 µm² by 3797.7 µm² once routing is counted. ``signoff/pending`` lists the miss, and ``make floorplan`` names it there as a listed miss; the sizing for area (step 14 of the plan's order of work) is where it is closed.
 
-The arrays that sizing A4 adds for calibration's accuracy (design note "Accuracy of calibration") cost 358.6 µm² more in ``make floorplan`` at ``0b98952`` (``doc/reports/area.txt``): the main core grows to 1174.2 µm² with M3p's eight chains, the replica and irep copy to 993.7 µm² and the followers' wells, where RM7n's three chains stand, to 713.9 µm². All seven regions come to 5104.9 µm², or 6636.4 µm² with routing.
+The estimate has grown with the sizing. At ``9bc9b84`` (sizing D) the main core held 11 devices and all seven regions came to 4746.3 µm²; at ``0b98952`` (sizing A4), with the arrays that calibration's accuracy asks for (design note "Accuracy of calibration"), to 5104.9 µm². Those runs' reports were replaced in ``doc/reports/area.txt`` by the later ones and stand in its history. At sizing B1 the main core and the replica grew most, because each body's strips are drawn in one row and the long series strips of M6p (8 µm) and M8n (9 µm), and of their replica copies (64 and 18 µm), set the rows' length.
 
-Two regions differ from the outside figures by more than 20 %.
+Four regions differ from the outside figures by more than 20 %: the main core and the replica for the series strips above, and the two below.
 
-* The followers' region holds M2p and the replica's M2p in their n-well on vwp as well as the three isolated p-wells. The outside figure counts the p-wells alone. Their deep n-well with its n-well frame measures 35.60 µm by 13.20 µm, 469.9 µm², within 2.1 % of the 480 µm² outside. The vwp n-well (7.01 µm by 11.92 µm) and the 4.2 µm that nwell.7 asks between it and the deep n-well make up the rest.
+* The followers' region holds M2p and the replica's M2p in their n-well on vwp as well as the three isolated p-wells. The outside figure counts the p-wells alone. The deep n-well with its n-well frame measures 35.23 µm by 13.74 µm (484.1 µm²), within 1 % of the 480 µm² outside. The vwp n-well (7.01 µm by 11.92 µm) and the 4.2 µm that nwell.7 asks between it and the deep n-well make up the rest.
 * The capacitors are drawn as ``moscap`` strips without end dummies, which did not exist when the outside figure was drawn. The same five capacitors drawn as plain ``mos`` strips with their end dummies, packed the same way, take 2271.6 µm² in the same run, within 6 % of the 2150 µm² outside. Each dummy of a 12 µm finger is as long as the capacitor itself.
 
 Where the area goes
 -------------------
 
-The report also gives each row's outer box and the share of it that the strips' own boxes fill. The strips of a line stand on one base, so a short strip beside a tall one leaves space above it, and the fill lies between 43 % and 77 %. The least fill is in the followers' deep n-well (29 %), where the holes and the 1.9 µm frame around them cost more than the devices. The main core's substrate row (40.05 µm by 16.44 µm, 54 % filled) is set by M8n, whose four fingers of 6 µm length and their two dummies make a strip 38.8 µm long and 2.6 µm tall, on a line of its own above M1n's 7 µm fingers. The capacitors (771.0 µm² for 426 µm² of gate) and the ladder (918.4 µm²) are the largest single items, which agrees with the plan's list of levers.
+The report also gives each row's outer box and the share of it that the strips' own boxes fill (``make floorplan`` at ``f0d4f2b``). The strips of a line stand on one base, so a short strip beside a tall one leaves space above it, and outside the deep n-well the fill lies between 36 % and 77 %. The least fill is in the followers' deep n-well (28 %), where the holes and the 1.9 µm frame around them cost more than the devices. The replica's two rows are the longest, 119.22 µm by 7.40 µm (36 % filled) and 119.93 µm by 9.40 µm (40 %), and the main core's substrate row measures 58.05 µm by 12.42 µm (54 %): each body's strips stand in one row, and the series strips set its length. The capacitors (771.0 µm² for 426.0 µm² of gate) and the ladder (918.4 µm²) are the largest single items after the two cores, which agrees with the plan's list of levers.

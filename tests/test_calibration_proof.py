@@ -124,3 +124,21 @@ def test_a_stretch_that_is_not_true_or_false_fails():
     odd = '\n[[spec]]\nname = "t"\nfigure = "loop.gain_db"\nmin = 90\nstretch = "yes"\n'
     with pytest.raises(ValueError, match="not true or false"):
         proof.rows(LIMITS + odd)
+
+
+@pytest.mark.parametrize("listed, status", [("sunlay:other", 1), ("sunlay:calibration-proof", 0)])
+def test_runs_that_disagree_fail_the_proof_unless_listed(listed, status, tmp_path, monkeypatch,
+                                                         capsys):
+    from sunlay.characterisation import proof as command
+    from sunlay.checks import pending
+    figures = {"cal_code": 4, "cal_stack_ua": 1.8, "meeting_codes": 3, "sweep_code": 4,
+               "sweep_stack_ua": 1.8, "agree": 1}
+    monkeypatch.setattr(command, "run_corner", lambda corner, samples: [
+        ("nominal", figures), ("sample 1", dict(figures, sweep_code=5, agree=0))])
+    rows = tmp_path / "pending"
+    rows.write_text(f"{listed}   a row for the test\n")
+    monkeypatch.setattr(pending, "PENDING", rows)
+    assert command.main(["--corners", "tt"]) == status
+    captured = capsys.readouterr()
+    assert "1 of 2 runs agree" in captured.out
+    assert "sunlay:calibration-proof: tt sample 1: calibration 4, sweep 5" in captured.err

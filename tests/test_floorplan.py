@@ -161,3 +161,11 @@ def test_capacitors_with_dummies_take_more_than_without():
     circuit = floorplan.region_circuits()["capacitors"]
     region, _ = floorplan.draw_region("capacitors", circuit)
     assert floorplan.capacitors_with_dummies(circuit) > 2 * region.area_um2
+
+
+@pytest.mark.parametrize("total, keys", [
+    (3600.0, 0), (3600.1, 1), (5000 / 1.3, 1), (5000 / 1.3 + 0.1, 2),
+])
+def test_misses_just_either_side_of_the_budget_and_the_area_row(total, keys):
+    found = floorplan.misses(total)
+    assert len(found) == keys and {key for key, _ in found} <= {"sunlay:area:floorplan"}

@@ -330,3 +330,20 @@ def test_block_noise_adds_the_servo_path():
     more, shares = hand.block_noise(d, kinds, areas, coefficients, quiet, amp_areas, replica=8)
     assert more > core_only and shares["replica through the servo"] > 0
     assert sum(shares.values()) == pytest.approx(1)
+
+
+def test_hand_proof_misses_are_keyed_by_figure():
+    rows = [("gain_db", 100.0, 101.0, True), ("ugb", 4e6, 2e6, False), ("pm", 70.0, 80.0, False)]
+    assert [key for key, _ in report.misses(rows)] == ["sunlay:hand:tt:ugb", "sunlay:hand:tt:pm"]
+    assert report.misses(rows[:1]) == []
+
+
+def test_block_misses_are_keyed_by_row_and_a_row_short_fails():
+    from sunlay.analysis import block
+    rows = [("calibrated code", 4, 4, True), ("dc gain (dB)", 100.0, 104.0, False),
+            ("unity-gain frequency (MHz)", 3.5, 3.6, True), ("I_Q (uA)", 5.0, 5.1, True),
+            ("output noise (uV rms)", 150.0, 200.0, False), ("loop gain (dB)", 70.0, 71.0, True)]
+    assert [key for key, _ in block.misses("ss", rows)] == ["sunlay:block:ss:gain",
+                                                          "sunlay:block:ss:noise"]
+    with pytest.raises(ValueError, match="5 rows compared"):
+        block.misses("ss", rows[:5])

@@ -1,5 +1,7 @@
 import math
+import re
 
+import numpy
 import pytest
 
 from sunlay.analysis import mismatch
@@ -136,6 +138,51 @@ def test_parse_refuses_missing_garbled_and_unrecovered():
     with pytest.raises(mismatch.MismatchError, match="no operating point near"):
         mismatch.parse(good + "Error: no operating point near the unstepped one at the end\n",
                        ["MA", "MB"])
+
+
+def with_nan(text, start, figure):
+    lines = text.splitlines()
+    k = next(k for k, line in enumerate(lines) if line.startswith(start))
+    lines[k] = re.sub(rf"\b{figure}=\S+", f"{figure}=nan", lines[k])
+    return "\n".join(lines) + "\n"
+
+
+# the first and the last line of the codes, the steps and the unstepped point
+@pytest.mark.parametrize("start, figure, where", [
+    ("code 0 ", "ugb", "code 0"), ("code 7 ", "ugb", "code 7"),
+    ("sens ma 0.001 ", "istack", "MA 0.001"), ("sens mb -0.001 ", "istack", "MB -0.001"),
+    ("sens base + ", "istack", "base +"), ("sens base - ", "vmid", "base -")])
+def test_parse_refuses_a_nan_naming_its_line_and_figure(start, figure, where):
+    with pytest.raises(mismatch.MismatchError,
+                       match=re.escape(f"line of {where} not understood: {figure} is not a finite number")):
+        mismatch.parse(with_nan(session_text(), start, figure), ["MA", "MB"])
+
+
+class FixedDraws:
+    """Stands in for the seeded generator, so that predict draws these shifts in sigmas."""
+
+    def __init__(self, draws):
+        self.draws = numpy.asarray(draws, dtype=float)
+
+    def standard_normal(self, shape):
+        return self.draws.reshape(shape)
+
+
+def test_prediction_moves_the_least_ugb_down_and_the_greatest_iq_up_by_hand(monkeypatch):
+    # one device of 10 mV that moves the stack by 2 per volt and irep not at all, so
+    # calibration keeps code 5 in every draw; one group of 40 with draws -2 and +3 sigma
+    session = mismatch.parse(session_text(), ["MA", "MB"])
+    rows = [mismatch.Device("MA", 0.01, stack=2.0, irep=0.0, vmid=0.0)]
+    draws = [-2.0, 3.0] + [0.0] * (mismatch.GROUP - 2)
+    monkeypatch.setattr(mismatch.numpy.random, "default_rng", lambda seed: FixedDraws(draws))
+    found = mismatch.predict(session, rows, 1e-7, set(), draws=mismatch.GROUP)
+    assert found.code_mean == 5 and found.code_sigma == 0
+    assert found.sigma_stack == pytest.approx(0.02)
+
+    # code 5 gives 32 MHz and 3.2 uA of stack, with I_Q 6.2 uA rising one for one with it
+    assert found.least_ugb == pytest.approx(32e6 * math.exp(-0.04)) and found.least_ugb < 32e6
+    assert found.greatest_iq == pytest.approx(6.2e-6 + 3.2e-6 * (math.exp(0.06) - 1))
+    assert found.greatest_iq > 6.2e-6
 
 
 def test_prediction_of_a_two_device_case():

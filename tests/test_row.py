@@ -67,6 +67,47 @@ def test_row_refuses_what_it_cannot_draw(specs, ties, width, match):
         row.draw_row(Cell(new_layout(), "x"), specs, ties, width)
 
 
+def wide_row():
+    return [nfet(g="g1"), nfet(w=8.0, nf=8, g="g2"), nfet(g="g3")]
+
+
+def test_row_refuses_a_width_one_grid_step_under_its_widest_strip():
+    specs = wide_row()
+    widest = width_of(specs[1])
+    asked = widest - 5
+    with pytest.raises(ValueError) as refusal:
+        row.draw_row(Cell(new_layout(), "x"), specs, (), asked)
+    message = str(refusal.value)
+    assert "strip at index 1" in message
+    assert f"{widest / 1000} um" in message and f"{asked / 1000} um" in message
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_row_names_the_widest_of_two_strips_past_the_width_in_either_order(order):
+    """Two strips past the width, 8 and 4 fingers: the refusal names the wider wherever it
+    stands."""
+    strips = [nfet(g="g1"), nfet(w=8.0, nf=8, g="g2"), nfet(w=4.0, nf=4, g="g3")]
+    specs = [strips[k] for k in order]
+    widest = width_of(strips[1])
+    with pytest.raises(ValueError, match=f"strip at index {order.index(1)} is {widest / 1000} um"):
+        row.draw_row(Cell(new_layout(), "x"), specs, (), width_of(strips[2]) - 5)
+
+
+def test_row_at_the_width_of_its_widest_strip_draws_no_wider():
+    specs = wide_row()
+    asked = width_of(specs[1])
+    drawn = row.draw_row(Cell(new_layout(), "x"), specs, (), asked)
+    x1, _, x2, _ = drawn.outer
+    assert x2 - x1 - 2 * (drawn.ring.clearance + drawn.ring.width) <= asked
+    assert drawn.lines == [0, 1, 2]
+
+
+@pytest.mark.parametrize("width", [0, -5000, "30", float("nan")])
+def test_row_refuses_a_garbled_width(width):
+    with pytest.raises(ValueError, match="line width"):
+        row.draw_row(Cell(new_layout(), "x"), wide_row(), (), width)
+
+
 def test_renamed_rows_must_stay_apart():
     spec = pair.strip_spec(pair.PairParams(), "abba", 500, 1000)
     with pytest.raises(ValueError, match="gate rows"):

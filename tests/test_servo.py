@@ -3,6 +3,7 @@ import math
 import pytest
 
 from sunlay.characterisation import servo, settling
+from sunlay.checks import pending
 
 STEP, BACK, STOP = settling.STEP_AT, settling.BACK_AT, settling.STOP
 
@@ -179,3 +180,52 @@ def test_a_waveform_still_moving_before_the_step_fails():
                      if STEP - settling.STILL <= t < STEP else 0.0) for t, v in zip(times, values)]
     with pytest.raises(settling.SettleError, match="before the step"):
         settling.step(times, drifting, STEP, BACK)
+
+
+@pytest.fixture
+def stubbed(tmp_path, monkeypatch):
+    """servo.main at tt with runs made up: every limit holds unless a test changes one."""
+    report = tmp_path / "sweep.txt"
+    report.write_text(SWEEP)
+    monkeypatch.setattr(servo, "SWEEP_REPORT", report)
+    point = (1.1, 0.9, 1e-6, 1e-12)
+    crossing = servo.hand_crossing(point[2], point[3])
+    made = {"settle": {"settle_vmid_us": 50.0, "settle_irep_us": 60.0, "overshoot_pct": 1.0,
+                       "peak_ratio": 0.1}, "servo": (20.0, crossing, 70.0), "start": start()}
+    monkeypatch.setattr(servo, "run_code", lambda corner, code, out: (
+        made["settle"], (made["servo"], (100.0, 3e6, 75.0), point)))
+    monkeypatch.setattr(servo, "run_start", lambda corner, code, s, out: dict(made["start"],
+                                                                              vwp_held=s[2]))
+    rows = tmp_path / "pending"
+    rows.write_text("sunlay:other   a row for the test\n")
+    monkeypatch.setattr(pending, "PENDING", rows)
+    return made, rows
+
+
+def test_a_servo_that_holds_every_limit_passes(stubbed, capsys):
+    assert servo.main(["--corners", "tt", "--jobs", "1"]) == 0
+    assert "MISS" not in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, key", [
+    ({"settle": {"settle_vmid_us": 200.0, "settle_irep_us": 60.0, "overshoot_pct": 1.0,
+                 "peak_ratio": 0.1}}, "sunlay:servo:tt:code0:settle"),
+    ({"start": start(vwp_end=1.2)}, "sunlay:servo:tt:start-free"),
+])
+def test_a_servo_miss_fails_the_run_unless_listed(stubbed, capsys, change, key):
+    made, rows = stubbed
+    made.update(change)
+    assert servo.main(["--corners", "tt", "--jobs", "1"]) == 1
+    assert f"MISS {key}" in capsys.readouterr().err
+    rows.write_text("\n".join(f"{k}   a row for the test" for k in (
+        key, "sunlay:servo:tt:code4:settle", "sunlay:servo:tt:code7:settle",
+        "sunlay:servo:tt:start-vdd", "sunlay:servo:tt:start-low")) + "\n")
+    assert servo.main(["--corners", "tt", "--jobs", "1"]) == 0
+    assert f"listed miss {key}" in capsys.readouterr().err
+
+
+def test_a_crossing_far_from_the_hand_value_fails_the_run(stubbed, capsys):
+    made, _ = stubbed
+    made["servo"] = (20.0, made["servo"][1] * 3, 70.0)
+    assert servo.main(["--corners", "tt", "--jobs", "1"]) == 1
+    assert "MISS sunlay:servo:tt:hand-crossing" in capsys.readouterr().err

@@ -1,8 +1,10 @@
 import math
+import re
 
 import pytest
 
 from sunlay.characterisation import target
+from sunlay.checks import pending
 
 
 # the plan's table of sigma, step and target (section "Accuracy of the calibrated stack"),
@@ -132,10 +134,103 @@ def test_a_report_without_sigma_fails():
         target.sigma_from("| sigma of ln(I_stack / irep) | n/a |\n")
 
 
+@pytest.mark.parametrize("a, b, corner", [("nan", "0.1004", "tt"), ("0.0987", "nan", "fs")])
+def test_a_sigma_that_is_no_finite_number_fails_naming_its_corner(a, b, corner):
+    with pytest.raises(target.TargetError, match=f"irep\\) at {corner} is not a finite number"):
+        target.sigma_from(REPORT.format(a=a, b=b))
+
+
+# the head and the figure tables of make mismatch's report (doc/reports/mismatch.txt)
+MISMATCH_HEAD = ("Written by python -m sunlay.analysis.mismatch --jobs 2 --corners tt fs --report "
+                 "doc/reports/mismatch.txt, at revision 7ca3c59-dirty.\n")
+MISMATCH_SECTIONS = {"tt": """
+tt, calibrated code 4 at the nominal point
+
+| figure | model |
+|---|---|
+| sigma of ln(I_stack / irep) | 0.1054 |
+| sigma of ln(I_stack) at one code | 0.1318 |
+| sigma of V_mid (mV) | 7.10 |
+| calibrated code, mean and sigma | 4.04, 0.42 |
+""", "fs": """
+fs, calibrated code 6 at the nominal point
+
+| figure | model |
+|---|---|
+| sigma of ln(I_stack / irep) | 0.1063 |
+| sigma of ln(I_stack) at one code | 0.1238 |
+| sigma of V_mid (mV) | 6.85 |
+| calibrated code, mean and sigma | 6.23, 0.45 |
+"""}
+
+
+def mismatch_report(corner=None, error=True):
+    """The report with the corner's section in place, or replaced by the error line that
+    make mismatch prints for a failed corner, or left out."""
+    failed = f"\n{corner}: the mismatch session printed nothing for code 3\n" if error else ""
+    return MISMATCH_HEAD + "".join(failed if name == corner else text
+                                   for name, text in MISMATCH_SECTIONS.items())
+
+
+@pytest.mark.parametrize("corner", ["tt", "fs"])
+@pytest.mark.parametrize("error", [True, False])
+def test_a_corner_failed_or_missing_in_the_mismatch_report_is_named(corner, error):
+    assert target.sigma_from(mismatch_report()) == pytest.approx(0.1063)
+    with pytest.raises(target.TargetError, match=f"no section for {corner}"):
+        target.sigma_from(mismatch_report(corner, error))
+
+
+def calibration_runs(folder):
+    """Calibration runs at the five corners that give the block's own terms: code 4,
+    steps of 1.374 in irep, 29.9 times irep in the stack, 1.965 MHz per uA of it."""
+    for corner in target.CORNERS:
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text("cal_code = 4\n")
+        lines = []
+        for k in range(8):
+            irep = 61.8e-9 * 1.374 ** (k - 4)
+            stack = target.STACK_PER_IREP * irep
+            lines.append(f"proof code={k} irep={irep:.6g} stack={stack:.6g} vmid=0.9 "
+                         f"iq={4e-6 + 1.17 * stack:.6g} gain=80 ugb={1.965e12 * stack:.6g} pm=70")
+        (folder / corner / "proof.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("corner", ["tt", "fs"])
+def test_the_target_run_fails_on_a_mismatch_report_without_a_corner(corner, tmp_path, monkeypatch,
+                                                                     capsys):
+    calibration_runs(tmp_path / "runs")
+    monkeypatch.setattr(target, "FOLDER", tmp_path / "runs")
+    report = tmp_path / "mismatch.txt"
+    report.write_text(mismatch_report())
+    assert target.main(["--read-only", "--mismatch", str(report)]) == 0
+    assert "(within 1 %)" in capsys.readouterr().out
+    for error in (True, False):
+        report.write_text(mismatch_report(corner, error))
+        assert target.main(["--read-only", "--mismatch", str(report)]) == 1
+        said = capsys.readouterr().out
+        assert f"no section for {corner}" in said and "within" not in said
+
+
+# the first and the last corner read, with the nan beside the calibrated code on either side
+@pytest.mark.parametrize("corner, k", [("tt", 3), ("sf", 5)])
+def test_the_target_run_fails_on_a_nan_irep_naming_the_corner_and_code(corner, k, tmp_path, monkeypatch,
+                                                                         capsys):
+    calibration_runs(tmp_path / "runs")
+    monkeypatch.setattr(target, "FOLDER", tmp_path / "runs")
+    log = tmp_path / "runs" / corner / "proof.log"
+    lines = log.read_text().splitlines()
+    lines[k] = re.sub(r"irep=\S+", "irep=nan", lines[k])
+    log.write_text("\n".join(lines) + "\n")
+    report = tmp_path / "mismatch.txt"
+    report.write_text(mismatch_report())
+    assert target.main(["--read-only", "--mismatch", str(report)]) == 1
+    said = capsys.readouterr().out
+    assert f"target: {corner}: " in said and f"code {k}: irep is not a finite number" in said
+
+
 # the decks and the block agree with the target and the taps
 
 def test_every_deck_aims_at_the_target_and_sets_the_taps():
-    import re
     from pathlib import Path
     from sunlay.blocks.ota import bias
     decks = sorted((Path(__file__).parent.parent / "benches").glob("*.sp"))
@@ -180,6 +275,19 @@ def test_corner_terms_refuse_a_bad_code_or_current(code, ireps):
         target.corner_terms(codes_of(ireps), code)
 
 
+# a bad irep on either side of code 4, and a bad figure at the code itself
+@pytest.mark.parametrize("k, figure, value, said", [
+    (3, "irep", float("nan"), "is not a finite number"), (5, "irep", float("nan"), "is not a finite number"),
+    (3, "irep", 0.0, "is 0, not positive"), (5, "irep", 0.0, "is 0, not positive"),
+    (3, "irep", -1e-9, "is -1e-09, not positive"), (5, "irep", -1e-9, "is -1e-09, not positive"),
+    (4, "ugb", float("nan"), "is not a finite number")])
+def test_corner_terms_refuse_a_bad_figure_naming_its_code(k, figure, value, said):
+    codes = codes_of([40e-9 * 1.3 ** k for k in range(8)])
+    codes[k][figure] = value
+    with pytest.raises(target.TargetError, match=f"^{figure} at code {k} {said}"):
+        target.corner_terms(codes, 4)
+
+
 @pytest.mark.parametrize("order", [("tt", "fs"), ("fs", "tt")])
 def test_measured_terms_take_the_least_k_and_the_greatest_step_in_either_order(order):
     terms = {"tt": {"k_irep": 2.00, "steps": [1.33, 1.34]},
@@ -188,3 +296,19 @@ def test_measured_terms_take_the_least_k_and_the_greatest_step_in_either_order(o
     assert (found["k_corner"], found["k_slow"]) == ("fs", 1.96)
     assert (found["step_corner"], found["step"]) == ("fs", 1.37)
     assert found["target"] == pytest.approx(target.target(1.96, 1.37, 0.1))
+
+
+@pytest.mark.parametrize("listed, status", [("sunlay:other", 1), ("sunlay:target:agreement", 0)])
+def test_a_target_outside_the_agreement_fails_unless_listed(listed, status, tmp_path, monkeypatch,
+                                                            capsys):
+    calibration_runs(tmp_path / "runs")
+    monkeypatch.setattr(target, "FOLDER", tmp_path / "runs")
+    monkeypatch.setattr(target, "AGREEMENT", 0.0)
+    rows = tmp_path / "pending"
+    rows.write_text(f"{listed}   a row for the test\n")
+    monkeypatch.setattr(pending, "PENDING", rows)
+    report = tmp_path / "mismatch.txt"
+    report.write_text(mismatch_report())
+    assert target.main(["--read-only", "--mismatch", str(report)]) == status
+    captured = capsys.readouterr()
+    assert "(OUTSIDE 0 %)" in captured.out and "sunlay:target:agreement" in captured.err

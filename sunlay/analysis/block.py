@@ -14,6 +14,7 @@ from sunlay import sim
 from sunlay.analysis import hand, report
 from sunlay.blocks.ota import bias, core
 from sunlay.characterisation import study, sweep
+from sunlay.checks import pending
 from sunlay.circuit import spice_plain
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
@@ -49,6 +50,17 @@ def rows(code, names):
 def core_table(code):
     names = [d.name for d in core.circuit(core.BLOCK_CORE).devices]
     return hand.checked(rows(code, names), names=names)
+
+
+ROW_KEYS = ("code", "gain", "ugb", "iq", "noise", "swing")
+
+
+def misses(corner, rows_out):
+    """(key, what was seen) of each row of the comparison, in ROW_KEYS' order, that misses."""
+    if len(rows_out) != len(ROW_KEYS):
+        raise ValueError(f"block: {len(rows_out)} rows compared, {len(ROW_KEYS)} expected")
+    return [(f"sunlay:block:{corner}:{key}", f"{name}: hand {model:.4g}, bench {simulated:.4g}")
+            for key, (name, model, simulated, ok) in zip(ROW_KEYS, rows_out) if not ok]
 
 
 def main(argv=None):
@@ -109,7 +121,7 @@ def main(argv=None):
     text.append("\nProof at " + args.corner + ": " + ", ".join(
         f"{name.split(' (')[0]} {'holds' if ok else 'MISS'}" for name, _, _, ok in rows_out))
     sim.publish(text, args.report)
-    return 0
+    return pending.status(misses(args.corner, rows_out))
 
 
 if __name__ == "__main__":

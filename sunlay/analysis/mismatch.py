@@ -255,19 +255,23 @@ class Session:
     base: tuple  # figures before and after every step
 
 
-def _pairs(text, names):
+def _pairs(text, names, where):
+    """The line's figures, each a finite number; where names its code, device or point."""
     try:
         pairs = dict(item.split("=") for item in text.split())
-        if set(pairs) != set(names):
-            raise ValueError
-        return {key: float(value) for key, value in pairs.items()}
     except ValueError:
-        raise MismatchError(f"mismatch line not understood: {text!r}") from None
+        pairs = {}
+    if set(pairs) != set(names):
+        raise MismatchError(f"mismatch line of {where} not understood: {text!r}")
+    try:
+        return {key: sim.finite(value, key) for key, value in pairs.items()}
+    except ValueError as error:
+        raise MismatchError(f"mismatch line of {where} not understood: {error}") from None
 
 
 def parse(text, devices):
     """The session's code table and stepped figures. A missing code, device or step, a
-    repeated one, or a line that cannot be read, fails."""
+    repeated one, a line that cannot be read or a figure that is no finite number fails."""
     codes, plus, minus, base, calibrated = {}, {}, {}, {}, None
     lower = {name.lower(): name for name in devices}
     for raw in text.splitlines():
@@ -278,7 +282,7 @@ def parse(text, devices):
             match = CODE_LINE.match(line)
             if not match:
                 raise MismatchError(f"mismatch line not understood: {line!r}")
-            found = _pairs(match.group(2), FIGURES + ("iq", "vwp", "ugb"))
+            found = _pairs(match.group(2), FIGURES + ("iq", "vwp", "ugb"), f"code {match.group(1)}")
             if codes.get(int(match.group(1)), found) != found:
                 raise MismatchError(f"mismatch: code {match.group(1)} printed twice, with other values")
             codes[int(match.group(1))] = found
@@ -293,14 +297,15 @@ def parse(text, devices):
                 raise MismatchError(f"mismatch line not understood: {line!r}")
             name, sign, rest = match.groups()
             if name == "base":
-                table, key = base, sign
+                table, key, where = base, sign, f"base {sign}"
             else:
                 try:
-                    up = float(sign) > 0
+                    up = sim.finite(sign, "step") > 0
                 except ValueError:
                     raise MismatchError(f"mismatch line not understood: {line!r}") from None
                 table, key = (plus if up else minus), lower.get(name, name)
-            found = _pairs(rest, FIGURES)
+                where = f"{key} {sign}"
+            found = _pairs(rest, FIGURES, where)
             # ngspice's output can repeat its last lines; only a line repeated with other
             # values is refused
             if key in table and table[key] != found:

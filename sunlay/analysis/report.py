@@ -18,6 +18,7 @@ from sunlay import sim
 from sunlay.analysis import hand
 from sunlay.blocks.ota import core
 from sunlay.characterisation import study
+from sunlay.checks import pending
 from sunlay.circuit import Circuit, spice_plain
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -320,6 +321,13 @@ def fault_table(rows):
     return "\n".join(lines)
 
 
+def misses(rows):
+    """(key, what was seen) of each figure of the proof at tt, as proof() gives them, that
+    lies past its limit."""
+    return [(f"sunlay:hand:tt:{name}", f"{name} by hand {model:.4g} against {simulated:.4g} "
+             f"in the study's run at tt") for name, model, simulated, ok in rows if not ok]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.analysis.report")
     parser.add_argument("--corners", nargs="+", default=list(study.CORNERS))
@@ -380,7 +388,7 @@ def main(argv=None):
              "\nProof at tt: " + ", ".join(f"{name} {'holds' if ok else 'MISS'}"
                                            for name, ok in tt.items())]
     sim.publish(text, args.report)
-    return 0
+    return pending.status(misses(entries[args.corners.index("tt")][1]))
 
 
 if __name__ == "__main__":

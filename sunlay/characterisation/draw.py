@@ -53,6 +53,12 @@ def extremes(rows):
     """(seed, least UGB) and (seed, greatest I_Q) of one corner's samples."""
     if not rows:
         raise DrawError("no samples")
+    for seed, ugb, iq in rows:
+        try:
+            sim.finite(ugb, "ugb_mhz")
+            sim.finite(iq, "iq_ua")
+        except ValueError as error:
+            raise DrawError(f"sample {seed}: {error}") from None
     low = min(rows, key=lambda row: (row[1], row[0]))
     high = max(rows, key=lambda row: (row[2], -row[0]))
     return (low[0], low[1]), (high[0], high[2])
@@ -64,7 +70,10 @@ def verdict(found, ugb_least=UGB_LEAST, iq_greatest=IQ_GREATEST):
              "| margins |", "|---|---|---|---|---|---|---|"]
     ok = True
     for corner, rows in found.items():
-        (ugb_seed, ugb), (iq_seed, iq) = extremes(rows)
+        try:
+            (ugb_seed, ugb), (iq_seed, iq) = extremes(rows)
+        except DrawError as error:
+            raise DrawError(f"{corner}: {error}") from None
         misses = ([f"UGB under {ugb_least}"] if ugb < ugb_least else []) + (
             [f"I_Q over {iq_greatest}"] if iq > iq_greatest else [])
         ok = ok and not misses
@@ -87,8 +96,17 @@ def main(argv=None):
     if args.seed is not None:
         command += ["--seed", str(args.seed)]
     if not args.read_only:
-        # a sample without figures makes signoff fail; it is read and listed below
-        subprocess.run(command, capture_output=True, text=True)
+        done = subprocess.run(command, capture_output=True, text=True)
+        if done.returncode != 0:
+            # a sample without figures fails signoff, so the folder is still read to list them
+            print(f"draw: signoff sim failed with exit status {done.returncode}")
+            print("\n".join(done.stdout.splitlines()[-10:] + done.stderr.splitlines()[-10:]))
+            try:
+                for run, reason in read_samples(FOLDER, args.corners, args.samples)[1]:
+                    print(f"no figures from {run}: {reason[:300]}")
+            except DrawError as error:
+                print(f"draw: {error}")
+            return 1
     try:
         found, failed = read_samples(FOLDER, args.corners, args.samples)
         lines, ok = verdict({c: rows for c, rows in found.items()})

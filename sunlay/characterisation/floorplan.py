@@ -18,6 +18,7 @@ from pathlib import Path
 
 from sunlay import sim
 from sunlay.blocks.ota import bias, core
+from sunlay.checks import pending
 from sunlay.circuit import Circuit
 from sunlay.layout.draw import Cell, new_layout
 from sunlay.primitives import isolated, mirror, mos, moscap, pair, resistor, rings, row, stack
@@ -420,6 +421,19 @@ def report(found, revision, dummies=None):
     return lines
 
 
+def misses(total):
+    """(key, what was seen) where the regions' sum, total in um2, is over the plan's budget
+    before routing or, with routing, over the specification's area row."""
+    found = []
+    if total > BUDGET_UM2:
+        found.append(("sunlay:area:floorplan", f"the regions come to {total:.1f} um2, over the "
+                                               f"plan's {BUDGET_UM2:.0f} um2 before routing"))
+    if total * (1 + ROUTING) > AREA_ROW_UM2:
+        found.append(("sunlay:area:floorplan", f"with routing {total * (1 + ROUTING):.1f} um2, "
+                                               f"over the specification's {AREA_ROW_UM2:.0f} um2"))
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.floorplan")
     parser.add_argument("--out", default="build/floorplan", help="folder for the regions' GDS")
@@ -427,7 +441,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     found, dummies = regions(args.out)
     sim.publish(report(found, sim.revision(), dummies), args.report)
-    return 0
+    return pending.status(misses(sum(r.area_um2 for r in found)))
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ from pathlib import Path
 from sunlay import sim
 from sunlay.analysis import mismatch
 from sunlay.characterisation import study, target
+from sunlay.checks import pending
 
 FOLDER = Path("build/signoff/ota.sim.calibration/spec/calibration")
 ROOT = Path(__file__).resolve().parents[2]
@@ -36,24 +37,28 @@ class McError(RuntimeError):
     """A sample whose figures cannot be read."""
 
 
-def read(text):
+def read(text, run="the sample"):
     """The sample's figures, as sunlay.sim reads any bench's 'name = number' lines, with
-    ln(I_stack / irep) added."""
+    ln(I_stack / irep) added. A failure names the run."""
     try:
         found = sim.figures(text, [name for name, _ in FIGURES])
     except RuntimeError as error:
-        raise McError(str(error)) from None
+        raise McError(f"{run}: {error}") from None
     if not found["cal_stack_ua"] > 0 or not found["cal_irep_na"] > 0:
-        raise McError(f"a stack current or irep that is not positive: {found['cal_stack_ua']} uA, "
-                      f"{found['cal_irep_na']} nA")
+        raise McError(f"{run}: a stack current or irep that is not positive: "
+                      f"{found['cal_stack_ua']} uA, {found['cal_irep_na']} nA")
     found["ln_ratio"] = math.log(found["cal_stack_ua"] * 1e-6 / (found["cal_irep_na"] * 1e-9))
     return found
 
 
-def statistics(values):
-    """Mean and sample standard deviation."""
+def statistics(values, name="value"):
+    """Mean and sample standard deviation of values that must be finite numbers."""
     if len(values) < 2:
         raise McError(f"{len(values)} values, too few for a sigma")
+    try:
+        values = [sim.finite(v, name) for v in values]
+    except ValueError as error:
+        raise McError(str(error)) from None
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
     return mean, sigma
@@ -74,10 +79,10 @@ def histogram(values, bins=BINS):
 def summary(samples):
     """Calibration's error and the calibrated stack: sigma of ln(I_stack / irep), and the
     stack's and the unity-gain frequency's sigma over their mean."""
-    _, ratio = statistics([s["ln_ratio"] for s in samples])
-    stack_mean, stack_sigma = statistics([s["cal_stack_ua"] for s in samples])
-    ugb_mean, ugb_sigma = statistics([s["cal_ugb_mhz"] for s in samples])
-    code_mean, code_sigma = statistics([s["cal_code"] for s in samples])
+    _, ratio = statistics([s["ln_ratio"] for s in samples], "ln_ratio")
+    stack_mean, stack_sigma = statistics([s["cal_stack_ua"] for s in samples], "cal_stack_ua")
+    ugb_mean, ugb_sigma = statistics([s["cal_ugb_mhz"] for s in samples], "cal_ugb_mhz")
+    code_mean, code_sigma = statistics([s["cal_code"] for s in samples], "cal_code")
     return {"sigma_ratio": ratio, "stack_sigma": stack_sigma / stack_mean,
             "ugb_sigma": ugb_sigma / ugb_mean, "code_mean": code_mean, "code_sigma": code_sigma}
 
@@ -137,14 +142,28 @@ def largest_stack(numbered):
 
 
 def misses(samples, rows):
-    """(sample number, row name, value) for every figure outside its row's limits."""
+    """(sample number, row name, value) for every figure outside its row's limits. A
+    figure that is not a finite number fails, naming its sample."""
     found = []
     for number, sample in samples:
         for name, (low, high) in sorted(rows.items()):
             figure, scale = ROW_FIGURES[name]
-            value = sample[figure] * scale
+            try:
+                value = sim.finite(sample[figure], figure) * scale
+            except ValueError as error:
+                raise McError(f"sample {number}: {error}") from None
             if (low is not None and value < low) or (high is not None and value > high):
                 found.append((number, name, sample[figure]))
+    return found
+
+
+def keyed(corner, missed, held):
+    """(key, what was seen) of each sample outside a binding row, as misses() gives them,
+    and of a mismatch model not held to the run."""
+    found = [(f"sunlay:mc:{corner}:{name}", f"sample {k}: {name} {value:.4g}")
+             for k, name, value in missed]
+    if not held:
+        found.append((f"sunlay:mc:{corner}:model", "the mismatch model is not held to this run"))
     return found
 
 
@@ -173,9 +192,11 @@ def main(argv=None):
     for k in range(1, args.samples + 1):
         log = FOLDER / f"{args.corner}_sample_{k}" / "command.log"
         try:
-            numbered.append((k, read(log.read_text())))
-        except (OSError, McError) as error:
+            numbered.append((k, read(log.read_text(), f"sample {k}")))
+        except OSError as error:
             failed.append(f"sample {k}: {error}")
+        except McError as error:
+            failed.append(str(error))
     samples = [s for _, s in numbered]
     if len(samples) < 2:
         print(f"mc: {len(samples)} samples read, too few")
@@ -195,7 +216,7 @@ def main(argv=None):
              "| figure | mean | sigma | least | greatest |", "|---|---|---|---|---|"]
     for name, label in FIGURES:
         values = [s[name] for s in samples]
-        mean, sigma = statistics(values)
+        mean, sigma = statistics(values, name)
         lines.append(f"| {label} | {mean:.4g} | {sigma:.3g} | {min(values):.4g} | {max(values):.4g} |")
     for name, label in FIGURES:
         values = [s[name] for s in samples]
@@ -220,7 +241,7 @@ def main(argv=None):
     lines += [f"miss: sample {k} {name} {value:.4g}" for k, name, value in missed] or ["none"]
     lines += [f"failed: {f}" for f in failed]
     sim.publish(lines, args.report)
-    return 1 if failed or not held else 0
+    return max(1 if failed else 0, pending.status(keyed(args.corner, missed, held)))
 
 
 if __name__ == "__main__":

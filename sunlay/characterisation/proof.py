@@ -12,6 +12,7 @@ from pathlib import Path
 
 from sunlay import sim
 from sunlay.characterisation import study
+from sunlay.checks import pending
 from sunlay.characterisation.sweep import IREP_SHARE, STACK_TARGET
 
 IREP_TARGET = STACK_TARGET * IREP_SHARE
@@ -90,7 +91,7 @@ def main(argv=None):
     lines.append(f"\n{total - len(misses)} of {total} runs agree.")
     lines += [f"miss: {m}" for m in misses]
     sim.publish(lines, args.report)
-    return 0
+    return pending.status([("sunlay:calibration-proof", m) for m in misses])
 
 
 if __name__ == "__main__":

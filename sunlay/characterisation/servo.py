@@ -17,6 +17,7 @@ from pathlib import Path
 from sunlay import sim
 from sunlay.blocks.ota import bias
 from sunlay.characterisation import settling, study
+from sunlay.checks import pending
 from sunlay.circuit import Circuit, spice_plain
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
@@ -162,7 +163,7 @@ def main(argv=None):
         loops = {(c, k): pool.submit(run_code, c, k, args.out) for c in args.corners for k in codes[c]}
         starts = {(c, s[0]): pool.submit(run_start, c, marked[c], s, args.out)
                   for c in args.corners for s in STARTS}
-    status = 0
+    status, misses = 0, []
     text = [f"Written by python -m sunlay.characterisation.servo {' '.join(argv or sys.argv[1:])}, "
             f"at {study._revision()}.",
             f"\nServo and main loop by double injection, and vcm stepped by 10 mV and back. Limits: "
@@ -181,6 +182,8 @@ def main(argv=None):
                 continue
             hand = hand_crossing(point[2], point[3])
             failed = [name for name, ok in verdicts(settle, servo).items() if not ok]
+            misses += [(f"sunlay:servo:{corner}:code{code}:{name}", f"{corner}, code {code}: "
+                        f"{name} fails") for name in failed]
             mark = " (marked)" if code == marked[corner] else ""
             crossing = f"{servo[1] / 1e3:.2f}" if servo[1] > 0 else "none, gain under one"
             margin = f"{servo[2]:.1f}" if servo[1] > 0 else "-"
@@ -201,6 +204,9 @@ def main(argv=None):
                         f"times a lever of {LEVER:.4f} over 2 pi {point[3] * 1e12:.3f} pF), "
                         f"{ratio:.2f} times; within {HAND_RATIO:g} times: "
                         f"{'holds' if held else 'MISS'}")
+            if not held:
+                misses.append(("sunlay:servo:tt:hand-crossing", f"the crossing is {ratio:.2f} "
+                               f"times the hand value, past {HAND_RATIO:g} times"))
     text += ["\nStart-up at the marked code: vdd and vcm ramped over 10 us from zero, every node "
              "at 0 V, vwp free or held at 1.8 V or 0.55 V until 30 us; each must end within 1 % "
              "of the operating point (V_mid, vwp, irep)\n",
@@ -215,6 +221,9 @@ def main(argv=None):
                 status = 1
                 continue
             held = f"{f['vwp_held']:.3f}" if start[1] else "-"
+            if not started(f):
+                misses.append((f"sunlay:servo:{corner}:start-{start[0]}", f"{corner}, start "
+                               f"{start[0]}: the point is not reached"))
             text.append(
                 f"| {corner} | {marked[corner]} | {start[0]} | {held} "
                 f"| {f['vmid_op'] * 1e3:.2f} / {f['vmid_end'] * 1e3:.2f} "
@@ -222,7 +231,7 @@ def main(argv=None):
                 f"| {f['irep_op'] * 1e9:.3f} / {f['irep_end'] * 1e9:.3f} "
                 f"| {'reaches the point' if started(f) else 'MISS'} |")
     sim.publish(text, args.report)
-    return status
+    return max(status, pending.status(misses))
 
 
 if __name__ == "__main__":

@@ -17,6 +17,7 @@ from pathlib import Path
 from sunlay import sim
 from sunlay.analysis import hand
 from sunlay.blocks.ota import bias
+from sunlay.checks import pending
 from sunlay.characterisation import study, target
 from sunlay.circuit import spice_plain
 from sunlay.tech import sky130
@@ -77,7 +78,8 @@ def units_read(circuit, names=DEVICES):
 def parse(text, reads=None):
     """Figures, node voltages and device tables at each code, in code order. A device in
     series is read at one unit at the drain, its extensive fields times its chains. A
-    missing code, figure, node or device field, or a line that cannot be read, fails."""
+    missing code, figure, node or device field, a value that is no finite number, or a line
+    that cannot be read, fails."""
     figures, nodes, devices, overlaps, current = {}, {}, {}, {}, None
     reads = reads or {}
     wanted = {reads.get(name, (name, 1))[0].lower(): name for name in DEVICES}
@@ -91,19 +93,19 @@ def parse(text, reads=None):
                 pairs = dict(item.split("=") for item in match.group(2).split())
                 if set(pairs) != set(FIGURES):
                     raise ValueError
-                figures[code] = {key: float(value) for key, value in pairs.items()}
+                figures[code] = {key: sim.finite(value, key) for key, value in pairs.items()}
             elif line.startswith("node "):
                 _, code, node, value = line.split()
                 if node not in NODES:
                     raise ValueError
-                nodes.setdefault(int(code), {})[node] = float(value)
+                nodes.setdefault(int(code), {})[node] = sim.finite(value, node)
             elif line.startswith("dev "):
                 _, code, device, field, value = line.split()
                 if device not in wanted or field not in study.FIELDS:
                     raise ValueError
                 scale = chains[wanted[device]] if field in EXTENSIVE else 1
                 devices.setdefault(int(code), {}).setdefault(wanted[device], {})[field] = (
-                    float(value) * scale)
+                    sim.finite(value, field) * scale)
             elif line.startswith("overlap "):
                 _, device = line.split()
                 if device != "end" and device not in wanted:
@@ -111,7 +113,7 @@ def parse(text, reads=None):
                 current = wanted.get(device)
             elif current and study.OVERLAP.match(line):
                 key, value = study.OVERLAP.match(line).groups()
-                overlaps.setdefault(current, {})[key] = float(value)
+                overlaps.setdefault(current, {})[key] = sim.finite(value, key)
         except (ValueError, AttributeError, TypeError):
             raise SweepError(f"sweep line not understood: {line!r}") from None
     missing = [code for code in range(CODES) if code not in figures]
@@ -360,7 +362,7 @@ def main(argv=None):
                 "|---|---|---|---|"]
     reach_lines = ["| corner | code | irep over its aim | steps below and above | well at code 7 (pA) "
                    "| p4, p5 over UGB at code 7 | reach |", "|---|---|---|---|---|---|---|"]
-    nearby, ff_line = {}, None
+    nearby, ff_line, misses = {}, None, []
     for job in jobs:
         corner, temp = job
         label = corner if temp == 27 else f"{corner} at {temp} C"
@@ -379,7 +381,6 @@ def main(argv=None):
         problems = reach(codes)
         if problems:
             own["reach"] = False
-            status = 1
         top_poles = core_checks(codes[-1], circuit_core)[3]
         reach_lines.append(f"| {corner} | {marked} | {c.irep / (STACK_TARGET * IREP_SHARE):.3f} "
                            f"| {', '.join(f'{x:.3f}' for x in near_steps(codes, marked))} "
@@ -391,6 +392,9 @@ def main(argv=None):
             ff_line = iq_line(codes, marked) + (c.istack * IREP_SHARE / c.irep,)
         study_checks, headroom, _, poles = core_checks(c, circuit_core)
         failed = [name for name, ok in {**own, **study_checks}.items() if not ok]
+        misses += [(f"sunlay:sweep:{corner}:{name}", f"{corner}, code {marked}: "
+                    + ("; ".join(problems) if name == "reach" else f"{name} fails"))
+                   for name in failed]
         summary.append(
             f"| {corner} | {marked} | {c.vmid * 1e3:.1f} | {c.vrep * 1e3:.1f} | {_ua(c.iq)} "
             f"| {c.vwp:.3f} | {c.vwp - c.gp:.3f} | {c.iwell * 1e12:.1f} | {_ua(c.istack)} "
@@ -414,15 +418,18 @@ def main(argv=None):
         text.append(f"\nLargest step beside a marked code: {largest_step:.3f} at {name}")
     if ff_line:
         outside, slope, share = ff_line
-        room = target.cap(outside * 1e6, slope)
+        room = target.cap(outside * 1e6, slope, target.IQ_LIMIT)
         pick_top = target.largest(STACK_TARGET * 1e6, target.STEP, target.SIGMA) * share
         text.append(f"I_Q at ff: {outside * 1e6:.3f} uA outside the stack and {slope:.3f} per uA "
                     f"of it, which leaves {room:.3f} uA of stack under {target.IQ_LIMIT:g} uA; "
                     f"the largest stack that calibration can pick there is {pick_top:.3f} uA "
                     f"({share:.3f} of the stack irep stands for), so the budget "
                     f"{'holds' if pick_top <= room else 'is MISSED'}")
+        if pick_top > room:
+            misses.append(("sunlay:sweep:ff:budget", f"the largest pick {pick_top:.3f} uA over "
+                                                     f"the room of {room:.3f} uA at ff"))
     sim.publish(text, args.report)
-    return status
+    return max(status, pending.status(misses))
 
 
 if __name__ == "__main__":

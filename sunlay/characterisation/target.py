@@ -15,6 +15,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from sunlay import sim
+from sunlay.checks import pending
+
 # the unity-gain frequency that the sizing keeps before extraction, MHz
 UGB_KEPT = 2.3
 # sigmas from the mean to the least of 200 samples
@@ -148,14 +151,32 @@ def steps(currents, railed=None):
 STACK_TARGET = round(target(K_SLOW, STEP, SIGMA), 3)
 
 
-SIGMA_LINE = re.compile(r"^\| sigma of ln\(I_stack / irep\) \| ([0-9.]+) \|$")
+SECTION = re.compile(r"^(\w+), calibrated code \d at the nominal point$", re.M)
+SIGMA_LINE = re.compile(r"^\| sigma of ln\(I_stack / irep\) \| (\S+) \|$", re.M)
+# the corners of make mismatch, whose greatest sigma sets the target
+SIGMA_CORNERS = ("tt", "fs")
 
 
-def sigma_from(text):
-    """The largest sigma of ln(I_stack / irep) in a mismatch model report."""
-    found = [float(m.group(1)) for line in text.splitlines() if (m := SIGMA_LINE.match(line.strip()))]
-    if not found:
-        raise TargetError("the mismatch report gives no sigma of ln(I_stack / irep)")
+def sigma_from(text, corners=SIGMA_CORNERS):
+    """The greatest sigma of ln(I_stack / irep) over the corners of a mismatch model
+    report. A corner whose section is missing, repeated or gives no sigma fails, since
+    the report prints a corner's error in place of its section."""
+    parts = SECTION.split(text)
+    headings = parts[1::2]
+    sections = dict(zip(headings, parts[2::2]))
+    found = []
+    for corner in corners:
+        if corner not in headings:
+            raise TargetError(f"the mismatch report has no section for {corner}")
+        if headings.count(corner) > 1:
+            raise TargetError(f"the mismatch report has {headings.count(corner)} sections for {corner}")
+        match = SIGMA_LINE.search(sections[corner])
+        if not match:
+            raise TargetError(f"the mismatch report gives no sigma of ln(I_stack / irep) at {corner}")
+        try:
+            found.append(sim.finite(match.group(1), f"sigma of ln(I_stack / irep) at {corner}"))
+        except ValueError as error:
+            raise TargetError(f"the mismatch report's {error}") from None
     return max(found)
 
 
@@ -174,19 +195,29 @@ def _bench():
     return bench
 
 
+def _figure(codes, k, name):
+    """One figure of the code table as a positive finite number, or a failure naming the
+    code and the figure."""
+    try:
+        value = sim.finite(codes[k][name], f"{name} at code {k}")
+    except ValueError as error:
+        raise TargetError(str(error)) from None
+    if value <= 0:
+        raise TargetError(f"{name} at code {k} is {value:g}, not positive")
+    return value
+
+
 def corner_terms(codes, code):
     """One corner's figures at the calibrated code: unity-gain frequency per uA of stack
     and per uA of the stack that irep stands for, stack over irep, and irep's steps
     beside the code."""
     if not 0 <= code < len(codes):
         raise TargetError(f"calibrated code {code} is not one of the {len(codes)} codes")
-    chosen = codes[code]
-    _positive(ugb=chosen["ugb"], stack=chosen["stack"], irep=chosen["irep"])
-    ireps = [c["irep"] for c in codes]
-    beside = [ireps[k + 1] / ireps[k] for k in (code - 1, code) if 0 <= k < len(ireps) - 1]
-    return {"k_stack": chosen["ugb"] / 1e6 / (chosen["stack"] * 1e6),
-            "k_irep": chosen["ugb"] / 1e6 / (STACK_PER_IREP * chosen["irep"] * 1e6),
-            "ratio": chosen["stack"] / chosen["irep"], "steps": beside}
+    ugb, stack, irep = (_figure(codes, code, name) for name in ("ugb", "stack", "irep"))
+    beside = [_figure(codes, k + 1, "irep") / _figure(codes, k, "irep")
+              for k in (code - 1, code) if 0 <= k < len(codes) - 1]
+    return {"k_stack": ugb / 1e6 / (stack * 1e6), "k_irep": ugb / 1e6 / (STACK_PER_IREP * irep * 1e6),
+            "ratio": stack / irep, "steps": beside}
 
 
 def measured(terms, sigma):
@@ -205,7 +236,6 @@ def main(argv=None):
                         help="read the runs already in the folder, without running signoff")
     parser.add_argument("--report")
     args = parser.parse_args(argv)
-    from sunlay import sim
     from sunlay.characterisation import study
     command = ["signoff", "sim", "signoff/ota.toml", "calibration", "--schematic", "--corner",
                ",".join(CORNERS)]
@@ -219,9 +249,13 @@ def main(argv=None):
     try:
         sigma = sigma_from(Path(args.mismatch).read_text())
         for corner in CORNERS:
-            code = int(sim.figures((FOLDER / corner / "command.log").read_text(), ["cal_code"])["cal_code"])
-            codes = bench.parse((FOLDER / corner / "proof.log").read_text())
-            terms[corner] = corner_terms(codes, code)
+            try:
+                code = int(sim.figures((FOLDER / corner / "command.log").read_text(),
+                                       ["cal_code"])["cal_code"])
+                codes = bench.parse((FOLDER / corner / "proof.log").read_text())
+                terms[corner] = corner_terms(codes, code)
+            except (RuntimeError, ValueError) as error:
+                raise TargetError(f"{corner}: {error}") from None
             rows[corner] = (code, codes)
         found = measured(terms, sigma)
         ff_code, ff_codes = rows["ff"]
@@ -261,7 +295,12 @@ def main(argv=None):
               f"{room:.3f} uA of stack under {IQ_LIMIT:g} uA; the largest stack that calibration "
               f"can pick there is {top:.3f} uA, so the budget {'holds' if top <= room else 'is MISSED'}."]
     sim.publish(lines, args.report)
-    return 0 if abs(share) <= AGREEMENT and top <= room else 1
+    misses = [("sunlay:target:agreement", f"the target from these runs lies {share * 100:+.2f} % "
+                                          f"from the block's")] if abs(share) > AGREEMENT else []
+    if top > room:
+        misses.append(("sunlay:target:budget", f"the largest pick {top:.3f} uA over the room of "
+                                               f"{room:.3f} uA at ff"))
+    return pending.status(misses)
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ from sunlay import sim
 from sunlay.analysis.block import bench_deck
 from sunlay.blocks.ota import bias
 from sunlay.characterisation import study
+from sunlay.checks import pending
 from sunlay.circuit import spice_plain
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -41,11 +42,12 @@ def binding_rows():
 
 
 def failing(figures, rows):
-    """Names of the rows that one run's figures break."""
+    """Names of the rows that one run's figures break. A figure that is not a finite
+    number fails with a ValueError naming it."""
     found = []
     for name, (low, high) in sorted(rows.items()):
         figure, scale = FIGURES[name]
-        value = figures[figure] * scale
+        value = sim.finite(figures[figure], figure) * scale
         if (low is not None and value < low) or (high is not None and value > high):
             found.append(name)
     return found
@@ -80,6 +82,15 @@ def run(corner, temp, folder):
     return sim.figures(output, [figure for figure, _ in FIGURES.values()] + ["code"])
 
 
+def outside(corner, verdicts, low, high):
+    """(key, what was seen) for each temperature measured below or above the span where
+    some binding row fails. A run that gave no figures is no miss: main fails on it."""
+    return [(f"sunlay:temperature:{'cold' if temp < low else 'hot'}",
+             f"{corner} at {temp} C: a binding row fails")
+            for temp, ok in sorted(verdicts.items())
+            if ok is False and (temp < low or temp > high)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sunlay.characterisation.temperature")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=study.CORNERS)
@@ -107,17 +118,17 @@ def main(argv=None):
     for corner, temp in jobs:
         try:
             f = futures[(corner, temp)].result()
-        except RuntimeError as error:
+            broken = failing(f, rows)
+        except (RuntimeError, ValueError) as error:
             verdicts[corner][temp] = None
-            lines.append(f"| {corner} | {temp} | no run: {str(error)[:80]} |||||||")
+            lines.append(f"| {corner} | {temp} | no figures: {str(error)[:80]} |||||||")
             continue
-        broken = failing(f, rows)
         verdicts[corner][temp] = not broken
         lines.append(f"| {corner} | {temp} | {f['code']:.0f} | {f['gain_db']:.1f} | "
                      f"{f['ugb_mhz']:.2f} | {f['pm_deg']:.1f} | {f['iq_ua']:.2f} | "
                      f"{f['vmid_mv']:.1f} | {', '.join(broken) or 'none'} |")
     lines += ["", "| corner | every binding row holds from (C) | to (C) |", "|---|---|---|"]
-    status = 0
+    status, misses = 0, []
     for corner in args.corners:
         try:
             low, high = span(verdicts[corner])
@@ -125,8 +136,12 @@ def main(argv=None):
         except SpanError as error:
             lines.append(f"| {corner} | {error} | |")
             status = 1
+            continue
+        misses += outside(corner, verdicts[corner], low, high)
+        if any(ok is None for ok in verdicts[corner].values()):
+            status = 1
     sim.publish(lines, args.report)
-    return status
+    return max(status, pending.status(misses))
 
 
 if __name__ == "__main__":

@@ -2,10 +2,12 @@
 with bodies of their own side by side in one deep n-well.
 
 A row places its strips left to right in lines no wider than asked, each line on the one
-below, and draws one ring around them all. A net that is tied to the ring is strapped to
-it on met1 in the lowest line and over met2 to the ring's left side in the lines above.
+below, and draws one ring around them all. A width under the widest strip is refused. A
+net that is tied to the ring is strapped to it on met1 in the lowest line and over met2 to
+the ring's left side in the lines above.
 """
 
+import numbers
 from dataclasses import dataclass
 
 from sunlay.layout.draw import Cell, new_layout
@@ -41,6 +43,8 @@ def check(specs, ties, width):
     kinds = {spec.kind for spec in specs}
     if len(kinds) != 1:
         raise ValueError(f"row: one well holds one device type, got strips of types {sorted(kinds)}")
+    if width is not None and (isinstance(width, bool) or not isinstance(width, numbers.Real)):
+        raise ValueError(f"row: line width {width!r} is not a number of nm")
     if width is not None and (width <= 0 or width % sky130.GRID):
         raise ValueError(f"grid: row line width {width} nm is not a positive multiple of {sky130.GRID} nm")
     for tie in ties:
@@ -49,6 +53,18 @@ def check(specs, ties, width):
             raise ValueError(f"row: tied net {tie!r} is on no strip")
         if any(route != "down" for route in routed):
             raise ValueError(f"routing: only a net routed down can be tied to the ring, not {tie!r}")
+
+
+def check_width(boxes, width):
+    """Refuses a line width under the widest strip, which would draw past it."""
+    if width is None:
+        return
+    widths = [x2 - x1 for x1, _, x2, _ in boxes]
+    widest = max(range(len(widths)), key=widths.__getitem__)
+    if widths[widest] > width:
+        raise ValueError(
+            f"row: strip at index {widest} is {widths[widest] / 1000} um wide, wider than the "
+            f"{width / 1000} um line asked")
 
 
 def placement(specs, width=None, boxes=None):
@@ -89,7 +105,9 @@ def draw_row(top, specs, ties=(), width=None, x0=0, y0=0, ring=None):
     ring.validate()
     if ring.kind != kind:
         raise ValueError(f"ring: {specs[0].kind}-type strips need a {kind} ring, not {ring.kind}")
-    origins, line_of, box = placement(specs, width)
+    boxes = [bounds(spec) for spec in specs]
+    check_width(boxes, width)
+    origins, line_of, box = placement(specs, width, boxes)
     strips = [draw_strip(top, spec, x0 + x, y0 + y) for spec, (x, y) in zip(specs, origins)]
     inner = (x0 + box[0], y0 + box[1], x0 + box[2], y0 + box[3])
     outer, body = rings.draw(top, ring, inner)
