@@ -11,7 +11,9 @@ On a fresh machine, two commands:
 
 The project needs Python 3.11 (Hdl21 pins pydantic), GNU make, ngspice, xschem, and the machine's sign-off command `signoff`, which runs Magic, Netgen, KLayout and ngspice. The Python packages are pinned in `pyproject.toml` (hdl21 7.0.0, sky130-hdl21 7.0.0, klayout, numpy, pytest) and installed into `.venv/` by `make`. Every package named in the plan is served by PyPI, so no substitute was needed. `PDK_ROOT` must point at the folder that holds `sky130A`.
 
-`.ci/run` installs what is missing and calls `make test`. It fails when pytest fails or when either signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR.
+`.ci/run` installs what is missing and calls `make test`. It fails when pytest fails, when one of our own checks fails (the ring check, the passives, the hand model, the sweep, the servo and the floorplan at tt), or when either signoff run ends in SIGNOFF FAIL or SIGNOFF ERROR.
+
+Our own checks name each miss by a key such as `sunlay:sweep:tt:n7` and print it on the error stream. A miss whose key is a row of `signoff/pending` is a listed miss: it is printed and does not fail the run. Any other miss, and any check that cannot run or reads a value that is not a finite number, exits non-zero.
 
 ## Sign-off
 
@@ -30,7 +32,7 @@ The limits files `signoff/primitives.limits.toml` and `signoff/ota.limits.toml` 
 | `sunlay/blocks/ota/` | the OTA core's parameters and generator, the bias generator and the block `gain_boosted_ota`, the xschem schematic writer; nothing here imports the characterisation |
 | `sunlay/characterisation/` | the operating-point study, the code sweep, the servo's settling and start-up, calibration's proof and per-bit check, the mismatch runs, the passive test instances' values, the floorplan estimate |
 | `sunlay/analysis/` | the hand model of the OTA core and `make hand` |
-| `sunlay/checks/` | the ring-closure check |
+| `sunlay/checks/` | the ring-closure check, and the reading of `signoff/pending` for our own checks' misses |
 | `sunlay/sim.py` | our own ngspice runs and the reading of their figures |
 | `benches/` | ngspice decks, with the study's in `benches/study/` |
 | `xschem/` | schematics written from the generators (edit the generator, not the file) |
