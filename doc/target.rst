@@ -36,7 +36,7 @@ Calibration reads irep, not the main stack. irep copies a quarter of the replica
      - 1.848 µA, irep 61.81 nA
      - the formula
 
-``python -m sunlay.characterisation.target`` runs the calibration bench at the five corners and reads every term again. At ``3332388``, with irep already aiming at 61.81 nA (``doc/reports/target.txt``), it gives k_slow 1.964 MHz/µA and the same step, and with σ from the mismatch model at ``7ca3c59`` (0.1063 at fs, 0.1054 at tt, ``doc/reports/mismatch.txt``) a target within 0.1 % of the block's. The runs that set the terms were made at 60.60 nA, one iteration earlier, and every corner kept its code.
+``python -m sunlay.characterisation.target`` runs the calibration bench at the five corners and reads every term again. At ``8accf7a``, with irep already aiming at 61.81 nA (``doc/reports/target.txt``), it gives k_slow 1.964 MHz/µA and the same step, and with σ from the mismatch model at ``f3c0c52`` (0.1063 at fs, 0.1058 at tt, ``doc/reports/mismatch.txt``) a target within 0.1 % of the block's. The first report of these terms was written at ``3332388`` from a tree with changes not yet committed, and its header was then edited by hand; the run at ``8accf7a``, from a clean tree, gives every figure of it again. The runs that set the terms were made at 60.60 nA, one iteration earlier, and every corner kept its code.
 
 The trim's step and taps
 ------------------------
@@ -85,7 +85,7 @@ A 3-bit code cannot have both a fine step and a wide range. The five corners at 
      - 488
      - 3.34
 
-The top code is used at fs near 27 °C, by samples whose replica reads low. There M2n's source junction and the replica's draw 336 pA from the 0.832 V tap, under the 1 nA that the plan allows. At ff and 70 °C the top tap would draw 6.3 nA, but calibration takes code 0 there. At fs at the top code the hand model puts p5 at 2.31 unity-gain frequencies, under the three of the budget; at the nominal code 6 it is 10.5 MHz against 3.30 MHz, 3.2 times. The phase margin of the main loop at fs is 74.5° at code 6 and 70.1° at code 7 (``make settle`` at ``7ca3c59``), so the binding row keeps its margin there, but the pole budget is a listed miss. The per-bit check's windows follow the new step (trim0 1.15 to 1.55, trim1 1.50 to 2.15, trim2 2.60 to 3.90), and the stuck trim2 still steps 1.00.
+The top code is used at fs near 27 °C, by samples whose replica reads low. There M2n's source junction and the replica's draw 336 pA from the 0.832 V tap, under the 1 nA that the plan allows. At ff and 70 °C the top tap would draw 6.3 nA, but calibration takes code 0 there. At fs at the top code the hand model puts p5 at 2.31 unity-gain frequencies, under the three of the budget; at the nominal code 6 it is 10.5 MHz against 3.30 MHz, 3.2 times. The phase margin of the main loop at fs is 74.5° at code 6 and 70.1° at code 7 (``make settle`` at ``f3c0c52``), so the binding row keeps its margin there, but the pole budget is a listed miss. The per-bit check's windows follow the new step (trim0 1.15 to 1.55, trim1 1.50 to 2.15, trim2 2.60 to 3.90), and the stuck trim2 still steps 1.00.
 
 I_Q at ff in every sample
 -------------------------
@@ -108,14 +108,14 @@ Cost in area
 The servo
 ---------
 
-``make settle`` at ``7ca3c59`` (``doc/reports/servo.txt``) settles V_mid and irep within 108.5 µs at every corner (fs), against the 200 µs of the project's rows, with the servo's own margin at least 93.7° and no ringing. A servo tail of 8 µm was tried with sizing B1 first; it saved 0.06 µA at ff but slowed fs to 166.5 µs for V_mid and 183.9 µs for irep (``make settle`` at ``bfe359d``), too close to the row, and the tail went back to 4 µm. Start-up from zero, with vwp free or held at either rail, reaches the operating point at every corner.
+``make settle`` at ``f3c0c52`` (``doc/reports/servo.txt``) settles V_mid and irep within 108.5 µs at every corner (fs), against the 200 µs of the project's rows, with the servo's own margin at least 93.7° and no ringing. A servo tail of 8 µm was tried with sizing B1 first; it saved 0.06 µA at ff but slowed fs to 166.5 µs for V_mid and 183.9 µs for irep (``make settle`` at ``bfe359d``), too close to the row, and the tail went back to 4 µm. Start-up from zero, with vwp free or held at either rail, reaches the operating point at every corner.
 
 Temperature
 -----------
 
 The binding rows hold at 27 °C, and calibration runs at the temperature of use. ``make temperature`` runs the loop bench at 14 temperatures from −40 to 85 °C at tt, ff and fs, calibrating at each, and finds the unbroken span around 27 °C where every binding row holds.
 
-.. list-table:: Span where every binding row holds, recalibrated, ``make temperature`` at ``7ca3c59`` (``doc/reports/temperature.txt``)
+.. list-table:: Span where every binding row holds, recalibrated, ``make temperature`` at ``0c97d23`` (``doc/reports/temperature.txt``)
    :header-rows: 1
 
    * - Corner
@@ -149,7 +149,7 @@ Over 500 samples
 Calibration's proof
 -------------------
 
-``make proof`` at ``7ca3c59`` (``doc/reports/calibration_proof.txt``) agrees at every corner's nominal run, where at sizing A4 fs did not, and in 31 of 45 runs in all, against 36 of 45 at A4. The 14 misses are one code each, eight with calibration a code below the sweep's rule and six a code above. That is what calibration's error of σ = 0.106 does with a finer step: a sample's replica moves irep by about a third of a step of 1.33, against a quarter of a step of 1.45, so more samples cross a boundary between two codes, and the main stack's own pick (the sweep's rule) and irep's pick part. The proof compares two rules that are the same only without mismatch, so its misses measure calibration's error; ``signoff/pending`` lists them.
+``make proof`` at ``f8c02ed`` (``doc/reports/calibration_proof.txt``) agrees at every corner's nominal run, where at sizing A4 fs did not, and in 31 of 45 runs in all, against 36 of 45 at A4. The 14 misses are one code each, eight with calibration a code below the sweep's rule and six a code above. That is what calibration's error of σ = 0.106 does with a finer step: a sample's replica moves irep by about a third of a step of 1.33, against a quarter of a step of 1.45, so more samples cross a boundary between two codes, and the main stack's own pick (the sweep's rule) and irep's pick part. The proof compares two rules that are the same only without mismatch, so its misses measure calibration's error; ``signoff/pending`` lists them.
 
 The project's rows and the margins
 ----------------------------------
