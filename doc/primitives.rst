@@ -188,12 +188,12 @@ The areas are the cells' bounding boxes, ring included, and equal the area_um2 f
 Series stack
 ------------
 
-The ``stack`` draws n units of one width and length in series as n gate fingers on one strip. Only the two end regions are contacted, the source routed down and the drain up, and the n − 1 regions between the fingers are shared diffusion of 0.29 µm, the same length as a contacted region. The gates meet in one poly row. A dummy finger at each end takes the net of the end beside it, so the whole strip has one pair of dummies, where the same units drawn each on its own strip would have 2n. The netlist has one single-finger device for each unit, named from the source side up, with the inner nodes ``d_1`` to ``d_(n−1)`` after the drain's net, which is the form in which the block's netlist writes the replica's series units. The test instances are ``stack_n_w0p5_l4_x4`` (four nfet units of 0.5 µm by 4 µm, the form of the replica's RM5n) and ``stack_p_w0p42_l0p5_x2`` (two pfet units of 0.42 µm by 0.5 µm, the form of the replica's RM3p).
+The ``stack`` draws n units of one width and length in series as n gate fingers on one strip. Only the two end regions are contacted, the source routed down and the drain up, and the n − 1 regions between the fingers are shared diffusion of 0.29 µm, the same length as a contacted region. The gates meet in one poly row. A dummy finger at each end takes the net of the end beside it, so the whole strip has one pair of dummies, where the same units drawn each on its own strip would have 2n. The netlist has one single-finger device for each unit, named from the source side up, with the inner nodes ``d_1`` to ``d_(n−1)`` after the drain's net, which is the form in which the block's netlist writes the replica's series units. Each side of an inner region gets half of it in the netlist, an area of 0.145 µm times W and a perimeter of W + 0.29 µm, which is what Magic extracts there (held in a test to the extraction of an nfet stack of 4.5 µm by 4 µm in 8 units, a size drawn nowhere else). Before ``f3c0c52`` each unit was written with a whole contacted region on each side, so every inner node of a chain carried twice its junction. The test instances are ``stack_n_w0p5_l4_x4`` (four nfet units of 0.5 µm by 4 µm, the form of the replica's RM5n) and ``stack_p_w0p42_l0p5_x2`` (two pfet units of 0.42 µm by 0.5 µm, the form of the replica's RM3p).
 
 Rows and shared wells
 ---------------------
 
-A ``row`` takes several strips whose devices share a body net and draws one ring of their type around them all, a p+ ring for nfets and an n-well with its n+ ring for pfets. The strips stand left to right with 0.4 µm between their outlines, which keeps the implants of neighbours apart (nsdm.2 and psdm.2 ask for 0.38 µm). Where a line would grow wider than the width asked for, the next strip starts a new line above, and each line stands 0.4 µm above the tallest strip of the line below. A net that is tied to the ring, such as the sources on vss, must be routed down in its strips. In the lowest line its bus is strapped to the ring's lower side on met1, and in the lines above it reaches the ring's left side on met2, below the strips of its line and clear of their gate rows. ``strip.renamed`` gives a strip drawn by any MOS primitive the nets of the row, so that a ``mos``, a ``stack`` and a ``mirror`` can share one ring.
+A ``row`` takes several strips whose devices share a body net and draws one ring of their type around them all, a p+ ring for nfets and an n-well with its n+ ring for pfets. The strips stand left to right with 0.4 µm between their outlines, which keeps the implants of neighbours apart (nsdm.2 and psdm.2 ask for 0.38 µm). Where a line would grow wider than the width asked for, the next strip starts a new line above, and a width under the widest strip is refused with the strip and both widths named, and each line stands 0.4 µm above the tallest strip of the line below. A net that is tied to the ring, such as the sources on vss, must be routed down in its strips. In the lowest line its bus is strapped to the ring's lower side on met1, and in the lines above it reaches the ring's left side on met2, below the strips of its line and clear of their gate rows. ``strip.renamed`` gives a strip drawn by any MOS primitive the nets of the row, so that a ``mos``, a ``stack`` and a ``mirror`` can share one ring.
 
 Isolated p-wells with different body nets share one deep n-well. Each sits in its own p+ ring, and each ring's hole in the n-well keeps 0.3 µm around it. Neighbouring holes stand 0.84 µm apart (nwell.1, the narrowest n-well between them), the deep n-well encloses every hole by 1.1 µm (nwell.6 asks for 1.03 µm), and one n+ ring in the n-well runs around all the holes. Separate deep n-wells would each pay the 1.9 µm frame on every side and 6.3 µm between them (dnwell.3). A generator refuses a p-well that would merge with its neighbour or leave less than nwell.1 of n-well between them. The isolated single device of the next section is drawn by the same code with one hole.
 
