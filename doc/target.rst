@@ -144,7 +144,7 @@ Both ends of every span are the trim's ends. Cold, the top code no longer reache
 Over 500 samples
 ----------------
 
-``make mc CORNER=ff`` at ``1cd13e8`` (``doc/reports/mc_ff.txt``) ran the calibration bench in 500 samples at ff; 497 gave figures and 3 found no proven operating point. No sample falls outside a binding row. Calibration's error is σ = 0.100, the calibrated stack spreads by 13.6 % of its mean, the least unity-gain frequency is 2.40 MHz and the greatest I_Q 7.78 µA. The largest calibrated stack, 2.945 µA in sample 485, lies 0.9 % over the rule's largest pick (2.918 µA of the stack that irep stands for), and 2.6 % over the 2.869 µA that the sweep at ff puts that pick at in the main stack (``make sweep`` at ``b05542c``, with the stack 0.983 of what irep stands for): 500 samples reach about 3.1 σ, past the 2.8 σ that the rule takes for the least of 200, and the 8 µA row still holds there. ``make mc`` at tt at ``7ca3c59`` (``doc/reports/mc_tt.txt``) was stopped at 266 of its 500 samples to leave time for the rest of this step's runs; 261 gave figures, 2 found no proven point and 3 were cut off. In those it gives σ = 0.098 against the model's 0.105, the calibrated stack's sigma within the model's 25 % and the code's mean within its 0.2, a least unity-gain frequency of 2.70 MHz and no sample outside a binding row. The rest of the tt run stands in ``signoff/pending``.
+``make mc CORNER=ff`` at ``1cd13e8`` (``doc/reports/mc_ff.txt``) ran the calibration bench in 500 samples at ff; 497 gave figures and 3 found no proven operating point. No sample falls outside a binding row. Calibration's error is σ = 0.100, the calibrated stack spreads by 13.6 % of its mean, the least unity-gain frequency is 2.40 MHz and the greatest I_Q 7.78 µA. The largest calibrated stack, 2.945 µA in sample 485, lies 0.9 % over the rule's largest pick (2.918 µA of the stack that irep stands for), and 2.6 % over the 2.869 µA that the sweep at ff puts that pick at in the main stack (``make sweep`` at ``b05542c``, with the stack 0.983 of what irep stands for): 500 samples reach about 3.1 σ, past the 2.8 σ that the rule takes for the least of 200, and the 8 µA row still holds there. ``make mc`` at tt ran all 500 samples, read at ``806b057`` (``doc/reports/mc_tt.txt``); 497 gave figures and 3 found no proven operating point (samples 243, 286 and 305, which ``signoff/pending`` lists under ``sunlay:bench:ways-in``). It gives σ = 0.0998 against the model's 0.1058, the calibrated stack's sigma over its mean 0.1275 against the model's 0.1308 (within the 25 % that the run holds it to) and the code's mean 4.036 against 4.04 (within 0.2), a least unity-gain frequency of 2.70 MHz, I_Q at most 5.94 µA and no sample outside a binding row. An earlier run at ``7ca3c59`` was stopped at 266 samples for the session's time and gave σ = 0.098 in the 261 that had figures.
 
 Calibration's proof
 -------------------
