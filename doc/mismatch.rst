@@ -153,13 +153,19 @@ Held to make mc
      - 0.131 / 0.127
      - 4.93 / 4.92
      - 6 (least 1.61 MHz)
-     - ``make mismatch`` ``489623b``, ``make mc`` ``5e29326`` (``doc/reports/mc_tt.txt``, its misses read again at ``326dfdb``)
+     - ``make mismatch`` ``489623b``, ``make mc`` ``5e29326`` (then ``doc/reports/mc_tt.txt``, its misses read again at ``326dfdb``; the file now holds the run of sizing B1, and this one stands in its history)
    * - A4, fs
      - 0.100 / 0.091
      - 0.186 / 0.164
      - 6.48 / 6.41
      - 4 (least 1.76 MHz), and sample 425 failed
      - ``make mismatch`` ``489623b``, ``make mc`` ``326dfdb`` (``doc/reports/mc_fs.txt``, read again with the model)
+   * - B1, tt
+     - 0.106 / 0.100
+     - 0.131 / 0.128
+     - 4.04 / 4.04
+     - none (least 2.70 MHz), and samples 243, 286 and 305 failed
+     - ``make mismatch`` ``f3c0c52``, ``make mc`` read at ``806b057`` (``doc/reports/mc_tt.txt``)
 
 At sizing D the model and the run agree to 1 % in every figure. At A4 the model's sigma of ln(I_stack / irep) lies 10 % above the run's at tt and at fs, and its calibrated stack 3 % above at tt and 13 % above at fs, inside the 25 %. Model and run draw on the same mismatch statistics of the kit, so the agreement shows that the linear sum holds at this spread, and it is no test of the kit's coefficients. ``make mc`` made the check itself at fs. At tt the run was read before the check existed and its folder then held the fs run, so the tt row of the table is the comparison of the two reports by the same bounds. At fs sample 425 failed. At code 7 the point that way 1 proved read irep as zero at the end of its proving transient, a later transient operating point failed, and the bench stops on any ngspice error.
 
