@@ -61,19 +61,19 @@ The figure of merit of equation (21) of the reference paper cannot be formed by 
 Held to the hand model
 ----------------------
 
-``python -m sunlay.analysis.block --corner tt`` at revision ``fbd28d3``, on proven operating points (``doc/reports/block_hand.txt``; the run at ``b58a8a0`` differed by at most 0.002 MHz and 1 nA), runs the sweep, the loop, noise and swing benches at tt and puts the hand model beside them. ``make test`` runs it.
+``python -m sunlay.analysis.block --corner tt`` at revision ``5befee6`` (sizing B1), on proven operating points (``doc/reports/block_hand.txt``), runs the sweep, the loop, noise and swing benches at tt and puts the hand model beside them. ``make test`` runs it. The report before it was written at ``fbd28d3`` (code 5 at tt) from a tree with changes not yet committed; its figures stand in the file's history.
 
 .. csv-table::
    :header: "figure", "hand", "bench", "limit"
 
-   "calibrated code", "5", "5", "equal"
-   "dc gain (dB)", "102.3", "102.2", "6 dB"
-   "unity-gain frequency (MHz)", "2.96", "3.00", "1.5 times"
-   "I_Q, branch currents summed by hand (µA)", "5.027", "5.027", "1 %"
-   "output noise (µV rms)", "171.2", "156.5", "30 %"
-   "loop gain with vout 350 mV under V_mid (dB)", "72.37", "72.37", "6 dB"
+   "calibrated code", "4", "4", "equal"
+   "dc gain (dB)", "102.8", "102.7", "6 dB"
+   "unity-gain frequency (MHz)", "3.56", "3.63", "1.5 times"
+   "I_Q, branch currents summed by hand (µA)", "5.083", "5.084", "1 %"
+   "output noise (µV rms)", "185", "159.4", "30 %"
+   "loop gain with vout 350 mV under V_mid (dB)", "91.42", "91.38", "6 dB"
 
-The block's noise is 157 µV at tt against the core's 105 µV in the study, and the hand model shows why. Within the servo's bandwidth (15.5 kHz by hand) the servo holds the replica's midpoint on vcm, so it writes the replica's input noise, eight times the core's in power because the replica is an eighth of its size, and its own amplifier's noise onto vwp, and the lever carries both to the output. That path carries 55 % of the output noise power at tt (39 % from the replica, 16 % from the amplifier), much of it flicker noise. A narrower servo would pass less, but the settling rows bind its bandwidth from below.
+The block's noise is 159 µV at tt, and the hand model shows why it lies over the core's own. Within the servo's bandwidth (16.8 kHz by hand) the servo holds the replica's midpoint on vcm, so it writes the replica's input noise, eight times the core's in power because the replica is an eighth of its size, and its own amplifier's noise onto vwp, and the lever carries both to the output. That path carries 50 % of the output noise power at tt (36 % from the replica, 14 % from the amplifier), much of it flicker noise. A narrower servo would pass less, but the settling rows bind its bandwidth from below.
 
 Calibration's proof and the stuck bit
 -------------------------------------
