@@ -113,7 +113,7 @@ The servo
 Temperature
 -----------
 
-The binding rows hold at 27 °C, and calibration runs at the temperature of use. ``make temperature`` runs the loop bench at 14 temperatures from −40 to 85 °C at tt, ff and fs, calibrating at each, and finds the unbroken span around 27 °C where every binding row holds.
+The binding rows hold at 27 °C, and calibration runs at the temperature of use. The rows are met at vdd = 1.8 V with vcm = vdd/2, and the code must also be chosen at the supply of use. Even then, a supply 5 % high puts I_Q over the specification's 8 µA at ff, because calibration there already takes code 0, the end of the trim. With a code chosen at 1.8 V and held, a supply 5 % high puts I_Q over 8 µA at tt too, and a supply 5 % low puts the unity-gain frequency just under 2 MHz at tt. No bench of the project runs away from 1.8 V yet, so these cases have no figures of the project's own. ``make temperature`` runs the loop bench at 14 temperatures from −40 to 85 °C at tt, ff and fs, calibrating at each, and finds the unbroken span around 27 °C where every binding row holds.
 
 .. list-table:: Span where every binding row holds, recalibrated, ``make temperature`` at ``0c97d23`` (``doc/reports/temperature.txt``)
    :header-rows: 1
